@@ -1,0 +1,3 @@
+from cumulatecells import blocks, prims, tech
+
+__all__ = ["blocks", "prims", "tech"]

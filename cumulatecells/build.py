@@ -1,0 +1,28 @@
+import argparse
+import sys
+from pathlib import Path
+
+from cumulatecells.library import CELLS
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m cumulatecells.build")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+    names = args.cells or list(CELLS)
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        parser.error(f"unknown cells: {', '.join(unknown)}")
+    out = Path(args.out)
+    for name in names:
+        cell = CELLS[name]()
+        cell.write_gds(out / f"{name}.gds")
+        cell.write_spice(out / f"{name}.spice")
+        x0, y0, x1, y1 = cell.bbox
+        print(f"{name}: {x1 - x0:.3f} x {y1 - y0:.3f} um, {len(cell.devices)} devices")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

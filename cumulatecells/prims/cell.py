@@ -1,0 +1,113 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from cumulatecells import tech
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w: float
+    l: float
+    dummy: bool = False
+
+    def spice(self):
+        return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.bulk} "
+                f"{self.model} L={_num(self.l)} W={_num(self.w)}")
+
+
+@dataclass
+class Terminal:
+    name: str
+    layer: str
+    box: tuple
+
+    @property
+    def center(self):
+        x0, y0, x1, y1 = self.box
+        return ((x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def _num(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return text or "0"
+
+
+def _key(value):
+    return _num(value).replace(".", "p")
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    terminals: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.layout = kdb.Layout()
+        self.layout.dbu = tech.DBU
+        self.top = self.layout.create_cell(self.name)
+        self._index = {}
+
+    def layer(self, name):
+        if name not in self._index:
+            number, datatype = tech.LAYERS[name]
+            self._index[name] = self.layout.layer(number, datatype)
+        return self._index[name]
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((tech.snap(x0), tech.snap(x1)))
+        y0, y1 = sorted((tech.snap(y0), tech.snap(y1)))
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"empty {layer} box at ({x0}, {y0})")
+        self.top.shapes(self.layer(layer)).insert(kdb.DBox(x0, y0, x1, y1))
+        return (x0, y0, x1, y1)
+
+    def label(self, name, layer, box):
+        metal = layer
+        x0, y0, x1, y1 = box
+        self.top.shapes(self.layer(f"{metal}_pin")).insert(kdb.DBox(x0, y0, x1, y1))
+        text = kdb.DText(name, kdb.DTrans((x0 + x1) / 2, (y0 + y1) / 2))
+        self.top.shapes(self.layer(f"{metal}_label")).insert(text)
+        self.terminals[name] = Terminal(name, metal, box)
+
+    def place(self, child, dx=0.0, dy=0.0):
+        target = self.layout.create_cell(child.name)
+        target.copy_tree(child.top)
+        self.top.insert(kdb.DCellInstArray(target.cell_index(), kdb.DTrans(dx, dy)))
+        return target
+
+    @property
+    def bbox(self):
+        box = self.top.dbbox()
+        return (round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3))
+
+    def netlist(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [device.spice() for device in self.devices]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def write_gds(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+        return path
+
+    def write_spice(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"* {self.name}, written by cumulatecells from its device list\n" + self.netlist())
+        return path
