@@ -1,0 +1,40 @@
+CONFIG := signoff/firing_comparator.toml
+PYTHON ?= python3
+PY := PYTHONPATH=$(CURDIR) $(PYTHON)
+CELLS := cc_input_pair cc_load_mirror
+
+.PHONY: all setup layout drc lvs pex check-layout test signoff images clean
+
+all: layout
+
+# installs only where the package or its dependencies are missing, so a copy of the tree reuses them
+setup:
+	@$(PYTHON) -c "import klayout.db, numpy, pytest, cumulatecells" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+
+layout: setup
+	$(PY) -m cumulatecells.build --out build $(CELLS)
+
+drc: layout
+	signoff run $(CONFIG) --only drc
+
+lvs: layout
+	signoff run $(CONFIG) --only lvs
+
+pex: layout
+	signoff extract $(CONFIG) $(CELLS)
+
+check-layout: layout
+	$(PY) -m cumulatecells.checks.layout build/cc_input_pair.gds --cell cc_input_pair
+
+test: setup
+	$(PY) -m pytest -q
+
+signoff: layout
+	signoff run $(CONFIG)
+
+images: layout
+	$(PY) doc/images/draw.py build doc/images $(CELLS)
+
+clean:
+	rm -rf build
