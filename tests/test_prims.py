@@ -1,0 +1,143 @@
+import klayout.db as kdb
+import pytest
+
+from cumulatecells import blocks, prims, tech
+from cumulatecells.library import cc_input_pair, cc_load_mirror
+from cumulatecells.prims import LayoutError
+
+
+def _region(cell, name):
+    return kdb.Region(cell.top.begin_shapes_rec(cell.layer(name)))
+
+
+def test_package_imports():
+    assert hasattr(blocks, "__all__")
+    assert {"mos", "diff_pair", "mirror", "guard_ring"} <= set(prims.__all__)
+
+
+def test_diff_pair_call(tmp_path):
+    pair = prims.diff_pair("nfet_01v8", w=4.0, l=1.0, fingers=4, pattern="ABBA", dummies=True)
+    path = pair.write_gds(tmp_path / "p.gds")
+    assert path.stat().st_size > 0
+    assert set(pair.terminals) == {"DA", "DB", "GA", "GB", "S"}
+    x0, y0, x1, y1 = pair.bbox
+    assert x1 > x0 and y1 > y0
+    active = [d for d in pair.devices if not d.dummy]
+    assert sorted(d.name for d in active) == ["A1", "A2", "A3", "A4", "B1", "B2", "B3", "B4"]
+    assert all(d.model == "sky130_fd_pr__nfet_01v8" and d.w == 4.0 and d.l == 1.0 for d in pair.devices)
+    dummies = [d for d in pair.devices if d.dummy]
+    assert len(dummies) == 2
+    assert all(d.drain == d.gate == d.source == "S" for d in dummies)
+
+
+def test_pair_rows_begin_and_end_on_source():
+    pair = prims.diff_pair("nfet_01v8", w=1.0, l=0.5, fingers=8, pattern="ABBA", dummies=True)
+    order = [d.name for d in pair.devices]
+    assert order[0] == "DUM1" and order[-1] == "DUM2"
+    assert [name[0] for name in order[1:-1]] == list("AABBBBAAAABBBBAA")
+
+
+def test_pair_drains_see_equal_strips():
+    pair = prims.diff_pair("nfet_01v8", w=1.0, l=0.5, fingers=4, pattern="ABBA", dummies=True)
+    spice = pair.netlist()
+    assert spice.count(" DA GA S B ") == 4
+    assert spice.count(" DB GB S B ") == 4
+    assert spice.startswith(".subckt diff_pair_nfet_01v8_w1_l0p5_f4_ABBA_d DA DB GA GB S B")
+
+
+def test_mirror_call():
+    load = prims.mirror("pfet_01v8", w=2.0, l=2.0, ratio=(1, 1), dummies=True)
+    active = [d for d in load.devices if not d.dummy]
+    assert [d.drain for d in active] == ["DIN", "DIN", "DOUT", "DOUT"]
+    assert all(d.gate == "DIN" and d.source == "S" for d in active)
+    assert all(d.model == "sky130_fd_pr__pfet_01v8" for d in load.devices)
+    assert not _region(load, "nwell").is_empty()
+
+
+def test_mirror_ratio_counts_units():
+    load = prims.mirror("nfet_01v8", w=1.0, l=1.0, ratio=(1, 3), dummies=False)
+    drains = [d.drain for d in load.devices]
+    assert drains.count("DIN") == 2 and drains.count("DOUT") == 6
+    assert drains[2:4] == ["DIN", "DIN"]
+
+
+def test_mos_call():
+    device = prims.mos("nfet_01v8", 0.42, 0.15, 3, True)
+    active = [d for d in device.devices if not d.dummy]
+    assert len(active) == 3
+    assert {d.gate for d in active} == {"G"}
+    assert device.devices[-1].dummy and device.devices[-1].gate == "D"
+
+
+def test_guard_ring_adds_bulk_terminal():
+    cell = cc_input_pair()
+    assert cell.ports == ["DA", "DB", "GA", "GB", "S", "B"]
+    assert cell.terminals["B"].layer == "met1"
+    assert all(cell.terminals[name].layer == "met2" for name in ("DA", "DB", "GA", "GB", "S"))
+    tap = _region(cell, "tap").merged()
+    assert tap.count() == 1 and next(tap.each()).holes() == 1
+
+
+def test_nwell_ring_covers_the_ring():
+    cell = cc_load_mirror()
+    well = _region(cell, "nwell").merged()
+    tap = _region(cell, "tap")
+    assert (tap - well).is_empty()
+
+
+def test_geometry_on_grid():
+    cell = cc_input_pair()
+    grid = round(tech.GRID / tech.DBU)
+    for index in cell.layout.layer_indexes():
+        iterator = cell.top.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if not shape.is_text():
+                box = shape.bbox().transformed(iterator.trans())
+                assert all(value % grid == 0 for value in (box.left, box.bottom, box.right, box.top))
+            iterator.next()
+
+
+def test_netlist_names_kit_devices(tmp_path):
+    path = cc_load_mirror().write_spice(tmp_path / "m.spice")
+    text = path.read_text()
+    assert ".subckt cc_load_mirror DIN DOUT S B" in text
+    assert text.count("sky130_fd_pr__pfet_01v8 L=2 W=2") == 6
+
+
+@pytest.mark.parametrize("call, words", [
+    (lambda: prims.mos("nokit", 1.0, 0.15), "unknown device kind"),
+    (lambda: prims.diff_pair("nokit", 4.0, 1.0, 4), "unknown device kind"),
+    (lambda: prims.mirror("nokit", 2.0, 2.0), "unknown device kind"),
+    (lambda: prims.mos("nfet_01v8", 0.415, 0.15), "below the minimum"),
+    (lambda: prims.mos("pfet_01v8", 0.42, 0.145), "below the minimum"),
+    (lambda: prims.mos("nfet_01v8", 0.421, 0.15), "off the"),
+    (lambda: prims.mos("nfet_01v8", float("nan"), 0.15), "must be a number"),
+    (lambda: prims.mos("nfet_01v8", "1", 0.15), "must be a number"),
+    (lambda: prims.mos("nfet_01v8", 1.0, 0.15, fingers=0), "fingers"),
+    (lambda: prims.diff_pair("nfet_01v8", 4.0, 1.0, 4, pattern="AAB"), "unequal numbers"),
+    (lambda: prims.diff_pair("nfet_01v8", 4.0, 1.0, 4, pattern="ABBB"), "unequal numbers"),
+    (lambda: prims.diff_pair("nfet_01v8", 4.0, 1.0, 4, pattern="ACCA"), "letters A and B"),
+    (lambda: prims.diff_pair("nfet_01v8", 4.0, 1.0, 4, pattern=""), "letters A and B"),
+    (lambda: prims.diff_pair("nfet_01v8", 4.0, 1.0, 2, pattern="ABBA"), "cannot tile"),
+    (lambda: prims.diff_pair("nfet_01v8", 4.0, 1.0, 6, pattern="ABBA"), "cannot tile"),
+    (lambda: prims.diff_pair("nfet_01v8", 4.0, 1.0, 3, pattern="AB"), "cannot tile"),
+    (lambda: prims.mirror("pfet_01v8", 2.0, 2.0, ratio=(0, 1)), "two positive whole numbers"),
+    (lambda: prims.mirror("pfet_01v8", 2.0, 2.0, ratio=(1, -2)), "two positive whole numbers"),
+    (lambda: prims.mirror("pfet_01v8", 2.0, 2.0, ratio=(1.5, 1)), "two positive whole numbers"),
+    (lambda: prims.mirror("pfet_01v8", 2.0, 2.0, ratio=(1, 1, 1)), "two positive whole numbers"),
+    (lambda: prims.mirror("pfet_01v8", 2.0, 2.0, ratio=3), "two positive whole numbers"),
+    (lambda: prims.guard_ring(prims.mos("nfet_01v8", 1.0, 0.15), tap="deep"), "unknown tap"),
+    (lambda: prims.guard_ring(prims.mos("nfet_01v8", 1.0, 0.15), tap="nwell"), "NMOS"),
+])
+def test_bad_input_is_refused_and_writes_nothing(tmp_path, call, words):
+    target = tmp_path / "bad.gds"
+    with pytest.raises(LayoutError, match=words):
+        call().write_gds(target)
+    assert not target.exists()
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("w, l", [(0.42, 0.15), (4.0, 1.0)])
+def test_sizes_at_the_minimum_are_accepted(w, l):
+    assert prims.mos("nfet_01v8", w, l).devices[0].w == w
