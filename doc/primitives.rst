@@ -1,0 +1,88 @@
+Layout primitives
+=================
+
+The primitives draw sky130A transistors with klayout.db in um on the 5 nm grid. Every call returns a ``Cell`` that holds its geometry, its named terminals, its bounding box and the list of devices it drew. The SPICE netlist of a cell is written from that device list, never extracted from the geometry, so that LVS compares two independent views. Rule values come from ``cumulatecells.tech``, which names each rule as the kit's KLayout deck does, or as Magic's full rules do where the deck has no such rule.
+
+Row structure
+-------------
+
+A primitive is one row of fingers along x. Diffusion strips and gates alternate, and every strip carries one column of licon, an li1 strip, mcons and a met1 stub. Each stub runs up or down to the met2 track of its net, where it lands on a via. Drains and gates have their tracks above the row and the source below it, so a met1 stub crosses other tracks and the li1 gate straps without touching them.
+
+The gates of one net are joined by a poly bar above or below the diffusion, with a poly contact over every gate and an li1 strap over the contacts. A gate net with its own track reaches it through stubs in the columns whose strip stubs leave in the other direction. The gate bar of a mirror instead takes an mcon wherever a reference drain stub crosses it, which makes the diode connection.
+
+Each letter of a pair pattern and each unit of a mirror is two fingers that share a drain, so every row begins and ends on a source strip. A dummy finger abuts each end. Its gate runs down to a poly pad below the row, and the pad is joined on li1 to the outer strip, which is on the same net as the strip that the dummy abuts. The dummy is therefore off, and LVS drops it as a shorted device on both sides.
+
+The implant encloses the diffusion by 0.125 um, and a PMOS row draws its own n-well 0.18 um around the diffusion.
+
+Calls
+-----
+
+``prims.mos(kind, w, l, fingers=1, dummies=False, name=None)``
+   One transistor with ``fingers`` fingers of width ``w`` and length ``l``. Its strips alternate source and drain from the left, so an odd finger count ends on a drain. Ports: D G S B.
+
+``prims.diff_pair(kind, w, l, fingers, pattern="ABBA", dummies=True, name=None)``
+   Devices A and B, each with ``fingers`` fingers, interleaved by ``pattern`` with a common source S. The pattern is tiled along the row, so ``fingers`` must be a multiple of twice the number of A in the pattern. Ports: DA DB GA GB S B.
+
+``prims.mirror(kind, w, l, ratio=(1, 1), dummies=True, name=None)``
+   A reference of ``ratio[0]`` units, diode-connected at DIN, and an output of ``ratio[1]`` units at DOUT, with a common source S. The units are interleaved so that each device is spread evenly along the row. Ports: DIN DOUT S B.
+
+``prims.guard_ring(cell, tap="psub", net="B", name=None)``
+   A closed tap ring 0.3 um outside the cell's bounding box, 0.34 um wide and strapped on li1 and met1, labelled ``net`` on met1. ``tap="psub"`` draws p+ tap for NMOS cells. ``tap="nwell"`` draws n+ tap in an n-well that covers the ring and the whole cell, for PMOS cells. The cell is placed as a subcell, and its terminals are drawn again and labelled in the ring's top cell, where signoff looks for them.
+
+The kinds are ``nfet_01v8`` and ``pfet_01v8``, written in netlists as ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``. The least w is 0.42 um and the least l 0.15 um for both. A cell has these members:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Member
+     - Meaning
+   * - ``name``, ``ports``
+     - the subcircuit name and port order
+   * - ``terminals``
+     - name to ``Terminal`` (layer and box in um); tracks are on met2, a ring on met1
+   * - ``bbox``
+     - (x0, y0, x1, y1) in um
+   * - ``devices``
+     - the transistors drawn, dummies flagged
+   * - ``write_gds(path)``, ``write_spice(path)``, ``netlist()``
+     - the views
+
+Bad input raises ``cumulatecells.prims.LayoutError`` before anything is written: an unknown kind, a w or l below the kit's minimum or off the grid, a pattern that is not made of A and B in equal numbers, a finger count that the pattern cannot tile, a ratio that is not two positive whole numbers, an unknown tap, or an n-well ring around NMOS devices.
+
+Signed-off cells
+----------------
+
+``make layout`` builds both cells from ``cumulatecells.library`` into build/, with their netlists. The committed copies in netlist/ must equal the built ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Call
+     - Size (um)
+     - Wiring (fF)
+   * - cc_input_pair
+     - ``guard_ring(diff_pair("nfet_01v8", w=4.0, l=1.0, fingers=4, pattern="ABBA", dummies=True), tap="psub")``
+     - 14.87 by 9.43
+     - 20.2
+   * - cc_load_mirror
+     - ``guard_ring(mirror("pfet_01v8", w=2.0, l=2.0, ratio=(1, 1), dummies=True), tap="nwell")``
+     - 15.97 by 6.62
+     - 26.3
+
+The sizes and wiring capacitances are those of ``signoff run signoff/firing_comparator.toml -v`` at commit 729450b, which passed drc, lvs and pex for both cells.
+
+.. figure:: images/cc_input_pair.png
+
+   cc_input_pair. DA, DB and GA run on met2 above the row, S and GB below it, inside the p+ ring.
+
+.. figure:: images/cc_load_mirror.png
+
+   cc_load_mirror. DIN and DOUT run above the row and S below it, inside the n+ ring and its n-well.
+
+The pictures are drawn from the built GDS by ``make images`` (doc/images/draw.py), with KLayout's layout view in batch mode and the kit's layer properties.
+
+Layout check
+------------
+
+``make check-layout`` runs ``python -m cumulatecells.checks.layout build/cc_input_pair.gds``. It finds every cell whose name begins with ``diff_pair`` below the top cell and extracts the nets of the flattened layout with KLayout's netlist extractor. It fails when no pair is found, when no tap ring encloses the pair's diffusion in a hole, when that ring is not p+ tap all round, or when a row does not begin and end on the common source with a dummy whose gate and both strips are on that net. The common source is the net of the first strip that lies between gates of two different nets. A missing, unreadable or truncated file is a failure.

@@ -1,0 +1,56 @@
+# cumulatecells
+
+cumulatecells is a Python library of SKY130 analog layout primitives, drawn with klayout.db, and of the blocks built from them for duty-cycled spiking front ends. The first block is the firing comparator of an integrate-and-fire neuron on sky130_fd_pr 1.8 V devices. Its central cells, the input pair `cc_input_pair` and the load mirror `cc_load_mirror`, are drawn, checked and extracted. The comparator itself is not built yet, and every item still open is listed in `signoff/pending`.
+
+## Set-up and the two commands
+
+On a fresh machine with the tools below, each command does its own set-up (it installs the package and its Python dependencies with pip where they are missing):
+
+| Command | What it does |
+| --- | --- |
+| `make signoff` | the main job: builds every layout and netlist from source and runs `signoff run signoff/firing_comparator.toml` |
+| `make test` | runs the tests of the primitives and of the layout check with pytest |
+
+The tools that the project needs are on the PATH of the machine, with the process kit in `$PDK_ROOT` (sky130A):
+
+| Tool | Used for |
+| --- | --- |
+| `signoff` | the project's sign-off: DRC (KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, the specification rows, the faults and the lock. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. |
+| KLayout (Python module `klayout`) | all geometry, the layout check and the cell pictures |
+| Magic, netgen, ngspice | run by `signoff` |
+| python3 with pip | the package and its tests |
+
+`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts, runs `make test` and the whole `signoff run`, prints `signoff/pending` and its own wall time, and fails when signoff fails.
+
+## Primitives
+
+```python
+from cumulatecells import prims
+
+pair = prims.diff_pair("nfet_01v8", w=4.0, l=1.0, fingers=4, pattern="ABBA", dummies=True)
+cell = prims.guard_ring(pair, tap="psub")
+cell.write_gds("build/pair.gds")
+cell.write_spice("build/pair.spice")
+print(cell.bbox, sorted(cell.terminals))
+```
+
+| Call | Result |
+| --- | --- |
+| `prims.mos(kind, w, l, fingers, dummies)` | one transistor with shared source and drain strips |
+| `prims.diff_pair(kind, w, l, fingers, pattern, dummies)` | devices A and B in one row, interleaved by pattern, with a common source |
+| `prims.mirror(kind, w, l, ratio, dummies)` | a diode-connected reference and its output, interleaved in units |
+| `prims.guard_ring(cell, tap)` | a closed p+ (`tap="psub"`) or n+ in n-well (`tap="nwell"`) ring around a cell |
+
+`kind` is `nfet_01v8` or `pfet_01v8`, `w` is the width of one finger and `l` its length, both in um. The reference manual is doc/primitives.rst.
+
+## Make targets
+
+| Target | Result |
+| --- | --- |
+| `make layout` | GDS and SPICE of each cell in build/ |
+| `make drc`, `make lvs` | `signoff run` with `--only drc` or `--only lvs` |
+| `make pex` | `signoff extract` of each cell into build/extracted/ |
+| `make check-layout` | the layout check of the input pair (guard ring closed, rows ending on the common source with shorted dummies) |
+| `make test` | pytest |
+| `make signoff` | the whole `signoff run` |
+| `make images` | the cell pictures in doc/images/ |
