@@ -141,3 +141,11 @@ def test_bad_input_is_refused_and_writes_nothing(tmp_path, call, words):
 @pytest.mark.parametrize("w, l", [(0.42, 0.15), (4.0, 1.0)])
 def test_sizes_at_the_minimum_are_accepted(w, l):
     assert prims.mos("nfet_01v8", w, l).devices[0].w == w
+
+
+def test_input_pair_width_matches_hand_sum():
+    # two outer strips, ten gates of 1 um, nine inner strips, then implant, margin, ring and ring implant each side
+    row = 2 * 0.285 + 10 * 1.0 + 9 * 0.28
+    ring = 0.125 + 0.3 + 0.34 + 0.125
+    x0, y0, x1, y1 = cc_input_pair().bbox
+    assert x1 - x0 == pytest.approx(row + 2 * ring, abs=1e-6)
