@@ -3,7 +3,7 @@ PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := cc_input_pair cc_load_mirror
 
-.PHONY: all setup layout drc lvs pex check-layout test signoff images clean
+.PHONY: all setup layout drc lvs pex check-layout test signoff images sweep clean
 
 all: layout
 
@@ -38,3 +38,7 @@ images: layout
 
 clean:
 	rm -rf build
+
+sweep: setup
+	$(PY) -m cumulatecells.build --variants --out build/sweep
+	signoff run signoff/primitive_sweep.toml --only drc,lvs,pex

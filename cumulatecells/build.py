@@ -2,21 +2,23 @@ import argparse
 import sys
 from pathlib import Path
 
-from cumulatecells.library import CELLS
+from cumulatecells.library import CELLS, VARIANTS
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cumulatecells.build")
     parser.add_argument("--out", default="build")
-    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--variants", action="store_true", help="build the primitive variants instead")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all of the set)")
     args = parser.parse_args(argv)
-    names = args.cells or list(CELLS)
-    unknown = [name for name in names if name not in CELLS]
+    cells = VARIANTS if args.variants else CELLS
+    names = args.cells or list(cells)
+    unknown = [name for name in names if name not in cells]
     if unknown:
         parser.error(f"unknown cells: {', '.join(unknown)}")
     out = Path(args.out)
     for name in names:
-        cell = CELLS[name]()
+        cell = cells[name]()
         cell.write_gds(out / f"{name}.gds")
         cell.write_spice(out / f"{name}.spice")
         x0, y0, x1, y1 = cell.bbox

@@ -85,14 +85,22 @@ def diff_pair(kind, w, l, fingers, pattern="ABBA", dummies=True, name=None):
     row, strips = _with_dummies(row, strips, dummies)
     cell = Cell(name or _name("diff_pair", kind, w, l, f"f{fingers}", pattern, "d" if dummies else "n"),
                 ["DA", "DB", "GA", "GB", "S", "B"])
-    build_row(cell, kind, w, l, row, strips, top=["DA", "DB", "GA"], bottom=["S", "GB"], bulk="B")
+    build_row(cell, kind, w, l, row, strips, top=["DB", "DA", "GA"], bottom=["S", "GB"], bulk="B",
+              balance=[("DA", "DB")])
     return cell
 
 
-def _interleave(ratio):
-    keys = [((index + 0.5) / ratio[0], 0, "R") for index in range(ratio[0])]
-    keys += [((index + 0.5) / ratio[1], 1, "O") for index in range(ratio[1])]
+def _spread(reference, output):
+    keys = [((index + 0.5) / reference, 0, "R") for index in range(reference)]
+    keys += [((index + 0.5) / output, 1, "O") for index in range(output)]
     return [unit for _, _, unit in sorted(keys)]
+
+
+def _interleave(ratio):
+    # mirror symmetric about the middle; only two odd counts leave an unpaired R O at the centre
+    half = _spread(ratio[0] // 2, ratio[1] // 2)
+    middle = ["R"] * (ratio[0] % 2) + ["O"] * (ratio[1] % 2)
+    return half + middle + half[::-1]
 
 
 def mirror(kind, w, l, ratio=(1, 1), dummies=True, name=None):

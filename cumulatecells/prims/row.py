@@ -49,11 +49,12 @@ def _contacts(length, size, pitch, end):
     return [round(start + index * pitch, 6) for index in range(count)]
 
 
-def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk):
+def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balance=()):
     """Draw the row into cell and append its transistors to cell.devices.
 
     fingers: Finger per gate, strips: net per strip (len(fingers) + 1),
-    top and bottom: nets whose tracks run above and below the row, inner first.
+    top and bottom: nets whose tracks run above and below the row, inner first,
+    balance: groups of strip nets whose stubs all run to the farthest track of the group.
     """
     device = tech.DEVICES[kind]
     if len(strips) != len(fingers) + 1:
@@ -155,20 +156,31 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk):
     for index, net in enumerate(bottom):
         track_y[net] = tech.snap(base - index * TRACK_PITCH - TRACK / 2)
 
-    def stub(center, y_from, net):
+    # equal stub lengths for the nets of a balanced group
+    stub_end = dict(track_y)
+    for group in balance:
+        ends = [track_y[net] for net in group]
+        far = max(ends) if side[group[0]] == "top" else min(ends)
+        for net in group:
+            if side[net] != side[group[0]]:
+                raise LayoutError(f"balanced nets {', '.join(group)} are not on one side")
+            stub_end[net] = far
+
+    def stub(center, y_from, net, end=None):
         via_y = track_y[net]
+        end = via_y if end is None else end
         reach = VIA / 2 + STUB_END
         if via_y > y_from:
-            cell.box("met1", center - STUB / 2, y_from, center + STUB / 2, via_y + reach)
+            cell.box("met1", center - STUB / 2, y_from, center + STUB / 2, end + reach)
         else:
-            cell.box("met1", center - STUB / 2, via_y - reach, center + STUB / 2, y_from)
+            cell.box("met1", center - STUB / 2, end - reach, center + STUB / 2, y_from)
         cell.box("via", center - VIA / 2, via_y - VIA / 2, center + VIA / 2, via_y + VIA / 2)
 
     for center, net in zip(columns, strips):
         if side[net] == "top":
-            stub(center, stub_low, net)
+            stub(center, stub_low, net, stub_end[net])
         else:
-            stub(center, stub_high, net)
+            stub(center, stub_high, net, stub_end[net])
 
     npc = {"top": [], "bottom": []}
     for net, (y0, y1) in bars.items():

@@ -20,7 +20,7 @@ The tools that the project needs are on the PATH of the machine, with the proces
 | Magic, netgen, ngspice | run by `signoff` |
 | python3 with pip | the package and its tests |
 
-`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts, runs `make test` and the whole `signoff run`, prints `signoff/pending` and its own wall time, and fails when signoff fails.
+`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts, runs `make test`, the whole `signoff run` and `make sweep`, prints `signoff/pending` and its own wall time, and fails when signoff fails.
 
 ## Primitives
 
@@ -54,3 +54,4 @@ print(cell.bbox, sorted(cell.terminals))
 | `make test` | pytest |
 | `make signoff` | the whole `signoff run` |
 | `make images` | the cell pictures in doc/images/ |
+| `make sweep` | builds the primitive variants of `cumulatecells.library.VARIANTS` (least sizes, odd fingers, other patterns and ratios) into build/sweep/ and runs them through signoff's drc, lvs and pex only |
