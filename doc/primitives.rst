@@ -6,7 +6,7 @@ The primitives draw sky130A transistors with klayout.db in um on the 5 nm grid. 
 Row structure
 -------------
 
-A primitive is one row of fingers along x. Diffusion strips and gates alternate, and every strip carries one column of licon, an li1 strip, mcons and a met1 stub. Each stub runs up or down to the met2 track of its net, where it lands on a via. Drains and gates have their tracks above the row and the source below it, so a met1 stub crosses other tracks and the li1 gate straps without touching them.
+A primitive is one row of fingers along x. Diffusion strips and gates alternate, and every strip carries one column of licon, an li1 strip, mcons and a met1 stub. Each stub runs up or down to the met2 track of its net, where it lands on a via. Drains and gates have their tracks above the row and the source below it, so a met1 stub crosses other tracks and the li1 gate straps without touching them. The drain stubs of a pair all run up to the outer of the two drain tracks, so both drains carry the same met1 and each passes under the other's track.
 
 The gates of one net are joined by a poly bar above or below the diffusion, with a poly contact over every gate and an li1 strap over the contacts. A gate net with its own track reaches it through stubs in the columns whose strip stubs leave in the other direction. The gate bar of a mirror instead takes an mcon wherever a reference drain stub crosses it, which makes the diode connection.
 
@@ -24,7 +24,7 @@ Calls
    Devices A and B, each with ``fingers`` fingers, interleaved by ``pattern`` with a common source S. The pattern is tiled along the row, so ``fingers`` must be a multiple of twice the number of A in the pattern. Ports: DA DB GA GB S B.
 
 ``prims.mirror(kind, w, l, ratio=(1, 1), dummies=True, name=None)``
-   A reference of ``ratio[0]`` units, diode-connected at DIN, and an output of ``ratio[1]`` units at DOUT, with a common source S. The units are interleaved so that each device is spread evenly along the row. Ports: DIN DOUT S B.
+   A reference of ``ratio[0]`` units, diode-connected at DIN, and an output of ``ratio[1]`` units at DOUT, with a common source S. Half of each device's units are spread evenly over the left half of the row and mirrored into the right half, with an odd unit in the middle, so the two devices share a centroid unless both counts are odd. Ratio (1, 1) is drawn as reference then output, and (2, 2) as R O O R. Ports: DIN DOUT S B.
 
 ``prims.guard_ring(cell, tap="psub", net="B", name=None)``
    A closed tap ring 0.3 um outside the cell's bounding box, 0.34 um wide and strapped on li1 and met1, labelled ``net`` on met1. ``tap="psub"`` draws p+ tap for NMOS cells. ``tap="nwell"`` draws n+ tap in an n-well that covers the ring and the whole cell, for PMOS cells. The cell is placed as a subcell, and its terminals are drawn again and labelled in the ring's top cell, where signoff looks for them.
@@ -64,17 +64,17 @@ Signed-off cells
    * - cc_input_pair
      - ``guard_ring(diff_pair("nfet_01v8", w=4.0, l=1.0, fingers=4, pattern="ABBA", dummies=True), tap="psub")``
      - 14.87 by 9.43
-     - 20.2
+     - 20.3
    * - cc_load_mirror
      - ``guard_ring(mirror("pfet_01v8", w=2.0, l=2.0, ratio=(1, 1), dummies=True), tap="nwell")``
      - 15.97 by 6.62
      - 26.3
 
-The sizes and wiring capacitances are those of ``signoff run signoff/firing_comparator.toml -v`` at commit 729450b, which passed drc, lvs and pex for both cells.
+The sizes and wiring capacitances are those of ``signoff run signoff/firing_comparator.toml -v`` at commit cce4fcb, which passed drc, lvs and pex for both cells.
 
 .. figure:: images/cc_input_pair.png
 
-   cc_input_pair. DA, DB and GA run on met2 above the row, S and GB below it, inside the p+ ring.
+   cc_input_pair. DB, DA and GA run on met2 above the row, S and GB below it, inside the p+ ring.
 
 .. figure:: images/cc_load_mirror.png
 
