@@ -48,6 +48,7 @@ def test_intact_pair_passes(tmp_path):
     report = check.check(_write(cc_input_pair(), tmp_path))
     assert report.passed, report.failures
     assert "closed p+ ring around the pair" in report.notes
+    assert "row 1: 8 fingers between dummies shorted to S" in report.notes
 
 
 def test_ring_gap_of_10nm_fails(tmp_path):
