@@ -2,7 +2,7 @@ import math
 import numbers
 
 from cumulatecells import tech
-from cumulatecells.prims.cell import Cell, LayoutError, Terminal, Transistor
+from cumulatecells.prims.cell import Cell, LayoutError, Terminal, Transistor, _key
 from cumulatecells.prims.row import Finger, build_row
 from cumulatecells.prims.ring import guard_ring
 
@@ -34,7 +34,6 @@ def _count(name, value, least=1):
 
 
 def _name(base, kind, w, l, *rest):
-    from cumulatecells.prims.cell import _key
     parts = [base, kind, "w" + _key(w), "l" + _key(l)] + [str(part) for part in rest]
     return "_".join(parts)
 

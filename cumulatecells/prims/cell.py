@@ -75,8 +75,7 @@ class Cell:
         self.top.shapes(self.layer(layer)).insert(kdb.DBox(x0, y0, x1, y1))
         return (x0, y0, x1, y1)
 
-    def label(self, name, layer, box):
-        metal = layer
+    def label(self, name, metal, box):
         x0, y0, x1, y1 = box
         self.top.shapes(self.layer(f"{metal}_pin")).insert(kdb.DBox(x0, y0, x1, y1))
         text = kdb.DText(name, kdb.DTrans((x0 + x1) / 2, (y0 + y1) / 2))

@@ -1,11 +1,4 @@
-"""One row of fingers with its contacts, gate bars and met2 tracks.
-
-Strips and gates alternate along x.  Every strip has a met1 stub that runs
-up or down to the met2 track of its net.  A gate net has a poly bar above or
-below the diffusion with an li strap, and reaches its own track through a
-stub in a column whose strip stub leaves in the other direction.  Dummy gates
-are tied on li to the outer strip below the row.
-"""
+"""One row of fingers with its contacts, gate bars, dummy ties and met2 tracks."""
 
 from dataclasses import dataclass
 
