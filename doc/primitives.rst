@@ -85,4 +85,4 @@ The pictures are drawn from the built GDS by ``make images`` (doc/images/draw.py
 Layout check
 ------------
 
-``make check-layout`` runs ``python -m cumulatecells.checks.layout build/cc_input_pair.gds``. It finds every cell whose name begins with ``diff_pair`` below the top cell and extracts the nets of the flattened layout with KLayout's netlist extractor. It fails when no pair is found, when no tap ring encloses the pair's diffusion in a hole, when that ring is not p+ tap all round, or when a row does not begin and end on the common source with a dummy whose gate and both strips are on that net. The common source is the net of the first strip that lies between gates of two different nets. A missing, unreadable or truncated file is a failure.
+``make check-layout`` runs ``python -m cumulatecells.checks.layout build/cc_input_pair.gds``. It finds every cell whose name begins with ``diff_pair`` below the top cell and extracts the nets of the flattened layout with KLayout's netlist extractor. The pair's own ring is the smallest merged tap shape whose bounding box holds the pair's diffusion, so an outer ring cannot stand in for an open inner one. The check fails when no pair is found, when no tap reaches round the pair, when that ring has no hole around the pair's diffusion, when it is not p+ tap all round, or when a row does not begin and end on the common source with a dummy whose gate and both strips are on that net. The common source is the net of the first strip that lies between gates of two different nets and is on neither. A missing, unreadable or truncated file is a failure.

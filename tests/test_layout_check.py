@@ -152,3 +152,28 @@ def test_command_line_exit_codes(tmp_path, capsys):
     assert check.main([str(tmp_path / "absent.gds")]) == 1
     assert check.main([str(good), "--cell", "nocell"]) == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+def _open_ring_pair():
+    cell = cc_input_pair()
+    layer = cell.layer("tap")
+    shapes = cell.top.shapes(layer)
+    right = max(shapes.each(), key=lambda shape: shape.bbox().left)
+    shapes.erase(right)
+    return cell
+
+
+def test_outer_ring_does_not_hide_an_open_pair_ring(tmp_path):
+    outer = prims.guard_ring(_open_ring_pair(), "psub", name="outer_closed")
+    assert "not closed" in _fail_text(check.check(_write(outer, tmp_path)))
+
+
+def test_open_pair_ring_alone_fails(tmp_path):
+    assert "not closed" in _fail_text(check.check(_write(_open_ring_pair(), tmp_path, "open_ring")))
+
+
+def test_closed_pair_ring_inside_a_ring_without_p_implant_passes(tmp_path):
+    outer = prims.guard_ring(cc_input_pair(), "psub", name="outer_bare")
+    outer.top.shapes(outer.layer("psdm")).clear()
+    report = check.check(_write(outer, tmp_path))
+    assert report.passed, report.failures

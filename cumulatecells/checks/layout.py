@@ -88,20 +88,24 @@ def _point_inside(polygon):
 
 
 def _ring(report, tap, psdm, pair_box):
+    # the innermost tap shape around the pair is its own ring, so an outer ring cannot stand in for it
     if tap.is_empty():
         report.failures.append("no guard ring found: the layout has no tap")
         return
+    around = [polygon for polygon in tap.merged().each() if pair_box.inside(polygon.bbox())]
+    if not around:
+        report.failures.append("no guard ring found: no tap reaches round the pair")
+        return
+    ring = min(around, key=lambda polygon: polygon.bbox().area())
     target = kdb.Region(pair_box)
-    for polygon in tap.merged().each():
-        for index in range(polygon.holes()):
-            hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(index))))
-            if (target - hole).is_empty():
-                if not (kdb.Region(polygon) - psdm).is_empty():
-                    report.failures.append("the ring around the pair is not p+ tap all round")
-                else:
-                    report.notes.append("closed p+ ring around the pair")
-                return
-    report.failures.append("the guard ring around the pair is not closed")
+    closed = any((target - kdb.Region(kdb.Polygon(list(ring.each_point_hole(index))))).is_empty()
+                 for index in range(ring.holes()))
+    if not closed:
+        report.failures.append("the guard ring around the pair is not closed")
+    elif not (kdb.Region(ring) - psdm).is_empty():
+        report.failures.append("the ring around the pair is not p+ tap all round")
+    else:
+        report.notes.append("closed p+ ring around the pair")
 
 
 class _Nets:
