@@ -96,7 +96,7 @@ def _spread(reference, output):
 
 
 def _interleave(ratio):
-    # mirror symmetric about the middle; only two odd counts leave an unpaired R O at the centre
+    # symmetric about the middle of the row, except that two odd counts leave R O unpaired there
     half = _spread(ratio[0] // 2, ratio[1] // 2)
     middle = ["R"] * (ratio[0] % 2) + ["O"] * (ratio[1] % 2)
     return half + middle + half[::-1]
