@@ -17,23 +17,26 @@ CELLS = {
 }
 
 
+# corner cases of the primitives: least sizes, odd fingers, other patterns and ratios
+_VARIANTS = [
+    ("pv_nmos_least", lambda: prims.mos("nfet_01v8", 0.42, 0.15, 1, False), "psub"),
+    ("pv_nmos_one", lambda: prims.mos("nfet_01v8", 0.5, 0.15, 1, True), "psub"),
+    ("pv_nmos_odd", lambda: prims.mos("nfet_01v8", 1.0, 0.5, 3, True), "psub"),
+    ("pv_nmos_wide", lambda: prims.mos("nfet_01v8", 10.0, 0.15, 2, True), "psub"),
+    ("pv_pmos_least", lambda: prims.mos("pfet_01v8", 0.42, 0.15, 2, True), "nwell"),
+    ("pv_npair_ab", lambda: prims.diff_pair("nfet_01v8", 0.42, 0.15, 2, "AB", True), "psub"),
+    ("pv_npair_baab", lambda: prims.diff_pair("nfet_01v8", 1.0, 0.15, 4, "BAAB", True), "psub"),
+    ("pv_npair_plain", lambda: prims.diff_pair("nfet_01v8", 1.0, 0.3, 2, "AB", False), "psub"),
+    ("pv_ppair_abba", lambda: prims.diff_pair("pfet_01v8", 2.0, 0.5, 8, "ABBA", True), "nwell"),
+    ("pv_pmirror_1x2", lambda: prims.mirror("pfet_01v8", 0.42, 0.15, (1, 2), True), "nwell"),
+    ("pv_pmirror_long", lambda: prims.mirror("pfet_01v8", 1.0, 8.0, (2, 2), True), "nwell"),
+    ("pv_nmirror_2x3", lambda: prims.mirror("nfet_01v8", 1.5, 1.0, (2, 3), True), "psub"),
+    ("pv_nmirror_1x8", lambda: prims.mirror("nfet_01v8", 0.5, 0.2, (1, 8), False), "psub"),
+]
+
+
 def _ringed(name, make, tap):
     return lambda: prims.guard_ring(make(), tap=tap, name=name)
 
 
-# corner cases of the primitives: least sizes, odd fingers, other patterns and ratios
-VARIANTS = {
-    "pv_nmos_least": _ringed("pv_nmos_least", lambda: prims.mos("nfet_01v8", 0.42, 0.15, 1, False), "psub"),
-    "pv_nmos_one": _ringed("pv_nmos_one", lambda: prims.mos("nfet_01v8", 0.5, 0.15, 1, True), "psub"),
-    "pv_nmos_odd": _ringed("pv_nmos_odd", lambda: prims.mos("nfet_01v8", 1.0, 0.5, 3, True), "psub"),
-    "pv_nmos_wide": _ringed("pv_nmos_wide", lambda: prims.mos("nfet_01v8", 10.0, 0.15, 2, True), "psub"),
-    "pv_pmos_least": _ringed("pv_pmos_least", lambda: prims.mos("pfet_01v8", 0.42, 0.15, 2, True), "nwell"),
-    "pv_npair_ab": _ringed("pv_npair_ab", lambda: prims.diff_pair("nfet_01v8", 0.42, 0.15, 2, "AB", True), "psub"),
-    "pv_npair_baab": _ringed("pv_npair_baab", lambda: prims.diff_pair("nfet_01v8", 1.0, 0.15, 4, "BAAB", True), "psub"),
-    "pv_npair_plain": _ringed("pv_npair_plain", lambda: prims.diff_pair("nfet_01v8", 1.0, 0.3, 2, "AB", False), "psub"),
-    "pv_ppair_abba": _ringed("pv_ppair_abba", lambda: prims.diff_pair("pfet_01v8", 2.0, 0.5, 8, "ABBA", True), "nwell"),
-    "pv_pmirror_1x2": _ringed("pv_pmirror_1x2", lambda: prims.mirror("pfet_01v8", 0.42, 0.15, (1, 2), True), "nwell"),
-    "pv_pmirror_long": _ringed("pv_pmirror_long", lambda: prims.mirror("pfet_01v8", 1.0, 8.0, (2, 2), True), "nwell"),
-    "pv_nmirror_2x3": _ringed("pv_nmirror_2x3", lambda: prims.mirror("nfet_01v8", 1.5, 1.0, (2, 3), True), "psub"),
-    "pv_nmirror_1x8": _ringed("pv_nmirror_1x8", lambda: prims.mirror("nfet_01v8", 0.5, 0.2, (1, 8), False), "psub"),
-}
+VARIANTS = {name: _ringed(name, make, tap) for name, make, tap in _VARIANTS}

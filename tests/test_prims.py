@@ -149,3 +149,11 @@ def test_input_pair_width_matches_hand_sum():
     ring = 0.125 + 0.3 + 0.34 + 0.125
     x0, y0, x1, y1 = cc_input_pair().bbox
     assert x1 - x0 == pytest.approx(row + 2 * ring, abs=1e-6)
+
+
+def test_sweep_configuration_lists_every_variant():
+    import tomllib
+    from pathlib import Path
+    from cumulatecells.library import VARIANTS
+    config = tomllib.loads((Path(__file__).parent.parent / "signoff/primitive_sweep.toml").read_text())
+    assert config["library"]["cells"] == list(VARIANTS)

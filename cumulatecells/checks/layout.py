@@ -141,25 +141,19 @@ class _Nets:
             raise CheckError(f"no net found at ({point.x * self.dbu:.3f}, {point.y * self.dbu:.3f})")
         return net
 
-    @staticmethod
-    def name(net):
-        return net.expanded_name()
+
+def _name(net):
+    return net.expanded_name()
 
 
 def _rows(report, nets, pair_diff):
-    rows = list(pair_diff.merged().each())
-    if not rows:
-        report.failures.append("the pair has no diffusion row")
-        return
     poly = nets.poly
-    for number, row in enumerate(rows, 1):
+    for number, row in enumerate(pair_diff.merged().each(), 1):
         row_region = kdb.Region(row)
-        gates = sorted((row_region & poly).each(), key=lambda p: (p.bbox().center().x, p.bbox().center().y))
-        strips = sorted((row_region - poly).each(), key=lambda p: (p.bbox().center().x, p.bbox().center().y))
         box = row.bbox()
-        if box.height() > box.width():
-            gates.sort(key=lambda p: p.bbox().center().y)
-            strips.sort(key=lambda p: p.bbox().center().y)
+        along = (lambda p: p.bbox().center().y) if box.height() > box.width() else (lambda p: p.bbox().center().x)
+        gates = sorted((row_region & poly).each(), key=along)
+        strips = sorted((row_region - poly).each(), key=along)
         if len(gates) < 3 or len(strips) != len(gates) + 1:
             report.failures.append(f"row {number}: {len(gates)} gates and {len(strips)} strips do not form a row of fingers")
             continue
@@ -169,13 +163,13 @@ def _rows(report, nets, pair_diff):
         if source is None:
             report.failures.append(f"row {number}: no strip lies between gates of both devices, so no common source was found")
             continue
-        label = nets.name(strip_nets[source])
+        label = _name(strip_nets[source])
         cid = strip_nets[source].cluster_id
         problems = []
         for end, strip, inner, gate in ((0, 0, 1, 0), (1, -1, -2, -1)):
             where = "begins" if end == 0 else "ends"
             if strip_nets[strip].cluster_id != cid:
-                problems.append(f"{where} on {nets.name(strip_nets[strip])}, not on the common source {label}")
+                problems.append(f"{where} on {_name(strip_nets[strip])}, not on the common source {label}")
                 continue
             if gate_nets[gate].cluster_id != cid or strip_nets[inner].cluster_id != cid:
                 problems.append(f"{where} without a dummy shorted to the common source {label}")

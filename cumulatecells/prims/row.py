@@ -152,16 +152,14 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
     # equal stub lengths for the nets of a balanced group
     stub_end = dict(track_y)
     for group in balance:
+        if len({side[net] for net in group}) != 1:
+            raise LayoutError(f"balanced nets {', '.join(group)} are not on one side")
         ends = [track_y[net] for net in group]
         far = max(ends) if side[group[0]] == "top" else min(ends)
-        for net in group:
-            if side[net] != side[group[0]]:
-                raise LayoutError(f"balanced nets {', '.join(group)} are not on one side")
-            stub_end[net] = far
+        stub_end.update({net: far for net in group})
 
-    def stub(center, y_from, net, end=None):
-        via_y = track_y[net]
-        end = via_y if end is None else end
+    def stub(center, y_from, net):
+        via_y, end = track_y[net], stub_end[net]
         reach = VIA / 2 + STUB_END
         if via_y > y_from:
             cell.box("met1", center - STUB / 2, y_from, center + STUB / 2, end + reach)
@@ -170,10 +168,7 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
         cell.box("via", center - VIA / 2, via_y - VIA / 2, center + VIA / 2, via_y + VIA / 2)
 
     for center, net in zip(columns, strips):
-        if side[net] == "top":
-            stub(center, stub_low, net, stub_end[net])
-        else:
-            stub(center, stub_high, net, stub_end[net])
+        stub(center, stub_low if side[net] == "top" else stub_high, net)
 
     npc = {"top": [], "bottom": []}
     for net, (y0, y1) in bars.items():

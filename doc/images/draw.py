@@ -18,8 +18,7 @@ def draw(gds, png, layer_properties):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.load_layout(str(gds), True)
-    if layer_properties and Path(layer_properties).is_file():
-        view.load_layer_props(str(layer_properties))
+    view.load_layer_props(str(layer_properties))
     view.max_hier()
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(0.5, 0.5)
     height = max(120, int(WIDTH * box.height() / box.width()))
@@ -38,6 +37,9 @@ def main(argv):
         print("PDK_ROOT is not set")
         return 1
     layer_properties = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if not layer_properties.is_file():
+        print(f"{layer_properties}: no such file")
+        return 1
     for cell in cells:
         gds = build / f"{cell}.gds"
         if not gds.is_file():
