@@ -3,9 +3,9 @@ PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := cc_input_pair cc_load_mirror
 
-.PHONY: all setup layout drc lvs pex check-layout test signoff images sweep clean
+.PHONY: all setup layout netlist drc lvs pex check-layout test signoff images sweep clean
 
-all: layout
+all: layout netlist
 
 # installs only where the package or its dependencies are missing, so a copy of the tree reuses them
 setup:
@@ -14,6 +14,10 @@ setup:
 
 layout: setup
 	$(PY) -m cumulatecells.build --out build $(CELLS)
+
+# sizes are written into the schematic first, then xschem netlists it with the kit's xschemrc
+netlist: setup
+	$(PY) -m cumulatecells.build --netlist --out build/netlist
 
 drc: layout
 	signoff run $(CONFIG) --only drc
@@ -30,7 +34,7 @@ check-layout: layout
 test: setup
 	$(PY) -m pytest -q
 
-signoff: layout
+signoff: layout netlist
 	signoff run $(CONFIG)
 
 images: layout

@@ -2,15 +2,31 @@ import argparse
 import sys
 from pathlib import Path
 
+from cumulatecells.blocks.firing_comparator import run_xschem, sizes
 from cumulatecells.library import CELLS, VARIANTS
+
+
+def netlists(out):
+    schematic = sizes.SCHEMATIC
+    text = schematic.read_text()
+    sized = sizes.write_attributes(text, sizes.derive())
+    if sized != text:
+        schematic.write_text(sized)
+        print(f"{schematic.name}: sizes written")
+    netlist = run_xschem(schematic, out)
+    print(f"{netlist}: {sum(line.startswith('X') for line in netlist.read_text().splitlines())} devices")
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cumulatecells.build")
     parser.add_argument("--out", default="build")
     parser.add_argument("--variants", action="store_true", help="build the primitive variants instead")
+    parser.add_argument("--netlist", action="store_true", help="size and netlist the block schematics instead")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all of the set)")
     args = parser.parse_args(argv)
+    if args.netlist:
+        return netlists(Path(args.out))
     cells = VARIANTS if args.variants else CELLS
     names = args.cells or list(cells)
     unknown = [name for name in names if name not in cells]

@@ -1,0 +1,33 @@
+* trip points of the firing comparator on a slow up-and-down ramp
+.param slope=2500
+.param vinn=0.9
+
+* supplies and meters
+vdd vdd 0 {vdd}
+vbs vbsup 0 {vdd}
+vmeas vdd vddb 0
+vib ibias_m ibias 0
+
+* bias reference
+XPD nd nd vbsup vbsup sky130_fd_pr__pfet_01v8 L=2 W=2
+ibref nd 0 1.25u
+XPO ibias_m nd vbsup vbsup sky130_fd_pr__pfet_01v8 L=2 W=2
+
+* 1 us at the bottom, then up and down at the slope
+ven en 0 {vdd}
+vinn inn 0 {vinn}
+vinp inp 0 pwl(0 {vinn-0.08} 1e-6 {vinn-0.08} {1e-6+0.16/slope} {vinn+0.08} {1e-6+0.32/slope} {vinn-0.08})
+
+xdut inp inn en ibias out vddb 0 firing_comparator
+cl out 0 50f
+
+* the ramp moves 0.02 mV in one maximum step, whatever the slope
+.tran 1n {1e-6+0.32/slope} 0 {2e-5/slope}
+
+.meas tran vtrip_up find v(inp) when v(out)='vdd/2' rise=1
+.meas tran vtrip_dn find v(inp) when v(out)='vdd/2' fall=1
+.meas tran trip_up_mv param='(vtrip_up-vinn)*1e3'
+.meas tran trip_dn_mv param='(vtrip_dn-vinn)*1e3'
+.meas tran offset_mv param='(trip_up_mv+trip_dn_mv)/2'
+.meas tran hyst_mv param='trip_up_mv-trip_dn_mv'
+.end

@@ -1,0 +1,211 @@
+"""Device sizes of the firing comparator, derived from the bias scale ibias.
+
+The IBIAS pin takes ibias / 8, one unit.  The preamp tail and the output
+tail are whole multiples of that unit, each decision copy is twice its preamp
+load, and the nominal point is u1 of the sizing study at ibias = 10 uA.  A
+device that carries bias current scales in width with ibias; where its group
+would fall below the least width, the group keeps the least width and grows
+in length instead, so every current density and every ratio stays as drawn.
+"""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+GRID = 0.005
+W_LEAST = 0.42
+L_LEAST = 0.15
+L_MODELLED = 20.0
+
+IBIAS_NOMINAL = 10e-6
+UNIT_DIVISOR = 8
+ACTIVE_CURRENT_ROW = 25e-6
+
+REFERENCE_UNITS = 1
+TAIL_UNITS = 4
+OUTPUT_TAIL_UNITS = 4
+COPY_RATIO = 2
+ALPHA = 1.4
+
+SCHEMATIC = Path(__file__).resolve().parents[3] / "schematic" / "firing_comparator.sch"
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    nf: int = 1
+    mult: int = 1
+    group: str = ""
+
+
+# point u1 at ibias = 10 uA; groups scale together so ratios hold
+_NOMINAL = [
+    # bias
+    Device("MREF", "nfet_01v8", 1.0, 2.0, mult=REFERENCE_UNITS, group="unit"),
+    Device("MSWR", "nfet_01v8", 1.0, 0.15),
+    Device("MCLB", "nfet_01v8", 0.42, 0.15),
+    Device("MENN", "nfet_01v8", 0.42, 0.15),
+    Device("MENP", "pfet_01v8", 0.84, 0.15),
+    # preamp
+    Device("MINP", "nfet_01v8", 8.0, 1.0, nf=2, group="pair"),
+    Device("MINN", "nfet_01v8", 8.0, 1.0, nf=2, group="pair"),
+    Device("MTAIL", "nfet_01v8", 1.0, 2.0, mult=TAIL_UNITS, group="unit"),
+    Device("MLP", "pfet_01v8", 1.2, 1.25, group="load"),
+    Device("MLN", "pfet_01v8", 1.2, 1.25, group="load"),
+    Device("MUP1", "pfet_01v8", 0.42, 0.15),
+    Device("MUP2", "pfet_01v8", 0.42, 0.15),
+    # decision
+    Device("MCPX", "pfet_01v8", 1.2, 1.25, mult=COPY_RATIO, group="load"),
+    Device("MCPY", "pfet_01v8", 1.2, 1.25, mult=COPY_RATIO, group="load"),
+    Device("MDX", "nfet_01v8", 0.42, 1.25, group="decision"),
+    Device("MDY", "nfet_01v8", 0.42, 1.25, group="decision"),
+    Device("MKX", "nfet_01v8", 0.42 * ALPHA, 1.25, group="decision"),
+    Device("MKY", "nfet_01v8", 0.42 * ALPHA, 1.25, group="decision"),
+    Device("MCLX", "nfet_01v8", 0.42, 0.15),
+    Device("MCLY", "nfet_01v8", 0.42, 0.15),
+    # output stage
+    Device("MOX", "nfet_01v8", 0.84, 0.5, group="output"),
+    Device("MOY", "nfet_01v8", 0.84, 0.5, group="output"),
+    Device("MTO", "nfet_01v8", 1.0, 2.0, mult=OUTPUT_TAIL_UNITS, group="unit"),
+    Device("MPM", "pfet_01v8", 0.42, 0.15, group="output_mirror"),
+    Device("MPZ", "pfet_01v8", 0.42, 0.15, group="output_mirror"),
+    Device("MUPM", "pfet_01v8", 0.42, 0.15),
+    Device("MCLZ", "nfet_01v8", 0.42, 0.15),
+    # driver; the last pmos is off with full vds while disabled, so it is 0.25 um long
+    Device("MI1N", "nfet_01v8", 0.42, 0.15),
+    Device("MI1P", "pfet_01v8", 0.84, 0.15),
+    Device("MI2N", "nfet_01v8", 1.0, 0.15),
+    Device("MI2P", "pfet_01v8", 2.0, 0.25),
+]
+
+
+def _snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def check_ibias(ibias):
+    try:
+        value = float(ibias)
+    except (TypeError, ValueError):
+        raise SizingError(f"ibias = {ibias!r} is not a number") from None
+    if isinstance(ibias, bool) or not math.isfinite(value):
+        raise SizingError(f"ibias = {ibias!r} is not a finite number")
+    if value <= 0:
+        raise SizingError(f"ibias = {ibias!r} must be a positive current in A")
+    budget = active_current(value)
+    if budget > ACTIVE_CURRENT_ROW:
+        raise SizingError(
+            f"ibias = {ibias!r} draws {budget * 1e6:.2f} uA by its budget, over the "
+            f"{ACTIVE_CURRENT_ROW * 1e6:.0f} uA active-current row")
+    return value
+
+
+def unit_current(ibias):
+    return ibias / UNIT_DIVISOR
+
+
+def active_current(ibias):
+    units = REFERENCE_UNITS + TAIL_UNITS + COPY_RATIO * TAIL_UNITS + OUTPUT_TAIL_UNITS
+    return units * unit_current(ibias)
+
+
+def derive(ibias=IBIAS_NOMINAL):
+    ibias = check_ibias(ibias)
+    scale = ibias / IBIAS_NOMINAL
+    stretch = {}
+    for device in _NOMINAL:
+        if device.group:
+            need = W_LEAST / (device.w / device.nf * scale)
+            stretch[device.group] = max(stretch.get(device.group, 1.0), need)
+    sizes = {}
+    for device in _NOMINAL:
+        if not device.group:
+            sizes[device.name] = device
+            continue
+        factor = stretch[device.group]
+        w = _snap(device.w * scale * factor)
+        l = _snap(device.l * factor)
+        if l > L_MODELLED:
+            raise SizingError(
+                f"ibias = {ibias!r} needs {device.name} at L = {l:g} um, past the "
+                f"{L_MODELLED:g} um that the kit's models cover")
+        sizes[device.name] = replace(device, w=w, l=l)
+    return sizes
+
+
+# schematic attributes
+
+_INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]*)\}[^{]*\{(?P<body>[^}]*)\}", re.M)
+_ATTRIBUTES = ("W", "L", "nf", "mult")
+
+
+def _text(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def write_attributes(schematic_text, sizes):
+    seen = set()
+
+    def sized(match):
+        body = match.group("body")
+        name = re.search(r"\bname=(\S+)", body)
+        if not name or not match.group("symbol").startswith("sky130_fd_pr/"):
+            return match.group(0)
+        name = name.group(1)
+        if name not in sizes:
+            raise SizingError(f"schematic device {name} has no size")
+        seen.add(name)
+        device = sizes[name]
+        values = {"W": _text(device.w), "L": _text(device.l), "nf": str(device.nf),
+                  "mult": str(device.mult)}
+        for key in _ATTRIBUTES:
+            body, count = re.subn(rf"(?<![\w]){key}=\S+", f"{key}={values[key]}", body)
+            if count != 1:
+                raise SizingError(f"schematic device {name} has {count} {key}= attributes")
+        model = re.search(r"\bmodel=(\S+)", body)
+        if not model or model.group(1) != device.model:
+            raise SizingError(f"schematic device {name} is not a {device.model}")
+        start, end = match.span("body")
+        return match.group(0)[:start - match.start()] + body + match.group(0)[end - match.start():]
+
+    text = _INSTANCE.sub(sized, schematic_text)
+    missing = sorted(set(sizes) - seen)
+    if missing:
+        raise SizingError(f"devices missing from the schematic: {', '.join(missing)}")
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m cumulatecells.blocks.firing_comparator.sizes")
+    parser.add_argument("--ibias", type=float, default=IBIAS_NOMINAL)
+    parser.add_argument("--write", type=Path, metavar="SCH", help="write the sizes into this schematic")
+    parser.add_argument("--out", type=Path, help="write the sized schematic here instead of in place")
+    args = parser.parse_args(argv)
+    try:
+        sizes = derive(args.ibias)
+        if args.write:
+            text = write_attributes(args.write.read_text(), sizes)
+            (args.out or args.write).write_text(text)
+    except (SizingError, OSError) as error:
+        print(f"sizes: {error}", file=sys.stderr)
+        return 1
+    print(f"ibias {args.ibias * 1e6:g} uA, unit {unit_current(args.ibias) * 1e6:g} uA, "
+          f"budget {active_current(args.ibias) * 1e6:.2f} uA")
+    for device in sizes.values():
+        print(f"{device.name:6} {device.model:10} W={_text(device.w):>6} L={_text(device.l):>5} "
+              f"nf={device.nf} mult={device.mult}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The architecture of the firing comparator went through one design review before any design work began. The review worked from the requirements and *cumulatecells architecture* alone, by reading and hand calculation, and its findings are R1 to R10 of *Design review of the firing comparator plan*. Findings R11 to R17 came later, from schematic sketches of the comparator run at the ten corners and with 40 mismatch samples at tt_cold and tt_hot, and from a second look at the changed architecture (section "Found after the review"). Each finding was fixed in the architecture, and no requirement was eased. Findings N1 to N5 of the same document belong to the blocks of the next release and are not listed here.
+
+The fixes are described in *cumulatecells architecture*, sections Firing comparator, Sizing, Starting point, Views and flow, Own checks, Faults and CI. The table below gives each fix as the project now carries it, which is not always the first fix written against the finding, because later findings changed the sizing.
+
+Findings
+--------
+
+The last column names the bench row, check or run in the project that covers each finding. A specification row named there runs in every signoff run, and whether it passes is recorded in signoff's report and in signoff/pending, not here. A test or run that does not exist yet is listed as open. Most of these wait for the block layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 27 8 31 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An ABBA pattern tiled on a common source ends each row on a drain of A, so no dummy can be shorted and LVS fails on the pair, the mirrors and the block. Drain A also sees more strips than drain B.
+     - high
+     - Each pattern letter and each mirror unit is two fingers on a shared drain, so every row begins and ends on a source strip. The dummies are tied to that source net.
+     - signoff's lvs of the central cells cc_input_pair and cc_load_mirror, and the row-end test of the layout check (cumulatecells/checks/layout.py, ``make check-layout``). Open: LVS of the block layout.
+   * - R2
+     - At 50 mV overdrive the chain is slew limited and the hysteresis takes part of the overdrive current, so with a 4 uA tail the hand estimate at tt_hot after extraction is 11 to 16 ns. The latch formula alone predicts 2 to 3 ns, so the sizing comparison would fail as well.
+     - high
+     - IBIAS takes ibias / 8 as one bias unit, and the sizing script models the delay node by node along the chain. The decision devices are placed next to the copies, and the self-biased output buffer is the fallback if the extracted delay exceeds 9 ns.
+     - The delay_rise and delay_fall rows at all ten corners on the schematic (benches/delay.sp), in every signoff run. Open: the delay rows after extraction and the sizing comparison of delay.
+   * - R3
+     - The spread of VH is twice the decision pairs' share of the offset, so with alpha at 1.25 the least of 40 samples at tt_cold falls under 5 mV in 40 to 60% of draws.
+     - high
+     - The decision devices have a long channel and alpha is 1.40. The sizing keeps VH at tt_cold less 3.5 sigma_VH above 5 mV, and VH at tt_hot plus 3.5 sigma_VH below 40 mV.
+     - The hysteresis_mismatch row over 40 samples at tt_cold and tt_hot on the schematic (benches/ramp.sp), in every signoff run. Open: the sizing comparison of sigma_VH against the 500-sample run.
+   * - R4
+     - A 20 mV/us ramp trips at a fold where the lag grows as the excess input shrinks, so each trip reads 0.4 to 2 mV late and VH 1 to 4 mV high. A 50 mV span misses the upper trip of the half-width and doubled-ratio copies, so those faults void the run instead of failing their rows.
+     - high
+     - The ramp spans -80 to +80 mV around INN. Its slope is set where ramps at s and s/4 agree within 0.2 mV at tt_cold and ff_hot (near 2.5 mV/us), and that run is recorded.
+     - The span in benches/ramp.sp and the convergence run recorded in doc/benches.rst. Open: the half_width_input and doubled_cross_ratio faults.
+   * - R5
+     - With the enable switch in the diode's source and the clamp on the pin, the bench mirror drives its current into the clamp while EN is low, so the disabled current reads microamps and enable_left_on cannot fail the row. A bench mirror on the block's VDD source also adds its diode branch to every supply figure.
+     - high
+     - The bias chain runs from the pin through the enable switch to the diode's drain and gate (the bias line) and on to VSS, and only the bias line is clamped (schematic/firing_comparator.sch). The supply bench measures the VDD and IBIAS pins through 0 V sources, runs the bench mirror's diode from a supply of its own and prints V(IBIAS) while disabled.
+     - The disabled_current row at every corner on the schematic, in every signoff run. Open: the enable_left_on fault.
+   * - R6
+     - X and Y keep the decision state through a short disable, so a comparator enabled again 100 ns after a firing can fire again with INP below INN.
+     - high
+     - X and Y are clamped to VSS while EN is low. The wakeup bench adds the re-enable sequence.
+     - The wakeup_quiet row at every corner on the schematic, in every signoff run.
+   * - R7
+     - A locked wildcard row ``firing_comparator:*`` stays legal while anything under it fails, so a met delay row that a routing change moves from 9.5 to 10.4 ns leaves the verdict open and CI green.
+     - high
+     - The wildcard is replaced by one pending row for each open item of the specification.
+     - signoff/pending, which names each open item of firing_comparator on a row of its own.
+   * - R8
+     - At INN 0.4 V the NMOS pair carries tens of nA at the cold corners, so .meas finds no crossing in a 10 ns window and the run is voided. In a shared icmr deck the 1.2 V figure would be lost with it.
+     - high
+     - icmr_low and icmr_high are separate decks, and icmr_low runs for 10 us with its own measures in may_fail. The kit's .lib section fs is taken as the slow NMOS.
+     - The separate icmr_low and icmr_high decks, both stretch rows.
+   * - R9
+     - In a fresh clone with an empty HOME the own checks can run before their inputs exist, and a NaN or a missing ring compares false and passes. Without the kit's xschemrc and ``$HOME/.xschem``, xschem netlists nothing or writes elsewhere, which leaves LVS on a stale committed netlist.
+     - high
+     - xschem netlists with the kit's xschemrc into build/netlist, and the committed copy is compared with that build. An absent, NaN or unfound value fails an own check, and .ci/run creates ``$HOME/.xschem`` and must pass in a fresh clone with an empty HOME.
+     - The ``[[rebuilt]]`` entry for netlist/firing_comparator.spice in signoff/firing_comparator.toml, and .ci/run in a fresh clone with an empty HOME. Open: the crossing finder and the sizing comparison.
+   * - R10
+     - About 330 ngspice runs (the corner benches, 40 samples at three typical corners and the offset fault repeating them) fit in 60 minutes on 2 cores only if a ramp run takes 8 s or less.
+     - medium
+     - The typical corner at 27 C is left out of the lock, because the specification names -40 and 85 C only, so mismatch runs at tt_cold and tt_hot. A ramp run is kept near 10 s, and the 27 C column comes from a study outside CI.
+     - .ci/run prints its wall time. Open: the figure on 2 cores, to be recorded once the block layout exists.
+   * - R11
+     - The first point (a 10 uA tail, 1:1 copies, loads of 2 um by 2 um) gave 14.6 ns, 26.3 uA and sigma_VH of 6.9 and 8.0 mV, so delay_rise, active_current and hysteresis_mismatch fail. No point met sigma_VH of 2.5 mV with 6 ns at tt, because matching area on the decision devices loads X and Y.
+     - high
+     - The tail is 4 units of ibias / 8, each copy is two load units, and the decision devices have the least width and a long channel. The targets are 8 ns at the worst corner and VH inside the hysteresis row by 3.5 sigma_VH, and the project's benches remeasure the starting point and its neighbours before a point is chosen.
+     - The delay, active_current, hysteresis_mismatch and offset rows on the schematic, in every signoff run. Open: the same rows after extraction, the 500-sample run and the trade table in doc/sizing.rst.
+   * - R12
+     - The starting point j1, remeasured with fixed seeds, gave an offset of 14.6 mV at -40 C, only 0.4 mV inside the row and over the 12.5 mV target. A sigma from 40 samples may be 28% low, so the offset row can fail in the 500-sample run.
+     - high
+     - Loads and copies have a long channel, because their mismatch referred to the input falls as 1/L, and the decision devices are 1.25 um long with alpha at 1.40. The offset target of 12.5 mV stands until the 500-sample run.
+     - The offset and hysteresis_mismatch rows over 40 samples on the schematic, in every signoff run. Open: the same rows after extraction, the 500-sample run and the trade table in doc/sizing.rst.
+   * - R13
+     - With the enable devices added, s1m drew 69.7 nA at ff_hot while disabled, over the 50 nA row. 66 nA of it went through the last inverter's PMOS (2 um at 0.15 um), which is off with full VDS while OUT is held low.
+     - high
+     - The last inverter's PMOS is 0.25 um long (cumulatecells/blocks/firing_comparator/sizes.py). A PMOS that is off with full VDS while EN is low is either at least 0.25 um long or of the least width.
+     - The disabled_current row at every corner on the schematic, in every signoff run. Open: the same row after extraction and the enable_left_on fault.
+   * - R14
+     - At VDD 1.62 V, s1m with its enable devices stops switching at six of the ten corners. Its narrow, long loads take so much VSG that the input pair and the tail leave saturation.
+     - high
+     - Loads and copies are 1.2 um by 1.25 um, which keeps the block switching at every corner at 1.62 V. The offset target is then missed by 0.2 mV, and the trade study is to recover it.
+     - Open: the crossings study at 1.62 V and the trade table in doc/sizing.rst.
+   * - R15
+     - With INP fully steered (INN + 0.2 V, or 1.4 V as in the step bench) and OUT high, t1 draws 25.3 to 25.7 uA at ff_hot, over the active row, because the output NMOS copies the whole decision current of X. The worst current had been read at INN + 50 mV only.
+     - high
+     - The output stage sits on a 4-unit tail of its own from the bias line, with output NMOS of 0.84 um by 0.5 um (sizes.py). The supply bench prints the active current with INP at INN +/- 50 mV and at 0.4 V and 1.4 V.
+     - The active_current row with these input cases at every corner on the schematic, in every signoff run.
+   * - R16
+     - The sketch netlists had no junction areas. With them t1 gives 8.20 ns at ss_hot, over the 8 ns target, and 2 or 3 fF of wiring on each of P1, P2, X, Y, M, Z and ZB raise it to 9.65 and 10.39 ns, over the row.
+     - high
+     - Every trade-table figure comes from netlists with junction areas, and the floorplan keeps each of those seven nodes near 1.5 fF of wiring. The fallback output buffer is started if the extracted delay exceeds 9 ns.
+     - netlist/firing_comparator.spice carries the ad, as, pd and ps that the kit's xschem symbols write. Open: the delay rows after extraction and the node capacitances in a layout document.
+   * - R17
+     - At sf_cold, t1 finds no crossing at any supply below 1.62 V, and u1 stops switching at sf_cold and sf_hot at 1.5 V. The next release's reset window of 1.45 to 1.60 V was derived at ss_cold alone, so a tile released at 1.50 V could hold a comparator that cannot fire for about 55 us.
+     - high for the next release
+     - The lowest supply at which the block still switches at 50 mV overdrive, at every corner, is a figure of the trade table. The release window and the por_release row of the tile are set from it before the tile is built.
+     - Open: the lowest switching supply in the trade table and the crossings study.

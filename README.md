@@ -1,6 +1,6 @@
 # cumulatecells
 
-cumulatecells is a Python library of SKY130 analog layout primitives, drawn with klayout.db, and of the blocks built from them for duty-cycled spiking front ends. The first block is the firing comparator of an integrate-and-fire neuron on sky130_fd_pr 1.8 V devices. Its central cells, the input pair `cc_input_pair` and the load mirror `cc_load_mirror`, are drawn, checked and extracted. The comparator itself is not built yet, and every item still open is listed in `signoff/pending`.
+cumulatecells is a Python library of SKY130 analog layout primitives, drawn with klayout.db, and of the blocks built from them for duty-cycled spiking front ends. The first block is the firing comparator of an integrate-and-fire neuron on sky130_fd_pr 1.8 V devices. Its central cells, the input pair `cc_input_pair` and the load mirror `cc_load_mirror`, are drawn, checked and extracted. The comparator's schematic, sizes and testbenches exist and signoff holds every row of its specification to the schematic. Its layout is not drawn yet, and every item still open is listed in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -9,7 +9,7 @@ On a fresh machine with the tools below, each command does its own set-up (it in
 | Command | What it does |
 | --- | --- |
 | `make signoff` | the main job: builds every layout and netlist from source and runs `signoff run signoff/firing_comparator.toml` |
-| `make test` | runs the tests of the primitives and of the layout check with pytest |
+| `make test` | runs the tests of the primitives, the comparator's sizes and the layout check with pytest |
 
 The tools that the project needs are on the PATH of the machine, with the process kit in `$PDK_ROOT` (sky130A):
 
@@ -18,9 +18,10 @@ The tools that the project needs are on the PATH of the machine, with the proces
 | `signoff` | the project's sign-off: DRC (KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, the specification rows, the faults and the lock. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. |
 | KLayout (Python module `klayout`) | all geometry, the layout check and the cell pictures |
 | Magic, netgen, ngspice | run by `signoff` |
+| xschem | netlists the comparator's schematic with the kit's xschemrc (`$HOME/.xschem` must exist) |
 | python3 with pip | the package and its tests |
 
-`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts, runs `make test`, the whole `signoff run` and `make sweep`, prints `signoff/pending` and its own wall time, and fails when signoff fails.
+`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts and the netlist, runs `make test`, the whole `signoff run` and `make sweep`, prints `signoff/pending` and its own wall time, and fails when signoff fails.
 
 ## Primitives
 
@@ -43,11 +44,24 @@ print(cell.bbox, sorted(cell.terminals))
 
 `kind` is `nfet_01v8` or `pfet_01v8`, `w` is the width of one finger and `l` its length, both in um. The reference manual is doc/primitives.rst.
 
+## Firing comparator
+
+```python
+from cumulatecells import blocks
+
+block = blocks.firing_comparator(ibias=10e-6)   # IBIAS takes ibias / 8
+print(block.sizes["MINP"], block.active_current)
+block.write_schematic("build/fc/firing_comparator.sch")
+```
+
+The schematic is `schematic/firing_comparator.sch`, the testbenches are in `benches/`, and doc/firing_comparator.rst and doc/benches.rst describe the block and its benches. A bad ibias raises `blocks.SizingError` before anything is written.
+
 ## Make targets
 
 | Target | Result |
 | --- | --- |
 | `make layout` | GDS and SPICE of each cell in build/ |
+| `make netlist` | writes the sizes into the comparator's schematic and netlists it into build/netlist/ |
 | `make drc`, `make lvs` | `signoff run` with `--only drc` or `--only lvs` |
 | `make pex` | `signoff extract` of each cell into build/extracted/ |
 | `make check-layout` | the layout check of the input pair (guard ring closed, rows ending on the common source with shorted dummies) |
