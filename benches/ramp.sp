@@ -1,5 +1,5 @@
 * trip points of the firing comparator on a slow up-and-down ramp
-.param slope=2500
+.param slope=1250
 .param vinn=0.9
 
 * supplies and meters
