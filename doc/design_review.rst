@@ -33,11 +33,11 @@ The last column names the bench row, check or run in the project that covers eac
      - The spread of VH is twice the decision pairs' share of the offset, so with alpha at 1.25 the least of 40 samples at tt_cold falls under 5 mV in 40 to 60% of draws.
      - high
      - The decision devices have a long channel and alpha is 1.40. The sizing keeps VH at tt_cold less 3.5 sigma_VH above 5 mV, and VH at tt_hot plus 3.5 sigma_VH below 40 mV.
-     - The hysteresis_mismatch row over 40 samples at tt_cold and tt_hot on the schematic (benches/ramp.sp), in every signoff run. Open: the sizing comparison of sigma_VH against the 500-sample run.
+     - The hysteresis_mismatch row over 40 samples at tt_cold, and the project's row hysteresis_mismatch_tt_hot over the same samples at tt_hot, on the schematic (benches/ramp.sp), in every signoff run. Open: the sizing comparison of sigma_VH against the 500-sample run.
    * - R4
      - A 20 mV/us ramp trips at a fold where the lag grows as the excess input shrinks, so each trip reads 0.4 to 2 mV late and VH 1 to 4 mV high. A 50 mV span misses the upper trip of the half-width and doubled-ratio copies, so those faults void the run instead of failing their rows.
      - high
-     - The ramp spans -80 to +80 mV around INN. Its slope is set where ramps at s and s/4 agree within 0.2 mV at tt_cold and ff_hot (near 2.5 mV/us), and that run is recorded.
+     - The ramp spans -80 to +80 mV around INN. Its slope is set where ramps at s and s/4 agree within 0.2 mV at tt_cold and ff_hot. The deck runs at 1.25 mV/us, where they agree within 0.1 mV.
      - The span in benches/ramp.sp and the convergence run recorded in doc/benches.rst. Open: the half_width_input and doubled_cross_ratio faults.
    * - R5
      - With the enable switch in the diode's source and the clamp on the pin, the bench mirror drives its current into the clamp while EN is low, so the disabled current reads microamps and enable_left_on cannot fail the row. A bench mirror on the block's VDD source also adds its diode branch to every supply figure.
@@ -68,7 +68,7 @@ The last column names the bench row, check or run in the project that covers eac
      - About 330 ngspice runs (the corner benches, 40 samples at three typical corners and the offset fault repeating them) fit in 60 minutes on 2 cores only if a ramp run takes 8 s or less.
      - medium
      - The typical corner at 27 C is left out of the lock, because the specification names -40 and 85 C only, so mismatch runs at tt_cold and tt_hot. A ramp run is kept near 10 s, and the 27 C column comes from a study outside CI.
-     - .ci/run prints its wall time. Open: the figure on 2 cores, to be recorded once the block layout exists.
+     - .ci/run prints its wall time. A clean clone of commit 774d5aa with an empty HOME, held to two cores with taskset, took 153 s, with every row on the schematic. Open: the figure once the block is extracted.
    * - R11
      - The first point (a 10 uA tail, 1:1 copies, loads of 2 um by 2 um) gave 14.6 ns, 26.3 uA and sigma_VH of 6.9 and 8.0 mV, so delay_rise, active_current and hysteresis_mismatch fail. No point met sigma_VH of 2.5 mV with 6 ns at tt, because matching area on the decision devices loads X and Y.
      - high
@@ -78,7 +78,7 @@ The last column names the bench row, check or run in the project that covers eac
      - The starting point j1, remeasured with fixed seeds, gave an offset of 14.6 mV at -40 C, only 0.4 mV inside the row and over the 12.5 mV target. A sigma from 40 samples may be 28% low, so the offset row can fail in the 500-sample run.
      - high
      - Loads and copies have a long channel, because their mismatch referred to the input falls as 1/L, and the decision devices are 1.25 um long with alpha at 1.40. The offset target of 12.5 mV stands until the 500-sample run.
-     - The offset and hysteresis_mismatch rows over 40 samples on the schematic, in every signoff run. Open: the same rows after extraction, the 500-sample run and the trade table in doc/sizing.rst.
+     - The offset and hysteresis_mismatch rows over 40 samples at tt_cold, and offset_tt_hot and hysteresis_mismatch_tt_hot at tt_hot, on the schematic, in every signoff run. Open: the same rows after extraction, the 500-sample run and the trade table in doc/sizing.rst.
    * - R13
      - With the enable devices added, s1m drew 69.7 nA at ff_hot while disabled, over the 50 nA row. 66 nA of it went through the last inverter's PMOS (2 um at 0.15 um), which is off with full VDS while OUT is held low.
      - high

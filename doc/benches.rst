@@ -1,0 +1,208 @@
+Testbenches of the firing comparator
+====================================
+
+The testbenches are plain ngspice decks in ``benches/``, one for each bench that the specification names. signoff supplies the models, the temperature, the supply ``{vdd}``, each mismatch sample's seed and the block's netlist, and judges every figure that a deck prints as ``name = value``. No deck sets a seed.
+
+Every deck drives the block in the same way. The IBIAS reference is a PMOS mirror (two pfet_01v8 of 2 um by 2 um) whose diode branch runs from a supply of its own with a 1.25 uA reference, so no figure counts the diode's current. The VDD pin and the IBIAS pin are each measured through a 0 V source, and a supply figure is the sum of the two. OUT carries 50 fF, and input steps take 10 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - delay
+     - INP steps from INN - 50 mV to INN + 50 mV and back, INN at 0.9 V
+     - ``tpd_rise_ns``, ``tpd_fall_ns``: INP crossing INN to OUT crossing VDD/2
+   * - ramp
+     - INP ramps from INN - 80 mV to INN + 80 mV and back at ``slope`` (1250 V/s)
+     - ``trip_up_mv``, ``trip_dn_mv`` (INP - INN where OUT crosses VDD/2), ``offset_mv`` (their mean), ``hyst_mv`` (up minus down)
+   * - supply
+     - EN high with INP at INN + 50 mV, INN - 50 mV, 0.4 V and 1.4 V, then two operating points with EN low and INP at INN +/- 50 mV
+     - ``iactive_ua`` four times, ``idisabled_na`` twice, ``vibias_dis_v`` twice
+   * - wakeup
+     - EN rises at 1 us with INP at INN + 50 mV; at 3 us EN falls for 100 ns while INP steps to INN - 50 mV
+     - ``twake_ns`` (EN to OUT, both at VDD/2), ``false_fire_v`` (highest OUT in the microsecond after EN rises again)
+   * - icmr_low
+     - as delay with INN at 0.4 V, 10 us for each edge
+     - ``tpd_ns`` for both edges, ``failed`` where an edge does not come within 10 us
+   * - icmr_high
+     - as delay with INN at 1.2 V
+     - ``tpd_ns`` for both edges, ``failed`` where an edge does not come within 200 ns
+   * - step
+     - INP steps from 0.4 V to 1.4 V and back, INN at 0.9 V
+     - ``tpd_ns`` for both edges
+
+A figure printed twice is measured in a ``.control`` block, which cannot read ``.param`` values, so those decks read INN and VDD/2 from the nodes. The disabled current is read from operating points rather than from a transient window. Once EN falls the tail nodes float, and at the cold corners they take longer than 10 us to leak back, so a window after the fall reads their recovery current instead of the settled state. icmr_low and icmr_high list their measures in ``may_fail``, so an edge that never comes prints ``failed`` and leaves the other corners' figures standing.
+
+Ramp slope
+----------
+
+The trip happens at a fold of the decision stage, where the lag grows without bound as the excess input goes to zero, so a ramp reads each trip point late by an amount that falls with the slope. The slope is set where runs at s and at s/4 agree within 0.2 mV at tt_cold and ff_hot. The deck's largest time step is 2e-5 / slope, so the ramp moves 0.02 mV in one step at any slope and a run costs the same at every slope (about 16,000 points).
+
+Run at commit 774d5aa, with mismatch off, as ``signoff sim signoff/firing_comparator.toml ramp --corner tt_cold,ff_hot --schematic --samples 0 --at slope=5000,2500,1250,625,312.5 -j 3 --out build/signoff/firing_comparator.ramp_convergence``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slope (V/s)
+     - Upper trip (mV)
+     - Lower trip (mV)
+     - Change to s/4, upper and lower (mV)
+   * - tt_cold
+     - 5000
+     - 9.561
+     - -9.520
+     - 0.228, 0.197
+   * - tt_cold
+     - 2500
+     - 9.425
+     - -9.380
+     - 0.152, 0.109
+   * - tt_cold
+     - 1250
+     - 9.332
+     - -9.323
+     - 0.093, 0.091
+   * - tt_cold
+     - 625
+     - 9.272
+     - -9.272
+     -
+   * - tt_cold
+     - 312.5
+     - 9.240
+     - -9.232
+     -
+   * - ff_hot
+     - 5000
+     - 11.881
+     - -11.860
+     - 0.233, 0.240
+   * - ff_hot
+     - 2500
+     - 11.720
+     - -11.720
+     - 0.128, 0.140
+   * - ff_hot
+     - 1250
+     - 11.648
+     - -11.620
+     - 0.091, 0.068
+   * - ff_hot
+     - 625
+     - 11.592
+     - -11.580
+     -
+   * - ff_hot
+     - 312.5
+     - 11.557
+     - -11.552
+     -
+
+2500 V/s is the fastest slope that meets 0.2 mV at both corners. The deck runs at 1250 V/s, which halves the change at no cost in run time and leaves margin for the extracted netlist. At 1250 V/s the hysteresis still reads about 0.2 mV above the 312.5 V/s figure.
+
+Mismatch samples
+----------------
+
+A row with ``samples = 40`` runs its samples at the first typical corner of the configuration, which is tt_cold. The specification asks for the offset and hysteresis over mismatch at tt_cold and tt_hot, so ``signoff/firing_comparator.toml`` adds two rows, ``offset_tt_hot`` and ``hysteresis_mismatch_tt_hot``, with the same figures, limits and statistics at tt_hot. signoff gives sample N the seed N at both temperatures, so the two sets share their mismatch draws.
+
+For the offset row, ``statistic = "3sigma"`` judges mean - 3 sigma against the lower limit and mean + 3 sigma against the upper one, with the sample standard deviation (n - 1). This was read from ``report.json`` and ``spec/values.csv`` of a whole run, which give the two values -10.904 and 11.214 mV at tt_cold (commit 774d5aa), and the same two values follow from the 40 samples' ``offset_mv`` in their run logs. With limits of -15 and 15 mV this is the row's abs(mean) + 3 sigma, so no stand-in is needed.
+
+Results on the schematic
+------------------------
+
+The block has no layout yet, so every row is judged on the schematic netlist. Figures from commit 1ef614d, ``signoff run signoff/firing_comparator.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Range over the corners
+   * - delay_rise
+     - 10 ns
+     - 7.61 ns
+     - ss_hot
+     - 5.50 to 7.61 ns
+   * - delay_fall
+     - 10 ns
+     - 7.79 ns
+     - ss_hot
+     - 5.76 to 7.79 ns
+   * - hysteresis
+     - 5 to 40 mV
+     - 15.89 mV
+     - sf_cold
+     - 15.89 to 28.29 mV
+   * - active_current
+     - 25 uA
+     - 20.84 uA
+     - ff_hot, INP at 1.4 V
+     - 14.84 to 20.84 uA
+   * - disabled_current
+     - 50 nA
+     - 5.26 nA
+     - fs_hot
+     - 0.027 to 5.26 nA
+   * - wakeup
+     - 200 ns
+     - 48.96 ns
+     - ss_cold
+     - 44.00 to 48.96 ns
+   * - wakeup_quiet
+     - 0.2 V
+     - 44 uV
+     - ff_cold
+     - 28 to 44 uV
+   * - delay_1v_step (stretch)
+     - 10 ns
+     - 8.91 ns
+     - sf_cold
+     - 4.48 to 8.91 ns
+
+The active current is 19.9 to 20.8 uA with OUT high and 14.8 to 15.7 uA with OUT low, because the output stage draws its tail only while X is high. V(IBIAS) is 1.8 V in every disabled operating point, so the bench mirror stops sourcing. The offset of the nominal netlist is under 0.02 mV at every corner.
+
+Over the 40 samples at each temperature (the same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_cold
+     - tt_hot
+     - Limit or target
+   * - offset, mean and sigma
+     - 0.16 mV, 3.69 mV
+     - 0.16 mV, 3.72 mV
+     -
+   * - offset, abs(mean) + 3 sigma
+     - 11.22 mV
+     - 11.32 mV
+     - 15 mV (target 12.5 mV)
+   * - offset, least to greatest
+     - -7.94 to 6.98 mV
+     - -7.98 to 7.05 mV
+     -
+   * - VH, mean and sigma
+     - 18.57 mV, 3.71 mV
+     - 24.71 mV, 3.52 mV
+     -
+   * - VH, least to greatest
+     - 9.76 to 29.60 mV
+     - 16.16 to 35.05 mV
+     - 5 to 40 mV
+   * - VH - 3.5 sigma at tt_cold, VH + 3.5 sigma at tt_hot
+     - 5.59 mV
+     - 37.03 mV
+     - above 5 mV, below 40 mV
+
+The means, sigmas and extremes were computed from the samples' ``offset_mv`` and ``hyst_mv`` in their run logs, with the sample standard deviation. The abs(mean) + 3 sigma figures agree with the ones signoff printed. A sigma from 40 samples is known only to about -18% and +28% (95%), so these figures are not final until the 500-sample run.
+
+Stretch rows
+------------
+
+delay_1v_step is met at every corner. icmr_low misses at every corner (28.4 ns at sf_hot to 7952 ns at fs_cold), because the NMOS pair carries almost no current with INN at 0.4 V. A complementary input stage would be needed. icmr_high misses at five corners: 17.60 ns at tt_cold, 22.25 ns at ss_cold, 13.06 ns at ff_cold and 31.16 ns at sf_hot on the rising edge, and at sf_cold no edge comes at all. With the fast NMOS and the slow PMOS at -40 C, the loads take so much VSG that P1 and P2 fall to the level of the tail node and the input pair is in triode. The pair's gain falls, and the hysteresis referred to the input grows with it. The ramp bench with INN at 1.2 V reads a hysteresis of 55.1 mV at tt_cold, with the upper trip 34.8 mV above INN, and at sf_cold finds no trip within 80 mV of INN (commit 1ef614d, ``signoff sim signoff/firing_comparator.toml ramp --corner sf_cold,tt_cold --schematic --samples 0 --at vinn=1.2``). Each miss has a ``miss:`` row in ``signoff/pending``.
