@@ -52,7 +52,7 @@ IBIAS enters through the enable switch MSWR into the bias line NB, which is the 
 
 The clamp acts on the bias line only, never on the pin, so the disabled current does not count a bias source pushing into a clamp. X and Y are cleared because a comparator re-enabled shortly after a firing would otherwise fire again with INP below INN.
 
-Every PMOS that is off with full VDS while EN is low is either 0.25 um long or of the least width. The last inverter's PMOS (MI2P) is therefore 2 um by 0.25 um, because a 0.15 um device of that width leaks tens of nanoamperes at ff_hot.
+Every PMOS that is off with full VDS while EN is low is either 0.25 um long or of the least width. The last inverter's PMOS (MI2P) is therefore 2 um by 0.25 um, because a 0.15 um device of that width drew 66 nA at ff_hot in the sketch that finding R13 of *Design review of the firing comparator plan* records.
 
 Sizes
 -----

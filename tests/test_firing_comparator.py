@@ -113,19 +113,15 @@ def test_writer_refuses_a_device_without_size():
         sizes.write_attributes(text, sizes.derive())
 
 
-def test_writer_refuses_a_missing_attribute():
+@pytest.mark.parametrize("name, old, new, message", [
+    ("MOX", "W=", "X=", "MOX has 0 W="),
+    ("MI2P", "model=pfet_01v8", "model=nfet_01v8", "MI2P is not a pfet_01v8"),
+])
+def test_writer_refuses_a_garbled_instance(name, old, new, message):
     text = sizes.SCHEMATIC.read_text()
-    start = text.index("name=MOX\n")
-    text = text[:start] + text[start:].replace("W=", "X=", 1)
-    with pytest.raises(blocks.SizingError, match="MOX has 0 W="):
-        sizes.write_attributes(text, sizes.derive())
-
-
-def test_writer_refuses_the_wrong_kind():
-    text = sizes.SCHEMATIC.read_text()
-    start = text.index("name=MI2P\n")
-    text = text[:start] + text[start:].replace("model=pfet_01v8", "model=nfet_01v8", 1)
-    with pytest.raises(blocks.SizingError, match="MI2P is not a pfet_01v8"):
+    start = text.index(f"name={name}\n")
+    text = text[:start] + text[start:].replace(old, new, 1)
+    with pytest.raises(blocks.SizingError, match=message):
         sizes.write_attributes(text, sizes.derive())
 
 
