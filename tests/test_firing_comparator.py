@@ -28,8 +28,10 @@ def _instances(netlist_text):
 
 @pytest.mark.parametrize("bad", [0, 0.0, -10e-6, math.nan, math.inf, -math.inf, "ten", None, True])
 def test_bad_ibias_is_refused_and_named(bad):
-    with pytest.raises(blocks.SizingError, match=re.escape(repr(bad))):
+    with pytest.raises(blocks.SizingError, match=re.escape(repr(bad))) as error:
         blocks.firing_comparator(ibias=bad)
+    if bad is True or isinstance(bad, str) or bad is None:
+        assert "is not a number" in str(error.value)
 
 
 def test_ibias_just_past_the_active_current_row():

@@ -17,7 +17,6 @@ from pathlib import Path
 
 GRID = 0.005
 W_LEAST = 0.42
-L_LEAST = 0.15
 L_MODELLED = 20.0
 
 IBIAS_NOMINAL = 10e-6
@@ -95,10 +94,12 @@ def _snap(value):
 
 def check_ibias(ibias):
     try:
+        if isinstance(ibias, bool):
+            raise TypeError
         value = float(ibias)
     except (TypeError, ValueError):
         raise SizingError(f"ibias = {ibias!r} is not a number") from None
-    if isinstance(ibias, bool) or not math.isfinite(value):
+    if not math.isfinite(value):
         raise SizingError(f"ibias = {ibias!r} is not a finite number")
     if value <= 0:
         raise SizingError(f"ibias = {ibias!r} must be a positive current in A")
@@ -188,15 +189,10 @@ def write_attributes(schematic_text, sizes):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cumulatecells.blocks.firing_comparator.sizes")
     parser.add_argument("--ibias", type=float, default=IBIAS_NOMINAL)
-    parser.add_argument("--write", type=Path, metavar="SCH", help="write the sizes into this schematic")
-    parser.add_argument("--out", type=Path, help="write the sized schematic here instead of in place")
     args = parser.parse_args(argv)
     try:
         sizes = derive(args.ibias)
-        if args.write:
-            text = write_attributes(args.write.read_text(), sizes)
-            (args.out or args.write).write_text(text)
-    except (SizingError, OSError) as error:
+    except SizingError as error:
         print(f"sizes: {error}", file=sys.stderr)
         return 1
     print(f"ibias {args.ibias * 1e6:g} uA, unit {unit_current(args.ibias) * 1e6:g} uA, "
