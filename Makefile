@@ -3,7 +3,7 @@ PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := cc_input_pair cc_load_mirror
 
-.PHONY: all setup layout netlist drc lvs pex check-layout test signoff images sweep clean
+.PHONY: all setup layout netlist drc lvs pex check-layout test signoff images sweep trade clean
 
 all: layout netlist
 
@@ -39,6 +39,15 @@ signoff: layout netlist
 
 images: layout
 	$(PY) doc/images/draw.py build doc/images $(CELLS)
+
+# the sizing trade of doc/sizing.rst, outside CI: every named point, then other mismatch
+# draws of the chosen one; J cores for each signoff sim
+POINTS ?= u1 u2 u3 w1 w2
+CHOSEN ?= w2
+J ?= 2
+trade: setup
+	$(PY) -m cumulatecells.study.trade run $(POINTS) -j $(J)
+	$(PY) -m cumulatecells.study.trade draws $(CHOSEN) --seeds 2,3,4 -j $(J)
 
 clean:
 	rm -rf build

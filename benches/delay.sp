@@ -1,9 +1,12 @@
 * delay of the firing comparator at 50 mV overdrive
 .param vinn=0.9
+* the bias source's supply follows VDD unless a run sets vsource
+.param vsource={vdd}
+.include wiring.inc
 
 * supplies and meters
 vdd vdd 0 {vdd}
-vbs vbsup 0 {vdd}
+vbs vbsup 0 {vsource}
 vmeas vdd vddb 0
 vib ibias_m ibias 0
 
@@ -22,8 +25,33 @@ cl out 0 50f
 
 .tran 100p 600n
 
-.meas tran tr trig v(inp) val='vinn' rise=1 targ v(out) val='vdd/2' rise=1
-.meas tran tf trig v(inp) val='vinn' fall=1 targ v(out) val='vdd/2' fall=1
-.meas tran tpd_rise_ns param='tr*1e9'
-.meas tran tpd_fall_ns param='tf*1e9'
+* an edge missing from its 200 ns window prints as failed, so a supply sweep shows where the
+* block stops switching rather than a voided run. the control block reads INN and VDD/2 from
+* the nodes because it does not see .param values
+.control
+run
+let threshold = v(inn)[0]
+let half = v(vdd)[0] / 2
+let tr = -1
+let tf = -1
+meas tran tr trig v(inp) val=$&threshold rise=1 targ v(out) val=$&half rise=1
+meas tran tf trig v(inp) val=$&threshold fall=1 targ v(out) val=$&half fall=1
+if tr > 0 & tr < 2e-7
+  let tr_ns = tr * 1e9
+  echo "tpd_rise_ns = $&tr_ns"
+else
+  echo "tpd_rise_ns = failed"
+end
+if tf > 0 & tf < 2e-7
+  let tf_ns = tf * 1e9
+  echo "tpd_fall_ns = $&tf_ns"
+else
+  echo "tpd_fall_ns = failed"
+end
+* the current that the bias source delivers into IBIAS before the first step, which shows
+* whether the source still holds its 1.25 uA at a low supply
+meas tran ibias_avg avg i(vib) from=100n to=190n
+let ibias_ua = ibias_avg * 1e6
+echo "ibias_ua = $&ibias_ua"
+.endc
 .end

@@ -1,5 +1,6 @@
 * delay of the firing comparator at 50 mV overdrive, INN at 1.2 V
 .param vinn=1.2
+.include wiring.inc
 
 * supplies and meters
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 * delay of the firing comparator at 50 mV overdrive, INN at 0.4 V
 .param vinn=0.4
+.include wiring.inc
 
 * supplies and meters
 vdd vdd 0 {vdd}

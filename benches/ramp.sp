@@ -1,6 +1,7 @@
 * trip points of the firing comparator on a slow up-and-down ramp
 .param slope=1250
 .param vinn=0.9
+.include wiring.inc
 
 * supplies and meters
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 * delay of the firing comparator for a 1 V input step across INN
 .param vinn=0.9
+.include wiring.inc
 
 * supplies and meters
 vdd vdd 0 {vdd}

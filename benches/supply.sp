@@ -1,5 +1,6 @@
 * static supply current of the firing comparator, enabled and disabled
 .param vinn=0.9
+.include wiring.inc
 
 * supplies and meters
 vdd vdd 0 {vdd}

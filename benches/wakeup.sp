@@ -1,5 +1,6 @@
 * wake-up of the firing comparator, and re-enable after a firing
 .param vinn=0.9
+.include wiring.inc
 
 * supplies and meters
 vdd vdd 0 {vdd}

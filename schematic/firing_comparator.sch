@@ -7,7 +7,7 @@ E {}
 T {preamp} -40 -560 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MLP
 W=1.2
-L=1.25
+L=1.1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MLN
 W=1.2
-L=1.25
+L=1.1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {decision} 960 -560 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MCPX
 W=1.2
-L=1.25
+L=1.1
 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 1020 -430 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MCPY
 W=1.2
-L=1.25
+L=1.1
 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -56,14 +56,44 @@ def test_budget_by_hand():
     assert block.active_current == pytest.approx(21.25e-6)
 
 
-def test_nominal_point_u1():
+def test_default_point_w2():
     found = blocks.firing_comparator().sizes
-    assert (found["MLP"].w, found["MLP"].l) == (1.2, 1.25)
+    assert (found["MLP"].w, found["MLP"].l) == (1.2, 1.1)
     assert found["MCPX"].mult == 2 and found["MCPX"].w == found["MLP"].w
     assert found["MTAIL"].mult == 4 and found["MTO"].mult == 4 and found["MREF"].mult == 1
     assert found["MKX"].w / found["MDX"].w == pytest.approx(1.4, abs=0.01)
     assert (found["MOX"].w, found["MOX"].l) == (0.84, 0.5)
     assert found["MI2P"].l == 0.25
+
+
+def test_named_points_differ_only_in_their_tails():
+    u1, u2, u3 = (blocks.firing_comparator(point=name) for name in ("u1", "u2", "u3"))
+    assert (u2.sizes["MTO"].mult, u3.sizes["MTAIL"].mult) == (3, 5)
+    for other, changed in ((u2, "MTO"), (u3, "MTAIL")):
+        assert [name for name in u1.sizes if u1.sizes[name] != other.sizes[name]] == [changed]
+
+
+@pytest.mark.parametrize("point, units", [("u1", 17), ("u2", 16), ("u3", 20)])
+def test_point_budget_by_hand(point, units):
+    # 1 reference + tail + 2 x tail copies + output tail, in units of ibias / 8
+    assert blocks.firing_comparator(point=point).active_current == pytest.approx(units * 1.25e-6)
+
+
+def test_point_u3_at_the_active_current_row():
+    # 20 units of ibias / 8 reach 25 uA at ibias = 10 uA
+    assert sizes.check_ibias(10e-6, "u3") == 10e-6
+    with pytest.raises(blocks.SizingError, match="over the 25 uA"):
+        sizes.check_ibias(10.01e-6, "u3")
+
+
+def test_default_point_is_the_committed_one():
+    assert sizes.DEFAULT_POINT in sizes.POINTS
+    assert blocks.firing_comparator().point == sizes.POINTS[sizes.DEFAULT_POINT]
+
+
+def test_unknown_point_is_refused():
+    with pytest.raises(blocks.SizingError, match="no sizing point 'u9'"):
+        blocks.firing_comparator(point="u9")
 
 
 @pytest.mark.parametrize("ibias", [5e-6, 8e-6, 11e-6])

@@ -14,8 +14,9 @@ class FiringComparator:
     name = "firing_comparator"
     ports = PORTS
 
-    def __init__(self, ibias=_sizes.IBIAS_NOMINAL):
-        self.sizes = _sizes.derive(ibias)
+    def __init__(self, ibias=_sizes.IBIAS_NOMINAL, point=_sizes.DEFAULT_POINT):
+        self.point = _sizes.point_named(point)
+        self.sizes = _sizes.derive(ibias, self.point)
         self.ibias = float(ibias)
 
     @property
@@ -24,7 +25,7 @@ class FiringComparator:
 
     @property
     def active_current(self):
-        return _sizes.active_current(self.ibias)
+        return _sizes.active_current(self.ibias, self.point)
 
     def write_schematic(self, path):
         path = Path(path)
@@ -65,8 +66,8 @@ def run_xschem(schematic, out_dir):
     return netlist
 
 
-def firing_comparator(ibias=_sizes.IBIAS_NOMINAL):
-    return FiringComparator(ibias)
+def firing_comparator(ibias=_sizes.IBIAS_NOMINAL, point=_sizes.DEFAULT_POINT):
+    return FiringComparator(ibias, point)
 
 
 __all__ = ["FiringComparator", "PORTS", "SizingError", "firing_comparator", "run_xschem"]

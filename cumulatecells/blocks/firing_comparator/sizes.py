@@ -2,10 +2,12 @@
 
 The IBIAS pin takes ibias / 8, one unit.  The preamp tail and the output
 tail are whole multiples of that unit, each decision copy is twice its preamp
-load, and the nominal point is u1 of the sizing study at ibias = 10 uA.  A
-device that carries bias current scales in width with ibias; where its group
-would fall below the least width, the group keeps the least width and grows
-in length instead, so every current density and every ratio stays as drawn.
+load.  The named points of the sizing trade (POINTS) are given at
+ibias = 10 uA, and DEFAULT_POINT is the one that the schematic, the netlist
+and CI carry.  A device that carries bias current scales in width with ibias;
+where its group would fall below the least width, the group keeps the least
+width and grows in length instead, so every current density and every ratio
+stays as drawn.
 """
 
 import argparse
@@ -24,10 +26,7 @@ UNIT_DIVISOR = 8
 ACTIVE_CURRENT_ROW = 25e-6
 
 REFERENCE_UNITS = 1
-TAIL_UNITS = 4
-OUTPUT_TAIL_UNITS = 4
 COPY_RATIO = 2
-ALPHA = 1.4
 
 SCHEMATIC = Path(__file__).resolve().parents[3] / "schematic" / "firing_comparator.sch"
 
@@ -47,52 +46,90 @@ class Device:
     group: str = ""
 
 
-# point u1 at ibias = 10 uA; groups scale together so ratios hold
-_NOMINAL = [
-    # bias
-    Device("MREF", "nfet_01v8", 1.0, 2.0, mult=REFERENCE_UNITS, group="unit"),
-    Device("MSWR", "nfet_01v8", 1.0, 0.15),
-    Device("MCLB", "nfet_01v8", 0.42, 0.15),
-    Device("MENN", "nfet_01v8", 0.42, 0.15),
-    Device("MENP", "pfet_01v8", 0.84, 0.15),
-    # preamp
-    Device("MINP", "nfet_01v8", 8.0, 1.0, nf=2, group="pair"),
-    Device("MINN", "nfet_01v8", 8.0, 1.0, nf=2, group="pair"),
-    Device("MTAIL", "nfet_01v8", 1.0, 2.0, mult=TAIL_UNITS, group="unit"),
-    Device("MLP", "pfet_01v8", 1.2, 1.25, group="load"),
-    Device("MLN", "pfet_01v8", 1.2, 1.25, group="load"),
-    Device("MUP1", "pfet_01v8", 0.42, 0.15),
-    Device("MUP2", "pfet_01v8", 0.42, 0.15),
-    # decision
-    Device("MCPX", "pfet_01v8", 1.2, 1.25, mult=COPY_RATIO, group="load"),
-    Device("MCPY", "pfet_01v8", 1.2, 1.25, mult=COPY_RATIO, group="load"),
-    Device("MDX", "nfet_01v8", 0.42, 1.25, group="decision"),
-    Device("MDY", "nfet_01v8", 0.42, 1.25, group="decision"),
-    Device("MKX", "nfet_01v8", 0.42 * ALPHA, 1.25, group="decision"),
-    Device("MKY", "nfet_01v8", 0.42 * ALPHA, 1.25, group="decision"),
-    Device("MCLX", "nfet_01v8", 0.42, 0.15),
-    Device("MCLY", "nfet_01v8", 0.42, 0.15),
-    # output stage
-    Device("MOX", "nfet_01v8", 0.84, 0.5, group="output"),
-    Device("MOY", "nfet_01v8", 0.84, 0.5, group="output"),
-    Device("MTO", "nfet_01v8", 1.0, 2.0, mult=OUTPUT_TAIL_UNITS, group="unit"),
-    Device("MPM", "pfet_01v8", 0.42, 0.15, group="output_mirror"),
-    Device("MPZ", "pfet_01v8", 0.42, 0.15, group="output_mirror"),
-    Device("MUPM", "pfet_01v8", 0.42, 0.15),
-    Device("MCLZ", "nfet_01v8", 0.42, 0.15),
-    # driver; the last pmos is off with full vds while disabled, so it is 0.25 um long
-    Device("MI1N", "nfet_01v8", 0.42, 0.15),
-    Device("MI1P", "pfet_01v8", 0.84, 0.15),
-    Device("MI2N", "nfet_01v8", 1.0, 0.15),
-    Device("MI2P", "pfet_01v8", 2.0, 0.25),
-]
+@dataclass(frozen=True)
+class Point:
+    """One point of the sizing trade at ibias = 10 uA (doc/sizing.rst)."""
+    name: str
+    tail_units: int = 4
+    output_tail_units: int = 4
+    load_model: str = "pfet_01v8"
+    load_w: float = 1.2
+    load_l: float = 1.25
+    pair_w: float = 8.0
+    decision_l: float = 1.25
+    alpha: float = 1.4
+    output_w: float = 0.84
+    output_l: float = 0.5
+
+
+# u1 is the starting point; u2 has a 3-unit output tail, u3 a 5-unit preamp tail;
+# w1 and w2 have loads and copies 1 um and 1.1 um long. w2 is chosen (doc/sizing.rst)
+POINTS = {
+    "u1": Point("u1"),
+    "u2": Point("u2", output_tail_units=3),
+    "u3": Point("u3", tail_units=5),
+    "w1": Point("w1", load_l=1.0),
+    "w2": Point("w2", load_l=1.1),
+}
+DEFAULT_POINT = "w2"
+
+
+def point_named(point):
+    if isinstance(point, Point):
+        return point
+    if point not in POINTS:
+        raise SizingError(f"no sizing point {point!r}; the points are {', '.join(POINTS)}")
+    return POINTS[point]
+
+
+def _nominal(point):
+    """The devices of one point at ibias = 10 uA; groups scale together so ratios hold."""
+    p = point
+    return [
+        # bias
+        Device("MREF", "nfet_01v8", 1.0, 2.0, mult=REFERENCE_UNITS, group="unit"),
+        Device("MSWR", "nfet_01v8", 1.0, 0.15),
+        Device("MCLB", "nfet_01v8", 0.42, 0.15),
+        Device("MENN", "nfet_01v8", 0.42, 0.15),
+        Device("MENP", "pfet_01v8", 0.84, 0.15),
+        # preamp
+        Device("MINP", "nfet_01v8", p.pair_w, 1.0, nf=2, group="pair"),
+        Device("MINN", "nfet_01v8", p.pair_w, 1.0, nf=2, group="pair"),
+        Device("MTAIL", "nfet_01v8", 1.0, 2.0, mult=p.tail_units, group="unit"),
+        Device("MLP", p.load_model, p.load_w, p.load_l, group="load"),
+        Device("MLN", p.load_model, p.load_w, p.load_l, group="load"),
+        Device("MUP1", "pfet_01v8", 0.42, 0.15),
+        Device("MUP2", "pfet_01v8", 0.42, 0.15),
+        # decision
+        Device("MCPX", p.load_model, p.load_w, p.load_l, mult=COPY_RATIO, group="load"),
+        Device("MCPY", p.load_model, p.load_w, p.load_l, mult=COPY_RATIO, group="load"),
+        Device("MDX", "nfet_01v8", 0.42, p.decision_l, group="decision"),
+        Device("MDY", "nfet_01v8", 0.42, p.decision_l, group="decision"),
+        Device("MKX", "nfet_01v8", 0.42 * p.alpha, p.decision_l, group="decision"),
+        Device("MKY", "nfet_01v8", 0.42 * p.alpha, p.decision_l, group="decision"),
+        Device("MCLX", "nfet_01v8", 0.42, 0.15),
+        Device("MCLY", "nfet_01v8", 0.42, 0.15),
+        # output stage
+        Device("MOX", "nfet_01v8", p.output_w, p.output_l, group="output"),
+        Device("MOY", "nfet_01v8", p.output_w, p.output_l, group="output"),
+        Device("MTO", "nfet_01v8", 1.0, 2.0, mult=p.output_tail_units, group="unit"),
+        Device("MPM", "pfet_01v8", 0.42, 0.15, group="output_mirror"),
+        Device("MPZ", "pfet_01v8", 0.42, 0.15, group="output_mirror"),
+        Device("MUPM", "pfet_01v8", 0.42, 0.15),
+        Device("MCLZ", "nfet_01v8", 0.42, 0.15),
+        # driver; the last pmos is off with full vds while disabled, so it is 0.25 um long
+        Device("MI1N", "nfet_01v8", 0.42, 0.15),
+        Device("MI1P", "pfet_01v8", 0.84, 0.15),
+        Device("MI2N", "nfet_01v8", 1.0, 0.15),
+        Device("MI2P", "pfet_01v8", 2.0, 0.25),
+    ]
 
 
 def _snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
-def check_ibias(ibias):
+def check_ibias(ibias, point=DEFAULT_POINT):
     try:
         if isinstance(ibias, bool):
             raise TypeError
@@ -103,7 +140,7 @@ def check_ibias(ibias):
         raise SizingError(f"ibias = {ibias!r} is not a finite number")
     if value <= 0:
         raise SizingError(f"ibias = {ibias!r} must be a positive current in A")
-    budget = active_current(value)
+    budget = active_current(value, point)
     if budget > ACTIVE_CURRENT_ROW:
         raise SizingError(
             f"ibias = {ibias!r} draws {budget * 1e6:.2f} uA by its budget, over the "
@@ -115,21 +152,23 @@ def unit_current(ibias):
     return ibias / UNIT_DIVISOR
 
 
-def active_current(ibias):
-    units = REFERENCE_UNITS + TAIL_UNITS + COPY_RATIO * TAIL_UNITS + OUTPUT_TAIL_UNITS
+def active_current(ibias, point=DEFAULT_POINT):
+    p = point_named(point)
+    units = REFERENCE_UNITS + p.tail_units + COPY_RATIO * p.tail_units + p.output_tail_units
     return units * unit_current(ibias)
 
 
-def derive(ibias=IBIAS_NOMINAL):
-    ibias = check_ibias(ibias)
+def derive(ibias=IBIAS_NOMINAL, point=DEFAULT_POINT):
+    nominal = _nominal(point_named(point))
+    ibias = check_ibias(ibias, point)
     scale = ibias / IBIAS_NOMINAL
     stretch = {}
-    for device in _NOMINAL:
+    for device in nominal:
         if device.group:
             need = W_LEAST / (device.w / device.nf * scale)
             stretch[device.group] = max(stretch.get(device.group, 1.0), need)
     sizes = {}
-    for device in _NOMINAL:
+    for device in nominal:
         if not device.group:
             sizes[device.name] = device
             continue
@@ -189,14 +228,15 @@ def write_attributes(schematic_text, sizes):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cumulatecells.blocks.firing_comparator.sizes")
     parser.add_argument("--ibias", type=float, default=IBIAS_NOMINAL)
+    parser.add_argument("--point", default=DEFAULT_POINT, help=f"one of {', '.join(POINTS)}")
     args = parser.parse_args(argv)
     try:
-        sizes = derive(args.ibias)
+        sizes = derive(args.ibias, args.point)
     except SizingError as error:
         print(f"sizes: {error}", file=sys.stderr)
         return 1
-    print(f"ibias {args.ibias * 1e6:g} uA, unit {unit_current(args.ibias) * 1e6:g} uA, "
-          f"budget {active_current(args.ibias) * 1e6:.2f} uA")
+    print(f"point {args.point}, ibias {args.ibias * 1e6:g} uA, unit {unit_current(args.ibias) * 1e6:g} uA, "
+          f"budget {active_current(args.ibias, args.point) * 1e6:.2f} uA")
     for device in sizes.values():
         print(f"{device.name:6} {device.model:10} W={_text(device.w):>6} L={_text(device.l):>5} "
               f"nf={device.nf} mult={device.mult}")

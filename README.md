@@ -9,7 +9,7 @@ On a fresh machine with the tools below, each command does its own set-up (it in
 | Command | What it does |
 | --- | --- |
 | `make signoff` | the main job: builds every layout and netlist from source and runs `signoff run signoff/firing_comparator.toml` |
-| `make test` | runs the tests of the primitives, the comparator's sizes and the layout check with pytest |
+| `make test` | runs the tests of the primitives, the comparator's sizes, the layout check and the trade study's summary with pytest |
 
 The tools that the project needs are on the PATH of the machine, with the process kit in `$PDK_ROOT` (sky130A):
 
@@ -49,12 +49,12 @@ print(cell.bbox, sorted(cell.terminals))
 ```python
 from cumulatecells import blocks
 
-block = blocks.firing_comparator(ibias=10e-6)   # IBIAS takes ibias / 8
+block = blocks.firing_comparator(ibias=10e-6)   # IBIAS takes ibias / 8; point="w2", the default
 print(block.sizes["MINP"], block.active_current)
 block.write_schematic("build/fc/firing_comparator.sch")
 ```
 
-The schematic is `schematic/firing_comparator.sch`, the testbenches are in `benches/`, and doc/firing_comparator.rst and doc/benches.rst describe the block and its benches. A bad ibias raises `blocks.SizingError` before anything is written.
+The schematic is `schematic/firing_comparator.sch`, the testbenches are in `benches/`, and doc/firing_comparator.rst and doc/benches.rst describe the block and its benches. A bad ibias or an unknown point raises `blocks.SizingError` before anything is written. The named points of the sizing trade are in `sizes.POINTS`, and doc/sizing.rst gives their figures and why w2 is the default.
 
 ## Make targets
 
@@ -68,4 +68,5 @@ The schematic is `schematic/firing_comparator.sch`, the testbenches are in `benc
 | `make test` | pytest |
 | `make signoff` | the whole `signoff run` |
 | `make images` | the cell pictures in doc/images/ |
+| `make trade` | the sizing trade of doc/sizing.rst, outside CI: each named point netlisted and run through the benches with `signoff sim`, its figures printed; `POINTS`, `CHOSEN` and `J` (cores) may be set |
 | `make sweep` | builds the primitive variants of `cumulatecells.library.VARIANTS` (least sizes, odd fingers, other patterns and ratios) into build/sweep/ and runs them through signoff's drc, lvs and pex only |
