@@ -48,10 +48,12 @@ if tf > 0 & tf < 2e-7
 else
   echo "tpd_fall_ns = failed"
 end
-* the current that the bias source delivers into IBIAS before the first step, which shows
-* whether the source still holds its 1.25 uA at a low supply
+* the current that the bias source delivers into IBIAS before the first step, and the pin's
+* voltage, which show whether the source still holds its 1.25 uA at a low supply
 meas tran ibias_avg avg i(vib) from=100n to=190n
+meas tran vibias_avg avg v(ibias) from=100n to=190n
 let ibias_ua = ibias_avg * 1e6
 echo "ibias_ua = $&ibias_ua"
+echo "vibias_v = $&vibias_avg"
 .endc
 .end

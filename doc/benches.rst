@@ -13,7 +13,7 @@ Every deck drives the block in the same way. The IBIAS reference is a PMOS mirro
      - Figures
    * - delay
      - INP steps from INN - 50 mV to INN + 50 mV and back, INN at 0.9 V
-     - ``tpd_rise_ns``, ``tpd_fall_ns``: INP crossing INN to OUT crossing VDD/2
+     - ``tpd_rise_ns``, ``tpd_fall_ns``: INP crossing INN to OUT crossing VDD/2, ``failed`` where an edge does not come within 200 ns; ``ibias_ua`` and ``vibias_v``, the current that the bias source delivers into IBIAS before the first step and the pin's voltage
    * - ramp
      - INP ramps from INN - 80 mV to INN + 80 mV and back at ``slope`` (1250 V/s)
      - ``trip_up_mv``, ``trip_dn_mv`` (INP - INN where OUT crosses VDD/2), ``offset_mv`` (their mean), ``hyst_mv`` (up minus down)
@@ -33,7 +33,9 @@ Every deck drives the block in the same way. The IBIAS reference is a PMOS mirro
      - INP steps from 0.4 V to 1.4 V and back, INN at 0.9 V
      - ``tpd_ns`` for both edges
 
-A figure printed twice is measured in a ``.control`` block, which cannot read ``.param`` values, so those decks read INN and VDD/2 from the nodes. The disabled current is read from operating points rather than from a transient window. Once EN falls the tail nodes float, and at the cold corners they take longer than 10 us to leak back, so a window after the fall reads their recovery current instead of the settled state. icmr_low and icmr_high list their measures in ``may_fail``, so an edge that never comes prints ``failed`` and leaves the other corners' figures standing.
+A figure printed twice is measured in a ``.control`` block, which cannot read ``.param`` values, so those decks read INN and VDD/2 from the nodes. The disabled current is read from operating points rather than from a transient window. Once EN falls the tail nodes float, and at the cold corners they take longer than 10 us to leak back, so a window after the fall reads their recovery current instead of the settled state. delay, icmr_low and icmr_high list their measures in ``may_fail``, so an edge that never comes prints ``failed`` and leaves the other corners' figures standing. A delay row still fails where its bench prints ``failed``.
+
+Every deck includes ``benches/wiring.inc``, which puts a capacitor from each inner node of the signal chain (P1, P2, X, Y, M, Z and ZB) to ground. Each is 0 F unless a run sets ``cwire`` for all seven, or ``cwirep``, ``cwirexy``, ``cwirem`` or ``cwirez`` for one group, as in ``signoff sim signoff/firing_comparator.toml delay --schematic --at cwire=2f``. This is the wiring allowance of the sizing trade (doc/sizing.rst); the schematic is never edited for it. In the delay deck the bias source's supply is the parameter ``vsource``, which follows VDD unless a run sets it, so a supply sweep can hold the source at 1.8 V.
 
 Ramp slope
 ----------

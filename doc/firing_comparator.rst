@@ -57,7 +57,7 @@ Every PMOS that is off with full VDS while EN is low is either 0.25 um long or o
 Sizes
 -----
 
-``cumulatecells/blocks/firing_comparator/sizes.py`` holds every width, length, finger count and unit multiple, derived from ``ibias``. The IBIAS pin takes ibias / 8, one unit. The preamp tail and the output tail are 4 units each, and each copy is twice its load, so the budget is 17 units (21.25 uA at the default ibias of 10 uA). Sizes at the default point (u1 of the sizing study):
+``cumulatecells/blocks/firing_comparator/sizes.py`` holds every width, length, finger count and unit multiple, derived from ``ibias``. The IBIAS pin takes ibias / 8, one unit. The preamp tail and the output tail are 4 units each, and each copy is twice its load, so the budget is 17 units (21.25 uA at the default ibias of 10 uA). The module names five points of the sizing trade (``sizes.POINTS``), and ``blocks.firing_comparator(ibias, point)`` takes any of them. The default is w2, which doc/sizing.rst chose from the trade's figures; it differs from the starting point u1 only in loads and copies 1.1 um long in place of 1.25 um. Sizes at the default point:
 
 .. list-table::
    :header-rows: 1
@@ -76,11 +76,11 @@ Sizes
      - 1
    * - MLP, MLN
      - pfet_01v8
-     - 1.2 / 1.25
+     - 1.2 / 1.1
      - 1
    * - MCPX, MCPY
      - pfet_01v8
-     - 1.2 / 1.25
+     - 1.2 / 1.1
      - 2
    * - MDX, MDY
      - nfet_01v8
@@ -123,9 +123,9 @@ Sizes
      - 0.84 / 0.15
      - 1
 
-The sizing study gives neither the input pair's length nor the bias unit. The pair is 1 um long, and the bias unit is 1 um by 2 um, long for mirror accuracy.
+The sizing trade sets neither the input pair's length nor the bias unit. The pair is 1 um long, and the bias unit is 1 um by 2 um, long for mirror accuracy.
 
-Every device that carries bias current scales with ibias. The groups that must match (the bias units; the pair; the loads and copies; the decision devices; the output pair; the output mirror) scale together. A group scales in width while every finger stays at least 0.42 um wide, and below that it keeps the least width and grows in length, so each current density and each ratio stays as drawn. The enable devices and the inverters do not scale. ``blocks.firing_comparator(ibias)`` refuses, naming the value, an ibias that is not a positive finite number, one whose 17-unit budget exceeds the 25 uA active-current row (above 11.76 uA), and one that would need a length past the 20 um that the kit's models cover (below 0.625 uA).
+Every device that carries bias current scales with ibias. The groups that must match (the bias units; the pair; the loads and copies; the decision devices; the output pair; the output mirror) scale together. A group scales in width while every finger stays at least 0.42 um wide, and below that it keeps the least width and grows in length, so each current density and each ratio stays as drawn. The enable devices and the inverters do not scale. ``blocks.firing_comparator(ibias)`` refuses, naming the value, an ibias that is not a positive finite number, one whose budget exceeds the 25 uA active-current row (above 11.76 uA for the 17 units of w2, above 10 uA for the 20 units of u3), and one that would need a length past the 20 um that the kit's models cover (below 0.625 uA).
 
 Schematic and netlist
 ---------------------

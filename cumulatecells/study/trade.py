@@ -298,8 +298,8 @@ def row_lines(text):
 def summary(point_dir):
     point_dir = Path(point_dir)
     base, wired = figures(point_dir / "base"), figures(point_dir / "wired")
-    low = read_runs(point_dir / "low", "delay", EDGES + ("ibias_ua",))
-    held = read_runs(point_dir / "held", "delay", EDGES + ("ibias_ua",))
+    low = read_runs(point_dir / "low", "delay", EDGES + ("ibias_ua", "vibias_v"))
+    held = read_runs(point_dir / "held", "delay", EDGES + ("ibias_ua", "vibias_v"))
     lines = [f"delay, worst over the corners (ns): {_ns(base.delay)}",
              f"delay with {CWIRE}F on each inner node (ns): {_ns(wired.delay)}"]
     wiring = read_runs(point_dir / "wiring", "delay", EDGES)
@@ -327,7 +327,10 @@ def summary(point_dir):
     at_162 = at_supply(low, 1.62)
     source = least((value, run.corner) for run in at_162 for value in run.figures["ibias_ua"])
     lines.append(f"delay at 1.62 V (ns): {_ns(worst_delay(at_162))}; least IBIAS {source.value:.3f} uA ({source.where})")
-    lines.append(f"delay at 1.62 V, bias source at 1.8 V (ns): {_ns(worst_delay(at_supply(held, 1.62)))}")
+    held_162 = at_supply(held, 1.62)
+    source = least((value, run.corner) for run in held_162 for value in run.figures["ibias_ua"])
+    lines.append(f"delay at 1.62 V, bias source at 1.8 V (ns): {_ns(worst_delay(held_162))}; "
+                 f"least IBIAS {source.value:.3f} uA ({source.where})")
     lines.append(f"lowest supply switching within {SWITCH_WITHIN_NS:g} ns at every corner: {_lowest(low)}")
     lines.append(f"the same with the bias source at 1.8 V: {_lowest(held)}")
     for name in ("base", "wired"):
