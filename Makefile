@@ -41,13 +41,13 @@ images: layout
 	$(PY) doc/images/draw.py build doc/images $(CELLS)
 
 # the sizing trade of doc/sizing.rst, outside CI: every named point, then other mismatch
-# draws of the chosen one; J cores for each signoff sim
+# draws of the starting point and the chosen one; J cores for each signoff sim
 POINTS ?= u1 u2 u3 w1 w2
-CHOSEN ?= w2
+DRAWN ?= u1 w2
 J ?= 2
 trade: setup
 	$(PY) -m cumulatecells.study.trade run $(POINTS) -j $(J)
-	$(PY) -m cumulatecells.study.trade draws $(CHOSEN) --seeds 2,3,4 -j $(J)
+	$(PY) -m cumulatecells.study.trade draws $(DRAWN) --seeds 2,3,4,5,6 -j $(J)
 
 clean:
 	rm -rf build

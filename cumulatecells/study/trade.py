@@ -1,28 +1,13 @@
-"""The sizing trade of the firing comparator, outside CI.
+"""The sizing trade of the firing comparator, run outside CI (doc/sizing.rst).
 
     python -m cumulatecells.study.trade run u1 u2 u3 [-j 8]
     python -m cumulatecells.study.trade summary u1 u2 u3
-    python -m cumulatecells.study.trade draws u1 --seeds 2,3,4
+    python -m cumulatecells.study.trade draws w2 --seeds 2,3,4
 
-`run` netlists each named point of the sizes module from the xschem schematic
-into build/sizing/POINT/netlist, then runs the project's benches on it with
-`signoff sim --schematic`, keeping what each command printed:
-
-    base    delay, ramp (40 samples at tt_cold and tt_hot), supply, wakeup at 1.8 V
-    wired   the same with the wiring allowance, cwire = 2 fF on each inner node
-    wiring  delay with 1, 1.5 and 3 fF on each inner node
-    cwirep, cwirexy, cwirem, cwirez
-            delay with 2 fF on one group of inner nodes alone: P1 and P2, X and Y,
-            M, Z and ZB
-    low     delay with VDD, EN and the bias source's supply from 1.8 V down to 1.3 V in
-            20 mV steps
-    held    the same with the bias source's supply held at 1.8 V
-
-`draws` repeats the ramp bench's samples of a point already run, with other
-draws (signoff sim --seed), to show how far a 40-sample figure moves from one
-draw to the next.  `summary` reads the runs' logs and prints the figures of
-doc/sizing.rst.  A run log that is missing, or a figure that is neither a
-number nor 'failed', stops the summary; it never stands for a pass or a zero.
+Each point is netlisted from the xschem schematic into build/sizing/POINT and
+run through the benches with `signoff sim --schematic`.  The summary reads the
+runs' logs, and a missing log or a figure that is neither a number nor
+'failed' stops it.
 """
 
 import argparse
@@ -42,10 +27,13 @@ LOW_SUPPLIES = tuple(round(1.8 - 0.02 * step, 2) for step in range(26))  # 1.80 
 SWITCH_WITHIN_NS = 100.0
 BINDING_BENCHES = ("delay", "ramp", "supply", "wakeup")
 RUNS = {
+    # binding benches at 1.8 V, bare and with the allowance on every inner node
     "base": (BINDING_BENCHES, ()),
     "wired": (BINDING_BENCHES, ("--at", f"cwire={CWIRE}")),
     "wiring": (("delay",), ("--at", "cwire=1f,1.5f,3f")),
+    # the allowance on one node group alone
     **{group: (("delay",), ("--at", f"{group}={CWIRE}")) for group in ("cwirep", "cwirexy", "cwirem", "cwirez")},
+    # supply sweeps, the bias source's supply following VDD or held at 1.8 V
     "low": (("delay",), ("--at", "vdd=" + ",".join(f"{vdd:g}" for vdd in LOW_SUPPLIES))),
     "held": (("delay",), ("--at", "vdd=" + ",".join(f"{vdd:g}" for vdd in LOW_SUPPLIES), "--at", "vsource=1.8")),
 }
@@ -372,13 +360,23 @@ def draws(point, seeds, cores, out=OUT):
     if not (folder / "netlist" / "firing_comparator.spice").is_file():
         raise StudyError(f"{folder / 'netlist'}: no netlist; run the point first")
     lines = []
+    pooled = [run for run in read_runs(folder / "base", "ramp", ("offset_mv", "hyst_mv")) if run.sample]
     for seed in seeds:
         _sim(folder, f"seed{seed}", ("ramp",), ("--seed", str(seed)), cores)
         ramp = read_runs(folder / f"seed{seed}", "ramp", ("offset_mv", "hyst_mv"))
-        for corner in ("tt_cold", "tt_hot"):
-            m = mismatch(ramp, corner)
-            lines.append(f"seed {seed}, {corner}: offset abs(mean) + 3 sigma {m.offset_3sigma:.2f} mV; "
-                         f"VH mean {m.vh_mean:.2f}, sigma {m.vh_sigma:.2f}, least {m.vh_least:.2f}, greatest {m.vh_greatest:.2f} mV")
+        pooled += [run for run in ramp if run.sample]
+        lines += _mismatch_lines(f"seed {seed}", ramp)
+    return lines + _mismatch_lines(f"pooled with the base run's draw", pooled)
+
+
+def _mismatch_lines(name, runs):
+    lines = []
+    for corner in ("tt_cold", "tt_hot"):
+        m = mismatch(runs, corner)
+        lines.append(f"{name}, {corner}, {m.samples} samples: offset abs(mean) + 3 sigma {m.offset_3sigma:.2f} mV; "
+                     f"VH mean {m.vh_mean:.2f}, sigma {m.vh_sigma:.2f}, least {m.vh_least:.2f}, greatest {m.vh_greatest:.2f} mV; "
+                     f"VH {'-' if corner == 'tt_cold' else '+'} 3.5 sigma "
+                     f"{m.vh_mean + (-3.5 if corner == 'tt_cold' else 3.5) * m.vh_sigma:.2f} mV")
     return lines
 
 
