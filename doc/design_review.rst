@@ -73,12 +73,12 @@ The last column names the bench row, check or run in the project that covers eac
      - The first point (a 10 uA tail, 1:1 copies, loads of 2 um by 2 um) gave 14.6 ns, 26.3 uA and sigma_VH of 6.9 and 8.0 mV, so delay_rise, active_current and hysteresis_mismatch fail. No point met sigma_VH of 2.5 mV with 6 ns at tt, because matching area on the decision devices loads X and Y.
      - high
      - The tail is 4 units of ibias / 8, each copy is two load units, and the decision devices have the least width and a long channel. The targets are 8 ns at the worst corner and VH inside the hysteresis row by 3.5 sigma_VH, and the project's benches remeasure the starting point and its neighbours before a point is chosen.
-     - The delay, active_current, hysteresis_mismatch and offset rows on the schematic, in every signoff run. Open: the same rows after extraction, the 500-sample run and the trade table in doc/sizing.rst.
+     - The delay, active_current, hysteresis_mismatch and offset rows on the schematic, in every signoff run, and the trade of five points in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``). Open: the same rows after extraction and the 500-sample run.
    * - R12
      - The starting point j1, remeasured with fixed seeds, gave an offset of 14.6 mV at -40 C, only 0.4 mV inside the row and over the 12.5 mV target. A sigma from 40 samples may be 28% low, so the offset row can fail in the 500-sample run.
      - high
      - Loads and copies have a long channel, because their mismatch referred to the input falls as 1/L, and the decision devices are 1.25 um long with alpha at 1.40. The offset target of 12.5 mV stands until the 500-sample run.
-     - The offset and hysteresis_mismatch rows over 40 samples at tt_cold, and offset_tt_hot and hysteresis_mismatch_tt_hot at tt_hot, on the schematic, in every signoff run. Open: the same rows after extraction, the 500-sample run and the trade table in doc/sizing.rst.
+     - The offset and hysteresis_mismatch rows over 40 samples at tt_cold, and offset_tt_hot and hysteresis_mismatch_tt_hot at tt_hot, on the schematic, in every signoff run. The trade in doc/sizing.rst, with 240 pooled samples of u1 and of the chosen point w2 (commit fb9be33, ``python3 -m cumulatecells.study.trade draws u1 w2 --seeds 2,3,4,5,6 -j 8``), where w2 is 12.78 and 12.87 mV, over the 12.5 mV target and inside the row. Open: the same rows after extraction and the 500-sample run.
    * - R13
      - With the enable devices added, s1m drew 69.7 nA at ff_hot while disabled, over the 50 nA row. 66 nA of it went through the last inverter's PMOS (2 um at 0.15 um), which is off with full VDS while OUT is held low.
      - high
@@ -87,20 +87,45 @@ The last column names the bench row, check or run in the project that covers eac
    * - R14
      - At VDD 1.62 V, s1m with its enable devices stops switching at six of the ten corners. Its narrow, long loads take so much VSG that the input pair and the tail leave saturation.
      - high
-     - Loads and copies are 1.2 um by 1.25 um, which keeps the block switching at every corner at 1.62 V. The offset target is then missed by 0.2 mV, and the trade study is to recover it.
-     - Open: the crossings study at 1.62 V and the trade table in doc/sizing.rst.
+     - Loads and copies are 1.2 um wide and 1.1 um long (point w2 of doc/sizing.rst), which keeps the block switching at every corner down to 1.60 V.
+     - The low run of the trade in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``): the delay at 1.62 V at every corner for each point, 8.91 ns at worst (sf_cold) for w2. Open: the crossings study at 1.62 V.
    * - R15
      - With INP fully steered (INN + 0.2 V, or 1.4 V as in the step bench) and OUT high, t1 draws 25.3 to 25.7 uA at ff_hot, over the active row, because the output NMOS copies the whole decision current of X. The worst current had been read at INN + 50 mV only.
      - high
      - The output stage sits on a 4-unit tail of its own from the bias line, with output NMOS of 0.84 um by 0.5 um (sizes.py). The supply bench prints the active current with INP at INN +/- 50 mV and at 0.4 V and 1.4 V.
-     - The active_current row with these input cases at every corner on the schematic, in every signoff run.
+     - The active_current row with these input cases at every corner on the schematic, in every signoff run, and the four cases of each point in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``) (w2: 20.87 uA at ff_hot with INP at 1.4 V).
    * - R16
      - The sketch netlists had no junction areas. With them t1 gives 8.20 ns at ss_hot, over the 8 ns target, and 2 or 3 fF of wiring on each of P1, P2, X, Y, M, Z and ZB raise it to 9.65 and 10.39 ns, over the row.
      - high
      - Every trade-table figure comes from netlists with junction areas, and the floorplan keeps each of those seven nodes near 1.5 fF of wiring. The fallback output buffer is started if the extracted delay exceeds 9 ns.
-     - netlist/firing_comparator.spice carries the ad, as, pd and ps that the kit's xschem symbols write. Open: the delay rows after extraction and the node capacitances in a layout document.
+     - netlist/firing_comparator.spice carries the ad, as, pd and ps that the kit's xschem symbols write, and so does every netlist of the trade. The wired, wiring and per-node runs in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``) put 1, 1.5, 2 and 3 fF on the seven nodes (w2: 8.61 ns at ss_hot with 2 fF). Open: the delay rows after extraction and the node capacitances in a layout document.
    * - R17
      - At sf_cold, t1 finds no crossing at any supply below 1.62 V, and u1 stops switching at sf_cold and sf_hot at 1.5 V. The next release's reset window of 1.45 to 1.60 V was derived at ss_cold alone, so a tile released at 1.50 V could hold a comparator that cannot fire for about 55 us.
      - high for the next release
      - The lowest supply at which the block still switches at 50 mV overdrive, at every corner, is a figure of the trade table. The release window and the por_release row of the tile are set from it before the tile is built.
-     - Open: the lowest switching supply in the trade table and the crossings study.
+     - The low and held runs in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``): the lowest supply at which every corner switches within 100 ns is 1.60 V for w2 (1.58 to 1.64 V over the five points), with sf_cold failing first. Open: the crossings study and the tile's window.
+
+Found in the sizing trade
+-------------------------
+
+These were found by the runs of doc/sizing.rst and are not in *Design review of the firing comparator plan*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 27 8 31 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Below about 1.7 V the reference path stops taking the full IBIAS current at the slow-NMOS cold corners. At 1.62 V the block sinks 0.909 uA at fs_cold and 1.078 uA at ss_cold, and 0.978 and 1.148 uA with the bias source held at 1.8 V, with the IBIAS pin at 1.70 and 1.65 V. The enable switch MSWR, an NMOS with its gate at EN, passes a node near 0.8 V and loses its gate drive with body effect.
+     - medium for this release, high for the next
+     - None yet. A switch in the diode's source (a full VGS of gate drive, with a matching series device in each mirror branch) or a complementary switch would keep the current down to the lowest switching supply. No 1.8 V row is affected.
+     - The held run of doc/sizing.rst prints ``ibias_ua`` and ``vibias_v`` at every supply. Open: a fix, and a row or study that holds the reference current at 1.62 V.
+   * - S2
+     - Over 240 pooled samples sigma_VH is 3.96 to 3.97 mV at tt_cold for u1 and w2, above the 3.7 mV that the hysteresis target assumed, so VH - 3.5 sigma_VH is 4.90 and 4.97 mV, under the 5 mV target. Every sample still lies inside the hysteresis row.
+     - medium
+     - None yet. The hysteresis_mismatch row judges every sample, and the 500-sample run will show whether its least sample stays above 5 mV.
+     - The draws of doc/sizing.rst (commit fb9be33). Open: the 500-sample run.
