@@ -115,7 +115,7 @@ For the offset row, ``statistic = "3sigma"`` judges mean - 3 sigma against the l
 Results on the schematic
 ------------------------
 
-The block has no layout yet, so every row is judged on the schematic netlist. Figures from commit 1ef614d, ``signoff run signoff/firing_comparator.toml``:
+The block has no layout yet, so every row is judged on the schematic netlist of the default point, w2 (doc/sizing.rst). Figures from commit 615c421, ``signoff run signoff/firing_comparator.toml``:
 
 .. list-table::
    :header-rows: 1
@@ -127,24 +127,24 @@ The block has no layout yet, so every row is judged on the schematic netlist. Fi
      - Range over the corners
    * - delay_rise
      - 10 ns
-     - 7.61 ns
+     - 7.14 ns
      - ss_hot
-     - 5.50 to 7.61 ns
+     - 5.14 to 7.14 ns
    * - delay_fall
      - 10 ns
-     - 7.79 ns
+     - 7.31 ns
      - ss_hot
-     - 5.76 to 7.79 ns
+     - 5.39 to 7.31 ns
    * - hysteresis
      - 5 to 40 mV
-     - 15.89 mV
+     - 15.75 mV
      - sf_cold
-     - 15.89 to 28.29 mV
+     - 15.75 to 28.15 mV
    * - active_current
      - 25 uA
-     - 20.84 uA
+     - 20.87 uA
      - ff_hot, INP at 1.4 V
-     - 14.84 to 20.84 uA
+     - 14.83 to 20.87 uA
    * - disabled_current
      - 50 nA
      - 5.26 nA
@@ -152,9 +152,9 @@ The block has no layout yet, so every row is judged on the schematic netlist. Fi
      - 0.027 to 5.26 nA
    * - wakeup
      - 200 ns
-     - 48.96 ns
+     - 47.99 ns
      - ss_cold
-     - 44.00 to 48.96 ns
+     - 43.12 to 47.99 ns
    * - wakeup_quiet
      - 0.2 V
      - 44 uV
@@ -162,11 +162,11 @@ The block has no layout yet, so every row is judged on the schematic netlist. Fi
      - 28 to 44 uV
    * - delay_1v_step (stretch)
      - 10 ns
-     - 8.91 ns
+     - 8.30 ns
      - sf_cold
-     - 4.48 to 8.91 ns
+     - 4.25 to 8.30 ns
 
-The active current is 19.9 to 20.8 uA with OUT high and 14.8 to 15.7 uA with OUT low, because the output stage draws its tail only while X is high. V(IBIAS) is 1.8 V in every disabled operating point, so the bench mirror stops sourcing. The offset of the nominal netlist is under 0.02 mV at every corner.
+The active current is 19.8 to 20.9 uA with OUT high and 14.8 to 15.7 uA with OUT low, because the output stage draws its tail only while X is high. V(IBIAS) is 1.8 V in every disabled operating point, so the bench mirror stops sourcing. The offset of the nominal netlist is under 0.02 mV at every corner.
 
 Over the 40 samples at each temperature (the same run):
 
@@ -178,33 +178,33 @@ Over the 40 samples at each temperature (the same run):
      - tt_hot
      - Limit or target
    * - offset, mean and sigma
-     - 0.16 mV, 3.69 mV
-     - 0.16 mV, 3.72 mV
+     - 0.18 mV, 3.95 mV
+     - 0.18 mV, 3.98 mV
      -
    * - offset, abs(mean) + 3 sigma
-     - 11.22 mV
-     - 11.32 mV
+     - 12.03 mV
+     - 12.10 mV
      - 15 mV (target 12.5 mV)
    * - offset, least to greatest
-     - -7.94 to 6.98 mV
-     - -7.98 to 7.05 mV
+     - -8.23 to 7.44 mV
+     - -8.27 to 7.51 mV
      -
    * - VH, mean and sigma
-     - 18.57 mV, 3.71 mV
-     - 24.71 mV, 3.52 mV
+     - 18.47 mV, 3.71 mV
+     - 24.55 mV, 3.52 mV
      -
    * - VH, least to greatest
-     - 9.76 to 29.60 mV
-     - 16.16 to 35.05 mV
+     - 9.65 to 29.47 mV
+     - 16.00 to 34.86 mV
      - 5 to 40 mV
    * - VH - 3.5 sigma at tt_cold, VH + 3.5 sigma at tt_hot
-     - 5.59 mV
-     - 37.03 mV
-     - above 5 mV, below 40 mV
+     - 5.47 mV
+     - 36.87 mV
+     - above 5 mV, below 40 mV (targets)
 
-The means, sigmas and extremes were computed from the samples' ``offset_mv`` and ``hyst_mv`` in their run logs, with the sample standard deviation. The abs(mean) + 3 sigma figures agree with the ones signoff printed. A sigma from 40 samples is known only to about -18% and +28% (95%), so these figures are not final until the 500-sample run.
+The means, sigmas and extremes were computed from the samples' ``offset_mv`` and ``hyst_mv`` in their run logs, with the sample standard deviation. The abs(mean) + 3 sigma figures agree with the ones signoff printed (12.027 and 12.105 mV). A sigma from 40 samples is known only to about -18% and +28% (95%). doc/sizing.rst pools 240 samples of this point and finds 12.78 and 12.87 mV.
 
 Stretch rows
 ------------
 
-delay_1v_step is met at every corner. icmr_low misses at every corner (28.4 ns at sf_hot to 7952 ns at fs_cold), because the NMOS pair carries almost no current with INN at 0.4 V. A complementary input stage would be needed. icmr_high misses at five corners: 17.60 ns at tt_cold, 22.25 ns at ss_cold, 13.06 ns at ff_cold and 31.16 ns at sf_hot on the rising edge, and at sf_cold no edge comes at all. With the fast NMOS and the slow PMOS at -40 C, the loads take so much VSG that P1 and P2 fall to the level of the tail node and the input pair is in triode. The pair's gain falls, and the hysteresis referred to the input grows with it. The ramp bench with INN at 1.2 V reads a hysteresis of 55.1 mV at tt_cold, with the upper trip 34.8 mV above INN, and at sf_cold finds no trip within 80 mV of INN (commit 1ef614d, ``signoff sim signoff/firing_comparator.toml ramp --corner sf_cold,tt_cold --schematic --samples 0 --at vinn=1.2``). Each miss has a ``miss:`` row in ``signoff/pending``.
+delay_1v_step is met at every corner. icmr_low misses at every corner (26.8 ns at sf_hot to 7699 ns at fs_cold), because the NMOS pair carries almost no current with INN at 0.4 V. A complementary input stage would be needed. icmr_high misses at three corners: 10.41 ns at ss_cold and 11.59 ns at sf_hot on the rising edge, and at sf_cold no edge comes at all. With the fast NMOS and the slow PMOS at -40 C, the loads take so much VSG that P1 and P2 fall to the level of the tail node and the input pair is in triode. The pair's gain falls, and the hysteresis referred to the input grows with it. The ramp bench with INN at 1.2 V reads a hysteresis of 33.7 mV at tt_cold and 34.9 mV at ss_cold, with the upper trip 19.1 and 20.0 mV above INN, and at sf_cold finds no trip within 80 mV of INN (commit 615c421, ``signoff sim signoff/firing_comparator.toml ramp --corner sf_cold,tt_cold,ss_cold --schematic --samples 0 --at vinn=1.2``). The shorter loads of w2 brought tt_cold and ff_cold inside the row, which missed at the starting point u1. Each miss has a ``miss:`` row in ``signoff/pending``.

@@ -77,7 +77,7 @@ The last column names the bench row, check or run in the project that covers eac
    * - R12
      - The starting point j1, remeasured with fixed seeds, gave an offset of 14.6 mV at -40 C, only 0.4 mV inside the row and over the 12.5 mV target. A sigma from 40 samples may be 28% low, so the offset row can fail in the 500-sample run.
      - high
-     - Loads and copies have a long channel, because their mismatch referred to the input falls as 1/L, and the decision devices are 1.25 um long with alpha at 1.40. The offset target of 12.5 mV stands until the 500-sample run.
+     - Loads and copies have a long channel (1.1 um at w2, traded against delay and headroom in doc/sizing.rst), because their mismatch referred to the input falls as 1/L, and the decision devices are 1.25 um long with alpha at 1.40. The offset target of 12.5 mV stands until the 500-sample run.
      - The offset and hysteresis_mismatch rows over 40 samples at tt_cold, and offset_tt_hot and hysteresis_mismatch_tt_hot at tt_hot, on the schematic, in every signoff run. The trade in doc/sizing.rst, with 240 pooled samples of u1 and of the chosen point w2 (commit fb9be33, ``python3 -m cumulatecells.study.trade draws u1 w2 --seeds 2,3,4,5,6 -j 8``), where w2 is 12.78 and 12.87 mV, over the 12.5 mV target and inside the row. Open: the same rows after extraction and the 500-sample run.
    * - R13
      - With the enable devices added, s1m drew 69.7 nA at ff_hot while disabled, over the 50 nA row. 66 nA of it went through the last inverter's PMOS (2 um at 0.15 um), which is off with full VDS while OUT is held low.
