@@ -6,7 +6,7 @@ The comparator's figures move with a handful of sizes: the length of the preamp 
 Points
 ------
 
-Every point runs at ibias = 10 uA (one unit is 1.25 uA) and shares the rest of the sizes listed in doc/firing_comparator.rst: an input pair of 8 um by 1 um in two fingers, decision devices 1.25 um long with alpha 1.40, output NMOS of 0.84 um by 0.5 um, an output mirror of 0.42 um by 0.15 um and the enable devices and inverters as drawn. u1 is the starting point of *cumulatecells architecture* (section Starting point), and u2 and u3 are its two neighbours there. w1 and w2 are the two further points that the trade allows, along the length of the loads.
+Every point runs at ibias = 10 uA (one unit is 1.25 uA) and shares the rest of the sizes listed in doc/firing_comparator.rst: an input pair of 8 um by 1 um in two fingers, decision devices 1.25 um long with alpha 1.40, output NMOS of 0.84 um by 0.5 um, an output mirror of 0.42 um by 0.15 um and the enable devices and inverters as drawn. u1 is the starting point of *cumulatecells architecture* (section Starting point), and u2 and u3 are its two neighbours there. w1 and w2 shorten the loads, which trades offset for delay and supply headroom.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ Runs
      - delay
      - as low, with the bias source's supply held at 1.8 V (``--at vsource=1.8``)
 
-The wiring allowance is ``benches/wiring.inc``, a capacitor to ground on each of P1, P2, X, Y, M, Z and ZB (doc/benches.rst). The schematic is not edited for it. The summary that the same command prints reads every run's log, takes the worst over the corners, works out the statistics of the samples, and finds the lowest supply from which the block switches at 50 mV overdrive, both edges within 100 ns, at every corner and at every step above it. The binding rows count signoff's own verdicts in its output.
+The wiring allowance is ``benches/wiring.inc``, a capacitor to ground on each of P1, P2, X, Y, M, Z and ZB (doc/benches.rst). The schematic is not edited for it. The summary that the same command prints reads every run's log, takes the worst over the corners, works out the statistics of the samples, and finds the lowest supply down to which the block switches at 50 mV overdrive, both edges within 100 ns, at every corner and at every step above it. The binding rows count signoff's own verdicts in its output.
 
 Figures
 -------
@@ -321,27 +321,27 @@ Over the 240 samples, VH is 18.86 mV with sigma 3.97 mV at tt_cold and 24.99 mV 
 Chosen point
 ------------
 
-w2 is the default. It is the only point that meets every design target of *cumulatecells architecture* (section Sizing) on the draw that CI judges: 7.31 ns at the worst corner, 8.61 ns with 2 fF on each inner node, 20.87 uA at full steering, an offset of 12.03 and 12.10 mV and VH inside the row by 3.5 sigma at both temperatures. u1 and u2 miss the 9 ns that the allowance leaves for (9.10 and 9.23 ns), u3 draws 24.43 uA against the 21 uA target and stops switching at sf_cold at 1.62 V, and w1's offset is over 12.5 mV.
+w2 is the default. It is the only point that meets every design target of *cumulatecells architecture* (section Sizing) on the draw that CI judges: 7.31 ns at the worst corner, 8.61 ns with 2 fF on each inner node, 20.87 uA at full steering, an offset of 12.03 and 12.10 mV and VH inside the row by 3.5 sigma at both temperatures. u1 and u2 take more than 9 ns with the allowance (9.10 and 9.23 ns), u3 draws 24.43 uA against the 21 uA target and stops switching at sf_cold at 1.62 V, and w1's offset is over 12.5 mV.
 
-Over the 240 pooled samples w2 misses two targets by little. Its offset of 12.78 and 12.87 mV is over the 12.5 mV target by up to 0.37 mV, 2.1 mV inside the 15 mV row, and VH - 3.5 sigma at tt_cold is 4.90 mV against the 5 mV target. u1 keeps the offset target with 240 samples (12.03 mV) but misses the VH target as well (4.97 mV), and it misses the 9 ns target with the allowance by 0.10 ns. The trade is taken for w2 because the extracted delay is the less certain of the two figures: the offset changes little after extraction, while the allowance of 2 fF is an estimate, and at 3 fF u1 is at 9.75 ns against w2's 9.25 ns. w2 also keeps 20 mV more supply headroom (below). The hysteresis target is not met by any point over 240 samples, because sigma_VH is near 3.96 mV rather than the 3.7 mV that the target assumed. Both stay targets, not rows: the offset row and the hysteresis_mismatch row judge the 500-sample run.
+Over the 240 pooled samples w2 misses two targets by little. Its offset of 12.78 and 12.87 mV is over the 12.5 mV target by up to 0.37 mV, 2.1 mV inside the 15 mV row, and VH - 3.5 sigma at tt_cold is 4.90 mV against the 5 mV target. u1 keeps the offset target with 240 samples (12.03 mV) but misses the VH target as well (4.97 mV), and it misses the 9 ns target with the allowance by 0.10 ns. The trade is taken for w2 because the extracted delay is the less certain of the two figures: the offset changes little after extraction, while the allowance of 2 fF is an estimate, and at 3 fF u1 is at 9.75 ns against w2's 9.25 ns. w2 also keeps 20 mV more supply headroom (below). The hysteresis target is not met by any point over 240 samples, because sigma_VH is near 3.96 mV rather than the 3.7 mV that the target assumed. Both are design targets, not rows. The offset and hysteresis_mismatch rows hold in the 40-sample run of CI, and the 500-sample run, which is not built yet, will judge them with a sigma known to a few percent.
 
 Low supply
 ----------
 
-The loads' length sets the lowest supply. At sf_cold (slow PMOS, fast NMOS, -40 C) the diode-connected loads take the largest VSG, and the input pair leaves saturation once VDD - VSG falls to the source node of the pair. With loads 1.25, 1.1 and 1.0 um long the block switches down to 1.62, 1.60 and 1.58 V, and sf_cold is the corner that fails first at every point. The rising edge slows steeply near that edge: w2 at sf_cold takes 8.91 ns at 1.62 V and 13.82 ns at 1.60 V, and gives no edge at 1.58 V. The 5-unit preamp tail of u3 needs more VSG, and it stops switching at sf_cold at 1.62 V.
+The loads' length sets the lowest supply. At sf_cold (slow PMOS, fast NMOS, -40 C) the diode-connected loads take the largest VSG, and the input pair leaves saturation once VDD - VSG falls to within a few tens of millivolts of the pair's source node. With loads 1.25, 1.1 and 1.0 um long the block switches down to 1.62, 1.60 and 1.58 V, and sf_cold is the corner that fails first at every point. The rising edge slows steeply near that edge: w2 at sf_cold takes 8.91 ns at 1.62 V and 13.82 ns at 1.60 V, and gives no edge at 1.58 V. The 5-unit preamp tail of u3 needs more VSG, and it stops switching at sf_cold at 1.62 V.
 
 The bias reference limits the supply as well. In the low run at 1.62 V, at every point, the bench's source delivers 0.909 uA in place of 1.25 uA at fs_cold, and 1.078 uA at ss_cold. Held at 1.8 V it still delivers only 0.978 and 1.148 uA, with the IBIAS pin at 1.70 and 1.65 V, so the limit is in the block and not in the source. The enable switch MSWR (1 um by 0.15 um) passes the reference current to the diode MREF, whose drain sits near 0.8 V at the slow-NMOS cold corners, and its gate is at EN, which is at VDD. With body effect the switch has too little gate drive once VDD falls toward 1.62 V, and the IBIAS pin rises until the source runs out of compliance. At 1.8 V the pin sits at 0.79 V or less at every corner and the full 1.25 uA flows. The lower bias current slows the block but does not stop it, and no 1.8 V row is affected. It is recorded as an open finding in doc/design_review.rst, because the next release sets its reset window from the lowest switching supply.
 
-Against the plan's table
-------------------------
+Against the architecture's table
+--------------------------------
 
-The plan's figures for u1, u2 and u3 (*cumulatecells architecture*, section Starting point) came from sketch netlists outside the project. These figures differ by more than 0.3 ns or 0.5 mV:
+The figures for u1, u2 and u3 in *cumulatecells architecture* (section Starting point) came from sketch netlists outside the project. These figures differ by more than 0.3 ns or 0.5 mV:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Plan
+     - Architecture
      - Here
      - Why
    * - u1, VH mean at -40 C
@@ -367,7 +367,7 @@ The plan's figures for u1, u2 and u3 (*cumulatecells architecture*, section Star
    * - u1, lowest supply
      - switches at 1.62 V, not at 1.5 V at sf_cold and sf_hot
      - 1.62 V, no edges at sf_cold at 1.60 V
-     - the plan gives no step between 1.5 and 1.62 V
+     - the architecture gives no step between 1.5 and 1.62 V
    * - u2, worst delay at 1.62 V
      - 11.14 ns (sf_cold)
      - 13.53 ns (sf_cold)

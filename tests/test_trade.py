@@ -187,3 +187,10 @@ def test_row_lines():
 def test_unknown_point_is_refused(capsys):
     assert trade.main(["summary", "u9"]) == 1
     assert "no sizing point 'u9'" in capsys.readouterr().err
+
+
+def test_supply_step_missing_from_the_sweep_fails():
+    runs = sweep({})
+    assert [run.corner for run in trade.at_supply(runs, 1.62)] == ["tt_cold", "sf_cold"]
+    with pytest.raises(StudyError, match="no delay run at 1.7 V"):
+        trade.at_supply(runs, 1.7)
