@@ -328,7 +328,7 @@ Over the 240 pooled samples w2 misses two targets by little. Its offset of 12.78
 Low supply
 ----------
 
-The loads' length sets the lowest supply. At sf_cold (slow PMOS, fast NMOS, -40 C) the diode-connected loads take the largest VSG, and the input pair leaves saturation once VDD - VSG falls to within a few tens of millivolts of the pair's source node. With loads 1.25, 1.1 and 1.0 um long the block switches down to 1.62, 1.60 and 1.58 V, and sf_cold is the corner that fails first at every point. The rising edge slows steeply near that edge: w2 at sf_cold takes 8.91 ns at 1.62 V and 13.82 ns at 1.60 V, and gives no edge at 1.58 V. The 5-unit preamp tail of u3 needs more VSG, and it stops switching at sf_cold at 1.62 V.
+The loads' length sets the lowest supply. At sf_cold (slow PMOS, fast NMOS, -40 C) the diode-connected loads take the largest VSG, and the input pair leaves saturation once VDD - VSG falls close to the pair's source node. With loads 1.25, 1.1 and 1.0 um long the block switches down to 1.62, 1.60 and 1.58 V, and sf_cold is the corner that fails first at every point. The rising edge slows steeply near that edge: w2 at sf_cold takes 8.91 ns at 1.62 V and 13.82 ns at 1.60 V, and gives no edge at 1.58 V. The 5-unit preamp tail of u3 needs more VSG, and it stops switching at sf_cold at 1.62 V.
 
 The bias reference limits the supply as well. In the low run at 1.62 V, at every point, the bench's source delivers 0.909 uA in place of 1.25 uA at fs_cold, and 1.078 uA at ss_cold. Held at 1.8 V it still delivers only 0.978 and 1.148 uA, with the IBIAS pin at 1.70 and 1.65 V, so the limit is in the block and not in the source. The enable switch MSWR (1 um by 0.15 um) passes the reference current to the diode MREF, whose drain sits near 0.8 V at the slow-NMOS cold corners, and its gate is at EN, which is at VDD. With body effect the switch has too little gate drive once VDD falls toward 1.62 V, and the IBIAS pin rises until the source runs out of compliance. At 1.8 V the pin sits at 0.79 V or less at every corner and the full 1.25 uA flows. The lower bias current slows the block but does not stop it, and no 1.8 V row is affected. It is recorded as an open finding in doc/design_review.rst, because the next release sets its reset window from the lowest switching supply.
 
