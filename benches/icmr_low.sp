@@ -1,17 +1,6 @@
 * delay of the firing comparator at 50 mV overdrive, INN at 0.4 V
 .param vinn=0.4
-.include wiring.inc
-
-* supplies and meters
-vdd vdd 0 {vdd}
-vbs vbsup 0 {vdd}
-vmeas vdd vddb 0
-vib ibias_m ibias 0
-
-* bias reference
-XPD nd nd vbsup vbsup sky130_fd_pr__pfet_01v8 L=2 W=2
-ibref nd 0 1.25u
-XPO ibias_m nd vbsup vbsup sky130_fd_pr__pfet_01v8 L=2 W=2
+.include fixture.inc
 
 * stimulus
 * each edge is given 10 us because the input pair barely conducts at 0.4 V on cold corners

@@ -1,18 +1,7 @@
 * trip points of the firing comparator on a slow up-and-down ramp
 .param slope=1250
 .param vinn=0.9
-.include wiring.inc
-
-* supplies and meters
-vdd vdd 0 {vdd}
-vbs vbsup 0 {vdd}
-vmeas vdd vddb 0
-vib ibias_m ibias 0
-
-* bias reference
-XPD nd nd vbsup vbsup sky130_fd_pr__pfet_01v8 L=2 W=2
-ibref nd 0 1.25u
-XPO ibias_m nd vbsup vbsup sky130_fd_pr__pfet_01v8 L=2 W=2
+.include fixture.inc
 
 * 1 us at the bottom, then up and down at the slope
 ven en 0 {vdd}

@@ -1,17 +1,6 @@
 * wake-up of the firing comparator, and re-enable after a firing
 .param vinn=0.9
-.include wiring.inc
-
-* supplies and meters
-vdd vdd 0 {vdd}
-vbs vbsup 0 {vdd}
-vmeas vdd vddb 0
-vib ibias_m ibias 0
-
-* bias reference
-XPD nd nd vbsup vbsup sky130_fd_pr__pfet_01v8 L=2 W=2
-ibref nd 0 1.25u
-XPO ibias_m nd vbsup vbsup sky130_fd_pr__pfet_01v8 L=2 W=2
+.include fixture.inc
 
 * disabled from the start, enabled at 1 us, off for 100 ns at 3 us while INP drops
 vinn inn 0 {vinn}

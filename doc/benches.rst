@@ -3,7 +3,7 @@ Testbenches of the firing comparator
 
 The testbenches are plain ngspice decks in ``benches/``, one for each bench that the specification names. signoff supplies the models, the temperature, the supply ``{vdd}``, each mismatch sample's seed and the block's netlist, and judges every figure that a deck prints as ``name = value``. No deck sets a seed.
 
-Every deck drives the block in the same way. The IBIAS reference is a PMOS mirror (two pfet_01v8 of 2 um by 2 um) whose diode branch runs from a supply of its own with a 1.25 uA reference, so no figure counts the diode's current. The VDD pin and the IBIAS pin are each measured through a 0 V source, and a supply figure is the sum of the two. OUT carries 50 fF, and input steps take 10 ps.
+Every deck drives the block in the same way, from the supplies, meters and bias reference of ``benches/fixture.inc``. The IBIAS reference is a PMOS mirror (two pfet_01v8 of 2 um by 2 um) whose diode branch runs from a supply of its own with a 1.25 uA reference, so no figure counts the diode's current. The VDD pin and the IBIAS pin are each measured through a 0 V source, and a supply figure is the sum of the two. OUT carries 50 fF, and input steps take 10 ps.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ Every deck drives the block in the same way. The IBIAS reference is a PMOS mirro
 
 A figure printed twice is measured in a ``.control`` block, which cannot read ``.param`` values, so those decks read INN and VDD/2 from the nodes. The disabled current is read from operating points rather than from a transient window. Once EN falls the tail nodes float, and at the cold corners they take longer than 10 us to leak back, so a window after the fall reads their recovery current instead of the settled state. delay, icmr_low and icmr_high list their measures in ``may_fail``, so an edge that never comes prints ``failed`` and leaves the other corners' figures standing. A delay row still fails where its bench prints ``failed``.
 
-Every deck includes ``benches/wiring.inc``, which puts a capacitor from each inner node of the signal chain (P1, P2, X, Y, M, Z and ZB) to ground. Each is 0 F unless a run sets ``cwire`` for all seven, or ``cwirep``, ``cwirexy``, ``cwirem`` or ``cwirez`` for one group, as in ``signoff sim signoff/firing_comparator.toml delay --schematic --at cwire=2f``. This is the wiring allowance of the sizing trade (doc/sizing.rst); the schematic is never edited for it. In the delay deck the bias source's supply is the parameter ``vsource``, which follows VDD unless a run sets it, so a supply sweep can hold the source at 1.8 V.
+The fixture includes ``benches/wiring.inc``, which puts a capacitor from each inner node of the signal chain (P1, P2, X, Y, M, Z and ZB) to ground. Each is 0 F unless a run sets ``cwire`` for all seven, or ``cwirep``, ``cwirexy``, ``cwirem`` or ``cwirez`` for one group, as in ``signoff sim signoff/firing_comparator.toml delay --schematic --at cwire=2f``. This is the wiring allowance of the sizing trade (doc/sizing.rst); the schematic is never edited for it. The bias source's supply is the parameter ``vsource``, which follows VDD unless a run sets it, so a supply sweep can hold the source at 1.8 V.
 
 Ramp slope
 ----------
