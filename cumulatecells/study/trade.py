@@ -322,9 +322,10 @@ def summary(point_dir):
     lines.append(f"lowest supply switching within {SWITCH_WITHIN_NS:g} ns at every corner: {_lowest(low)}")
     lines.append(f"the same with the bias source at 1.8 V: {_lowest(held)}")
     for name in ("base", "wired"):
-        rows = row_lines((point_dir / f"{name}.txt").read_text()) if (point_dir / f"{name}.txt").is_file() else None
-        if rows is None:
-            raise StudyError(f"{point_dir / name}.txt: no such file")
+        output = point_dir / f"{name}.txt"
+        if not output.is_file():
+            raise StudyError(f"{output}: no such file")
+        rows = row_lines(output.read_text())
         missed = [row for row in rows if ", met on the schematic" not in row]
         lines.append(f"signoff rows, {name}: {len(rows) - len(missed)} of {len(rows)} met" +
                      "".join(f"; {row}" for row in missed))
