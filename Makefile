@@ -1,7 +1,7 @@
 CONFIG := signoff/firing_comparator.toml
 PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
-CELLS := cc_input_pair cc_load_mirror
+CELLS := cc_input_pair cc_load_mirror firing_comparator
 
 .PHONY: all setup layout netlist drc lvs pex check-layout test signoff images sweep trade clean
 

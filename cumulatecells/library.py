@@ -11,9 +11,15 @@ def cc_load_mirror():
     return prims.guard_ring(load, tap="nwell", name="cc_load_mirror")
 
 
+def firing_comparator():
+    from cumulatecells import blocks
+    return blocks.firing_comparator().layout()
+
+
 CELLS = {
     "cc_input_pair": cc_input_pair,
     "cc_load_mirror": cc_load_mirror,
+    "firing_comparator": firing_comparator,
 }
 
 

@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 620 -400 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MINP
 W=8
 L=1
-nf=2 mult=1
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 20 -100 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MINN
 W=8
 L=1
-nf=2 mult=1
+nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

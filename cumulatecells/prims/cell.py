@@ -82,10 +82,11 @@ class Cell:
         self.top.shapes(self.layer(f"{metal}_label")).insert(text)
         self.terminals[name] = Terminal(name, metal, box)
 
-    def place(self, child, dx=0.0, dy=0.0):
+    def place(self, child, dx=0.0, dy=0.0, trans=None):
         target = self.layout.create_cell(child.name)
         target.copy_tree(child.top)
-        self.top.insert(kdb.DCellInstArray(target.cell_index(), kdb.DTrans(dx, dy)))
+        trans = kdb.DTrans(dx, dy) if trans is None else trans
+        self.top.insert(kdb.DCellInstArray(target.cell_index(), trans))
         return target
 
     @property

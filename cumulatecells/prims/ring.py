@@ -35,7 +35,18 @@ def guard_ring(cell, tap="psub", net="B", name=None):
     if net not in ring.ports:
         ring.ports.append(net)
 
-    x0, y0, x1, y1 = cell.bbox
+    sides = draw_ring(ring, cell.bbox, tap)
+    ring.label(net, "met1", sides["left"])
+    return ring
+
+
+def draw_ring(ring, box, tap, strapped=("bottom", "top", "left", "right")):
+    """Draw a closed tap ring around box into the cell ring; met1 only on the strapped sides.
+
+    A side left unstrapped keeps its tap and li, so a block's met1 may cross it.
+    Returns the box of each side.
+    """
+    x0, y0, x1, y1 = box
     inner = (tech.snap(x0 - MARGIN), tech.snap(y0 - MARGIN), tech.snap(x1 + MARGIN), tech.snap(y1 + MARGIN))
     ix0, iy0, ix1, iy1 = inner
     ox0, oy0, ox1, oy1 = ix0 - WIDTH, iy0 - WIDTH, ix1 + WIDTH, iy1 + WIDTH
@@ -47,10 +58,10 @@ def guard_ring(cell, tap="psub", net="B", name=None):
     }
     implant = "psdm" if tap == "psub" else "nsdm"
     grow = R("nsd.5a")
-    for box in sides.values():
-        for layer in ("tap", "li", "met1"):
-            ring.box(layer, *box)
-        ring.box(implant, box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow)
+    for where, side in sides.items():
+        for layer in ("tap", "li", "met1") if where in strapped else ("tap", "li"):
+            ring.box(layer, *side)
+        ring.box(implant, side[0] - grow, side[1] - grow, side[2] + grow, side[3] + grow)
 
     # cuts along each side, clear of the corners
     half = R("licon.3") / 2
@@ -61,15 +72,17 @@ def guard_ring(cell, tap="psub", net="B", name=None):
     mid_left, mid_right = ox0 + WIDTH / 2, ix1 + WIDTH / 2
     for size, pitch, layer, h in ((R("licon.3"), licon_pitch, "licon", half), (R("ct.1_a"), mcon_pitch, "mcon", mhalf)):
         for x in _along(ix0, ix1, size, pitch):
-            for mid in (mid_bottom, mid_top):
-                ring.box(layer, x, mid - h, x + size, mid + h)
+            for where, mid in (("bottom", mid_bottom), ("top", mid_top)):
+                if layer == "licon" or where in strapped:
+                    ring.box(layer, x, mid - h, x + size, mid + h)
         for y in _along(iy0 + 0.1, iy1 - 0.1, size, pitch):
-            for mid in (mid_left, mid_right):
-                ring.box(layer, mid - h, y, mid + h, y + size)
+            for where, mid in (("left", mid_left), ("right", mid_right)):
+                if layer == "licon" or where in strapped:
+                    ring.box(layer, mid - h, y, mid + h, y + size)
 
     if tap == "nwell":
         well = R("diff/tap.10")
         ring.box("nwell", ox0 - well, oy0 - well, ox1 + well, oy1 + well)
+    return sides
 
-    ring.label(net, "met1", sides["left"])
-    return ring
+

@@ -42,12 +42,24 @@ def _contacts(length, size, pitch, end):
     return [round(start + index * pitch, 6) for index in range(count)]
 
 
-def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balance=()):
+@dataclass(frozen=True)
+class Pin:
+    """Where a stub of net leaves the row: at x, from y, towards side."""
+    net: str
+    side: str
+    x: float
+    y: float
+
+
+def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balance=(), local=True):
     """Draw the row into cell and append its transistors to cell.devices.
 
     fingers: Finger per gate, strips: net per strip (len(fingers) + 1),
     top and bottom: nets whose tracks run above and below the row, inner first,
     balance: groups of strip nets whose stubs all run to the farthest track of the group.
+    local: draw each net's stubs and its met2 track in the cell; otherwise the cell
+    gets no met1 stubs, met2 or terminals, and the returned pins say where a block's
+    routing must start its stubs.
     """
     device = tech.DEVICES[kind]
     if len(strips) != len(fingers) + 1:
@@ -69,8 +81,12 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
         if net not in side:
             raise LayoutError(f"gate net {net} has no track")
         bar_side[net] = side[net]
-    if list(bar_side.values()).count("top") > 1 or list(bar_side.values()).count("bottom") > 1:
-        raise LayoutError("a row has one gate bar on each side at most")
+    for where in ("top", "bottom"):
+        spans = sorted((min(i for i, f in enumerate(fingers) if f.gate == net and not f.dummy),
+                        max(i for i, f in enumerate(fingers) if f.gate == net and not f.dummy))
+                       for net in bar_side if bar_side[net] == where)
+        if any(right[0] <= left[1] for left, right in zip(spans, spans[1:])):
+            raise LayoutError(f"the gate bars on the {where} side of the row cross each other's fingers")
 
     # strip and gate positions
     x = 0.0
@@ -141,36 +157,12 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
             low = -BAR_GAP - BAR
         cell.box("poly", x0, low, x1, high)
 
-    track_y = {}
-    base = top_edge + TRACK_CLEAR
-    for index, net in enumerate(top):
-        track_y[net] = tech.snap(base + index * TRACK_PITCH + TRACK / 2)
-    base = bottom_edge - TRACK_CLEAR
-    for index, net in enumerate(bottom):
-        track_y[net] = tech.snap(base - index * TRACK_PITCH - TRACK / 2)
-
-    # equal stub lengths for the nets of a balanced group
-    stub_end = dict(track_y)
-    for group in balance:
-        if len({side[net] for net in group}) != 1:
-            raise LayoutError(f"balanced nets {', '.join(group)} are not on one side")
-        ends = [track_y[net] for net in group]
-        far = max(ends) if side[group[0]] == "top" else min(ends)
-        stub_end.update({net: far for net in group})
-
-    def stub(center, y_from, net):
-        via_y, end = track_y[net], stub_end[net]
-        reach = VIA / 2 + STUB_END
-        if via_y > y_from:
-            cell.box("met1", center - STUB / 2, y_from, center + STUB / 2, end + reach)
-        else:
-            cell.box("met1", center - STUB / 2, end - reach, center + STUB / 2, y_from)
-        cell.box("via", center - VIA / 2, via_y - VIA / 2, center + VIA / 2, via_y + VIA / 2)
-
-    for center, net in zip(columns, strips):
-        stub(center, stub_low if side[net] == "top" else stub_high, net)
+    pins = [Pin(net, side[net], center, stub_low if side[net] == "top" else stub_high)
+            for center, net in zip(columns, strips)]
 
     npc = {"top": [], "bottom": []}
+    straps = {"top": [], "bottom": []}
+    taken = set()
     for net, (y0, y1) in bars.items():
         where = bar_side[net]
         spans = [gate_x[i] for i, finger in enumerate(fingers) if not finger.dummy and finger.gate == net]
@@ -185,25 +177,40 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
         strap_x0 = licon_x[0] - half - R("li.5")
         strap_x1 = licon_x[-1] + half + R("li.5")
 
-        # the bar joins its own drain where that drain runs past it, else it gets stubs
+        # the bar joins its own drain where that drain runs past it (its strap reaches out
+        # to the nearest such drain), else it gets stubs on columns whose nets leave the other way
         joined = [c for c, s in zip(columns, strips) if s == net and side[s] == where]
-        away = [c for c, s in zip(columns, strips) if side[s] != where]
+        away = [c for c, s in zip(columns, strips) if side[s] != where and c not in taken]
         if joined:
             access = [c for c in joined if strap_x0 <= c - MCON / 2 and c + MCON / 2 <= strap_x1]
             if not access:
-                raise LayoutError(f"gate bar {net} crosses none of its own drain stubs")
+                access = [min(joined, key=lambda c: min(abs(c - bar_x0), abs(c - bar_x1)))]
         else:
             access = [c for c in away if bar_x0 <= c <= bar_x1]
-            if not access:
+            if not away:
+                # no column leaves the other way: the strap runs on past the row's last strip
+                access = [tech.snap(max([columns[-1]] + [right for _, right, *_ in straps[where]])
+                                    + STUB + R("m1.2"))]
+            elif not access:
                 access = [min(away, key=lambda c: min(abs(c - bar_x0), abs(c - bar_x1)))]
+            elif not local:
+                access = [access[len(access) // 2]]
+            taken.update(access)
         strap_x0 = min(strap_x0, min(access) - MCON / 2)
         strap_x1 = max(strap_x1, max(access) + MCON / 2)
         cell.box("li", strap_x0, cy0, strap_x1, cy0 + CONTACT)
+        straps[where].append((strap_x0, strap_x1, bar_x0, bar_x1, net))
         for center in access:
             cell.box("mcon", center - MCON / 2, cy0, center + MCON / 2, cy0 + MCON)
             if not joined:
                 edge = cy0 - R("m1.5") if where == "top" else cy0 + MCON + R("m1.5")
-                stub(center, edge, net)
+                pins.append(Pin(net, where, center, edge))
+
+    for where, found in straps.items():
+        found.sort()
+        for left, right in zip(found, found[1:]):
+            if right[0] - left[1] < R("li.3") - 1e-9 or right[2] - left[3] < R("poly.2") - 1e-9:
+                raise LayoutError(f"gate bars {left[4]} and {right[4]} on the {where} side are too close")
 
     # dummy ties below the row
     for index, finger in enumerate(fingers):
@@ -233,13 +240,9 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
         cy0 = (w + BAR_GAP if where == "top" else -BAR_GAP - BAR) + R("licon.8a")
         cell.box("npc", min(centers) - half - grow, cy0 - grow, max(centers) + half + grow, cy0 + CONTACT + grow)
 
-    # tracks and terminals
-    reach = VIA / 2 + R("m2.5")
-    track_x0 = tech.snap(columns[0] - reach)
-    track_x1 = tech.snap(columns[-1] + reach)
-    for net, y in track_y.items():
-        box = cell.box("met2", track_x0, y - TRACK / 2, track_x1, y + TRACK / 2)
-        cell.label(net, "met2", box)
+    track_y = {}
+    if local:
+        track_y = _local_tracks(cell, pins, top, bottom, side, balance, top_edge, bottom_edge)
 
     # devices
     for index, finger in enumerate(fingers):
@@ -252,4 +255,47 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
             drain, source = (left, right) if side[left] == "top" else (right, left)
         cell.devices.append(Transistor(finger.device, drain, gate, source, bulk, device.model, w, l, finger.dummy))
 
-    return {"columns": columns, "gates": gate_x, "strips": strip_x, "tracks": track_y}
+    return {"columns": columns, "gates": gate_x, "strips": strip_x, "tracks": track_y, "pins": pins,
+            "top_edge": top_edge, "bottom_edge": bottom_edge}
+
+
+def draw_stub(cell, x, y_from, via_y, end=None):
+    """A met1 stub at x from y_from to a via at via_y; end, if given, is where the stub stops."""
+    end = via_y if end is None else end
+    reach = VIA / 2 + STUB_END
+    if via_y > y_from:
+        cell.box("met1", x - STUB / 2, y_from, x + STUB / 2, end + reach)
+    else:
+        cell.box("met1", x - STUB / 2, end - reach, x + STUB / 2, y_from)
+    cell.box("via", x - VIA / 2, via_y - VIA / 2, x + VIA / 2, via_y + VIA / 2)
+
+
+def _local_tracks(cell, pins, top, bottom, side, balance, top_edge, bottom_edge):
+    track_y = {}
+    base = top_edge + TRACK_CLEAR
+    for index, net in enumerate(top):
+        track_y[net] = tech.snap(base + index * TRACK_PITCH + TRACK / 2)
+    base = bottom_edge - TRACK_CLEAR
+    for index, net in enumerate(bottom):
+        track_y[net] = tech.snap(base - index * TRACK_PITCH - TRACK / 2)
+
+    # equal stub lengths for the nets of a balanced group
+    stub_end = dict(track_y)
+    for group in balance:
+        if len({side[net] for net in group}) != 1:
+            raise LayoutError(f"balanced nets {', '.join(group)} are not on one side")
+        ends = [track_y[net] for net in group]
+        far = max(ends) if side[group[0]] == "top" else min(ends)
+        stub_end.update({net: far for net in group})
+
+    for pin in pins:
+        draw_stub(cell, pin.x, pin.y, track_y[pin.net], stub_end[pin.net])
+
+    reach = VIA / 2 + R("m2.5")
+    columns = sorted(pin.x for pin in pins)
+    track_x0 = tech.snap(columns[0] - reach)
+    track_x1 = tech.snap(columns[-1] + reach)
+    for net, y in track_y.items():
+        box = cell.box("met2", track_x0, y - TRACK / 2, track_x1, y + TRACK / 2)
+        cell.label(net, "met2", box)
+    return track_y

@@ -27,6 +27,14 @@ class FiringComparator:
     def active_current(self):
         return _sizes.active_current(self.ibias, self.point)
 
+    def layout(self):
+        """The block's cell, drawn from the net table and these sizes."""
+        from cumulatecells.blocks.firing_comparator import layout
+        return layout.draw(self.sizes, self.name)
+
+    def write_gds(self, path):
+        return self.layout().write_gds(path)
+
     def write_schematic(self, path):
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)

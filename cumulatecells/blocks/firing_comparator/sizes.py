@@ -93,8 +93,8 @@ def _nominal(point):
         Device("MENN", "nfet_01v8", 0.42, 0.15),
         Device("MENP", "pfet_01v8", 0.84, 0.15),
         # preamp
-        Device("MINP", "nfet_01v8", p.pair_w, 1.0, nf=2, group="pair"),
-        Device("MINN", "nfet_01v8", p.pair_w, 1.0, nf=2, group="pair"),
+        Device("MINP", "nfet_01v8", p.pair_w, 1.0, nf=4, group="pair"),
+        Device("MINN", "nfet_01v8", p.pair_w, 1.0, nf=4, group="pair"),
         Device("MTAIL", "nfet_01v8", 1.0, 2.0, mult=p.tail_units, group="unit"),
         Device("MLP", p.load_model, p.load_w, p.load_l, group="load"),
         Device("MLN", p.load_model, p.load_w, p.load_l, group="load"),

@@ -1,0 +1,471 @@
+"""Layout of the firing comparator, drawn from the net table and the sizes module.
+
+Three tiers of device rows, from the top: the PMOS devices in one n-well with
+an n+ ring (VDD), the NMOS signal devices with the input pair in its own p+
+ring, and the bias row with the reference and enable switches.  Between the
+tiers run two routing channels, A above the NMOS tier and B below it: each
+net of a channel is one met2 track, and every terminal reaches its track by a
+met1 stub.  Nets of both channels cross the NMOS tier on met1 at its left.
+An outer p+ ring (VSS) closes the block.  Every device terminal is named once,
+in NETS; every width, length and finger count comes from sizes.derive().
+"""
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from cumulatecells import tech
+from cumulatecells.prims import Cell, LayoutError, _interleave
+from cumulatecells.prims.cell import Transistor
+from cumulatecells.prims.ring import WIDTH as RING, MARGIN, draw_ring
+from cumulatecells.prims.row import (Finger, STUB, TRACK, TRACK_PITCH, VIA, build_row, draw_stub)
+
+R = tech.rule
+
+# device: (drain, gate, source, bulk), as in schematic/firing_comparator.sch
+NETS = {
+    "MREF": ("NB", "NB", "VSS", "VSS"),
+    "MSWR": ("IBIAS", "EN", "NB", "VSS"),
+    "MCLB": ("NB", "ENB", "VSS", "VSS"),
+    "MENN": ("ENB", "EN", "VSS", "VSS"),
+    "MENP": ("ENB", "EN", "VDD", "VDD"),
+    "MINP": ("P1", "INP", "T1", "VSS"),
+    "MINN": ("P2", "INN", "T1", "VSS"),
+    "MTAIL": ("T1", "NB", "VSS", "VSS"),
+    "MLP": ("P1", "P1", "VDD", "VDD"),
+    "MLN": ("P2", "P2", "VDD", "VDD"),
+    "MUP1": ("P1", "EN", "VDD", "VDD"),
+    "MUP2": ("P2", "EN", "VDD", "VDD"),
+    "MCPX": ("X", "P1", "VDD", "VDD"),
+    "MCPY": ("Y", "P2", "VDD", "VDD"),
+    "MDX": ("X", "X", "VSS", "VSS"),
+    "MDY": ("Y", "Y", "VSS", "VSS"),
+    "MKX": ("X", "Y", "VSS", "VSS"),
+    "MKY": ("Y", "X", "VSS", "VSS"),
+    "MCLX": ("X", "ENB", "VSS", "VSS"),
+    "MCLY": ("Y", "ENB", "VSS", "VSS"),
+    "MOX": ("M", "X", "T2", "VSS"),
+    "MOY": ("Z", "Y", "T2", "VSS"),
+    "MTO": ("T2", "NB", "VSS", "VSS"),
+    "MPM": ("M", "M", "VDD", "VDD"),
+    "MPZ": ("Z", "M", "VDD", "VDD"),
+    "MUPM": ("M", "EN", "VDD", "VDD"),
+    "MCLZ": ("Z", "ENB", "VSS", "VSS"),
+    "MI1N": ("ZB", "Z", "VSS", "VSS"),
+    "MI1P": ("ZB", "Z", "VDD", "VDD"),
+    "MI2N": ("OUT", "ZB", "VSS", "VSS"),
+    "MI2P": ("OUT", "ZB", "VDD", "VDD"),
+}
+
+PINS = ("INP", "INN", "EN", "IBIAS", "OUT", "VDD", "VSS")
+
+# nets that leave a row away from its channel: the bias row's and the PMOS rows' rails,
+# and the NMOS tier's nets of channel B
+AWAY = {"pmos": {"VDD"}, "nmos": {"VSS", "T1", "T2", "INN"}, "bias": {"VSS"}}
+
+GAP = 0.6            # between rows of a tier, from stub edge to stub edge
+CHANNEL_CLEAR = 0.4  # between a tier's outermost shape and the first track
+FEED_PITCH = tech.snap_up(STUB + R("m1.2") + 0.06)
+NEAR = STUB + R("m1.2")  # stubs closer than this, centre to centre, must not overlap in y
+VIA_REACH = VIA / 2 + R("m2.5")
+RAIL_OVERLAP = 0.1
+# two p+ rings side by side: their psdm, grown past each tap, must keep psdm.1 apart
+IMPLANT_CLEAR = tech.snap_up(R("psdm.1") + 2 * R("nsd.5a") - MARGIN)
+
+
+@dataclass(frozen=True)
+class Group:
+    """One row of fingers: the device of each finger, left to right, and the first strip's net."""
+    name: str
+    fingers: tuple
+    start: str
+    dummies: bool = False
+
+
+def _pair_fingers(sizes):
+    units = []
+    for name in ("MINP", "MINN"):
+        count = sizes[name].nf * sizes[name].mult
+        if count % 2:
+            raise LayoutError(f"{name} has {count} fingers; the pair draws units of two fingers")
+        units.append(count // 2)
+    order = _interleave(tuple(units))
+    return tuple(name for unit in order for name in (("MINP",) * 2 if unit == "R" else ("MINN",) * 2))
+
+
+def _bias_fingers(sizes):
+    counts = {name: sizes[name].nf * sizes[name].mult for name in ("MREF", "MTAIL", "MTO")}
+    if counts["MREF"] != 1:
+        raise LayoutError(f"the bias row draws one reference finger, not {counts['MREF']}")
+    odd = [name for name in ("MTAIL", "MTO") if counts[name] % 2]
+    if len(odd) > 1:
+        raise LayoutError("the bias row cannot chain two copies with odd finger counts")
+    order = sorted(("MTAIL", "MTO"), key=lambda name: name in odd)
+    return ("MREF",) + tuple(name for name in order for _ in range(counts[name]))
+
+
+def groups(sizes):
+    """The rows of each tier, left to right."""
+    loads = ("MLP",) + ("MCPX",) * sizes["MCPX"].mult + ("MCPY",) * sizes["MCPY"].mult + ("MLN",)
+    return {
+        "pmos": [
+            Group("en_p", ("MENP",), "ENB"),
+            Group("inv2_p", ("MI2P",), "OUT"),
+            Group("inv1_p", ("MI1P",), "ZB"),
+            Group("pull_m", ("MUPM",), "M"),
+            Group("out_mirror", ("MPZ", "MPM"), "Z"),
+            Group("loads", loads, "P1", dummies=True),
+            Group("pull_p", ("MUP1", "MUP2"), "P1"),
+        ],
+        "nmos": [
+            Group("en_n", ("MENN",), "ENB"),
+            Group("inv2_n", ("MI2N",), "OUT"),
+            Group("inv1_n", ("MI1N",), "ZB"),
+            Group("clamp_z", ("MCLZ",), "Z"),
+            Group("out_y", ("MOY",), "Z"),
+            Group("out_x", ("MOX",), "M"),
+            Group("clamp_xy", ("MCLX", "MCLY"), "X"),
+            Group("cross_x", ("MKX",), "X"),
+            Group("diodes", ("MDX", "MDY"), "X"),
+            Group("cross_y", ("MKY",), "Y"),
+            Group("pair", _pair_fingers(sizes), "T1", dummies=True),
+        ],
+        "bias": [
+            Group("ref_switch", ("MSWR",), "IBIAS"),
+            Group("clamp_b", ("MCLB",), "NB"),
+            Group("bias", _bias_fingers(sizes), "NB", dummies=True),
+        ],
+    }
+
+
+def _strips(group, nets):
+    strips = [group.start]
+    for name in group.fingers:
+        drain, _, source, _ = nets[name]
+        if strips[-1] == drain:
+            strips.append(source)
+        elif strips[-1] == source:
+            strips.append(drain)
+        else:
+            raise LayoutError(f"row {group.name}: {name} does not join the strip {strips[-1]} before it")
+    return strips
+
+
+def _row(group, tier, sizes, nets):
+    devices = {name: sizes[name] for name in group.fingers}
+    kinds = {device.model for device in devices.values()}
+    widths = {round(device.w / device.nf, 6) for device in devices.values()}
+    lengths = {device.l for device in devices.values()}
+    if len(kinds) != 1 or len(widths) != 1 or len(lengths) != 1:
+        raise LayoutError(f"row {group.name} mixes devices of other kinds or sizes")
+    for name, device in devices.items():
+        if group.fingers.count(name) != device.nf * device.mult:
+            raise LayoutError(f"row {group.name} draws {group.fingers.count(name)} fingers of {name}, "
+                              f"which has {device.nf * device.mult}")
+    kind, w, l = kinds.pop(), widths.pop(), lengths.pop()
+    strips = _strips(group, nets)
+    count = {}
+    fingers = []
+    for name in group.fingers:
+        count[name] = count.get(name, 0) + 1
+        fingers.append(Finger(nets[name][1], False, f"{name}.{count[name]}"))
+    if group.dummies:
+        fingers = [Finger(strips[0], True, f"{group.name}.DUM1")] + fingers + \
+                  [Finger(strips[-1], True, f"{group.name}.DUM2")]
+        strips = [strips[0]] + strips + [strips[-1]]
+    used = list(dict.fromkeys(strips + [f.gate for f in fingers if not f.dummy]))
+    bottom = [net for net in used if net in AWAY[tier]]
+    top = [net for net in used if net not in AWAY[tier]]
+    prefix = "diff_pair" if group.name == "pair" else "fc"
+    cell = Cell(f"{prefix}_{group.name}", [])
+    bulk = nets[group.fingers[0]][3]
+    info = build_row(cell, kind, w, l, fingers, strips, top, bottom, bulk, local=False)
+    return cell, info
+
+
+@dataclass
+class Stub:
+    net: str
+    x: float
+    y: float
+    up: bool
+
+
+@dataclass
+class Placed:
+    group: Group
+    cell: Cell
+    dx: float
+    dy: float
+    flip: bool
+    box: tuple
+    stubs: list
+
+
+def _place_row(cell, info, dx, dy, flip):
+    """The row's box and stubs after a shift by (dx, dy), mirrored in y when flip."""
+    x0, y0, x1, y1 = cell.bbox
+    xs = [pin.x for pin in info["pins"]]
+    x0, x1 = min(x0, min(xs) - STUB / 2), max(x1, max(xs) + STUB / 2)
+    if flip:
+        y0, y1 = -y1, -y0
+    stubs = []
+    for pin in info["pins"]:
+        up = pin.side == "top"
+        y = pin.y
+        if flip:
+            up, y = not up, -y
+        stubs.append(Stub(pin.net, pin.x + dx, y + dy, up))
+    return (x0 + dx, y0 + dy, x1 + dx, y1 + dy), stubs
+
+
+class Channel:
+    """One routing channel: a met2 track for each net, met1 stubs from above and below."""
+
+    def __init__(self, name):
+        self.name = name
+        self.down = []     # stubs coming from above: (net, x)
+        self.up = []       # stubs coming from below
+        self.through = []  # met1 that already crosses the whole channel: (net, x)
+        self.rows = {}
+
+    def nets(self):
+        return sorted({net for net, _ in self.down + self.up + self.through})
+
+    def route(self):
+        """Give every net a row of tracks, counted from the top; returns the row count."""
+        span = {}
+        for net, x in self.down + self.up + self.through:
+            low, high = span.get(net, (x, x))
+            span[net] = (min(low, x), max(high, x))
+        above = {net: set() for net in span}
+        for net_a, xa in self.down:
+            for net_b, xb in self.up:
+                if net_a != net_b and abs(xa - xb) < NEAR:
+                    above[net_b].add(net_a)
+        for net_a, xa in self.through:
+            for net_b, xb in self.down + self.up:
+                if net_a != net_b and abs(xa - xb) < NEAR:
+                    raise LayoutError(f"channel {self.name}: a stub of {net_b} meets the {net_a} wire at x = {xa}")
+        placed = {}
+        row = 0
+        while len(placed) < len(span):
+            ready = [net for net in span if net not in placed and above[net] <= set(placed)]
+            if not ready:
+                left = ", ".join(sorted(set(span) - set(placed)))
+                raise LayoutError(f"channel {self.name}: the stubs of {left} block each other")
+            right_end = None
+            for net in sorted(ready, key=lambda n: span[n][0]):
+                low, high = span[net]
+                if right_end is None or low - VIA_REACH >= right_end + R("m2.2") + 0.06:
+                    placed[net] = row
+                    right_end = high + VIA_REACH
+            row += 1
+        self.rows = placed
+        self.span = span
+        return row
+
+    def draw(self, cell, top_y, labels):
+        """Draw tracks, vias and stubs with row 0 at top_y; labels names the nets to pin."""
+        y_of = {net: tech.snap(top_y - row * TRACK_PITCH) for net, row in self.rows.items()}
+        for net, (low, high) in self.span.items():
+            y = y_of[net]
+            box = cell.box("met2", low - VIA_REACH, y - TRACK / 2, high + VIA_REACH, y + TRACK / 2)
+            if net in labels:
+                cell.label(net, "met2", box)
+        for net, x in self.through:
+            cell.box("via", x - VIA / 2, y_of[net] - VIA / 2, x + VIA / 2, y_of[net] + VIA / 2)
+        self.y_of = y_of
+        self.vias = {net: [x for n, x in self.through if n == net] for net in self.rows}
+        return y_of
+
+    def stub(self, cell, net, x, y_from):
+        """A stub from y_from to the net's track; a via close to one already there is shared."""
+        y = self.y_of[net]
+        near = [v for v in self.vias[net] if abs(v - x) < VIA + R("via.2")]
+        if not near:
+            draw_stub(cell, x, y_from, y)
+            self.vias[net].append(x)
+            return
+        # no second via: the stub stops on the track, and met1 joins it to the via's landing
+        reach = VIA / 2 + R("via.5a")
+        if y > y_from:
+            cell.box("met1", x - STUB / 2, y_from, x + STUB / 2, y + reach)
+        else:
+            cell.box("met1", x - STUB / 2, y - reach, x + STUB / 2, y_from)
+        v = near[0]
+        cell.box("met1", min(x, v) - STUB / 2, y - reach, max(x, v) + STUB / 2, y + reach)
+
+
+def _rail(cell, stub, y):
+    """A stub from the row into a ring side's met1 whose inner edge is at y."""
+    if stub.up:
+        cell.box("met1", stub.x - STUB / 2, stub.y, stub.x + STUB / 2, y + RAIL_OVERLAP)
+    else:
+        cell.box("met1", stub.x - STUB / 2, y - RAIL_OVERLAP, stub.x + STUB / 2, stub.y)
+
+
+def _tier(rows, tier, sizes, nets, x_start, flip=False):
+    """Place the rows of a tier left to right from x_start, their channel side aligned at y = 0."""
+    placed = []
+    x = x_start
+    for group in rows:
+        cell, info = _row(group, tier, sizes, nets)
+        # channel side of the diffusion at y = 0: the top edge, or the bottom edge once mirrored
+        w = cell.devices[0].w
+        dy = -w if not flip else w
+        box, _ = _place_row(cell, info, 0, dy, flip)
+        dx = tech.snap(x - box[0])
+        box, stubs = _place_row(cell, info, dx, dy, flip)
+        placed.append(Placed(group, cell, dx, dy, flip, box, stubs))
+        x = box[2] + GAP
+    return placed
+
+
+def _shift(placed, dy):
+    for row in placed:
+        row.dy = tech.snap(row.dy + dy)
+        x0, y0, x1, y1 = row.box
+        row.box = (x0, y0 + dy, x1, y1 + dy)
+        for stub in row.stubs:
+            stub.y = tech.snap(stub.y + dy)
+
+
+def _grown(box, by):
+    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+
+
+def _bounds(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def draw(sizes, name="firing_comparator", nets=NETS):
+    """The block's cell: every device of sizes, wired as nets says."""
+    missing = sorted(set(sizes) ^ set(nets))
+    if missing:
+        raise LayoutError(f"the net table and the sizes disagree on {', '.join(missing)}")
+    plan = groups(sizes)
+    drawn = [name for tier in plan.values() for group in tier for name in group.fingers]
+    if sorted(set(drawn)) != sorted(sizes):
+        raise LayoutError(f"devices in no row: {', '.join(sorted(set(sizes) - set(drawn)))}")
+
+    block = Cell(name, list(PINS))
+
+    # x: feedthroughs at the left, then the rows of each tier
+    channel_a, channel_b = Channel("A"), Channel("B")
+    left = 0.0
+    bias = _tier(plan["bias"], "bias", sizes, nets, left + FEED_PITCH * 3)
+    nmos = _tier(plan["nmos"], "nmos", sizes, nets, left + FEED_PITCH * 3)
+    pmos = _tier(plan["pmos"], "pmos", sizes, nets, left + FEED_PITCH * 3 + RING + MARGIN, flip=True)
+
+    pair = next(row for row in nmos if row.group.name == "pair")
+    # the pair's ring: its rows move right to leave room for the ring's left side
+    ring_room = RING + MARGIN + 0.3
+    for row in nmos[nmos.index(pair):]:
+        for stub in row.stubs:
+            stub.x = tech.snap(stub.x + ring_room)
+        row.dx = tech.snap(row.dx + ring_room)
+        row.box = (row.box[0] + ring_room, row.box[1], row.box[2] + ring_room, row.box[3])
+
+    # y: the bias tier's channel side at 0, channel B, the NMOS tier, channel A, the PMOS tier
+    nets_b = {"VSS"}
+    for row in bias:
+        for stub in row.stubs:
+            if stub.up:
+                channel_b.up.append((stub.net, stub.x))
+    for row in nmos:
+        for stub in row.stubs:
+            (channel_a.up if stub.up else channel_b.down).append((stub.net, stub.x))
+    for row in pmos:
+        for stub in row.stubs:
+            if not stub.up:
+                channel_a.down.append((stub.net, stub.x))
+    pair_x0 = pair.box[0] - MARGIN - RING
+    channel_b.down.append(("VSS", tech.snap(pair_x0 + RING / 2)))   # the pair ring's left side
+    nets_b |= {net for net, _ in channel_b.down + channel_b.up}
+    nets_a = {net for net, _ in channel_a.down + channel_a.up}
+    if "VDD" in nets_b:
+        nets_a.add("VDD")
+    crossing = sorted((nets_a & nets_b) - {"VSS"})
+    if len(crossing) > 3:
+        raise LayoutError(f"more nets cross the NMOS tier than the left column holds: {', '.join(crossing)}")
+    feeds = {net: tech.snap(left + FEED_PITCH * (index + 0.5)) for index, net in enumerate(crossing)}
+    for net, x in feeds.items():
+        channel_a.up.append((net, x))
+        channel_b.down.append((net, x))
+
+    # the outer ring's left side carries VSS through channel B
+    outer_x0 = left - MARGIN - RING
+    channel_b.through.append(("VSS", tech.snap(outer_x0 + RING / 2)))
+    # the n-well ring's left side brings VDD down into channel A where B needs it
+    pmos_box = _bounds([row.box for row in pmos])
+    well_x0 = pmos_box[0] - MARGIN - RING
+    if "VDD" in nets_a:
+        channel_a.down.append(("VDD", tech.snap(well_x0 + RING / 2)))
+
+    rows_b = channel_b.route()
+    rows_a = channel_a.route()
+
+    bias_box = _bounds([row.box for row in bias])
+    track_b_low = bias_box[3] + CHANNEL_CLEAR + TRACK / 2
+    track_b_top = track_b_low + (rows_b - 1) * TRACK_PITCH
+    nmos_box = _bounds([row.box for row in nmos])
+    pair_ring_low = pair.box[1] - MARGIN - RING
+    nmos_low = min(nmos_box[1], pair_ring_low)
+    _shift(nmos, tech.snap_up(track_b_top + TRACK / 2 + CHANNEL_CLEAR - nmos_low))
+    nmos_box = _bounds([row.box for row in nmos])
+    pair_ring = (pair.box[0], pair.box[1], pair.box[2], pair.box[3])
+    nmos_top = max(nmos_box[3], pair_ring[3] + MARGIN + RING)
+    track_a_low = nmos_top + CHANNEL_CLEAR + TRACK / 2
+    track_a_top = track_a_low + (rows_a - 1) * TRACK_PITCH
+    pmos_box = _bounds([row.box for row in pmos])
+    well_low = pmos_box[1] - MARGIN - RING
+    _shift(pmos, tech.snap_up(track_a_top + TRACK / 2 + CHANNEL_CLEAR - well_low))
+    pmos_box = _bounds([row.box for row in pmos])
+
+    # rows
+    for row in bias + nmos + pmos:
+        trans = kdb.DTrans(kdb.DTrans.M0 if row.flip else kdb.DTrans.R0, row.dx, row.dy)
+        block.place(row.cell, trans=trans)
+        block.devices += row.cell.devices
+
+    # rings
+    draw_ring(block, pair_ring, "psub", strapped=("left", "right"))
+    well = draw_ring(block, pmos_box, "nwell", strapped=("top", "left", "right"))
+    # nwell covering the whole PMOS tier and its ring
+    grow = R("diff/tap.10")
+    nwell = (well["left"][0] - grow, well["bottom"][1] - grow, well["right"][2] + grow, well["top"][3] + grow)
+    block.box("nwell", *nwell)
+    everything = _bounds([nmos_box, bias_box, nwell, _grown(pair_ring, MARGIN + RING + IMPLANT_CLEAR)])
+    inside = (left, bias_box[1], everything[2], everything[3])
+    outer = draw_ring(block, inside, "psub")
+
+    # channels
+    labels = {"INP", "INN", "EN", "IBIAS", "OUT"}
+    y_b = channel_b.draw(block, track_b_top, labels)
+    y_a = channel_a.draw(block, track_a_top, labels - set(y_b))
+    for row in bias:
+        for stub in row.stubs:
+            if stub.up:
+                channel_b.stub(block, stub.net, stub.x, stub.y)
+            else:
+                _rail(block, stub, outer["bottom"][3])
+    for row in nmos:
+        for stub in row.stubs:
+            (channel_a if stub.up else channel_b).stub(block, stub.net, stub.x, stub.y)
+    for row in pmos:
+        for stub in row.stubs:
+            if stub.up:
+                _rail(block, stub, well["top"][1])
+            else:
+                channel_a.stub(block, stub.net, stub.x, stub.y)
+    channel_b.stub(block, "VSS", tech.snap(pair_x0 + RING / 2), pair_ring[1] - MARGIN - RING)
+    for net, x in feeds.items():
+        channel_b.stub(block, net, x, y_a[net])
+        channel_a.stub(block, net, x, y_b[net])
+    if "VDD" in y_a:
+        channel_a.stub(block, "VDD", tech.snap(well_x0 + RING / 2), well["bottom"][1])
+
+    block.label("VDD", "met1", well["top"])
+    block.label("VSS", "met1", outer["bottom"])
+    return block
