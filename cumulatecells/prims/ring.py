@@ -40,10 +40,11 @@ def guard_ring(cell, tap="psub", net="B", name=None):
     return ring
 
 
-def draw_ring(ring, box, tap, strapped=("bottom", "top", "left", "right")):
+def draw_ring(ring, box, tap, strapped=("bottom", "top", "left", "right"), pitch=None):
     """Draw a closed tap ring around box into the cell ring; met1 only on the strapped sides.
 
     A side left unstrapped keeps its tap and li, so a block's met1 may cross it.
+    pitch spreads the contacts out (default: as dense as the rules allow).
     Returns the box of each side.
     """
     x0, y0, x1, y1 = box
@@ -66,8 +67,8 @@ def draw_ring(ring, box, tap, strapped=("bottom", "top", "left", "right")):
     # cuts along each side, clear of the corners
     half = R("licon.3") / 2
     mhalf = R("ct.1_a") / 2
-    licon_pitch = R("licon.3") + R("licon.2")
-    mcon_pitch = R("ct.1_a") + R("ct.2")
+    licon_pitch = max(R("licon.3") + R("licon.2"), pitch or 0)
+    mcon_pitch = max(R("ct.1_a") + R("ct.2"), pitch or 0)
     mid_bottom, mid_top = oy0 + WIDTH / 2, iy1 + WIDTH / 2
     mid_left, mid_right = ox0 + WIDTH / 2, ix1 + WIDTH / 2
     for size, pitch, layer, h in ((R("licon.3"), licon_pitch, "licon", half), (R("ct.1_a"), mcon_pitch, "mcon", mhalf)):

@@ -63,7 +63,7 @@ PINS = ("INP", "INN", "EN", "IBIAS", "OUT", "VDD", "VSS")
 # and the NMOS tier's nets of channel B
 AWAY = {"pmos": {"VDD"}, "nmos": {"VSS", "T1", "T2", "INN"}, "bias": {"VSS"}}
 
-GAP = 0.6            # between rows of a tier, from stub edge to stub edge
+GAP = 0.4            # between rows of a tier, box to box: nsdm and psdm stay 0.38 apart
 CHANNEL_CLEAR = 0.4  # between a tier's outermost shape and the first track
 FEED_PITCH = tech.snap_up(STUB + R("m1.2") + 0.06)
 NEAR = STUB + R("m1.2")  # stubs closer than this, centre to centre, must not overlap in y
@@ -71,15 +71,23 @@ VIA_REACH = VIA / 2 + R("m2.5")
 RAIL_OVERLAP = 0.1
 # two p+ rings side by side: their psdm, grown past each tap, must keep psdm.1 apart
 IMPLANT_CLEAR = tech.snap_up(R("psdm.1") + 2 * R("nsd.5a") - MARGIN)
+# ring contacts 4 um apart: a dense row of cuts gives the extracted supplies a thousand resistors
+RING_PITCH = 4.0
+# nodes of the signal path whose tracks never run beside each other in neighbouring rows
+FAST = {"P1", "P2", "X", "Y", "Z", "ZB"}
 
 
 @dataclass(frozen=True)
 class Group:
-    """One row of fingers: the device of each finger, left to right, and the first strip's net."""
+    """One row of fingers: the device of each finger, left to right, and the first strip's net.
+
+    over names a row of the tier below that this row is centred on, where room allows.
+    """
     name: str
     fingers: tuple
     start: str
     dummies: bool = False
+    over: str = ""
 
 
 def _pair_fingers(sizes):
@@ -105,35 +113,42 @@ def _bias_fingers(sizes):
 
 
 def groups(sizes):
-    """The rows of each tier, left to right."""
-    loads = ("MLP",) + ("MCPX",) * sizes["MCPX"].mult + ("MCPY",) * sizes["MCPY"].mult + ("MLN",)
+    """The rows of each tier, left to right.
+
+    The decision stage sits under the copies, X devices left of Y devices, so both nodes stay
+    short; the pair sits left of it under the diode loads.
+    """
+    copies = ("MCPX",) * sizes["MCPX"].mult + ("MCPY",) * sizes["MCPY"].mult
     return {
         "pmos": [
-            Group("en_p", ("MENP",), "ENB"),
-            Group("inv2_p", ("MI2P",), "OUT"),
-            Group("inv1_p", ("MI1P",), "ZB"),
-            Group("pull_m", ("MUPM",), "M"),
-            Group("out_mirror", ("MPZ", "MPM"), "Z"),
-            Group("loads", loads, "P1", dummies=True),
+            Group("en_p", ("MENP",), "ENB", over="en_n"),
+            Group("loads", ("MLP", "MLN"), "P1", dummies=True, over="pair"),
             Group("pull_p", ("MUP1", "MUP2"), "P1"),
+            Group("copies", copies, "VDD", dummies=True, over="cross_x"),
+            Group("pull_m", ("MUPM",), "M"),
+            Group("out_mirror", ("MPZ", "MPM"), "Z", over="clamp_z"),
+            Group("inv1_p", ("MI1P",), "ZB", over="inv1_n"),
+            Group("inv2_p", ("MI2P",), "OUT", over="inv2_n"),
         ],
         "nmos": [
             Group("en_n", ("MENN",), "ENB"),
-            Group("inv2_n", ("MI2N",), "OUT"),
-            Group("inv1_n", ("MI1N",), "ZB"),
-            Group("clamp_z", ("MCLZ",), "Z"),
-            Group("out_y", ("MOY",), "Z"),
-            Group("out_x", ("MOX",), "M"),
-            Group("clamp_xy", ("MCLX", "MCLY"), "X"),
-            Group("cross_x", ("MKX",), "X"),
-            Group("diodes", ("MDX", "MDY"), "X"),
-            Group("cross_y", ("MKY",), "Y"),
             Group("pair", _pair_fingers(sizes), "T1", dummies=True),
+            Group("out_x", ("MOX",), "M"),
+            Group("clamp_x", ("MCLX",), "X"),
+            Group("diode_x", ("MDX",), "X"),
+            Group("cross_x", ("MKX",), "X"),
+            Group("cross_y", ("MKY",), "VSS"),
+            Group("diode_y", ("MDY",), "VSS"),
+            Group("clamp_y", ("MCLY",), "VSS"),
+            Group("out_y", ("MOY",), "T2"),
+            Group("clamp_z", ("MCLZ",), "Z"),
+            Group("inv1_n", ("MI1N",), "ZB"),
+            Group("inv2_n", ("MI2N",), "OUT"),
         ],
         "bias": [
             Group("ref_switch", ("MSWR",), "IBIAS"),
             Group("clamp_b", ("MCLB",), "NB"),
-            Group("bias", _bias_fingers(sizes), "NB", dummies=True),
+            Group("bias", _bias_fingers(sizes), "NB", dummies=True, over="pair"),
         ],
     }
 
@@ -232,6 +247,14 @@ class Channel:
     def nets(self):
         return sorted({net for net, _ in self.down + self.up + self.through})
 
+    @staticmethod
+    def _coupled(net, other, span):
+        """Two fast nodes whose tracks would run side by side in neighbouring rows."""
+        if net == other or net not in FAST or other not in FAST:
+            return False
+        (low, high), (other_low, other_high) = span[net], span[other]
+        return low - VIA_REACH < other_high + VIA_REACH and other_low - VIA_REACH < high + VIA_REACH
+
     def route(self):
         """Give every net a row of tracks, counted from the top; returns the row count."""
         span = {}
@@ -255,8 +278,11 @@ class Channel:
                 left = ", ".join(sorted(set(span) - set(placed)))
                 raise LayoutError(f"channel {self.name}: the stubs of {left} block each other")
             right_end = None
+            previous = [net for net, where in placed.items() if where == row - 1]
             for net in sorted(ready, key=lambda n: span[n][0]):
                 low, high = span[net]
+                if any(self._coupled(net, other, span) for other in previous):
+                    continue
                 if right_end is None or low - VIA_REACH >= right_end + R("m2.2") + 0.06:
                     placed[net] = row
                     right_end = high + VIA_REACH
@@ -282,7 +308,7 @@ class Channel:
     def stub(self, cell, net, x, y_from):
         """A stub from y_from to the net's track; a via close to one already there is shared."""
         y = self.y_of[net]
-        near = [v for v in self.vias[net] if abs(v - x) < VIA + R("via.2")]
+        near = [v for v in self.vias[net] if abs(v - x) < NEAR]
         if not near:
             draw_stub(cell, x, y_from, y)
             self.vias[net].append(x)
@@ -305,8 +331,10 @@ def _rail(cell, stub, y):
         cell.box("met1", stub.x - STUB / 2, y - RAIL_OVERLAP, stub.x + STUB / 2, stub.y)
 
 
-def _tier(rows, tier, sizes, nets, x_start, flip=False):
+def _tier(rows, tier, sizes, nets, x_start, flip=False, below=()):
     """Place the rows of a tier left to right from x_start, their channel side aligned at y = 0."""
+    anchors = {row.group.name: row.box for row in below}
+    facing = [(stub.net, stub.x) for row in below for stub in row.stubs if stub.up] if flip else []
     placed = []
     x = x_start
     for group in rows:
@@ -315,7 +343,21 @@ def _tier(rows, tier, sizes, nets, x_start, flip=False):
         w = cell.devices[0].w
         dy = -w if not flip else w
         box, _ = _place_row(cell, info, 0, dy, flip)
-        dx = tech.snap(x - box[0])
+        left = x
+        if group.over:
+            if group.over not in anchors:
+                raise LayoutError(f"row {group.name} is placed over {group.over}, which the tier below lacks")
+            anchor = anchors[group.over]
+            left = max(x, (anchor[0] + anchor[2]) / 2 - (box[2] - box[0]) / 2)
+
+        # slide the row right by up to a micron to keep its stubs off the stubs from below
+        def clashes(shift):
+            _, stubs = _place_row(cell, info, tech.snap(left + shift - box[0]), dy, flip)
+            return sum(1 for stub in stubs if not stub.up for net, at in facing
+                       if net != stub.net and abs(at - stub.x) < NEAR)
+
+        shift = min((round(step * 0.05, 6) for step in range(21)), key=clashes) if facing else 0.0
+        dx = tech.snap(left + shift - box[0])
         box, stubs = _place_row(cell, info, dx, dy, flip)
         placed.append(Placed(group, cell, dx, dy, flip, box, stubs))
         x = box[2] + GAP
@@ -354,18 +396,21 @@ def draw(sizes, name="firing_comparator", nets=NETS):
     # x: feedthroughs at the left, then the rows of each tier
     channel_a, channel_b = Channel("A"), Channel("B")
     left = 0.0
-    bias = _tier(plan["bias"], "bias", sizes, nets, left + FEED_PITCH * 3)
     nmos = _tier(plan["nmos"], "nmos", sizes, nets, left + FEED_PITCH * 3)
-    pmos = _tier(plan["pmos"], "pmos", sizes, nets, left + FEED_PITCH * 3 + RING + MARGIN, flip=True)
 
+    # the pair's ring: the pair and the rows after it move right to leave room for the ring's sides
     pair = next(row for row in nmos if row.group.name == "pair")
-    # the pair's ring: its rows move right to leave room for the ring's left side
-    ring_room = RING + MARGIN + 0.3
-    for row in nmos[nmos.index(pair):]:
+    ring_room = RING + MARGIN + IMPLANT_CLEAR
+    for index, row in enumerate(nmos[nmos.index(pair):]):
+        move = ring_room if index == 0 else 2 * ring_room
         for stub in row.stubs:
-            stub.x = tech.snap(stub.x + ring_room)
-        row.dx = tech.snap(row.dx + ring_room)
-        row.box = (row.box[0] + ring_room, row.box[1], row.box[2] + ring_room, row.box[3])
+            stub.x = tech.snap(stub.x + move)
+        row.dx = tech.snap(row.dx + move)
+        row.box = (row.box[0] + move, row.box[1], row.box[2] + move, row.box[3])
+
+    bias = _tier(plan["bias"], "bias", sizes, nets, left + FEED_PITCH * 3, below=nmos)
+    pmos = _tier(plan["pmos"], "pmos", sizes, nets, left + FEED_PITCH * 3 + RING + MARGIN, flip=True,
+                 below=nmos)
 
     # y: the bias tier's channel side at 0, channel B, the NMOS tier, channel A, the PMOS tier
     nets_b = {"VSS"}
@@ -430,15 +475,15 @@ def draw(sizes, name="firing_comparator", nets=NETS):
         block.devices += row.cell.devices
 
     # rings
-    draw_ring(block, pair_ring, "psub", strapped=("left", "right"))
-    well = draw_ring(block, pmos_box, "nwell", strapped=("top", "left", "right"))
+    draw_ring(block, pair_ring, "psub", strapped=("left", "right"), pitch=RING_PITCH)
+    well = draw_ring(block, pmos_box, "nwell", strapped=("top", "left", "right"), pitch=RING_PITCH)
     # nwell covering the whole PMOS tier and its ring
     grow = R("diff/tap.10")
     nwell = (well["left"][0] - grow, well["bottom"][1] - grow, well["right"][2] + grow, well["top"][3] + grow)
     block.box("nwell", *nwell)
     everything = _bounds([nmos_box, bias_box, nwell, _grown(pair_ring, MARGIN + RING + IMPLANT_CLEAR)])
     inside = (left, bias_box[1], everything[2], everything[3])
-    outer = draw_ring(block, inside, "psub")
+    outer = draw_ring(block, inside, "psub", pitch=RING_PITCH)
 
     # channels
     labels = {"INP", "INN", "EN", "IBIAS", "OUT"}
