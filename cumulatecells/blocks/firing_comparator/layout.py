@@ -122,7 +122,7 @@ def groups(sizes):
     return {
         "pmos": [
             Group("en_p", ("MENP",), "ENB", over="en_n"),
-            Group("loads", ("MLP", "MLN"), "P1", dummies=True, over="pair"),
+            Group("loads", ("MLP", "MLN"), "P1", over="pair"),
             Group("pull_p", ("MUP1", "MUP2"), "P1"),
             Group("copies", copies, "VDD", dummies=True, over="cross_x"),
             Group("pull_m", ("MUPM",), "M"),
@@ -133,13 +133,13 @@ def groups(sizes):
         "nmos": [
             Group("en_n", ("MENN",), "ENB"),
             Group("pair", _pair_fingers(sizes), "T1", dummies=True),
-            Group("out_x", ("MOX",), "M"),
             Group("clamp_x", ("MCLX",), "X"),
             Group("diode_x", ("MDX",), "X"),
             Group("cross_x", ("MKX",), "X"),
             Group("cross_y", ("MKY",), "VSS"),
             Group("diode_y", ("MDY",), "VSS"),
             Group("clamp_y", ("MCLY",), "VSS"),
+            Group("out_x", ("MOX",), "M"),
             Group("out_y", ("MOY",), "T2"),
             Group("clamp_z", ("MCLZ",), "Z"),
             Group("inv1_n", ("MI1N",), "ZB"),
