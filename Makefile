@@ -28,8 +28,12 @@ lvs: layout
 pex: layout
 	signoff extract $(CONFIG) $(CELLS)
 
+# the input pair's own cell and the pair inside the block; both run before the verdict
 check-layout: layout
-	$(PY) -m cumulatecells.checks.layout build/cc_input_pair.gds --cell cc_input_pair
+	@status=0; \
+	$(PY) -m cumulatecells.checks.layout build/cc_input_pair.gds --cell cc_input_pair || status=1; \
+	$(PY) -m cumulatecells.checks.layout build/firing_comparator.gds --cell firing_comparator || status=1; \
+	exit $$status
 
 test: setup
 	$(PY) -m pytest -q

@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 220 -100 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MTAIL
 W=1
 L=2
-nf=1 mult=4
+nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -350,7 +350,7 @@ C {devices/lab_pin.sym} 2220 -100 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MTO
 W=1
 L=2
-nf=1 mult=4
+nf=1 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -148,8 +148,36 @@ def test_stubs_just_far_enough_apart_share_a_row():
 
 
 def test_nets_apart_in_x_share_a_row():
-    channel = _channel([("A", 1.0), ("A", 2.0)], [("B", 5.0), ("B", 6.0)])
+    channel = _channel([("A", 1.0), ("A", 2.0), ("B", 5.0), ("B", 6.0)], [])
     assert channel.route() == 1
+
+
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_a_net_fed_from_below_takes_a_lower_row(first, second):
+    # B has two stubs from below and one from above, A the other way round
+    stubs = {"A": ([1.0, 2.0], [3.0]), "B": ([6.0], [7.0, 8.0])}
+    down = [(net, x) for net in (first, second) for x in stubs[net][0]]
+    up = [(net, x) for net in (first, second) for x in stubs[net][1]]
+    channel = _channel(down, up)
+    channel.route()
+    assert channel.rows["A"] < channel.rows["B"]
+
+
+def test_a_low_net_that_must_pass_over_an_upper_net_joins_the_upper_half():
+    # B leans down but its stub from above meets A's stub from below, so B must lie above A
+    channel = _channel([("A", 1.0), ("A", 2.0), ("B", 5.0)], [("A", 5.1), ("B", 8.0), ("B", 9.0)])
+    channel.route()
+    assert channel.rows["B"] < channel.rows["A"]
+
+
+@pytest.mark.parametrize("pair", [("X", "Y"), ("Z", "ZB"), ("P1", "P2")])
+def test_opposed_nodes_are_kept_a_row_apart(pair):
+    a, b = pair
+    channel = _channel([(a, 1.0), (a, 3.0), (b, 1.5), (b, 3.5)], [])
+    assert channel.route() == 3
+    assert abs(channel.rows[a] - channel.rows[b]) == 2
+    other = _channel([(a, 1.0), (a, 3.0), ("M", 1.5), ("M", 3.5)], [])
+    assert other.route() == 2
 
 
 def test_tracks_just_too_close_take_two_rows():

@@ -35,8 +35,8 @@ def test_bad_ibias_is_refused_and_named(bad):
 
 
 def test_ibias_just_past_the_active_current_row():
-    # 17 units of ibias / 8 reach 25 uA at ibias = 11.76 uA
-    limit = 25e-6 / 2.125
+    # 19 units of ibias / 8 reach 25 uA at ibias = 10.53 uA
+    limit = 25e-6 / 2.375
     assert blocks.firing_comparator(ibias=limit * 0.999).active_current <= 25e-6
     with pytest.raises(blocks.SizingError, match="active-current row"):
         blocks.firing_comparator(ibias=limit * 1.001)
@@ -50,17 +50,17 @@ def test_ibias_just_past_the_modelled_length():
 
 
 def test_budget_by_hand():
-    # 1 reference + 4 tail + 2 x 4 copies + 4 output units of ibias / 8
+    # 1 reference + 5 tail + 2 x 5 copies + 3 output units of ibias / 8
     block = blocks.firing_comparator()
     assert block.unit_current == pytest.approx(1.25e-6)
-    assert block.active_current == pytest.approx(21.25e-6)
+    assert block.active_current == pytest.approx(23.75e-6)
 
 
-def test_default_point_w2():
+def test_default_point_e1():
     found = blocks.firing_comparator().sizes
     assert (found["MLP"].w, found["MLP"].l) == (1.2, 1.1)
     assert found["MCPX"].mult == 2 and found["MCPX"].w == found["MLP"].w
-    assert found["MTAIL"].mult == 4 and found["MTO"].mult == 4 and found["MREF"].mult == 1
+    assert found["MTAIL"].mult == 5 and found["MTO"].mult == 3 and found["MREF"].mult == 1
     assert found["MKX"].w / found["MDX"].w == pytest.approx(1.4, abs=0.01)
     assert (found["MOX"].w, found["MOX"].l) == (0.84, 0.5)
     assert found["MI2P"].l == 0.25
@@ -73,7 +73,13 @@ def test_named_points_differ_only_in_their_tails():
         assert [name for name in u1.sizes if u1.sizes[name] != other.sizes[name]] == [changed]
 
 
-@pytest.mark.parametrize("point, units", [("u1", 17), ("u2", 16), ("u3", 20)])
+def test_e1_is_w2_with_one_output_unit_moved_to_the_preamp():
+    w2, e1 = blocks.firing_comparator(point="w2"), blocks.firing_comparator(point="e1")
+    assert (e1.sizes["MTAIL"].mult, e1.sizes["MTO"].mult) == (5, 3)
+    assert [name for name in w2.sizes if w2.sizes[name] != e1.sizes[name]] == ["MTAIL", "MTO"]
+
+
+@pytest.mark.parametrize("point, units", [("u1", 17), ("u2", 16), ("u3", 20), ("w2", 17), ("e1", 19)])
 def test_point_budget_by_hand(point, units):
     # 1 reference + tail + 2 x tail copies + output tail, in units of ibias / 8
     assert blocks.firing_comparator(point=point).active_current == pytest.approx(units * 1.25e-6)
@@ -96,7 +102,7 @@ def test_unknown_point_is_refused():
         blocks.firing_comparator(point="u9")
 
 
-@pytest.mark.parametrize("ibias", [5e-6, 8e-6, 11e-6])
+@pytest.mark.parametrize("ibias", [5e-6, 8e-6, 10.5e-6])
 def test_scaled_groups_keep_their_ratios(ibias):
     nominal = blocks.firing_comparator().sizes
     scaled = blocks.firing_comparator(ibias=ibias).sizes
@@ -113,7 +119,7 @@ def test_scaled_groups_keep_their_ratios(ibias):
 
 
 def test_sizes_lie_on_the_grid():
-    for ibias in (10e-6, 7.3e-6, 11.3e-6):
+    for ibias in (10e-6, 7.3e-6, 10.4e-6):
         for device in blocks.firing_comparator(ibias=ibias).sizes.values():
             for value in (device.w, device.l):
                 assert abs(value / sizes.GRID - round(value / sizes.GRID)) < 1e-6

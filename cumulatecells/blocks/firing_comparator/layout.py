@@ -61,7 +61,7 @@ PINS = ("INP", "INN", "EN", "IBIAS", "OUT", "VDD", "VSS")
 
 # nets that leave a row away from its channel: the bias row's and the PMOS rows' rails,
 # and the NMOS tier's nets of channel B
-AWAY = {"pmos": {"VDD"}, "nmos": {"VSS", "T1", "T2", "INN"}, "bias": {"VSS"}}
+AWAY = {"pmos": {"VDD"}, "nmos": {"VSS", "T1", "T2", "INN", "ENB"}, "bias": {"VSS"}}
 
 GAP = 0.4            # between rows of a tier, box to box: nsdm and psdm stay 0.38 apart
 CHANNEL_CLEAR = 0.4  # between a tier's outermost shape and the first track
@@ -75,6 +75,10 @@ IMPLANT_CLEAR = tech.snap_up(R("psdm.1") + 2 * R("nsd.5a") - MARGIN)
 RING_PITCH = 4.0
 # nodes of the signal path whose tracks never run beside each other in neighbouring rows
 FAST = {"P1", "P2", "X", "Y", "Z", "ZB"}
+# static nets that run most of the block's width, kept off the fast nodes' neighbouring rows
+LONG = {"EN", "ENB"}
+# nodes that swing against each other, whose coupling counts twice
+OPPOSED = [{"X", "Y"}, {"Z", "ZB"}, {"P1", "P2"}]
 
 
 @dataclass(frozen=True)
@@ -101,15 +105,21 @@ def _pair_fingers(sizes):
     return tuple(name for unit in order for name in (("MINP",) * 2 if unit == "R" else ("MINN",) * 2))
 
 
-def _bias_fingers(sizes):
+def _bias_rows(sizes):
+    """The reference and its copies: one row, or two when both copies have odd finger counts.
+
+    A row of unit fingers chains only while each device but the last has an even count.
+    """
     counts = {name: sizes[name].nf * sizes[name].mult for name in ("MREF", "MTAIL", "MTO")}
     if counts["MREF"] != 1:
         raise LayoutError(f"the bias row draws one reference finger, not {counts['MREF']}")
     odd = [name for name in ("MTAIL", "MTO") if counts[name] % 2]
     if len(odd) > 1:
-        raise LayoutError("the bias row cannot chain two copies with odd finger counts")
+        return [Group("bias", ("MREF",) + ("MTAIL",) * counts["MTAIL"], "NB", dummies=True, over="pair"),
+                Group("bias_out", ("MTO",) * counts["MTO"], "VSS", dummies=True, over="out_y")]
     order = sorted(("MTAIL", "MTO"), key=lambda name: name in odd)
-    return ("MREF",) + tuple(name for name in order for _ in range(counts[name]))
+    fingers = ("MREF",) + tuple(name for name in order for _ in range(counts[name]))
+    return [Group("bias", fingers, "NB", dummies=True, over="pair")]
 
 
 def groups(sizes):
@@ -133,13 +143,13 @@ def groups(sizes):
         "nmos": [
             Group("en_n", ("MENN",), "ENB"),
             Group("pair", _pair_fingers(sizes), "T1", dummies=True),
+            Group("out_x", ("MOX",), "M"),
             Group("clamp_x", ("MCLX",), "X"),
             Group("diode_x", ("MDX",), "X"),
             Group("cross_x", ("MKX",), "X"),
             Group("cross_y", ("MKY",), "VSS"),
             Group("diode_y", ("MDY",), "VSS"),
             Group("clamp_y", ("MCLY",), "VSS"),
-            Group("out_x", ("MOX",), "M"),
             Group("out_y", ("MOY",), "T2"),
             Group("clamp_z", ("MCLZ",), "Z"),
             Group("inv1_n", ("MI1N",), "ZB"),
@@ -148,7 +158,7 @@ def groups(sizes):
         "bias": [
             Group("ref_switch", ("MSWR",), "IBIAS"),
             Group("clamp_b", ("MCLB",), "NB"),
-            Group("bias", _bias_fingers(sizes), "NB", dummies=True, over="pair"),
+            *_bias_rows(sizes),
         ],
     }
 
@@ -249,11 +259,32 @@ class Channel:
 
     @staticmethod
     def _coupled(net, other, span):
-        """Two fast nodes whose tracks would run side by side in neighbouring rows."""
-        if net == other or net not in FAST or other not in FAST:
+        """Two opposed nodes, or a fast node and a long net, whose tracks would run side by side."""
+        if {net, other} not in OPPOSED and not ({net, other} & FAST and {net, other} & LONG):
             return False
         (low, high), (other_low, other_high) = span[net], span[other]
         return low - VIA_REACH < other_high + VIA_REACH and other_low - VIA_REACH < high + VIA_REACH
+
+    def _pack(self, nets, first, span):
+        """Left-edge packing into rows, a net only after the nets in first[net] have rows."""
+        placed = {}
+        row = 0
+        while len(placed) < len(nets):
+            ready = [net for net in nets if net not in placed and (first[net] & set(nets)) <= set(placed)]
+            if not ready:
+                left = ", ".join(sorted(set(nets) - set(placed)))
+                raise LayoutError(f"channel {self.name}: the stubs of {left} block each other")
+            right_end = None
+            previous = [net for net, where in placed.items() if where == row - 1]
+            for net in sorted(ready, key=lambda n: span[n][0]):
+                low, high = span[net]
+                if any(self._coupled(net, other, span) for other in previous):
+                    continue
+                if right_end is None or low - VIA_REACH >= right_end + R("m2.2") + 0.06:
+                    placed[net] = row
+                    right_end = high + VIA_REACH
+            row += 1
+        return placed
 
     def route(self):
         """Give every net a row of tracks, counted from the top; returns the row count."""
@@ -270,23 +301,34 @@ class Channel:
             for net_b, xb in self.down + self.up:
                 if net_a != net_b and abs(xa - xb) < NEAR:
                     raise LayoutError(f"channel {self.name}: a stub of {net_b} meets the {net_a} wire at x = {xa}")
-        placed = {}
-        row = 0
-        while len(placed) < len(span):
-            ready = [net for net in span if net not in placed and above[net] <= set(placed)]
-            if not ready:
-                left = ", ".join(sorted(set(span) - set(placed)))
-                raise LayoutError(f"channel {self.name}: the stubs of {left} block each other")
-            right_end = None
-            previous = [net for net, where in placed.items() if where == row - 1]
-            for net in sorted(ready, key=lambda n: span[n][0]):
-                low, high = span[net]
-                if any(self._coupled(net, other, span) for other in previous):
-                    continue
-                if right_end is None or low - VIA_REACH >= right_end + R("m2.2") + 0.06:
-                    placed[net] = row
-                    right_end = high + VIA_REACH
-            row += 1
+        # nets fed mostly from below fill rows from the bottom, the rest from the top
+        lean = {net: sum(1 for n, _ in self.up if n == net) - sum(1 for n, _ in self.down if n == net)
+                for net in span}
+        low_nets = {net for net in span if lean[net] > 0}
+        below = {net: set() for net in span}
+        for net, over in above.items():
+            for other in over:
+                below[other].add(net)
+        # a net fed from below that must pass over a net of the upper half joins the upper half
+        moved = True
+        while moved:
+            moved = False
+            for net in sorted(low_nets):
+                if below[net] - low_nets:
+                    low_nets.discard(net)
+                    moved = True
+        top_rows = self._pack([net for net in span if net not in low_nets], above, span)
+        bottom_rows = self._pack(sorted(low_nets), below, span)
+        count_top = max(top_rows.values(), default=-1) + 1
+        count_bottom = max(bottom_rows.values(), default=-1) + 1
+        # one empty row where fast nodes would meet across the two halves
+        last = [net for net, where in top_rows.items() if where == count_top - 1]
+        first = [net for net, where in bottom_rows.items() if where == 0]
+        gap = int(any(self._coupled(a, b, span) for a in last for b in first))
+        placed = dict(top_rows)
+        for net, where in bottom_rows.items():
+            placed[net] = count_top + gap + count_bottom - 1 - where
+        row = count_top + gap + count_bottom
         self.rows = placed
         self.span = span
         return row
@@ -332,9 +374,13 @@ def _rail(cell, stub, y):
 
 
 def _tier(rows, tier, sizes, nets, x_start, flip=False, below=()):
-    """Place the rows of a tier left to right from x_start, their channel side aligned at y = 0."""
+    """Place the rows of a tier left to right from x_start, their channel side aligned at y = 0.
+
+    below is the NMOS tier, placed first: rows are centred on its rows and slid clear of its stubs.
+    """
     anchors = {row.group.name: row.box for row in below}
-    facing = [(stub.net, stub.x) for row in below for stub in row.stubs if stub.up] if flip else []
+    # stubs of the neighbouring tier that come into the same channel from the other side
+    facing = [(stub.net, stub.x) for row in below for stub in row.stubs if stub.up == flip]
     placed = []
     x = x_start
     for group in rows:
@@ -353,7 +399,7 @@ def _tier(rows, tier, sizes, nets, x_start, flip=False, below=()):
         # slide the row right by up to a micron to keep its stubs off the stubs from below
         def clashes(shift):
             _, stubs = _place_row(cell, info, tech.snap(left + shift - box[0]), dy, flip)
-            return sum(1 for stub in stubs if not stub.up for net, at in facing
+            return sum(1 for stub in stubs if stub.up != flip for net, at in facing
                        if net != stub.net and abs(at - stub.x) < NEAR)
 
         shift = min((round(step * 0.05, 6) for step in range(21)), key=clashes) if facing else 0.0
@@ -478,8 +524,7 @@ def draw(sizes, name="firing_comparator", nets=NETS):
     draw_ring(block, pair_ring, "psub", strapped=("left", "right"), pitch=RING_PITCH)
     well = draw_ring(block, pmos_box, "nwell", strapped=("top", "left", "right"), pitch=RING_PITCH)
     # nwell covering the whole PMOS tier and its ring
-    grow = R("diff/tap.10")
-    nwell = (well["left"][0] - grow, well["bottom"][1] - grow, well["right"][2] + grow, well["top"][3] + grow)
+    nwell = _grown(_bounds(list(well.values())), R("diff/tap.10"))
     block.box("nwell", *nwell)
     everything = _bounds([nmos_box, bias_box, nwell, _grown(pair_ring, MARGIN + RING + IMPLANT_CLEAR)])
     inside = (left, bias_box[1], everything[2], everything[3])

@@ -63,15 +63,18 @@ class Point:
 
 
 # u1 is the starting point; u2 has a 3-unit output tail, u3 a 5-unit preamp tail;
-# w1 and w2 have loads and copies 1 um and 1.1 um long. w2 is chosen (doc/sizing.rst)
+# w1 and w2 have loads and copies 1 um and 1.1 um long. the trade chose w2 (doc/sizing.rst);
+# e1 moves one unit from its output tail to the preamp tail, because the extracted wiring
+# slowed w2 past the delay row (doc/layout.rst)
 POINTS = {
     "u1": Point("u1"),
     "u2": Point("u2", output_tail_units=3),
     "u3": Point("u3", tail_units=5),
     "w1": Point("w1", load_l=1.0),
     "w2": Point("w2", load_l=1.1),
+    "e1": Point("e1", tail_units=5, output_tail_units=3, load_l=1.1),
 }
-DEFAULT_POINT = "w2"
+DEFAULT_POINT = "e1"
 
 
 def point_named(point):
