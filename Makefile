@@ -3,7 +3,7 @@ PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := cc_input_pair cc_load_mirror firing_comparator
 
-.PHONY: all setup layout netlist drc lvs pex check-layout test signoff images sweep trade clean
+.PHONY: all setup layout netlist drc lvs pex check-layout test signoff wiring images sweep trade clean
 
 all: layout netlist
 
@@ -40,6 +40,11 @@ test: setup
 
 signoff: layout netlist
 	signoff run $(CONFIG)
+
+# wiring capacitance of the signal path's nodes in the netlist that the last signoff run simulated
+NODES := P1 P2 X Y M Z ZB OUT
+wiring:
+	$(PY) -m cumulatecells.checks.wiring build/signoff/firing_comparator/netlists/firing_comparator.spice $(NODES)
 
 images: layout
 	$(PY) doc/images/draw.py build doc/images $(CELLS)

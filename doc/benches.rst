@@ -115,7 +115,7 @@ For the offset row, ``statistic = "3sigma"`` judges mean - 3 sigma against the l
 Results on the schematic
 ------------------------
 
-The block has no layout yet, so every row is judged on the schematic netlist of the default point, w2 (doc/sizing.rst). Figures from commit 615c421, ``signoff run signoff/firing_comparator.toml``:
+These figures are of the trade's point w2 on the schematic netlist, before the block was drawn (commit 615c421, ``signoff run signoff/firing_comparator.toml``). signoff now judges every row on the netlist extracted from the layout, at the default point e1; doc/layout.rst gives e1's figures on the schematic and after extraction side by side.
 
 .. list-table::
    :header-rows: 1
@@ -207,4 +207,4 @@ The means, sigmas and extremes were computed from the samples' ``offset_mv`` and
 Stretch rows
 ------------
 
-delay_1v_step is met at every corner. icmr_low misses at every corner (26.8 ns at sf_hot to 7699 ns at fs_cold), because the NMOS pair carries almost no current with INN at 0.4 V. A complementary input stage would be needed. icmr_high misses at three corners: 10.41 ns at ss_cold and 11.59 ns at sf_hot on the rising edge, and at sf_cold no edge comes at all. With the fast NMOS and the slow PMOS at -40 C, the loads take so much VSG that P1 and P2 fall to the level of the tail node and the input pair is in triode. The pair's gain falls, and the hysteresis referred to the input grows with it. The ramp bench with INN at 1.2 V reads a hysteresis of 33.7 mV at tt_cold and 34.9 mV at ss_cold, with the upper trip 19.1 and 20.0 mV above INN, and at sf_cold finds no trip within 80 mV of INN (commit 615c421, ``signoff sim signoff/firing_comparator.toml ramp --corner sf_cold,tt_cold,ss_cold --schematic --samples 0 --at vinn=1.2``). The shorter loads of w2 brought tt_cold and ff_cold inside the row, which missed at the starting point u1. Each miss has a ``miss:`` row in ``signoff/pending``.
+delay_1v_step is met at every corner. icmr_low misses at every corner (26.8 ns at sf_hot to 7699 ns at fs_cold), because the NMOS pair carries almost no current with INN at 0.4 V. A complementary input stage would be needed. icmr_high misses at three corners: 10.41 ns at ss_cold and 11.59 ns at sf_hot on the rising edge, and at sf_cold no edge comes at all. With the fast NMOS and the slow PMOS at -40 C, the loads take so much VSG that P1 and P2 fall to the level of the tail node and the input pair is in triode. The pair's gain falls, and the hysteresis referred to the input grows with it. The ramp bench with INN at 1.2 V reads a hysteresis of 33.7 mV at tt_cold and 34.9 mV at ss_cold, with the upper trip 19.1 and 20.0 mV above INN, and at sf_cold finds no trip within 80 mV of INN (commit 615c421, ``signoff sim signoff/firing_comparator.toml ramp --corner sf_cold,tt_cold,ss_cold --schematic --samples 0 --at vinn=1.2``). The shorter loads of w2 brought tt_cold and ff_cold inside the row, which missed at the starting point u1. Each miss has a ``miss:`` row in ``signoff/pending``, which now gives the figures of e1 after extraction.

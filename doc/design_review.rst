@@ -8,7 +8,7 @@ The fixes are described in *cumulatecells architecture*, sections Firing compara
 Findings
 --------
 
-The last column names the bench row, check or run in the project that covers each finding. A specification row named there runs in every signoff run, and whether it passes is recorded in signoff's report and in signoff/pending, not here. A test or run that does not exist yet is listed as open. Most of these wait for the block layout.
+The last column names the bench row, check or run in the project that covers each finding. A specification row named there runs in every signoff run on the netlist extracted from the block's layout, and whether it passes is recorded in signoff's report and in signoff/pending, not here. A test or run that does not exist yet is listed as open. The figures of the drawn block are in doc/layout.rst, from commit 9fbb42c.
 
 .. list-table::
    :header-rows: 1
@@ -23,37 +23,37 @@ The last column names the bench row, check or run in the project that covers eac
      - An ABBA pattern tiled on a common source ends each row on a drain of A, so no dummy can be shorted and LVS fails on the pair, the mirrors and the block. Drain A also sees more strips than drain B.
      - high
      - Each pattern letter and each mirror unit is two fingers on a shared drain, so every row begins and ends on a source strip. The dummies are tied to that source net.
-     - signoff's lvs of the central cells cc_input_pair and cc_load_mirror, and the row-end test of the layout check (cumulatecells/checks/layout.py, ``make check-layout``). Open: LVS of the block layout.
+     - signoff's lvs of the central cells cc_input_pair and cc_load_mirror and of the block (31 devices, the dummies of the pair and the bias row shorted and dropped), and the row-end test of the layout check (cumulatecells/checks/layout.py, ``make check-layout``) on the pair's own cell and on the pair inside the block.
    * - R2
      - At 50 mV overdrive the chain is slew limited and the hysteresis takes part of the overdrive current, so with a 4 uA tail the hand estimate at tt_hot after extraction is 11 to 16 ns. The latch formula alone predicts 2 to 3 ns, so the sizing comparison would fail as well.
      - high
      - IBIAS takes ibias / 8 as one bias unit, and the sizing script models the delay node by node along the chain. The decision devices are placed next to the copies, and the self-biased output buffer is the fallback if the extracted delay exceeds 9 ns.
-     - The delay_rise and delay_fall rows at all ten corners on the schematic (benches/delay.sp), in every signoff run. Open: the delay rows after extraction and the sizing comparison of delay.
+     - The delay_rise and delay_fall rows at all ten corners after extraction (benches/delay.sp), in every signoff run: 9.24 and 9.84 ns at ss_hot, inside the 10 ns row and over the 9 ns that the fix expected. The decision devices sit under the copies (doc/layout.rst). The fallback buffer was measured on the schematic and fails two rows (L1 below). Open: the sizing comparison of delay.
    * - R3
      - The spread of VH is twice the decision pairs' share of the offset, so with alpha at 1.25 the least of 40 samples at tt_cold falls under 5 mV in 40 to 60% of draws.
      - high
      - The decision devices have a long channel and alpha is 1.40. The sizing keeps VH at tt_cold less 3.5 sigma_VH above 5 mV, and VH at tt_hot plus 3.5 sigma_VH below 40 mV.
-     - The hysteresis_mismatch row over 40 samples at tt_cold, and the project's row hysteresis_mismatch_tt_hot over the same samples at tt_hot, on the schematic (benches/ramp.sp), in every signoff run. Open: the sizing comparison of sigma_VH against the 500-sample run.
+     - The hysteresis_mismatch row over 40 samples at tt_cold, and the project's row hysteresis_mismatch_tt_hot over the same samples at tt_hot, after extraction (benches/ramp.sp), in every signoff run. Open: the sizing comparison of sigma_VH against the 500-sample run.
    * - R4
      - A 20 mV/us ramp trips at a fold where the lag grows as the excess input shrinks, so each trip reads 0.4 to 2 mV late and VH 1 to 4 mV high. A 50 mV span misses the upper trip of the half-width and doubled-ratio copies, so those faults void the run instead of failing their rows.
      - high
      - The ramp spans -80 to +80 mV around INN. Its slope is set where ramps at s and s/4 agree within 0.2 mV at tt_cold and ff_hot. The deck runs at 1.25 mV/us, where they agree within 0.1 mV.
-     - The span in benches/ramp.sp and the convergence run recorded in doc/benches.rst. Open: the half_width_input and doubled_cross_ratio faults.
+     - The span in benches/ramp.sp and the convergence run recorded in doc/benches.rst. The half_width_input and doubled_cross_ratio faults (``[[fault]]`` entries in signoff/firing_comparator.toml) fail the offset and hysteresis rows in every signoff run.
    * - R5
      - With the enable switch in the diode's source and the clamp on the pin, the bench mirror drives its current into the clamp while EN is low, so the disabled current reads microamps and enable_left_on cannot fail the row. A bench mirror on the block's VDD source also adds its diode branch to every supply figure.
      - high
      - The bias chain runs from the pin through the enable switch to the diode's drain and gate (the bias line) and on to VSS, and only the bias line is clamped (schematic/firing_comparator.sch). The supply bench measures the VDD and IBIAS pins through 0 V sources, runs the bench mirror's diode from a supply of its own and prints V(IBIAS) while disabled.
-     - The disabled_current row at every corner on the schematic, in every signoff run. Open: the enable_left_on fault.
+     - The disabled_current row at every corner after extraction, and the enable_left_on fault, which ties MSWR's gate to VDD in the schematic and the layout and fails the row, in every signoff run.
    * - R6
      - X and Y keep the decision state through a short disable, so a comparator enabled again 100 ns after a firing can fire again with INP below INN.
      - high
      - X and Y are clamped to VSS while EN is low. The wakeup bench adds the re-enable sequence.
-     - The wakeup_quiet row at every corner on the schematic, in every signoff run.
+     - The wakeup_quiet row at every corner after extraction, in every signoff run.
    * - R7
      - A locked wildcard row ``firing_comparator:*`` stays legal while anything under it fails, so a met delay row that a routing change moves from 9.5 to 10.4 ns leaves the verdict open and CI green.
      - high
      - The wildcard is replaced by one pending row for each open item of the specification.
-     - signoff/pending, which names each open item of firing_comparator on a row of its own.
+     - signoff/pending, which named each open item of firing_comparator on a row of its own until the first whole run of the drawn block, and now holds no row of the block's specification, because every binding row passed.
    * - R8
      - At INN 0.4 V the NMOS pair carries tens of nA at the cold corners, so .meas finds no crossing in a 10 ns window and the run is voided. In a shared icmr deck the 1.2 V figure would be lost with it.
      - high
@@ -73,17 +73,17 @@ The last column names the bench row, check or run in the project that covers eac
      - The first point (a 10 uA tail, 1:1 copies, loads of 2 um by 2 um) gave 14.6 ns, 26.3 uA and sigma_VH of 6.9 and 8.0 mV, so delay_rise, active_current and hysteresis_mismatch fail. No point met sigma_VH of 2.5 mV with 6 ns at tt, because matching area on the decision devices loads X and Y.
      - high
      - The tail is 4 units of ibias / 8, each copy is two load units, and the decision devices have the least width and a long channel. The targets are 8 ns at the worst corner and VH inside the hysteresis row by 3.5 sigma_VH, and the project's benches remeasure the starting point and its neighbours before a point is chosen.
-     - The delay, active_current, hysteresis_mismatch and offset rows on the schematic, in every signoff run, and the trade of five points in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``). Open: the same rows after extraction and the 500-sample run.
+     - The delay, active_current, hysteresis_mismatch and offset rows after extraction, in every signoff run, and the trade of five points in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``). After extraction the tail is 5 units and the output tail 3 (point e1 of doc/layout.rst). Open: the 500-sample run.
    * - R12
      - The starting point j1, remeasured with fixed seeds, gave an offset of 14.6 mV at -40 C, only 0.4 mV inside the row and over the 12.5 mV target. A sigma from 40 samples may be 28% low, so the offset row can fail in the 500-sample run.
      - high
      - Loads and copies have a long channel (1.1 um at w2, traded against delay and headroom in doc/sizing.rst), because their mismatch referred to the input falls as 1/L, and the decision devices are 1.25 um long with alpha at 1.40. The offset target of 12.5 mV stands until the 500-sample run.
-     - The offset and hysteresis_mismatch rows over 40 samples at tt_cold, and offset_tt_hot and hysteresis_mismatch_tt_hot at tt_hot, on the schematic, in every signoff run. The trade in doc/sizing.rst, with 240 pooled samples of u1 and of the chosen point w2 (commit fb9be33, ``python3 -m cumulatecells.study.trade draws u1 w2 --seeds 2,3,4,5,6 -j 8``), where w2 is 12.78 and 12.87 mV, over the 12.5 mV target and inside the row. Open: the same rows after extraction and the 500-sample run.
+     - The offset and hysteresis_mismatch rows over 40 samples at tt_cold, and offset_tt_hot and hysteresis_mismatch_tt_hot at tt_hot, after extraction, in every signoff run (e1: 13.68 and 13.56 mV, inside the row and over the target). The trade in doc/sizing.rst, with 240 pooled samples of u1 and of the chosen point w2 (commit fb9be33, ``python3 -m cumulatecells.study.trade draws u1 w2 --seeds 2,3,4,5,6 -j 8``), where w2 is 12.78 and 12.87 mV, over the 12.5 mV target and inside the row. Open: the 500-sample run.
    * - R13
      - With the enable devices added, s1m drew 69.7 nA at ff_hot while disabled, over the 50 nA row. 66 nA of it went through the last inverter's PMOS (2 um at 0.15 um), which is off with full VDS while OUT is held low.
      - high
      - The last inverter's PMOS is 0.25 um long (cumulatecells/blocks/firing_comparator/sizes.py). A PMOS that is off with full VDS while EN is low is either at least 0.25 um long or of the least width.
-     - The disabled_current row at every corner on the schematic, in every signoff run. Open: the same row after extraction and the enable_left_on fault.
+     - The disabled_current row at every corner after extraction (5.28 nA at fs_hot for e1), and the enable_left_on fault, in every signoff run.
    * - R14
      - At VDD 1.62 V, s1m with its enable devices stops switching at six of the ten corners. Its narrow, long loads take so much VSG that the input pair and the tail leave saturation.
      - high
@@ -92,13 +92,13 @@ The last column names the bench row, check or run in the project that covers eac
    * - R15
      - With INP fully steered (INN + 0.2 V, or 1.4 V as in the step bench) and OUT high, t1 draws 25.3 to 25.7 uA at ff_hot, over the active row, because the output NMOS copies the whole decision current of X. The worst current had been read at INN + 50 mV only.
      - high
-     - The output stage sits on a 4-unit tail of its own from the bias line, with output NMOS of 0.84 um by 0.5 um (sizes.py). The supply bench prints the active current with INP at INN +/- 50 mV and at 0.4 V and 1.4 V.
-     - The active_current row with these input cases at every corner on the schematic, in every signoff run, and the four cases of each point in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``) (w2: 20.87 uA at ff_hot with INP at 1.4 V).
+     - The output stage sits on a tail of its own from the bias line (3 units at e1), with output NMOS of 0.84 um by 0.5 um (sizes.py). The supply bench prints the active current with INP at INN +/- 50 mV and at 0.4 V and 1.4 V.
+     - The active_current row with these input cases at every corner after extraction, in every signoff run (e1: 23.28 uA at ff_hot), and the four cases of each point in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``) (w2: 20.87 uA at ff_hot with INP at 1.4 V).
    * - R16
      - The sketch netlists had no junction areas. With them t1 gives 8.20 ns at ss_hot, over the 8 ns target, and 2 or 3 fF of wiring on each of P1, P2, X, Y, M, Z and ZB raise it to 9.65 and 10.39 ns, over the row.
      - high
      - Every trade-table figure comes from netlists with junction areas, and the floorplan keeps each of those seven nodes near 1.5 fF of wiring. The fallback output buffer is started if the extracted delay exceeds 9 ns.
-     - netlist/firing_comparator.spice carries the ad, as, pd and ps that the kit's xschem symbols write, and so does every netlist of the trade. The wired, wiring and per-node runs in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``) put 1, 1.5, 2 and 3 fF on the seven nodes (w2: 8.61 ns at ss_hot with 2 fF). Open: the delay rows after extraction and the node capacitances in a layout document.
+     - netlist/firing_comparator.spice carries the ad, as, pd and ps that the kit's xschem symbols write, and so does every netlist of the trade. The wired, wiring and per-node runs in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``) put 1, 1.5, 2 and 3 fF on the seven nodes (w2: 8.61 ns at ss_hot with 2 fF). The drawn block holds 3.2 to 7.7 fF on those nodes (``make wiring``, doc/layout.rst), two to five times the aim (L2 below), and its delay rows after extraction are 9.24 and 9.84 ns at ss_hot with the sizes of e1. The fallback buffer fails two rows (L1 below).
    * - R17
      - At sf_cold, t1 finds no crossing at any supply below 1.62 V, and u1 stops switching at sf_cold and sf_hot at 1.5 V. The next release's reset window of 1.45 to 1.60 V was derived at ss_cold alone, so a tile released at 1.50 V could hold a comparator that cannot fire for about 55 us.
      - high for the next release
@@ -129,3 +129,29 @@ These were found by the runs of doc/sizing.rst and are not in *Design review of 
      - medium
      - None yet. The hysteresis_mismatch row judges every sample, and the 500-sample run will show whether its least sample stays above 5 mV.
      - The draws of doc/sizing.rst (commit fb9be33). Open: the 500-sample run.
+
+Found in the layout
+-------------------
+
+These were found by drawing and extracting the block (doc/layout.rst) and are not in *Design review of the firing comparator plan*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 27 8 31 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The plan's fallback, the complementary self-biased buffer on X and Y, draws static current because X and Y swing only between about 0.09 and 1.07 V, which leaves the PMOS device on the high side conducting: 28.95 to 37.85 uA at ff_hot with INP at INN + 50 mV. When EN rises again X and Y both start at VSS, the buffer's PMOS pair drives Z high and the block fires (1.82 V against the 0.2 V of wakeup_quiet).
+     - medium
+     - The buffer is not taken into the block. The delay is met with the sizes of e1 instead (preamp tail 5 units, output tail 3). A buffer of this kind would need rail-to-rail inputs and a defined output with its inputs together.
+     - The fallback study of doc/layout.rst (``python -m cumulatecells.study.fallback``, three variants through the delay, supply, wakeup and ramp benches on the schematic).
+   * - L2
+     - A floorplan of one row per device group with two routing channels gives 3.2 to 7.7 fF of wiring on P1, P2, X, Y, M, Z and ZB, against the 1.5 fF that the plan assumed, and w2 then takes 11.75 ns at ss_hot, over the delay row. Most of it is the edge capacitance of the met1 stubs, the met2 tracks and the poly bars.
+     - high
+     - One unit moved from the output tail to the preamp tail (e1), the decision stage under the copies, the fast nodes kept off neighbouring tracks and the tracks packed by the side their stubs come from, which bring the delay to 9.84 ns at the worst corner.
+     - The delay rows after extraction in every signoff run, and ``make wiring`` in .ci/run, which prints the wiring of each node from the netlist that signoff simulated.
+

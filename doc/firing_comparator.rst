@@ -36,9 +36,9 @@ The circuit is the open-loop and regenerative comparator of *High speed comparat
 Signal chain
 ------------
 
-The NMOS input pair (MINP, MINN) sits on a 4-unit tail (MTAIL) and has diode-connected PMOS loads (MLP on P1, MLN on P2). Each load is copied at twice its current into the decision stage: MCPX copies P1 into X and MCPY copies P2 into Y. X and Y each carry a diode-connected NMOS (MDX, MDY) and a cross-coupled NMOS (MKX, MKY) whose width is alpha = 1.4 times the diode's. The ratio sets the hysteresis, as in section II of *Design and Simulation of High Speed, Low power Preamplifier Based CMOS Comparator Using 0.13μ technology*.
+The NMOS input pair (MINP, MINN) sits on a 5-unit tail (MTAIL) and has diode-connected PMOS loads (MLP on P1, MLN on P2). Each load is copied at twice its current into the decision stage: MCPX copies P1 into X and MCPY copies P2 into Y. X and Y each carry a diode-connected NMOS (MDX, MDY) and a cross-coupled NMOS (MKX, MKY) whose width is alpha = 1.4 times the diode's. The ratio sets the hysteresis, as in section II of *Design and Simulation of High Speed, Low power Preamplifier Based CMOS Comparator Using 0.13μ technology*.
 
-The output stage is an NMOS pair on X and Y (MOX, MOY) over a 4-unit tail of its own (MTO) and a PMOS mirror (MPM, MPZ). MOX drives the mirror's diode node M, and MPZ sources that current into Z against MOY. The stage draws its tail current only while X is high, and the tail bounds it at any input. Two inverters (MI1N and MI1P into ZB, MI2N and MI2P into OUT) drive the 50 fF load. OUT is high when INP is above INN.
+The output stage is an NMOS pair on X and Y (MOX, MOY) over a 3-unit tail of its own (MTO) and a PMOS mirror (MPM, MPZ). MOX drives the mirror's diode node M, and MPZ sources that current into Z against MOY. The stage draws its tail current only while X is high, and the tail bounds it at any input. Two inverters (MI1N and MI1P into ZB, MI2N and MI2P into OUT) drive the 50 fF load. OUT is high when INP is above INN.
 
 Bias and enable
 ---------------
@@ -57,7 +57,7 @@ Every PMOS that is off with full VDS while EN is low is either 0.25 um long or o
 Sizes
 -----
 
-``cumulatecells/blocks/firing_comparator/sizes.py`` holds every width, length, finger count and unit multiple, derived from ``ibias``. The IBIAS pin takes ibias / 8, one unit. The preamp tail and the output tail are 4 units each, and each copy is twice its load, so the budget is 17 units (21.25 uA at the default ibias of 10 uA). The module names five points of the sizing trade (``sizes.POINTS``), and ``blocks.firing_comparator(ibias, point)`` takes any of them. The default is w2, which doc/sizing.rst chose from the trade's figures; it differs from the starting point u1 only in loads and copies 1.1 um long in place of 1.25 um. Sizes at the default point:
+``cumulatecells/blocks/firing_comparator/sizes.py`` holds every width, length, finger count and unit multiple, derived from ``ibias``. The IBIAS pin takes ibias / 8, one unit. The preamp tail is 5 units and the output tail 3 units, and each copy is twice its load, so the budget is 19 units (23.75 uA at the default ibias of 10 uA). The module names the five points of the sizing trade and e1 (``sizes.POINTS``), and ``blocks.firing_comparator(ibias, point)`` takes any of them. The trade of doc/sizing.rst chose w2, which differs from the starting point u1 only in loads and copies 1.1 um long in place of 1.25 um. The default is e1, which is w2 with one unit moved from the output tail to the preamp tail, because the wiring of the drawn block slowed w2 past the delay row (doc/layout.rst). Sizes at the default point:
 
 .. list-table::
    :header-rows: 1
@@ -69,10 +69,10 @@ Sizes
    * - MREF, MTAIL, MTO (bias unit)
      - nfet_01v8
      - 1 / 2
-     - 1, 4, 4
+     - 1, 5, 3
    * - MINP, MINN
      - nfet_01v8
-     - 8 / 1, 2 fingers
+     - 8 / 1, 4 fingers
      - 1
    * - MLP, MLN
      - pfet_01v8
@@ -125,7 +125,7 @@ Sizes
 
 The sizing trade sets neither the input pair's length nor the bias unit. The pair is 1 um long, and the bias unit is 1 um by 2 um, long for mirror accuracy.
 
-Every device that carries bias current scales with ibias. The groups that must match (the bias units; the pair; the loads and copies; the decision devices; the output pair; the output mirror) scale together. A group scales in width while every finger stays at least 0.42 um wide, and below that it keeps the least width and grows in length, so each current density and each ratio stays as drawn. The enable devices and the inverters do not scale. ``blocks.firing_comparator(ibias)`` refuses, naming the value, an ibias that is not a positive finite number, one whose budget exceeds the 25 uA active-current row (above 11.76 uA for the 17 units of w2, above 10 uA for the 20 units of u3), and one that would need a length past the 20 um that the kit's models cover (below 0.625 uA).
+Every device that carries bias current scales with ibias. The groups that must match (the bias units; the pair; the loads and copies; the decision devices; the output pair; the output mirror) scale together. A group scales in width while every finger stays at least 0.42 um wide, and below that it keeps the least width and grows in length, so each current density and each ratio stays as drawn. The enable devices and the inverters do not scale. ``blocks.firing_comparator(ibias)`` refuses, naming the value, an ibias that is not a positive finite number, one whose budget exceeds the 25 uA active-current row (above 10.53 uA for the 19 units of e1, above 11.76 uA for the 17 units of w2, above 10 uA for the 20 units of u3), and one that would need a length past the 20 um that the kit's models cover (below 0.625 uA).
 
 Schematic and netlist
 ---------------------
@@ -144,4 +144,4 @@ The schematic is ``schematic/firing_comparator.sch``, drawn in xschem with the k
    block.write_schematic("build/fc/firing_comparator.sch")
    text = block.netlist()      # xschem netlist of the sized schematic
 
-The layout of the block is not drawn yet, so signoff holds every row to the schematic. The results on the schematic are in the benches document.
+``block.layout()`` draws the block from the same sizes, and ``block.write_gds(path)`` writes it; doc/layout.rst describes the floorplan. signoff holds every row to the netlist that it extracts from that layout. The results on the schematic are in the benches document, and the schematic and extracted figures side by side in the layout document.

@@ -1,12 +1,12 @@
 Sizing trade of the firing comparator
 =====================================
 
-The comparator's figures move with a handful of sizes: the length of the preamp loads and their copies, which sets most of the offset, the headroom at a low supply and part of the delay, and the two tails, which set the speed and the supply current. The trade measures five points on these axes with the project's own benches, on netlists that xschem writes from the schematic with the junction areas (ad, as, pd, ps) of the kit's symbols. The default point of ``cumulatecells/blocks/firing_comparator/sizes.py``, and so the one that CI's signoff run judges, is w2.
+The comparator's figures move with a handful of sizes: the length of the preamp loads and their copies, which sets most of the offset, the headroom at a low supply and part of the delay, and the two tails, which set the speed and the supply current. The trade measures five points on these axes with the project's own benches, on netlists that xschem writes from the schematic with the junction areas (ad, as, pd, ps) of the kit's symbols. The trade chose w2. The drawn block's wiring then slowed w2 past the delay row, and the default point of ``cumulatecells/blocks/firing_comparator/sizes.py``, the one that CI's signoff run judges, is now e1, which is w2 with one unit moved from the output tail to the preamp tail (doc/layout.rst).
 
 Points
 ------
 
-Every point runs at ibias = 10 uA (one unit is 1.25 uA) and shares the rest of the sizes listed in doc/firing_comparator.rst: an input pair of 8 um by 1 um in two fingers, decision devices 1.25 um long with alpha 1.40, output NMOS of 0.84 um by 0.5 um, an output mirror of 0.42 um by 0.15 um and the enable devices and inverters as drawn. u1 is the starting point of *cumulatecells architecture* (section Starting point), and u2 and u3 are its two neighbours there. w1 and w2 shorten the loads, which trades offset for delay and supply headroom.
+Every point runs at ibias = 10 uA (one unit is 1.25 uA) and shares the rest of the sizes listed in doc/firing_comparator.rst: an input pair of 8 um by 1 um in two fingers (four fingers of 2 um since the layout, so that the pair interleaves as ABBA), decision devices 1.25 um long with alpha 1.40, output NMOS of 0.84 um by 0.5 um, an output mirror of 0.42 um by 0.15 um and the enable devices and inverters as drawn. u1 is the starting point of *cumulatecells architecture* (section Starting point), and u2 and u3 are its two neighbours there. w1 and w2 shorten the loads, which trades offset for delay and supply headroom.
 
 .. list-table::
    :header-rows: 1
@@ -399,4 +399,4 @@ signoff does not judge the trade's own figures, so each kind was set against a s
 Not done here
 -------------
 
-The 500-sample run, the delay after extraction and the node capacitances of the layout belong to later work. The trade used 40 samples a point at 1.8 V, and pooled draws for u1 and w2 alone. The low-supply runs have no mismatch. The delay at 1.62 V was not repeated with the wiring allowance.
+The 500-sample run belongs to later work, and the delay after extraction and the node capacitances of the layout are in doc/layout.rst. The trade used 40 samples a point at 1.8 V, and pooled draws for u1 and w2 alone. The low-supply runs have no mismatch. The delay at 1.62 V was not repeated with the wiring allowance.

@@ -1,0 +1,99 @@
+"""Wiring capacitance of each node of an extracted netlist.
+
+signoff reports one wiring figure for a whole cell.  This reads the netlist
+that it extracted and simulated, and sums for each named node every
+capacitor with a terminal on it: the capacitance to ground and the coupling
+to other nets, each coupling counted in full on both of its nodes.  With
+RC extraction a node is split into pieces named NODE__*, which are summed
+together; a capacitor between two pieces of one node is counted once.
+"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "": 1.0}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnuma]?)f?$", re.I)
+
+
+class WiringError(Exception):
+    pass
+
+
+def value_of(text):
+    match = VALUE.match(text.strip().lower())
+    if not match:
+        raise WiringError(f"{text!r} is not a capacitance")
+    number, prefix = match.groups()
+    if prefix == "meg":
+        return float(number) * 1e6
+    value = float(number) * SCALE[prefix]
+    if not math.isfinite(value) or value < 0:
+        raise WiringError(f"{text!r} is not a capacitance")
+    return value
+
+
+def node_of(net):
+    return net.split("__")[0].upper()
+
+
+def read(path):
+    """Total capacitance in F of every node of the netlist's first subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise WiringError(f"{path}: no such file")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    totals = {}
+    inside = False
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            inside = True
+            for port in fields[2:]:
+                totals.setdefault(node_of(port), 0.0)
+            continue
+        if word == ".ends":
+            break
+        if not inside or word[0] != "c":
+            continue
+        if len(fields) < 4:
+            raise WiringError(f"{path}:{number}: capacitor line too short: {line.strip()}")
+        value = value_of(fields[3])
+        nodes = {node_of(fields[1]), node_of(fields[2])}
+        for node in nodes:
+            totals[node] = totals.get(node, 0.0) + value
+    if not inside:
+        raise WiringError(f"{path}: no subcircuit")
+    return totals
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m cumulatecells.checks.wiring")
+    parser.add_argument("netlist")
+    parser.add_argument("nodes", nargs="+", help="nodes to report, as named in the schematic")
+    args = parser.parse_args(argv)
+    try:
+        totals = read(args.netlist)
+        missing = [node for node in args.nodes if node.upper() not in totals]
+        if missing:
+            raise WiringError(f"{args.netlist}: no node {', '.join(missing)}")
+    except WiringError as error:
+        print(f"FAIL wiring: {error}")
+        return 1
+    for node in args.nodes:
+        print(f"{node:6} {totals[node.upper()] * 1e15:7.2f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

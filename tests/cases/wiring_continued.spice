@@ -1,0 +1,5 @@
+* hand-written: a value on a continuation line
+.subckt blk X VSS
+C1 x VSS
++ 4f
+.ends blk

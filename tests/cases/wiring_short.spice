@@ -1,0 +1,4 @@
+* hand-written: a capacitor line without a value
+.subckt blk X VSS
+C1 x VSS
+.ends blk

@@ -1,0 +1,58 @@
+from pathlib import Path
+
+import pytest
+
+from cumulatecells.checks import wiring
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_hand_sum():
+    # X: 1 fF to ground, 0.5 fF to Y, and 0.2 fF between its own pieces counted once
+    totals = wiring.read(CASES / "wiring_hand.spice")
+    assert totals["X"] == pytest.approx(1.7e-15)
+    assert totals["Y"] == pytest.approx(2.5e-15)
+    assert totals["A"] == pytest.approx(0.3e-15) and totals["B"] == pytest.approx(0.3e-15)
+    assert totals["VSS"] == pytest.approx(3e-15)
+
+
+def test_only_the_first_subcircuit_is_read():
+    assert wiring.read(CASES / "wiring_hand.spice")["X"] < 1e-12
+
+
+def test_continuation_line_is_joined():
+    assert wiring.read(CASES / "wiring_continued.spice")["X"] == pytest.approx(4e-15)
+
+
+@pytest.mark.parametrize("text, farads", [("1f", 1e-15), ("200a", 2e-16), ("2e-15", 2e-15),
+                                         ("0.5fF", 5e-16), ("1p", 1e-12), (".3f", 3e-16)])
+def test_values_with_prefixes(text, farads):
+    assert wiring.value_of(text) == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("text", ["one", "", "nan", "-1f", "1x"])
+def test_garbled_values_fail(text):
+    with pytest.raises(wiring.WiringError):
+        wiring.value_of(text)
+
+
+@pytest.mark.parametrize("case, words", [("wiring_garbled.spice", "not a capacitance"),
+                                         ("wiring_short.spice", "too short"),
+                                         ("missing.spice", "no such file")])
+def test_bad_netlists_fail(case, words):
+    with pytest.raises(wiring.WiringError, match=words):
+        wiring.read(CASES / case)
+
+
+def test_a_netlist_without_a_subcircuit_fails(tmp_path):
+    path = tmp_path / "flat.spice"
+    path.write_text("* no subcircuit\nC1 x 0 1f\n")
+    with pytest.raises(wiring.WiringError, match="no subcircuit"):
+        wiring.read(path)
+
+
+def test_command_line_prints_and_fails_on_a_missing_node(capsys):
+    assert wiring.main([str(CASES / "wiring_hand.spice"), "X", "Y"]) == 0
+    assert capsys.readouterr().out.split() == ["X", "1.70", "fF", "Y", "2.50", "fF"]
+    assert wiring.main([str(CASES / "wiring_hand.spice"), "X", "Z"]) == 1
+    assert "no node Z" in capsys.readouterr().out

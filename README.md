@@ -1,6 +1,6 @@
 # cumulatecells
 
-cumulatecells is a Python library of SKY130 analog layout primitives, drawn with klayout.db, and of the blocks built from them for duty-cycled spiking front ends. The first block is the firing comparator of an integrate-and-fire neuron on sky130_fd_pr 1.8 V devices. Its central cells, the input pair `cc_input_pair` and the load mirror `cc_load_mirror`, are drawn, checked and extracted. The comparator's schematic, sizes and testbenches exist and signoff holds every row of its specification to the schematic. Its layout is not drawn yet, and every item still open is listed in `signoff/pending`.
+cumulatecells is a Python library of SKY130 analog layout primitives, drawn with klayout.db, and of the blocks built from them for duty-cycled spiking front ends. The first block is the firing comparator of an integrate-and-fire neuron on sky130_fd_pr 1.8 V devices. Its central cells, the input pair `cc_input_pair` and the load mirror `cc_load_mirror`, and the whole block are drawn, checked and extracted, and signoff holds every row of the comparator's specification to the netlist extracted from its layout. Every item still open is listed in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -9,7 +9,7 @@ On a fresh machine with the tools below, each command does its own set-up (it in
 | Command | What it does |
 | --- | --- |
 | `make signoff` | the main job: builds every layout and netlist from source and runs `signoff run signoff/firing_comparator.toml` |
-| `make test` | runs the tests of the primitives, the comparator's sizes, the layout check and the trade study's summary with pytest |
+| `make test` | runs the tests of the primitives, the comparator's sizes and layout, the layout check, the wiring sum and the trade study's summary with pytest |
 
 The tools that the project needs are on the PATH of the machine, with the process kit in `$PDK_ROOT` (sky130A):
 
@@ -21,7 +21,7 @@ The tools that the project needs are on the PATH of the machine, with the proces
 | xschem | netlists the comparator's schematic with the kit's xschemrc (`$HOME/.xschem` must exist) |
 | python3 with pip | the package and its tests |
 
-`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts and the netlist, runs `make test`, the whole `signoff run` and `make sweep`, prints `signoff/pending` and its own wall time, and fails when signoff fails.
+`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts and the netlist, runs `make test`, the whole `signoff run`, `make wiring` and `make sweep`, prints `signoff/pending` and its own wall time, and fails when signoff fails.
 
 ## Primitives
 
@@ -49,12 +49,13 @@ print(cell.bbox, sorted(cell.terminals))
 ```python
 from cumulatecells import blocks
 
-block = blocks.firing_comparator(ibias=10e-6)   # IBIAS takes ibias / 8; point="w2", the default
+block = blocks.firing_comparator(ibias=10e-6)   # IBIAS takes ibias / 8; point="e1", the default
 print(block.sizes["MINP"], block.active_current)
 block.write_schematic("build/fc/firing_comparator.sch")
+block.write_gds("build/fc/firing_comparator.gds")
 ```
 
-The schematic is `schematic/firing_comparator.sch`, the testbenches are in `benches/`, and doc/firing_comparator.rst and doc/benches.rst describe the block and its benches. A bad ibias or an unknown point raises `blocks.SizingError` before anything is written. The named points of the sizing trade are in `sizes.POINTS`, and doc/sizing.rst gives their figures and why w2 is the default.
+The schematic is `schematic/firing_comparator.sch`, the testbenches are in `benches/`, and doc/firing_comparator.rst and doc/benches.rst describe the block and its benches. The layout is drawn from the same sizes and from the net table of `cumulatecells/blocks/firing_comparator/layout.py`; doc/layout.rst gives its floorplan, wiring and extracted figures. A bad ibias or an unknown point raises `blocks.SizingError` before anything is written. The named points are in `sizes.POINTS`: doc/sizing.rst gives the trade's figures and why it chose w2, and doc/layout.rst why the default became e1 once the block was drawn.
 
 ## Make targets
 
@@ -64,7 +65,8 @@ The schematic is `schematic/firing_comparator.sch`, the testbenches are in `benc
 | `make netlist` | writes the sizes into the comparator's schematic and netlists it into build/netlist/ |
 | `make drc`, `make lvs` | `signoff run` with `--only drc` or `--only lvs` |
 | `make pex` | `signoff extract` of each cell into build/extracted/ |
-| `make check-layout` | the layout check of the input pair (guard ring closed, rows ending on the common source with shorted dummies) |
+| `make check-layout` | the layout check of the input pair, in its own cell and inside the block (guard ring closed, rows ending on the common source with shorted dummies) |
+| `make wiring` | the wiring capacitance of each node of the signal path in the netlist that the last signoff run extracted |
 | `make test` | pytest |
 | `make signoff` | the whole `signoff run` |
 | `make images` | the cell pictures in doc/images/ |
