@@ -147,7 +147,7 @@ Tried and not kept: tracks packed from the top only with no rows kept apart (w2:
 Output buffer fallback
 ----------------------
 
-Because the extracted delay is over 9 ns, the plan's fallback was started on the schematic. ``python -m cumulatecells.study.fallback build/fallback`` writes three netlists in which the complementary self-biased differential amplifier of *High speed comparator circuit for broadband transmitter architecture* (section 3.2.1, figure 3.8(b)) replaces the output stage (MOX, MOY, MTO, MPM, MPZ, MUPM). Its NMOS and PMOS pairs take X and Y, the branch on Y drives Z, and the other branch is the self-bias node of both tails. A PMOS switch on ENB in series with the PMOS tail and an NMOS clamp of the bias node turn it off while EN is low. All its devices are 0.15 um long. Each variant ran through ``signoff sim signoff/firing_comparator.toml BENCH --schematic -D netlist=build/fallback/NAME``, the delay bench with the wiring measured on the drawn block added as capacitors (``--at cwirep=8f --at cwirexy=5.5f --at cwirez=3.8f --at cwirem=3.7f``), at the commit that adds the study.
+Because the extracted delay is over 9 ns, the plan's fallback was started on the schematic. ``python -m cumulatecells.study.fallback build/fallback`` writes three netlists in which the complementary self-biased differential amplifier of *High speed comparator circuit for broadband transmitter architecture* (section 3.2.1, figure 3.8(b)) replaces the output stage (MOX, MOY, MTO, MPM, MPZ, MUPM). Its NMOS and PMOS pairs take X and Y, the branch on Y drives Z, and the other branch is the self-bias node of both tails. A PMOS switch on ENB in series with the PMOS tail and an NMOS clamp of the bias node turn it off while EN is low. All its devices are 0.15 um long. Each variant ran through ``signoff sim signoff/firing_comparator.toml BENCH --schematic -D netlist=build/fallback/NAME``, the delay bench with the wiring measured on the drawn block added as capacitors (``--at cwirep=8f --at cwirexy=5.5f --at cwirez=3.8f --at cwirem=3.7f``), at commit 4c73d47.
 
 .. list-table::
    :header-rows: 1
