@@ -157,3 +157,36 @@ def test_sweep_configuration_lists_every_variant():
     from cumulatecells.library import VARIANTS
     config = tomllib.loads((Path(__file__).parent.parent / "signoff/primitive_sweep.toml").read_text())
     assert config["library"]["cells"] == list(VARIANTS)
+
+
+def _row(gates, strips, top, bottom, l=1.1):
+    from cumulatecells.prims.row import Finger, build_row
+    cell = prims.Cell("row_under_test", [])
+    fingers = [Finger(gate, False, f"M{index}") for index, gate in enumerate(gates)]
+    return cell, build_row(cell, "pfet_01v8", 1.2, l, fingers, strips, top, bottom, "B", local=False)
+
+
+def test_two_gate_bars_on_one_side_join_their_own_drains():
+    # diode loads P1 and P2 side by side: each bar reaches out to its own outer drain
+    cell, info = _row(["P1", "P2"], ["P1", "S", "P2"], ["P1", "P2"], ["S"])
+    gate_pins = [pin for pin in info["pins"] if pin.y > 1.2]
+    assert gate_pins == []
+    assert {pin.net for pin in info["pins"]} == {"P1", "P2", "S"}
+
+
+def test_gate_bars_whose_fingers_interleave_are_refused():
+    with pytest.raises(LayoutError, match="cross each other's fingers"):
+        _row(["A", "B", "A"], ["S", "D", "S", "D"], ["D", "A", "B"], ["S"])
+
+
+def test_gate_bars_too_close_are_refused():
+    # at 0.15 um the bars of two nets meet across one 0.28 um strip
+    with pytest.raises(LayoutError, match="too close"):
+        _row(["A", "B"], ["D", "S", "E"], ["D", "E", "A", "B"], ["S"], l=0.15)
+
+
+def test_a_gate_with_no_column_leaving_the_other_way_reaches_past_the_row():
+    # drain and source both leave on top, so the gate's stub goes beyond the last strip
+    cell, info = _row(["G"], ["D", "S"], ["D", "S", "G"], [], l=0.15)
+    gate = [pin for pin in info["pins"] if pin.net == "G"]
+    assert len(gate) == 1 and gate[0].x > max(info["columns"])

@@ -71,12 +71,12 @@ def draw_ring(ring, box, tap, strapped=("bottom", "top", "left", "right"), pitch
     mcon_pitch = max(R("ct.1_a") + R("ct.2"), pitch or 0)
     mid_bottom, mid_top = oy0 + WIDTH / 2, iy1 + WIDTH / 2
     mid_left, mid_right = ox0 + WIDTH / 2, ix1 + WIDTH / 2
-    for size, pitch, layer, h in ((R("licon.3"), licon_pitch, "licon", half), (R("ct.1_a"), mcon_pitch, "mcon", mhalf)):
-        for x in _along(ix0, ix1, size, pitch):
+    for size, step, layer, h in ((R("licon.3"), licon_pitch, "licon", half), (R("ct.1_a"), mcon_pitch, "mcon", mhalf)):
+        for x in _along(ix0, ix1, size, step):
             for where, mid in (("bottom", mid_bottom), ("top", mid_top)):
                 if layer == "licon" or where in strapped:
                     ring.box(layer, x, mid - h, x + size, mid + h)
-        for y in _along(iy0 + 0.1, iy1 - 0.1, size, pitch):
+        for y in _along(iy0 + 0.1, iy1 - 0.1, size, step):
             for where, mid in (("left", mid_left), ("right", mid_right)):
                 if layer == "licon" or where in strapped:
                     ring.box(layer, mid - h, y, mid + h, y + size)
@@ -85,5 +85,3 @@ def draw_ring(ring, box, tap, strapped=("bottom", "top", "left", "right"), pitch
         well = R("diff/tap.10")
         ring.box("nwell", ox0 - well, oy0 - well, ox1 + well, oy1 + well)
     return sides
-
-

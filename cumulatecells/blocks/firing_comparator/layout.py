@@ -16,7 +16,6 @@ import klayout.db as kdb
 
 from cumulatecells import tech
 from cumulatecells.prims import Cell, LayoutError, _interleave
-from cumulatecells.prims.cell import Transistor
 from cumulatecells.prims.ring import WIDTH as RING, MARGIN, draw_ring
 from cumulatecells.prims.row import (Finger, STUB, TRACK, TRACK_PITCH, VIA, build_row, draw_stub)
 
@@ -73,7 +72,7 @@ RAIL_OVERLAP = 0.1
 IMPLANT_CLEAR = tech.snap_up(R("psdm.1") + 2 * R("nsd.5a") - MARGIN)
 # ring contacts 4 um apart: a dense row of cuts gives the extracted supplies a thousand resistors
 RING_PITCH = 4.0
-# nodes of the signal path whose tracks never run beside each other in neighbouring rows
+# nodes of the signal path that the delay is most sensitive to
 FAST = {"P1", "P2", "X", "Y", "Z", "ZB"}
 # static nets that run most of the block's width, kept off the fast nodes' neighbouring rows
 LONG = {"EN", "ENB"}
@@ -85,7 +84,7 @@ OPPOSED = [{"X", "Y"}, {"Z", "ZB"}, {"P1", "P2"}]
 class Group:
     """One row of fingers: the device of each finger, left to right, and the first strip's net.
 
-    over names a row of the tier below that this row is centred on, where room allows.
+    over names a row of the NMOS tier that this row is centred on, where room allows.
     """
     name: str
     fingers: tuple
@@ -254,9 +253,6 @@ class Channel:
         self.through = []  # met1 that already crosses the whole channel: (net, x)
         self.rows = {}
 
-    def nets(self):
-        return sorted({net for net, _ in self.down + self.up + self.through})
-
     @staticmethod
     def _coupled(net, other, span):
         """Two opposed nodes, or a fast node and a long net, whose tracks would run side by side."""
@@ -373,14 +369,14 @@ def _rail(cell, stub, y):
         cell.box("met1", stub.x - STUB / 2, y - RAIL_OVERLAP, stub.x + STUB / 2, stub.y)
 
 
-def _tier(rows, tier, sizes, nets, x_start, flip=False, below=()):
+def _tier(rows, tier, sizes, nets, x_start, flip=False, nmos=()):
     """Place the rows of a tier left to right from x_start, their channel side aligned at y = 0.
 
-    below is the NMOS tier, placed first: rows are centred on its rows and slid clear of its stubs.
+    nmos is the NMOS tier, placed first: rows are centred on its rows and slid clear of its stubs.
     """
-    anchors = {row.group.name: row.box for row in below}
-    # stubs of the neighbouring tier that come into the same channel from the other side
-    facing = [(stub.net, stub.x) for row in below for stub in row.stubs if stub.up == flip]
+    anchors = {row.group.name: row.box for row in nmos}
+    # stubs of the NMOS tier that come into the same channel from the other side
+    facing = [(stub.net, stub.x) for row in nmos for stub in row.stubs if stub.up == flip]
     placed = []
     x = x_start
     for group in rows:
@@ -392,7 +388,7 @@ def _tier(rows, tier, sizes, nets, x_start, flip=False, below=()):
         left = x
         if group.over:
             if group.over not in anchors:
-                raise LayoutError(f"row {group.name} is placed over {group.over}, which the tier below lacks")
+                raise LayoutError(f"row {group.name} is placed over {group.over}, which the NMOS tier lacks")
             anchor = anchors[group.over]
             left = max(x, (anchor[0] + anchor[2]) / 2 - (box[2] - box[0]) / 2)
 
@@ -454,9 +450,9 @@ def draw(sizes, name="firing_comparator", nets=NETS):
         row.dx = tech.snap(row.dx + move)
         row.box = (row.box[0] + move, row.box[1], row.box[2] + move, row.box[3])
 
-    bias = _tier(plan["bias"], "bias", sizes, nets, left + FEED_PITCH * 3, below=nmos)
+    bias = _tier(plan["bias"], "bias", sizes, nets, left + FEED_PITCH * 3, nmos=nmos)
     pmos = _tier(plan["pmos"], "pmos", sizes, nets, left + FEED_PITCH * 3 + RING + MARGIN, flip=True,
-                 below=nmos)
+                 nmos=nmos)
 
     # y: the bias tier's channel side at 0, channel B, the NMOS tier, channel A, the PMOS tier
     nets_b = {"VSS"}
@@ -505,7 +501,7 @@ def draw(sizes, name="firing_comparator", nets=NETS):
     nmos_low = min(nmos_box[1], pair_ring_low)
     _shift(nmos, tech.snap_up(track_b_top + TRACK / 2 + CHANNEL_CLEAR - nmos_low))
     nmos_box = _bounds([row.box for row in nmos])
-    pair_ring = (pair.box[0], pair.box[1], pair.box[2], pair.box[3])
+    pair_ring = pair.box
     nmos_top = max(nmos_box[3], pair_ring[3] + MARGIN + RING)
     track_a_low = nmos_top + CHANNEL_CLEAR + TRACK / 2
     track_a_top = track_a_low + (rows_a - 1) * TRACK_PITCH
