@@ -106,18 +106,6 @@ def test_layout_check_finds_the_pair_and_its_ring(tmp_path, block):
     assert "closed p+ ring around the pair" in report.notes
 
 
-def test_geometry_on_grid(block):
-    grid = round(tech.GRID / tech.DBU)
-    for index in block.layout.layer_indexes():
-        iterator = block.top.begin_shapes_rec(index)
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if not shape.is_text():
-                box = shape.bbox().transformed(iterator.trans())
-                assert all(value % grid == 0 for value in (box.left, box.bottom, box.right, box.top))
-            iterator.next()
-
-
 # the channel router
 
 def _channel(down, up, through=()):

@@ -85,8 +85,10 @@ def test_nwell_ring_covers_the_ring():
     assert (tap - well).is_empty()
 
 
-def test_geometry_on_grid():
-    cell = cc_input_pair()
+@pytest.mark.parametrize("make", [cc_input_pair, cc_load_mirror, lambda: blocks.firing_comparator().layout()],
+                         ids=["cc_input_pair", "cc_load_mirror", "firing_comparator"])
+def test_geometry_on_grid(make):
+    cell = make()
     grid = round(tech.GRID / tech.DBU)
     for index in cell.layout.layer_indexes():
         iterator = cell.top.begin_shapes_rec(index)
