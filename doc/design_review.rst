@@ -145,12 +145,12 @@ These were found by drawing and extracting the block (doc/layout.rst) and are no
      - Fix
      - Covered by
    * - L1
-     - The plan's fallback, the complementary self-biased buffer on X and Y, draws static current because X and Y swing only between about 0.09 and 1.07 V, which leaves the PMOS device on the high side conducting: 28.95 to 37.85 uA at ff_hot with INP at INN + 50 mV. When EN rises again X and Y both start at VSS, the buffer's PMOS pair drives Z high and the block fires (1.82 V against the 0.2 V of wakeup_quiet).
+     - The fallback named in finding R2, the complementary self-biased buffer on X and Y, draws static current because X and Y swing only between about 0.09 and 1.07 V, which leaves the PMOS device on the high side conducting: 28.95 to 37.85 uA at ff_hot with INP at INN + 50 mV. When EN rises again X and Y both start at VSS, the buffer's PMOS pair drives Z high and the block fires (1.82 V against the 0.2 V of wakeup_quiet).
      - medium
      - The buffer is not taken into the block. The delay is met with the sizes of e1 instead (preamp tail 5 units, output tail 3). A buffer of this kind would need rail-to-rail inputs and a defined output with its inputs together.
      - The fallback study of doc/layout.rst (``python -m cumulatecells.study.fallback``, three variants through the delay, supply, wakeup and ramp benches on the schematic).
    * - L2
-     - A floorplan of one row per device group with two routing channels gives 3.2 to 7.7 fF of wiring on P1, P2, X, Y, M, Z and ZB, against the 1.5 fF that the plan assumed, and w2 then takes 11.75 ns at ss_hot, over the delay row. Most of it is the edge capacitance of the met1 stubs, the met2 tracks and the poly bars.
+     - A floorplan of one row per device group with two routing channels gives 3.2 to 7.7 fF of wiring on P1, P2, X, Y, M, Z and ZB, against the 1.5 fF that *cumulatecells architecture* assumed, and w2 then takes 11.75 ns at ss_hot, over the delay row. Most of it is the edge capacitance of the met1 stubs, the met2 tracks and the poly bars.
      - high
      - One unit moved from the output tail to the preamp tail (e1), the decision stage under the copies, the fast nodes kept off neighbouring tracks and the tracks packed by the side their stubs come from, which bring the delay to 9.84 ns at the worst corner.
      - The delay rows after extraction in every signoff run, and ``make wiring`` in .ci/run, which prints the wiring of each node from the netlist that signoff simulated.

@@ -105,7 +105,7 @@ signoff reports one wiring figure for the whole block (102.6 fF). ``make wiring`
      - 2.42
      -
 
-Every node is two to five times the 1.5 fF that the floorplan aimed at. Traced from the GDS, the wire of X is 18 um of met1 stubs, a 7.3 um met2 track and 4.1 um2 of poly, and in Magic's values the edges (40 aF per um of met1 or li, 38 of met2, 55 of poly) count for more than the areas. P1 and P2 also carry 6.7 um2 of poly and 1.5 um2 of met1 over the n-well, which is their 1.9 fF to VDD. A layout with abutted devices and local li and met1 in place of channel tracks would be needed to come near 1.5 fF.
+Every node is two to five times the 1.5 fF that the floorplan aimed at. Traced from the GDS, the wire of X is 18 um of met1 stubs, a 7.3 um met2 track and 4.1 um2 of poly, and in Magic's values the edges (40 aF per um of met1 or li, 38 of met2, 55 of poly) count for more than the areas. P1 and P2 also carry gate bars and gate ends (2.7 um2 of poly outside the gates) and 1.5 um2 of met1 over the n-well, which give most of their 1.9 fF to VDD. A layout with abutted devices and local li and met1 in place of channel tracks would be needed to come near 1.5 fF.
 
 Delay and the attempts
 ----------------------
@@ -147,7 +147,7 @@ Tried and not kept: tracks packed from the top only with no rows kept apart (w2:
 Output buffer fallback
 ----------------------
 
-Because the extracted delay is over 9 ns, the plan's fallback was started on the schematic. ``python -m cumulatecells.study.fallback build/fallback`` writes three netlists in which the complementary self-biased differential amplifier of *High speed comparator circuit for broadband transmitter architecture* (section 3.2.1, figure 3.8(b)) replaces the output stage (MOX, MOY, MTO, MPM, MPZ, MUPM). Its NMOS and PMOS pairs take X and Y, the branch on Y drives Z, and the other branch is the self-bias node of both tails. A PMOS switch on ENB in series with the PMOS tail and an NMOS clamp of the bias node turn it off while EN is low. All its devices are 0.15 um long. Each variant ran through ``signoff sim signoff/firing_comparator.toml BENCH --schematic -D netlist=build/fallback/NAME``, the delay bench with the wiring measured on the drawn block added as capacitors (``--at cwirep=8f --at cwirexy=5.5f --at cwirez=3.8f --at cwirem=3.7f``), at commit 4c73d47.
+Because the extracted delay is over 9 ns, the fallback that finding R2 of *Design review of the firing comparator plan* names was started on the schematic. ``python -m cumulatecells.study.fallback build/fallback`` writes three netlists in which the complementary self-biased differential amplifier of *High speed comparator circuit for broadband transmitter architecture* (section 3.2.1, figure 3.8(b)) replaces the output stage (MOX, MOY, MTO, MPM, MPZ, MUPM). Its NMOS and PMOS pairs take X and Y, the branch on Y drives Z, and the other branch is the self-bias node of both tails. A PMOS switch on ENB in series with the PMOS tail and an NMOS clamp of the bias node turn it off while EN is low. All its devices are 0.15 um long. Each variant ran through ``signoff sim signoff/firing_comparator.toml BENCH --schematic -D netlist=build/fallback/NAME``, the delay bench with the wiring measured on the drawn block added as capacitors (``--at cwirep=8f --at cwirexy=5.5f --at cwirez=3.8f --at cwirem=3.7f``), at commit 4c73d47.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +245,7 @@ Both columns are at commit 9fbb42c (point e1). The schematic column is from ``si
      -
      - 853.2
 
-Every binding row holds after extraction at every corner and over the samples. The delay misses the 9 ns that the plan expected with wiring, and the offset misses its 12.5 mV target, each with the margin above to its row. The offset is estimated from 40 samples, whose sigma has a 95% interval of about 0.82 to 1.28 times the estimate, so the 500-sample run may still find the row missed. The stretch rows icmr_low and icmr_high are listed in ``signoff/pending`` with their extracted figures.
+Every binding row holds after extraction at every corner and over the samples. The delay misses the 9 ns that *cumulatecells architecture* expected with wiring, and the offset misses its 12.5 mV target, each with the margin above to its row. The offset is estimated from 40 samples, whose sigma has a 95% interval of about 0.82 to 1.28 times the estimate, so the 500-sample run may still find the row missed. The stretch rows icmr_low and icmr_high are listed in ``signoff/pending`` with their extracted figures.
 
 Not done
 --------

@@ -1,4 +1,4 @@
-* hand-written: two nodes split into pieces as RC extraction names them
+* wiring test case: two nodes split into pieces as RC extraction names them
 .subckt blk A B X Y VSS
 C1 x__a1 VSS 1f
 C2 x__a2 y 0.5f

@@ -1,4 +1,4 @@
-* hand-written: a capacitor line without a value
+* wiring test case: a capacitor line without a value
 .subckt blk X VSS
 C1 x VSS
 .ends blk
