@@ -31,11 +31,11 @@ The block is three tiers of device rows with a routing channel between each pair
 
 Each row is one diffusion strip drawn by the primitives' row builder: fingers share their source and drain strips, gates of one net are joined by a poly bar, and a diode-connected gate is joined to its drain on li. The input pair interleaves its two devices in units of two fingers (ABBA, 2 um fingers), begins and ends on the common source with a shorted dummy, and is the cell ``diff_pair_pair``, so the layout check of the primitives finds it and its ring in the block (``make check-layout``). The loads row carries no dummies, because a dummy at its ends would be tied to P1 or P2 and add its gate to those nodes.
 
-The PMOS rows are mirrored, so every row faces its channel with its drains and gates, and its sources face a rail: the n-well ring's top side for the PMOS tier, the outer ring's bottom side for the bias tier, and a VSS track of channel B for the NMOS tier. Every terminal reaches its track by one met1 stub, and a track runs only between the net's outermost stubs. The router packs the tracks of a channel from both sides: a net fed mostly from above takes a row near the top, one fed mostly from below a row near the bottom, and a net whose stub from above lands on another net's stub from below is put above it. X and Y, Z and ZB, and P1 and P2 never run side by side in neighbouring rows, and neither does a fast node beside EN or ENB. The rows of the upper and lower tiers are centred on the rows they serve (the copies on the decision stage, the diode loads and the bias row on the pair) and slid by up to 1 um to keep their stubs off the stubs of other nets. EN and ENB, the only nets in both channels, cross the NMOS tier on met1 at its left. The input pair's ring and the n-well ring carry met1 only on the sides that no stub crosses; their other sides are tap and li.
+The PMOS rows are mirrored, so every row faces its channel with its drains and gates, and its sources face a rail: the n-well ring's top side for the PMOS tier, the outer ring's bottom side for the bias tier, and a VSS track of channel B for the NMOS tier. Every terminal reaches its track by one met1 stub, and a track runs only between the net's outermost stubs. The router packs the tracks of a channel from both sides: a net fed mostly from above takes a row near the top, one fed mostly from below a row near the bottom, and a net whose stub from above lands on another net's stub from below is put above it. X and Y, Z and ZB, and P1 and P2 never run side by side in neighbouring rows, and neither does a fast node beside EN or ENB. The rows of the upper and lower tiers are centred on the rows they serve (the copies on the decision stage, the diode loads and the bias row on the pair) and slid by up to 1 um to keep their stubs off the stubs of other nets. EN and ENB, the only signal nets in both channels, cross the NMOS tier on met1 at its left. The input pair's ring and the n-well ring carry met1 only on the sides that no stub crosses; their other sides are tap and li.
 
-The decision stage sits under the copies with the X devices left of the Y devices (MCLX, MDX, MKX, then MKY, MDY, MCLY), so X and Y stay about 7 um long. The input pair sits left of it under the diode loads, and P1 and P2 run from the pair to the copies' gates. The output pair and the output mirror sit at the right beside the inverters, and M, the node that loads the delay least, crosses the decision stage to reach them.
+The decision stage sits under the copies with the X devices left of the Y devices (MCLX, MDX, MKX, then MKY, MDY, MCLY), so X and Y stay about 7 um long. The input pair sits left of it under the diode loads, and P1 and P2 run from the pair to the copies' gates. MOX sits at the left end of the decision stage and MOY at its right end, beside the output mirror and the inverters, so M, the node that loads the delay least, crosses the decision stage from MOX to the mirror.
 
-Rings have their contacts 4 um apart. With the densest row of contacts the extracted netlist held 1,749 resistors, 1,032 of them on VSS and 477 on VDD, because signoff's extraction keeps every resistor (``extresist simplify off``); at 4 um it holds 899.
+Rings have their contacts 4 um apart. The first floorplan (A1 below), with the densest row of contacts, extracted to 1,749 resistors, 1,032 of them on VSS and 477 on VDD, because signoff's extraction keeps every resistor (``extresist simplify off``). The block as drawn now extracts to 899.
 
 Checks
 ------
@@ -142,7 +142,7 @@ The delay rows are the ones that wiring moves. The figures below are the worst d
 
 Removing the wiring of one group of nodes at a time from the netlist of e1 on A3 (every capacitor with a terminal on it deleted, one ngspice run each at ss_hot) showed where the delay goes: without Y the fall delay drops by 1.8 ns and without X the rise by 1.3 ns; Z is worth 0.9 and 1.2 ns, P1 and P2 0.6 to 0.8 ns each, ZB 0.4 to 0.5 ns and M 0.2 to 0.4 ns. With no wiring at all the netlist gives 6.38 and 6.46 ns, within 0.15 ns of the schematic.
 
-Tried and not kept: tracks packed from the top only with no rows kept apart (w2: 10.78 and 11.64 ns); every fast node kept a row apart from every other net (11.30 and 11.83 ns); the copies slid onto stubs of their own nets (e1: 9.83 and 10.65 ns). Sizes were also tried on the schematic with the measured wiring added as capacitors (``--at cwirep=8f --at cwirexy=5.5f --at cwirez=3.8f --at cwirem=3.7f``): decision devices 1 um long gained about 1 ns but left the smallest of 40 hysteresis samples at 4.21 mV, under the 5 mV row, with an offset of 14.11 mV on the schematic; loads 1 um long gained 0.35 ns for 0.7 mV of offset; a 5-unit preamp tail with the 4-unit output tail gained 1.2 ns but sits at the 25 uA row by its budget. e1 gained 0.94 ns on that model, lowered the offset on the schematic from 12.37 to 11.58 mV and draws 23.27 uA at ff_hot.
+Tried and not kept: tracks packed from the top only with no rows kept apart (w2: 10.78 and 11.64 ns); every fast node kept a row apart from every other net (w2: 11.30 and 11.83 ns); the copies slid onto stubs of their own nets (e1: 9.83 and 10.65 ns). Sizes were also tried on the schematic with the measured wiring added as capacitors (``--at cwirep=8f --at cwirexy=5.5f --at cwirez=3.8f --at cwirem=3.7f``): decision devices 1 um long gained about 1 ns, and with loads 1 um long as well (1.2 ns) they left the smallest of 40 hysteresis samples at 4.21 mV, under the 5 mV row, with an offset of 14.11 mV on the schematic; loads 1 um long alone gained 0.35 ns, and with the tails of e1 cost 0.7 mV of offset; a 5-unit preamp tail with the 4-unit output tail gained 1.2 ns but sits at the 25 uA row by its budget. e1 gained 0.94 ns on that model, lowered the offset on the schematic from 12.37 to 11.58 mV and draws 23.27 uA at ff_hot.
 
 Output buffer fallback
 ----------------------
