@@ -68,7 +68,7 @@ The last column names the bench row, check or run in the project that covers eac
      - About 330 ngspice runs (the corner benches, 40 samples at three typical corners and the offset fault repeating them) fit in 60 minutes on 2 cores only if a ramp run takes 8 s or less.
      - medium
      - The typical corner at 27 C is left out of the lock, because the specification names -40 and 85 C only, so mismatch runs at tt_cold and tt_hot. A ramp run is kept near 10 s, and the 27 C column comes from a study outside CI.
-     - .ci/run prints its wall time. A clean clone of commit 774d5aa with an empty HOME, held to two cores with taskset, took 153 s, with every row on the schematic. Open: the figure once the block is extracted.
+     - .ci/run prints its wall time. A clean clone of commit 774d5aa with an empty HOME, held to two cores with taskset, took 153 s, with every row on the schematic. With the block drawn and every row on the extracted netlist, a clean clone of commit 83dd93e took 1064 s on two cores, of which signoff's spec check took 634 s and its faults 411 s. A ramp run on the extracted netlist takes about 8 s with the KLU solver (doc/layout.rst).
    * - R11
      - The first point (a 10 uA tail, 1:1 copies, loads of 2 um by 2 um) gave 14.6 ns, 26.3 uA and sigma_VH of 6.9 and 8.0 mV, so delay_rise, active_current and hysteresis_mismatch fail. No point met sigma_VH of 2.5 mV with 6 ns at tt, because matching area on the decision devices loads X and Y.
      - high
@@ -88,7 +88,7 @@ The last column names the bench row, check or run in the project that covers eac
      - At VDD 1.62 V, s1m with its enable devices stops switching at six of the ten corners. Its narrow, long loads take so much VSG that the input pair and the tail leave saturation.
      - high
      - Loads and copies are 1.2 um wide and 1.1 um long (point w2 of doc/sizing.rst), which keeps the block switching at every corner down to 1.60 V.
-     - The low run of the trade in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``): the delay at 1.62 V at every corner for each point, 8.91 ns at worst (sf_cold) for w2. Open: the crossings study at 1.62 V.
+     - The low run of the trade in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``): the delay at 1.62 V at every corner for each point, 8.91 ns at worst (sf_cold) for w2. e1, the default since the layout, gives 14.80 ns there (commit 39451cf, ``python3 -m cumulatecells.study.trade run e1 -j 6``), over the delay row, and has a ``miss:`` row in signoff/pending. Open: the crossings study at 1.62 V.
    * - R15
      - With INP fully steered (INN + 0.2 V, or 1.4 V as in the step bench) and OUT high, t1 draws 25.3 to 25.7 uA at ff_hot, over the active row, because the output NMOS copies the whole decision current of X. The worst current had been read at INN + 50 mV only.
      - high
@@ -103,7 +103,7 @@ The last column names the bench row, check or run in the project that covers eac
      - At sf_cold, t1 finds no crossing at any supply below 1.62 V, and u1 stops switching at sf_cold and sf_hot at 1.5 V. The next release's reset window of 1.45 to 1.60 V was derived at ss_cold alone, so a tile released at 1.50 V could hold a comparator that cannot fire for about 55 us.
      - high for the next release
      - The lowest supply at which the block still switches at 50 mV overdrive, at every corner, is a figure of the trade table. The release window and the por_release row of the tile are set from it before the tile is built.
-     - The low and held runs in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``): the lowest supply at which every corner switches within 100 ns is 1.60 V for w2 (1.58 to 1.64 V over the five points), with sf_cold failing first. Open: the crossings study and the tile's window.
+     - The low and held runs in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``): the lowest supply at which every corner switches within 100 ns is 1.60 V for w2 (1.58 to 1.64 V over the five points), with sf_cold failing first, and 1.62 V for e1 (commit 39451cf). Open: the crossings study and the tile's window.
 
 Found in the sizing trade
 -------------------------

@@ -240,12 +240,20 @@ Both columns are at commit 9fbb42c (point e1). The schematic column is from ``si
      - at most 10
      - 7.17 (sf_cold)
      - 9.56 (sf_cold)
+   * - icmr_high, stretch (ns)
+     - at most 10
+     - 38.74 (ss_cold); no edge at sf_cold and sf_hot
+     - 46.28 (ss_cold); no edge at sf_cold and sf_hot
+   * - icmr_low, stretch (ns)
+     - at most 10
+     - 8043 (fs_cold)
+     - 5414 (tt_cold); no falling edge at ss_cold and fs_cold
    * - area, stretch (um2)
      - at most 2500
      -
      - 853.2
 
-Every binding row holds after extraction at every corner and over the samples. The delay misses the 9 ns that *cumulatecells architecture* expected with wiring, and the offset misses its 12.5 mV target, each with the margin above to its row. The offset is estimated from 40 samples, whose sigma has a 95% interval of about 0.82 to 1.28 times the estimate, so the 500-sample run may still find the row missed. The stretch rows icmr_low and icmr_high are listed in ``signoff/pending`` with their extracted figures.
+Every binding row holds after extraction at every corner and over the samples, and the whole signoff run of a clean clone of commit 83dd93e (``bash .ci/run``, two cores) ends in SIGNOFF PASS with the same figures. e1 costs headroom at a high input common mode: its 5-unit tail takes more VSG from the loads, and with INN at 1.2 V the rising delay at tt_cold is 24.06 ns on the schematic, where w2 gave 9.37 ns. icmr_high is a stretch row, and its misses are listed in ``signoff/pending``. The trade's runs of e1 on the schematic (commit 39451cf, ``python3 -m cumulatecells.study.trade run e1 -j 6``, then ``summary e1``) give 7.83 ns with 2 fF on each inner node, VH - 3.5 sigma of 7.66 mV at tt_cold, and a lowest supply at which every corner switches of 1.62 V, 20 mV above w2's; at 1.62 V its rising delay at sf_cold is 14.80 ns, where w2 gave 8.91 ns. That case has a ``miss:`` row for the crossings study, which findings R14 and R17 of the review depend on. The delay misses the 9 ns that *cumulatecells architecture* expected with wiring, and the offset misses its 12.5 mV target, each with the margin above to its row. The offset is estimated from 40 samples, whose sigma has a 95% interval of about 0.82 to 1.28 times the estimate, so the 500-sample run may still find the row missed. The stretch rows icmr_low and icmr_high are listed in ``signoff/pending`` with their extracted figures.
 
 Not done
 --------
