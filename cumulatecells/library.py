@@ -1,4 +1,4 @@
-from cumulatecells import prims
+from cumulatecells import blocks, prims
 
 
 def cc_input_pair():
@@ -12,7 +12,6 @@ def cc_load_mirror():
 
 
 def firing_comparator():
-    from cumulatecells import blocks
     return blocks.firing_comparator().layout()
 
 

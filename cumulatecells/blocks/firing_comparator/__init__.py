@@ -4,6 +4,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from cumulatecells.blocks.firing_comparator import layout as _layout
 from cumulatecells.blocks.firing_comparator import sizes as _sizes
 from cumulatecells.blocks.firing_comparator.sizes import SizingError
 
@@ -29,8 +30,7 @@ class FiringComparator:
 
     def layout(self):
         """The block's cell, drawn from the net table and these sizes."""
-        from cumulatecells.blocks.firing_comparator import layout
-        return layout.draw(self.sizes, self.name)
+        return _layout.draw(self.sizes, self.name)
 
     def write_gds(self, path):
         return self.layout().write_gds(path)
