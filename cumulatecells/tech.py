@@ -1,11 +1,3 @@
-"""sky130A layers and the rule values that the primitives draw to.
-
-Rule names follow the kit's KLayout deck (sky130A_mr.drc) where the deck
-checks the rule.  The deck has no front-end enclosure or overhang rules for
-gates and contacts, so those values and names come from the drc section of
-the kit's Magic technology file, which signoff runs as Magic's full rules.
-"""
-
 from dataclasses import dataclass
 
 GRID = 0.005

@@ -42,7 +42,7 @@ The last column names the bench row, check or run in the project that covers eac
    * - R5
      - With the enable switch in the diode's source and the clamp on the pin, the bench mirror drives its current into the clamp while EN is low, so the disabled current reads microamps and enable_left_on cannot fail the row. A bench mirror on the block's VDD source also adds its diode branch to every supply figure.
      - high
-     - The bias chain runs from the pin through the enable switch to the diode's drain and gate (the bias line) and on to VSS, and only the bias line is clamped (schematic/firing_comparator.sch). The supply bench measures the VDD and IBIAS pins through 0 V sources, runs the bench mirror's diode from a supply of its own and prints V(IBIAS) while disabled.
+     - The bias chain runs from the pin through the enable switch to the diode's drain and gate (the bias line) and on to VSS, and only the bias line is clamped (cumulatecells/blocks/firing_comparator/firing_comparator.sch). The supply bench measures the VDD and IBIAS pins through 0 V sources, runs the bench mirror's diode from a supply of its own and prints V(IBIAS) while disabled.
      - The disabled_current row at every corner after extraction, and the enable_left_on fault, which ties MSWR's gate to VDD in the schematic and the layout and fails the row, in every signoff run.
    * - R6
      - X and Y keep the decision state through a short disable, so a comparator enabled again 100 ns after a firing can fire again with INP below INN.

@@ -125,12 +125,12 @@ Sizes
 
 The sizing trade sets neither the input pair's length nor the bias unit. The pair is 1 um long, and the bias unit is 1 um by 2 um, long for mirror accuracy.
 
-Every device that carries bias current scales with ibias. The groups that must match (the bias units; the pair; the loads and copies; the decision devices; the output pair; the output mirror) scale together. A group scales in width while every finger stays at least 0.42 um wide, and below that it keeps the least width and grows in length, so each current density and each ratio stays as drawn. The enable devices and the inverters do not scale. ``blocks.firing_comparator(ibias)`` refuses, naming the value, an ibias that is not a positive finite number, one whose budget exceeds the 25 uA active-current row (above 10.53 uA for the 19 units of e1, above 11.76 uA for the 17 units of w2, above 10 uA for the 20 units of u3), and one that would need a length past the 20 um that the kit's models cover (below 0.625 uA).
+Every device that carries bias current scales with ibias. The groups that must match (the bias units; the pair; the loads and copies; the decision devices; the output pair; the output mirror) scale together. A group scales in width while every finger stays at least 0.42 um wide, and below that it keeps the least width and grows in length, so each current density and each ratio stays as drawn. The enable devices and the inverters do not scale. ``blocks.firing_comparator(ibias)`` refuses, naming the value, an ibias that is not a positive finite number (a string or a bool is not a number, even where it would convert), one whose budget exceeds the 25 uA active-current row (above 10.53 uA for the 19 units of e1, above 11.76 uA for the 17 units of w2, above 10 uA for the 20 units of u3), and one that would need a length past the 20 um that the kit's models cover (below 0.625 uA).
 
 Schematic and netlist
 ---------------------
 
-The schematic is ``schematic/firing_comparator.sch``, drawn in xschem with the kit's symbols and labelled pins, and its symbol is ``schematic/firing_comparator.sym``. The sizes module writes W, L, nf and mult into the schematic's instance attributes, and nothing else edits them. The junction areas (ad, as, pd, ps) are the expressions that the kit's symbols carry.
+The schematic is ``cumulatecells/blocks/firing_comparator/firing_comparator.sch``, drawn in xschem with the kit's symbols and labelled pins, and its symbol is ``firing_comparator.sym`` beside it. Both are package data, so an installed copy of the library writes and netlists the schematic as a checkout does. The sizes module writes W, L, nf and mult into the schematic's instance attributes, and nothing else edits them. The junction areas (ad, as, pd, ps) are the expressions that the kit's symbols carry.
 
 ``make netlist`` writes the sizes into the schematic and netlists it with the kit's xschemrc into ``build/netlist/firing_comparator.spice``. The committed copy in ``netlist/`` is compared with it by a ``[[rebuilt]]`` entry, and the tests check that the committed schematic and netlist carry the sizes module's values.
 

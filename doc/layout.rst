@@ -72,7 +72,7 @@ The simulations use the KLU solver (``options = "klu"`` in the configuration). W
 Wiring
 ------
 
-signoff reports one wiring figure for the whole block (102.6 fF). ``make wiring`` (``cumulatecells/checks/wiring.py``) sums, for each node of the signal path, every capacitor with a terminal on it in the netlist that signoff extracted and simulated: the capacitance to ground and the coupling to other nets, both counted in full. For X, P1 and Z the same sums taken from Magic's own extraction file (``flat.ext``: the node's substrate capacitance plus every coupling line) gave 3.895, 7.562 and 3.171 fF, against 3.90, 7.56 and 3.17 fF from the netlist.
+signoff reports one wiring figure for the whole block (102.6 fF). ``make wiring`` (``cumulatecells/checks/wiring.py``) sums, for each node of the signal path, every capacitor with a terminal on it in the netlist that signoff extracted and simulated: the capacitance to ground and the coupling to other nets, both counted in full. With RC extraction a node is split into pieces named ``NODE__*``, which are summed as one node, and a capacitor between two pieces of the same node is counted once. For X, P1 and Z the same sums taken from Magic's own extraction file (``flat.ext``: the node's substrate capacitance plus every coupling line) gave 3.895, 7.562 and 3.171 fF, against 3.90, 7.56 and 3.17 fF from the netlist.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ Tried and not kept: tracks packed from the top only with no rows kept apart (w2:
 Output buffer fallback
 ----------------------
 
-Because the extracted delay is over 9 ns, the fallback that finding R2 of *Design review of the firing comparator plan* names was started on the schematic. ``python -m cumulatecells.study.fallback build/fallback`` writes three netlists in which the complementary self-biased differential amplifier of *High speed comparator circuit for broadband transmitter architecture* (section 3.2.1, figure 3.8(b)) replaces the output stage (MOX, MOY, MTO, MPM, MPZ, MUPM). Its NMOS and PMOS pairs take X and Y, the branch on Y drives Z, and the other branch is the self-bias node of both tails. A PMOS switch on ENB in series with the PMOS tail and an NMOS clamp of the bias node turn it off while EN is low. All its devices are 0.15 um long. Each variant ran through ``signoff sim signoff/firing_comparator.toml BENCH --schematic -D netlist=build/fallback/NAME``, the delay bench with the wiring measured on the drawn block added as capacitors (``--at cwirep=8f --at cwirexy=5.5f --at cwirez=3.8f --at cwirem=3.7f``), at commit 4c73d47.
+Because the extracted delay is over 9 ns, the fallback that finding R2 of *Design review of the firing comparator plan* names was started on the schematic. ``python -m cumulatecells.study.fallback build/fallback`` writes three netlists in which the complementary self-biased differential amplifier of *High speed comparator circuit for broadband transmitter architecture* (section 3.2.1, figure 3.8(b)) replaces the output stage (MOX, MOY, MTO, MPM, MPZ, MUPM). Its NMOS and PMOS pairs take X and Y, the branch on Y drives Z, and the other branch is the self-bias node of both tails. That node keeps the name M, so the wiring capacitors of the benches still find it. A PMOS switch on ENB in series with the PMOS tail and an NMOS clamp of the bias node turn it off while EN is low. All its devices are 0.15 um long. Each variant ran through ``signoff sim signoff/firing_comparator.toml BENCH --schematic -D netlist=build/fallback/NAME``, the delay bench with the wiring measured on the drawn block added as capacitors (``--at cwirep=8f --at cwirexy=5.5f --at cwirez=3.8f --at cwirem=3.7f``), at commit 4c73d47.
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,7 @@ Calls
    A reference of ``ratio[0]`` units, diode-connected at DIN, and an output of ``ratio[1]`` units at DOUT, with a common source S. Half of each device's units are spread evenly over the left half of the row and mirrored into the right half, with an odd unit in the middle, so the two devices share a centroid unless both counts are odd. Ratio (1, 1) is drawn as reference then output, and (2, 2) as R O O R. Ports: DIN DOUT S B.
 
 ``prims.guard_ring(cell, tap="psub", net="B", name=None)``
-   A closed tap ring 0.3 um outside the cell's bounding box, 0.34 um wide and strapped on li1 and met1, labelled ``net`` on met1. ``tap="psub"`` draws p+ tap for NMOS cells. ``tap="nwell"`` draws n+ tap in an n-well that covers the ring and the whole cell, for PMOS cells. The cell is placed as a subcell, and its terminals are drawn again and labelled in the ring's top cell, where signoff looks for them.
+   A closed tap ring 0.3 um outside the cell's bounding box, 0.34 um wide and strapped on li1 and met1, labelled ``net`` on met1. ``tap="psub"`` draws p+ tap, for NMOS cells only. ``tap="nwell"`` draws n+ tap in an n-well that covers the ring and the whole cell, for PMOS cells. The cell is placed as a subcell, and its terminals are drawn again and labelled in the ring's top cell, where signoff looks for them.
 
 The kinds are ``nfet_01v8`` and ``pfet_01v8``, written in netlists as ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``. The least w is 0.42 um and the least l 0.15 um for both. A cell has these members:
 
@@ -47,7 +47,7 @@ The kinds are ``nfet_01v8`` and ``pfet_01v8``, written in netlists as ``sky130_f
    * - ``write_gds(path)``, ``write_spice(path)``, ``netlist()``
      - the views
 
-Bad input raises ``cumulatecells.prims.LayoutError`` before anything is written: an unknown kind, a w or l below the kit's minimum or off the grid, a pattern that is not made of A and B in equal numbers, a finger count that the pattern cannot tile, a ratio that is not two positive whole numbers, an unknown tap, or an n-well ring around NMOS devices.
+Bad input raises ``cumulatecells.prims.LayoutError`` before anything is written: an unknown kind, a w or l below the kit's minimum or off the grid, a pattern that is not made of A and B in equal numbers, a finger count that the pattern cannot tile, a ratio that is not two positive whole numbers, an unknown tap, an n-well ring around NMOS devices, or a p+ ring around PMOS devices, whose n-well it would leave floating.
 
 Signed-off cells
 ----------------

@@ -72,7 +72,7 @@ Runs
      - delay
      - as low, with the bias source's supply held at 1.8 V (``--at vsource=1.8``)
 
-The wiring allowance is ``benches/wiring.inc``, a capacitor to ground on each of P1, P2, X, Y, M, Z and ZB (doc/benches.rst). The schematic is not edited for it. The summary that the same command prints reads every run's log, takes the worst over the corners, works out the statistics of the samples, and finds the lowest supply down to which the block switches at 50 mV overdrive, both edges within 100 ns, at every corner and at every step above it. The binding rows count signoff's own verdicts in its output.
+The wiring allowance is ``benches/wiring.inc``, a capacitor to ground on each of P1, P2, X, Y, M, Z and ZB (doc/benches.rst). The schematic is not edited for it. The summary that the same command prints reads every run's log, takes the worst over the corners, works out the statistics of the samples, and finds the lowest supply down to which the block switches at 50 mV overdrive, both edges within 100 ns, at every corner and at every step above it. The binding rows count signoff's own verdicts in its output. A missing log, or a figure that is neither a number nor ``failed``, stops the summary with an error.
 
 Figures
 -------

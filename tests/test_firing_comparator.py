@@ -26,7 +26,7 @@ def _instances(netlist_text):
 
 # bias scale
 
-@pytest.mark.parametrize("bad", [0, 0.0, -10e-6, math.nan, math.inf, -math.inf, "ten", None, True])
+@pytest.mark.parametrize("bad", [0, 0.0, -10e-6, math.nan, math.inf, -math.inf, "ten", "10e-6", None, True])
 def test_bad_ibias_is_refused_and_named(bad):
     with pytest.raises(blocks.SizingError, match=re.escape(repr(bad))) as error:
         blocks.firing_comparator(ibias=bad)

@@ -131,6 +131,9 @@ def test_netlist_names_kit_devices(tmp_path):
     (lambda: prims.mirror("pfet_01v8", 2.0, 2.0, ratio=3), "two positive whole numbers"),
     (lambda: prims.guard_ring(prims.mos("nfet_01v8", 1.0, 0.15), tap="deep"), "unknown tap"),
     (lambda: prims.guard_ring(prims.mos("nfet_01v8", 1.0, 0.15), tap="nwell"), "NMOS"),
+    (lambda: prims.guard_ring(prims.mirror("pfet_01v8", w=2.0, l=2.0, ratio=(1, 1), dummies=True),
+                              tap="psub"), "PMOS"),
+    (lambda: prims.guard_ring(prims.mos("pfet_01v8", 0.42, 0.15), tap="psub"), "PMOS"),
 ])
 def test_bad_input_is_refused_and_writes_nothing(tmp_path, call, words):
     target = tmp_path / "bad.gds"

@@ -1,5 +1,3 @@
-"""Layout check of an input pair: its p+ guard ring and the ends of its rows."""
-
 import argparse
 import sys
 from dataclasses import dataclass, field

@@ -1,13 +1,3 @@
-"""Wiring capacitance of each node of an extracted netlist.
-
-signoff reports one wiring figure for a whole cell.  This reads the netlist
-that it extracted and simulated, and sums for each named node every
-capacitor with a terminal on it: the capacitance to ground and the coupling
-to other nets, each coupling counted in full on both of its nodes.  With
-RC extraction a node is split into pieces named NODE__*, which are summed
-together; a capacitor between two pieces of one node is counted once.
-"""
-
 import argparse
 import math
 import re

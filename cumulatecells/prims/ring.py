@@ -25,6 +25,8 @@ def guard_ring(cell, tap="psub", net="B", name=None):
         raise LayoutError("guard_ring takes a cell made by cumulatecells.prims")
     if tap == "nwell" and any(device.model.endswith("nfet_01v8") for device in cell.devices):
         raise LayoutError("an nwell ring would put the NMOS devices of this cell in the well")
+    if tap == "psub" and any(device.model.endswith("pfet_01v8") for device in cell.devices):
+        raise LayoutError("a psub ring would leave the n-well of the PMOS devices of this cell floating")
 
     ring = Cell(name or f"{cell.name}_{tap}_ring", list(cell.ports))
     ring.devices = list(cell.devices)
@@ -41,12 +43,7 @@ def guard_ring(cell, tap="psub", net="B", name=None):
 
 
 def draw_ring(ring, box, tap, strapped=("bottom", "top", "left", "right"), pitch=None):
-    """Draw a closed tap ring around box into the cell ring; met1 only on the strapped sides.
-
-    A side left unstrapped keeps its tap and li, so a block's met1 may cross it.
-    pitch spreads the contacts out (default: as dense as the rules allow).
-    Returns the box of each side.
-    """
+    # an unstrapped side keeps its tap and li only, so a block's met1 may cross it
     x0, y0, x1, y1 = box
     inner = (tech.snap(x0 - MARGIN), tech.snap(y0 - MARGIN), tech.snap(x1 + MARGIN), tech.snap(y1 + MARGIN))
     ix0, iy0, ix1, iy1 = inner

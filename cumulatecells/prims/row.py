@@ -1,5 +1,3 @@
-"""One row of fingers with its contacts, gate bars, dummy ties and met2 tracks."""
-
 from dataclasses import dataclass
 
 from cumulatecells import tech
@@ -52,15 +50,7 @@ class Pin:
 
 
 def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balance=(), local=True):
-    """Draw the row into cell and append its transistors to cell.devices.
-
-    fingers: Finger per gate, strips: net per strip (len(fingers) + 1),
-    top and bottom: nets whose tracks run above and below the row, inner first,
-    balance: groups of strip nets whose stubs all run to the farthest track of the group.
-    local: draw each net's stubs and its met2 track in the cell; otherwise the cell
-    gets no met1 stubs, met2 or terminals, and the returned pins say where a block's
-    routing must start its stubs.
-    """
+    # with local=False the cell gets no stubs, met2 or terminals; the block routes from the pins
     device = tech.DEVICES[kind]
     if len(strips) != len(fingers) + 1:
         raise LayoutError("a row needs one strip more than it has gates")

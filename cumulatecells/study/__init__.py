@@ -1,1 +1,0 @@
-"""Studies of the project, run outside CI."""

@@ -1,14 +1,3 @@
-"""Netlists of the output-buffer fallback, for signoff sim -D netlist=... --schematic.
-
-Each variant takes the committed netlist, drops the output stage (MOX, MOY,
-MTO, MPM, MPZ, MUPM) and puts in its place the complementary self-biased
-differential amplifier of *High speed comparator circuit for broadband
-transmitter architecture* (section 3.2.1, figure 3.8(b)) on X and Y, driving
-Z.  Its self-bias node keeps the name M, so the benches' wiring capacitors
-still find it.  A PMOS switch on ENB in series with the PMOS tail and an
-NMOS clamp of M on ENB switch it off while EN is low.
-"""
-
 import argparse
 import re
 import sys

@@ -1,15 +1,3 @@
-"""The sizing trade of the firing comparator, run outside CI (doc/sizing.rst).
-
-    python -m cumulatecells.study.trade run u1 u2 u3 [-j 8]
-    python -m cumulatecells.study.trade summary u1 u2 u3
-    python -m cumulatecells.study.trade draws w2 --seeds 2,3,4
-
-Each point is netlisted from the xschem schematic into build/sizing/POINT and
-run through the benches with `signoff sim --schematic`.  The summary reads the
-runs' logs, and a missing log or a figure that is neither a number nor
-'failed' stops it.
-"""
-
 import argparse
 import math
 import re
@@ -205,10 +193,7 @@ def switches(run, within_ns=SWITCH_WITHIN_NS):
 
 
 def lowest_switching_supply(runs, within_ns=SWITCH_WITHIN_NS):
-    """The lowest VDD of the sweep down to which every corner switches at every step.
-
-    Returns (vdd, the corners that fail at the next step down, or ()) and None for vdd
-    when the sweep's highest step already fails somewhere."""
+    # vdd is None where the sweep's highest step already fails at some corner
     by_vdd = {}
     for run in runs:
         vdd = run.param("vdd")

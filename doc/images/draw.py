@@ -1,14 +1,10 @@
-"""Draw PNG views of built cells with KLayout's layout view, in batch mode.
-
-usage: python doc/images/draw.py BUILD_DIR OUT_DIR CELL [CELL ...]
-"""
-
 import os
 import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
+USAGE = "usage: python doc/images/draw.py BUILD_DIR OUT_DIR CELL [CELL ...]"
 WIDTH = 640
 
 
@@ -29,7 +25,7 @@ def draw(gds, png, layer_properties):
 
 def main(argv):
     if len(argv) < 3:
-        print(__doc__.strip().splitlines()[-1])
+        print(USAGE)
         return 2
     build, out, cells = Path(argv[0]), Path(argv[1]), argv[2:]
     out.mkdir(parents=True, exist_ok=True)

@@ -1,15 +1,3 @@
-"""Layout of the firing comparator, drawn from the net table and the sizes module.
-
-Three tiers of device rows, from the top: the PMOS devices in one n-well with
-an n+ ring (VDD), the NMOS signal devices with the input pair in its own p+
-ring, and the bias row with the reference and enable switches.  Between the
-tiers run two routing channels, A above the NMOS tier and B below it: each
-net of a channel is one met2 track, and every terminal reaches its track by a
-met1 stub.  Nets of both channels cross the NMOS tier on met1 at its left.
-An outer p+ ring (VSS) closes the block.  Every device terminal is named once,
-in NETS; every width, length and finger count comes from sizes.derive().
-"""
-
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -21,7 +9,7 @@ from cumulatecells.prims.row import (Finger, STUB, TRACK, TRACK_PITCH, VIA, buil
 
 R = tech.rule
 
-# device: (drain, gate, source, bulk), as in schematic/firing_comparator.sch
+# device: (drain, gate, source, bulk), as in firing_comparator.sch
 NETS = {
     "MREF": ("NB", "NB", "VSS", "VSS"),
     "MSWR": ("IBIAS", "EN", "NB", "VSS"),
@@ -82,10 +70,7 @@ OPPOSED = [{"X", "Y"}, {"Z", "ZB"}, {"P1", "P2"}]
 
 @dataclass(frozen=True)
 class Group:
-    """One row of fingers: the device of each finger, left to right, and the first strip's net.
-
-    over names a row of the NMOS tier that this row is centred on, where room allows.
-    """
+    # over: the NMOS row that this row is centred on, where room allows
     name: str
     fingers: tuple
     start: str
@@ -105,10 +90,7 @@ def _pair_fingers(sizes):
 
 
 def _bias_rows(sizes):
-    """The reference and its copies: one row, or two when both copies have odd finger counts.
-
-    A row of unit fingers chains only while each device but the last has an even count.
-    """
+    # unit fingers chain in one row only while every device but the last has an even count
     counts = {name: sizes[name].nf * sizes[name].mult for name in ("MREF", "MTAIL", "MTO")}
     if counts["MREF"] != 1:
         raise LayoutError(f"the bias row draws one reference finger, not {counts['MREF']}")
@@ -122,11 +104,6 @@ def _bias_rows(sizes):
 
 
 def groups(sizes):
-    """The rows of each tier, left to right.
-
-    The decision stage sits under the copies, X devices left of Y devices, so both nodes stay
-    short; the pair sits left of it under the diode loads.
-    """
     copies = ("MCPX",) * sizes["MCPX"].mult + ("MCPY",) * sizes["MCPY"].mult
     return {
         "pmos": [
@@ -370,10 +347,7 @@ def _rail(cell, stub, y):
 
 
 def _tier(rows, tier, sizes, nets, x_start, flip=False, nmos=()):
-    """Place the rows of a tier left to right from x_start, their channel side aligned at y = 0.
-
-    nmos is the NMOS tier, placed first: rows are centred on its rows and slid clear of its stubs.
-    """
+    # the other tiers are centred on the NMOS rows and slid clear of their stubs
     anchors = {row.group.name: row.box for row in nmos}
     # stubs of the NMOS tier that come into the same channel from the other side
     facing = [(stub.net, stub.x) for row in nmos for stub in row.stubs if stub.up == flip]
@@ -381,7 +355,7 @@ def _tier(rows, tier, sizes, nets, x_start, flip=False, nmos=()):
     x = x_start
     for group in rows:
         cell, info = _row(group, tier, sizes, nets)
-        # channel side of the diffusion at y = 0: the top edge, or the bottom edge once mirrored
+        # channel side of the diffusion at y = 0
         w = cell.devices[0].w
         dy = -w if not flip else w
         box, _ = _place_row(cell, info, 0, dy, flip)

@@ -1,17 +1,6 @@
-"""Device sizes of the firing comparator, derived from the bias scale ibias.
-
-The IBIAS pin takes ibias / 8, one unit.  The preamp tail and the output
-tail are whole multiples of that unit, each decision copy is twice its preamp
-load.  The named points of the sizing trade (POINTS) are given at
-ibias = 10 uA, and DEFAULT_POINT is the one that the schematic, the netlist
-and CI carry.  A device that carries bias current scales in width with ibias;
-where its group would fall below the least width, the group keeps the least
-width and grows in length instead, so every current density and every ratio
-stays as drawn.
-"""
-
 import argparse
 import math
+import numbers
 import re
 import sys
 from dataclasses import dataclass, replace
@@ -28,7 +17,7 @@ ACTIVE_CURRENT_ROW = 25e-6
 REFERENCE_UNITS = 1
 COPY_RATIO = 2
 
-SCHEMATIC = Path(__file__).resolve().parents[3] / "schematic" / "firing_comparator.sch"
+SCHEMATIC = Path(__file__).resolve().with_name("firing_comparator.sch")
 
 
 class SizingError(ValueError):
@@ -62,10 +51,7 @@ class Point:
     output_l: float = 0.5
 
 
-# u1 is the starting point; u2 has a 3-unit output tail, u3 a 5-unit preamp tail;
-# w1 and w2 have loads and copies 1 um and 1.1 um long. the trade chose w2 (doc/sizing.rst);
-# e1 moves one unit from its output tail to the preamp tail, because the extracted wiring
-# slowed w2 past the delay row (doc/layout.rst)
+# points of the sizing trade at ibias = 10 uA; e1 became the default once the block was drawn
 POINTS = {
     "u1": Point("u1"),
     "u2": Point("u2", output_tail_units=3),
@@ -133,12 +119,9 @@ def _snap(value):
 
 
 def check_ibias(ibias, point=DEFAULT_POINT):
-    try:
-        if isinstance(ibias, bool):
-            raise TypeError
-        value = float(ibias)
-    except (TypeError, ValueError):
-        raise SizingError(f"ibias = {ibias!r} is not a number") from None
+    if isinstance(ibias, bool) or not isinstance(ibias, numbers.Real):
+        raise SizingError(f"ibias = {ibias!r} is not a number")
+    value = float(ibias)
     if not math.isfinite(value):
         raise SizingError(f"ibias = {ibias!r} is not a finite number")
     if value <= 0:

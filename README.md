@@ -55,7 +55,7 @@ block.write_schematic("build/fc/firing_comparator.sch")
 block.write_gds("build/fc/firing_comparator.gds")
 ```
 
-The schematic is `schematic/firing_comparator.sch`, the testbenches are in `benches/`, and doc/firing_comparator.rst and doc/benches.rst describe the block and its benches. The layout is drawn from the same sizes and from the net table of `cumulatecells/blocks/firing_comparator/layout.py`; doc/layout.rst gives its floorplan, wiring and extracted figures. A bad ibias or an unknown point raises `blocks.SizingError` before anything is written. The named points are in `sizes.POINTS`: doc/sizing.rst gives the trade's figures and why it chose w2, and doc/layout.rst why the default became e1 once the block was drawn.
+The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`, shipped with the package, the testbenches are in `benches/`, and doc/firing_comparator.rst and doc/benches.rst describe the block and its benches. The layout is drawn from the same sizes and from the net table of `cumulatecells/blocks/firing_comparator/layout.py`; doc/layout.rst gives its floorplan, wiring and extracted figures. A bad ibias or an unknown point raises `blocks.SizingError` before anything is written. The named points are in `sizes.POINTS`: doc/sizing.rst gives the trade's figures and why it chose w2, and doc/layout.rst why the default became e1 once the block was drawn.
 
 ## Make targets
 
