@@ -108,14 +108,14 @@ Run at commit 774d5aa, with mismatch off, as ``signoff sim signoff/firing_compar
 Mismatch samples
 ----------------
 
-A row with ``samples = 40`` runs its samples at the first typical corner of the configuration, which is tt_cold. The specification asks for the offset and hysteresis over mismatch at tt_cold and tt_hot, so ``signoff/firing_comparator.toml`` adds two rows, ``offset_tt_hot`` and ``hysteresis_mismatch_tt_hot``, with the same figures, limits and statistics at tt_hot. signoff gives sample N the seed N at both temperatures, so the two sets share their mismatch draws.
+The offset and hysteresis_mismatch rows have ``samples = 40`` and ``corners = ["tt_cold", "tt_hot"]``, so each draws 40 mismatch samples at both typical corners, as the specification asks, and judges the 80 runs together. signoff gives sample N the seed N at both temperatures (``.option seed=N`` in each run's deck), so the two sets share their mismatch draws. The other eight corners hold the nominal rows only.
 
-For the offset row, ``statistic = "3sigma"`` judges mean - 3 sigma against the lower limit and mean + 3 sigma against the upper one, with the sample standard deviation (n - 1). This was read from ``report.json`` and ``spec/values.csv`` of a whole run, which give the two values -10.904 and 11.214 mV at tt_cold (commit 774d5aa), and the same two values follow from the 40 samples' ``offset_mv`` in their run logs. With limits of -15 and 15 mV this is the row's abs(mean) + 3 sigma, so no stand-in is needed.
+For the offset row, ``statistic = "3sigma"`` judges mean - 3 sigma against the lower limit and mean + 3 sigma against the upper one at each corner, with the sample standard deviation (n - 1), and the row's figure is the worst of the four values. This was read from ``report.json`` and ``spec/values.csv`` of a whole run, which gave the two values -10.904 and 11.214 mV at tt_cold (commit 774d5aa), and the same two values follow from the 40 samples' ``offset_mv`` in their run logs. With limits of -15 and 15 mV this is the row's abs(mean) + 3 sigma, so no stand-in is needed.
 
 Results on the schematic
 ------------------------
 
-These figures are of the trade's point w2 on the schematic netlist, before the block was drawn (commit 615c421, ``signoff run signoff/firing_comparator.toml``). signoff now judges every row on the netlist extracted from the layout, at the default point e1; doc/layout.rst gives e1's figures on the schematic and after extraction side by side.
+These figures are of the default point e1 on the schematic netlist, from ``signoff sim signoff/firing_comparator.toml delay ramp supply wakeup icmr_low icmr_high step --schematic -j 3`` in a clean clone of commit 6d61d89. signoff judges every row on the netlist extracted from the layout; doc/layout.rst gives e1's figures on the schematic and after extraction side by side.
 
 .. list-table::
    :header-rows: 1
@@ -127,24 +127,24 @@ These figures are of the trade's point w2 on the schematic netlist, before the b
      - Range over the corners
    * - delay_rise
      - 10 ns
-     - 7.14 ns
+     - 6.52 ns
      - ss_hot
-     - 5.14 to 7.14 ns
+     - 4.67 to 6.52 ns
    * - delay_fall
      - 10 ns
-     - 7.31 ns
+     - 6.57 ns
      - ss_hot
-     - 5.39 to 7.31 ns
+     - 4.89 to 6.57 ns
    * - hysteresis
      - 5 to 40 mV
-     - 15.75 mV
+     - 17.56 mV
      - sf_cold
-     - 15.75 to 28.15 mV
+     - 17.56 to 28.89 mV
    * - active_current
      - 25 uA
-     - 20.87 uA
+     - 23.27 uA
      - ff_hot, INP at 1.4 V
-     - 14.83 to 20.87 uA
+     - 18.06 to 23.27 uA
    * - disabled_current
      - 50 nA
      - 5.26 nA
@@ -152,21 +152,21 @@ These figures are of the trade's point w2 on the schematic netlist, before the b
      - 0.027 to 5.26 nA
    * - wakeup
      - 200 ns
-     - 47.99 ns
-     - ss_cold
-     - 43.12 to 47.99 ns
+     - 45.13 ns
+     - fs_cold
+     - 40.29 to 45.13 ns
    * - wakeup_quiet
      - 0.2 V
-     - 44 uV
+     - 43 uV
      - ff_cold
-     - 28 to 44 uV
+     - 28 to 43 uV
    * - delay_1v_step (stretch)
      - 10 ns
-     - 8.30 ns
+     - 7.17 ns
      - sf_cold
-     - 4.25 to 8.30 ns
+     - 3.86 to 7.17 ns
 
-The active current is 19.8 to 20.9 uA with OUT high and 14.8 to 15.7 uA with OUT low, because the output stage draws its tail only while X is high. V(IBIAS) is 1.8 V in every disabled operating point, so the bench mirror stops sourcing. The offset of the nominal netlist is under 0.02 mV at every corner.
+The active current is 22.1 to 23.3 uA with OUT high and 18.1 to 19.2 uA with OUT low, because the output stage draws its tail only while X is high. V(IBIAS) is 1.8 V in every disabled operating point, so the bench mirror stops sourcing. The offset of the nominal netlist is 0.02 mV or less in magnitude at every corner.
 
 Over the 40 samples at each temperature (the same run):
 
@@ -178,33 +178,35 @@ Over the 40 samples at each temperature (the same run):
      - tt_hot
      - Limit or target
    * - offset, mean and sigma
-     - 0.18 mV, 3.95 mV
-     - 0.18 mV, 3.98 mV
+     - 0.17 mV, 3.80 mV
+     - 0.17 mV, 3.77 mV
      -
    * - offset, abs(mean) + 3 sigma
-     - 12.03 mV
-     - 12.10 mV
+     - 11.58 mV
+     - 11.48 mV
      - 15 mV (target 12.5 mV)
    * - offset, least to greatest
-     - -8.23 to 7.44 mV
-     - -8.27 to 7.51 mV
+     - -7.97 to 7.26 mV
+     - -7.90 to 7.22 mV
      -
    * - VH, mean and sigma
-     - 18.47 mV, 3.71 mV
-     - 24.55 mV, 3.52 mV
+     - 20.00 mV, 3.53 mV
+     - 25.62 mV, 3.22 mV
      -
    * - VH, least to greatest
-     - 9.65 to 29.47 mV
-     - 16.00 to 34.86 mV
+     - 11.64 to 30.47 mV
+     - 17.88 to 35.11 mV
      - 5 to 40 mV
    * - VH - 3.5 sigma at tt_cold, VH + 3.5 sigma at tt_hot
-     - 5.47 mV
+     - 7.66 mV
      - 36.87 mV
      - above 5 mV, below 40 mV (targets)
 
-The means, sigmas and extremes were computed from the samples' ``offset_mv`` and ``hyst_mv`` in their run logs, with the sample standard deviation. The abs(mean) + 3 sigma figures agree with the ones signoff printed (12.027 and 12.105 mV). A sigma from 40 samples is known only to about -18% and +28% (95%). doc/sizing.rst pools 240 samples of this point and finds 12.78 and 12.87 mV.
+The means, sigmas and extremes were computed from the samples' ``offset_mv`` and ``hyst_mv`` in their run logs, with the sample standard deviation. The abs(mean) + 3 sigma figure at tt_cold agrees with the offset row's worst value that signoff printed (11.575 mV), and the extremes of VH with the range of its hysteresis_mismatch row (11.639 to 35.112 mV). A sigma from 40 samples is known only to about -18% and +28% (95%).
 
 Stretch rows
 ------------
 
-delay_1v_step is met at every corner. icmr_low misses at every corner (26.8 ns at sf_hot to 7699 ns at fs_cold), because the NMOS pair carries almost no current with INN at 0.4 V. A complementary input stage would be needed. icmr_high misses at three corners: 10.41 ns at ss_cold and 11.59 ns at sf_hot on the rising edge, and at sf_cold no edge comes at all. With the fast NMOS and the slow PMOS at -40 C, the loads take so much VSG that P1 and P2 fall to the level of the tail node and the input pair is in triode. The pair's gain falls, and the hysteresis referred to the input grows with it. The ramp bench with INN at 1.2 V reads a hysteresis of 33.7 mV at tt_cold and 34.9 mV at ss_cold, with the upper trip 19.1 and 20.0 mV above INN, and at sf_cold finds no trip within 80 mV of INN (commit 615c421, ``signoff sim signoff/firing_comparator.toml ramp --corner sf_cold,tt_cold,ss_cold --schematic --samples 0 --at vinn=1.2``). The shorter loads of w2 brought tt_cold and ff_cold inside the row, which missed at the starting point u1. Each miss has a ``miss:`` row in ``signoff/pending``, which now gives the figures of e1 after extraction.
+delay_1v_step is met at every corner. icmr_low misses at every corner (26.4 ns rising at sf_hot to 8043 ns falling at fs_cold, same run), because the NMOS pair carries almost no current with INN at 0.4 V. A complementary input stage would be needed. icmr_high misses at five corners on the schematic: 38.74 ns at ss_cold, 24.06 ns at tt_cold and 14.49 ns at ff_cold on the rising edge, and at sf_cold and sf_hot no edge comes at all. With the slow PMOS, and at -40 C, the loads take so much VSG that P1 and P2 fall to the level of the tail node and the input pair is in triode. The pair's gain falls, and the hysteresis referred to the input grows with it.
+
+The ramp bench with INN at 1.2 V shows this (commit 6d61d89, ``signoff sim signoff/firing_comparator.toml ramp --schematic --samples 0 --at vinn=1.2 -j 2``). At tt_hot, ss_hot, ff_hot, fs_cold and fs_hot the hysteresis is 25.8 to 36.0 mV with the nominal offset under 1 mV. At ff_cold, tt_cold, ss_cold and sf_hot it is 56.1, 65.1, 69.1 and 79.8 mV, above the 40 mV of the hysteresis row, and the two trip points are no longer symmetric: the upper one sits 35.2 to 50.7 mV above INN, the lower one 21.0 to 29.0 mV below, so the nominal netlist reads an offset of 7.1 to 10.9 mV. At sf_cold no trip comes within 80 mV of INN. The hysteresis row is specified at INN 0.9 V, so none of this breaks a binding row, but the block's threshold and hysteresis hold only near the middle of the supply; ``miss:ramp_inn_1v2:hysteresis`` in ``signoff/pending`` lists the case. w2, with its 4-unit tail, read 33.7 mV at tt_cold and 34.9 mV at ss_cold in the same bench (commit 615c421). Each stretch miss has a ``miss:`` row in ``signoff/pending``, which gives the figures of e1 after extraction.

@@ -33,7 +33,7 @@ The last column names the bench row, check or run in the project that covers eac
      - The spread of VH is twice the decision pairs' share of the offset, so with alpha at 1.25 the least of 40 samples at tt_cold falls under 5 mV in 40 to 60% of draws.
      - high
      - The decision devices have a long channel and alpha is 1.40. The sizing keeps VH at tt_cold less 3.5 sigma_VH above 5 mV, and VH at tt_hot plus 3.5 sigma_VH below 40 mV.
-     - The hysteresis_mismatch row over 40 samples at tt_cold, and the project's row hysteresis_mismatch_tt_hot over the same samples at tt_hot, after extraction (benches/ramp.sp), in every signoff run. Open: the sizing comparison of sigma_VH against the 500-sample run.
+     - The hysteresis_mismatch row over 40 samples at each of tt_cold and tt_hot, with the same seeds at both, after extraction (benches/ramp.sp), in every signoff run. Open: the sizing comparison of sigma_VH against the 500-sample run.
    * - R4
      - A 20 mV/us ramp trips at a fold where the lag grows as the excess input shrinks, so each trip reads 0.4 to 2 mV late and VH 1 to 4 mV high. A 50 mV span misses the upper trip of the half-width and doubled-ratio copies, so those faults void the run instead of failing their rows.
      - high
@@ -78,7 +78,7 @@ The last column names the bench row, check or run in the project that covers eac
      - The starting point j1, remeasured with fixed seeds, gave an offset of 14.6 mV at -40 C, only 0.4 mV inside the row and over the 12.5 mV target. A sigma from 40 samples may be 28% low, so the offset row can fail in the 500-sample run.
      - high
      - Loads and copies have a long channel (1.1 um at w2, traded against delay and headroom in doc/sizing.rst), because their mismatch referred to the input falls as 1/L, and the decision devices are 1.25 um long with alpha at 1.40. The offset target of 12.5 mV stands until the 500-sample run.
-     - The offset and hysteresis_mismatch rows over 40 samples at tt_cold, and offset_tt_hot and hysteresis_mismatch_tt_hot at tt_hot, after extraction, in every signoff run (e1: 13.68 and 13.56 mV, inside the row and over the target). The trade in doc/sizing.rst, with 240 pooled samples of u1 and of the chosen point w2 (commit fb9be33, ``python3 -m cumulatecells.study.trade draws u1 w2 --seeds 2,3,4,5,6 -j 8``), where w2 is 12.78 and 12.87 mV, over the 12.5 mV target and inside the row. Open: the 500-sample run.
+     - The offset and hysteresis_mismatch rows over 40 samples at each of tt_cold and tt_hot, after extraction, in every signoff run (e1: 13.68 and 13.56 mV, inside the row and over the target). The trade in doc/sizing.rst, with 240 pooled samples of u1 and of the chosen point w2 (commit fb9be33, ``python3 -m cumulatecells.study.trade draws u1 w2 --seeds 2,3,4,5,6 -j 8``), where w2 is 12.78 and 12.87 mV, over the 12.5 mV target and inside the row. Open: the 500-sample run.
    * - R13
      - With the enable devices added, s1m drew 69.7 nA at ff_hot while disabled, over the 50 nA row. 66 nA of it went through the last inverter's PMOS (2 um at 0.15 um), which is off with full VDS while OUT is held low.
      - high

@@ -200,11 +200,11 @@ Both columns are at commit 9fbb42c (point e1). The schematic column is from ``si
      - at most 10
      - 6.57 (ss_hot)
      - 9.84 (ss_hot)
-   * - offset, tt_cold (mV, abs(mean) + 3 sigma)
+   * - offset at tt_cold (mV, abs(mean) + 3 sigma)
      - 15
      - 11.58
      - 13.68
-   * - offset_tt_hot (mV)
+   * - offset at tt_hot (mV)
      - 15
      - 11.48
      - 13.56
@@ -212,11 +212,11 @@ Both columns are at commit 9fbb42c (point e1). The schematic column is from ``si
      - 5 to 40
      - 17.56 to 28.89
      - 17.41 to 28.72
-   * - hysteresis_mismatch, tt_cold (mV)
+   * - hysteresis_mismatch at tt_cold (mV)
      - 5 to 40
      - 11.64 to 30.47
      - 12.07 to 27.65
-   * - hysteresis_mismatch_tt_hot (mV)
+   * - hysteresis_mismatch at tt_hot (mV)
      - 5 to 40
      - 17.88 to 35.11
      - 18.22 to 32.57
