@@ -183,7 +183,7 @@ The buffer gains 1.0 to 1.4 ns but fails two rows, so it is not taken into the b
 Schematic and extracted figures
 -------------------------------
 
-Both columns are at commit 9fbb42c (point e1). The schematic column is from ``signoff sim signoff/firing_comparator.toml BENCH --schematic`` for each bench, and the extracted column from ``signoff run signoff/firing_comparator.toml``. Each figure is the worst over the ten corners, or over the 40 mismatch samples of the rows with samples.
+Both columns are at commit 9fbb42c (point e1). The schematic column is from ``signoff sim signoff/firing_comparator.toml BENCH --schematic`` for each bench, and the extracted column from ``signoff run signoff/firing_comparator.toml``. Each figure is the worst over the ten corners, or over the 40 mismatch samples of the rows with samples. At 9fbb42c the tt_hot samples came from two rows of the project's own; the locked offset and hysteresis_mismatch rows now draw their samples at both tt_cold and tt_hot, and the CI run of a clean clone of commit 7adeaea (``bash .ci/run``, two cores, an empty HOME) gave every extracted figure of the table again.
 
 .. list-table::
    :header-rows: 1

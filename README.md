@@ -9,7 +9,7 @@ On a fresh machine with the tools below, each command does its own set-up (it in
 | Command | What it does |
 | --- | --- |
 | `make signoff` | the main job: builds every layout and netlist from source and runs `signoff run signoff/firing_comparator.toml` |
-| `make test` | runs the tests of the primitives, the comparator's sizes and layout, the layout check, the wiring sum and the trade study's summary with pytest |
+| `make test` | runs the tests of the primitives, the comparator's sizes and layout, the layout check, the wiring sum and the trade study's summary with pytest, and installs a copy of the package with `pip install --target` into a temporary folder to call it from outside the checkout (pip fetches setuptools for the build, as it does for the set-up) |
 
 The tools that the project needs are on the PATH of the machine, with the process kit in `$PDK_ROOT` (sky130A):
 
