@@ -25,12 +25,13 @@ def test_continuation_line_is_joined():
 
 
 @pytest.mark.parametrize("text, farads", [("1f", 1e-15), ("200a", 2e-16), ("2e-15", 2e-15),
-                                         ("0.5fF", 5e-16), ("1p", 1e-12), (".3f", 3e-16)])
+                                         ("0.5fF", 5e-16), ("1p", 1e-12), (".3f", 3e-16),
+                                         ("2meg", 2e6)])
 def test_values_with_prefixes(text, farads):
     assert wiring.value_of(text) == pytest.approx(farads)
 
 
-@pytest.mark.parametrize("text", ["one", "", "nan", "-1f", "1x"])
+@pytest.mark.parametrize("text", ["one", "", "nan", "-1f", "1x", "-1meg"])
 def test_garbled_values_fail(text):
     with pytest.raises(wiring.WiringError):
         wiring.value_of(text)

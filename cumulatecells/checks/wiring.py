@@ -17,9 +17,7 @@ def value_of(text):
     if not match:
         raise WiringError(f"{text!r} is not a capacitance")
     number, prefix = match.groups()
-    if prefix == "meg":
-        return float(number) * 1e6
-    value = float(number) * SCALE[prefix]
+    value = float(number) * (1e6 if prefix == "meg" else SCALE[prefix])
     if not math.isfinite(value) or value < 0:
         raise WiringError(f"{text!r} is not a capacitance")
     return value

@@ -5,6 +5,7 @@ R = tech.rule
 WIDTH = tech.snap_up(R("licon.3") + 2 * 0.085)
 MARGIN = 0.3
 TAPS = ("psub", "nwell")
+IN_WELL = {device.model: device.well for device in tech.DEVICES.values()}
 
 
 def _along(start, stop, size, pitch):
@@ -23,9 +24,9 @@ def guard_ring(cell, tap="psub", net="B", name=None):
         raise LayoutError(f"unknown tap {tap!r}; known taps: {', '.join(TAPS)}")
     if not isinstance(cell, Cell):
         raise LayoutError("guard_ring takes a cell made by cumulatecells.prims")
-    if tap == "nwell" and any(device.model.endswith("nfet_01v8") for device in cell.devices):
+    if tap == "nwell" and not all(IN_WELL[device.model] for device in cell.devices):
         raise LayoutError("an nwell ring would put the NMOS devices of this cell in the well")
-    if tap == "psub" and any(device.model.endswith("pfet_01v8") for device in cell.devices):
+    if tap == "psub" and any(IN_WELL[device.model] for device in cell.devices):
         raise LayoutError("a psub ring would leave the n-well of the PMOS devices of this cell floating")
 
     ring = Cell(name or f"{cell.name}_{tap}_ring", list(cell.ports))
