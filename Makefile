@@ -12,12 +12,16 @@ setup:
 	@$(PYTHON) -c "import klayout.db, numpy, pytest, cumulatecells" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
+# POINT selects a sizing point of sizes.POINTS for the block; empty, the default point
+POINT ?=
+POINT_ARG = $(if $(POINT),--point $(POINT))
+
 layout: setup
-	$(PY) -m cumulatecells.build --out build $(CELLS)
+	$(PY) -m cumulatecells.build --out build $(POINT_ARG) $(CELLS)
 
 # sizes are written into the schematic first, then xschem netlists it with the kit's xschemrc
 netlist: setup
-	$(PY) -m cumulatecells.build --netlist --out build/netlist
+	$(PY) -m cumulatecells.build --netlist --out build/netlist $(POINT_ARG)
 
 drc: layout
 	signoff run $(CONFIG) --only drc
@@ -41,8 +45,9 @@ test: setup
 signoff: layout netlist
 	signoff run $(CONFIG)
 
-# wiring capacitance of the signal path's nodes in the netlist that the last signoff run simulated
-NODES := P1 P2 X Y M Z ZB OUT
+# wiring capacitance of the signal path's nodes in the netlist that the last signoff run simulated,
+# each beside the aim of the block floorplan in fF where it has one
+NODES ?= P1=3.5 P2=3.5 X=2.0 Y=2.0 M=2.0 Z=2.0 ZB=2.0 OUT NB=7.0
 wiring:
 	$(PY) -m cumulatecells.checks.wiring build/signoff/firing_comparator/netlists/firing_comparator.spice $(NODES)
 

@@ -3,13 +3,13 @@ import sys
 from pathlib import Path
 
 from cumulatecells.blocks.firing_comparator import run_xschem, sizes
-from cumulatecells.library import CELLS, VARIANTS
+from cumulatecells.library import CELLS, VARIANTS, firing_comparator
 
 
-def netlists(out):
+def netlists(out, point=sizes.DEFAULT_POINT):
     schematic = sizes.SCHEMATIC
     text = schematic.read_text()
-    sized = sizes.write_attributes(text, sizes.derive())
+    sized = sizes.write_attributes(text, sizes.derive(point=point))
     if sized != text:
         schematic.write_text(sized)
         print(f"{schematic.name}: sizes written")
@@ -23,11 +23,15 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("--variants", action="store_true", help="build the primitive variants instead")
     parser.add_argument("--netlist", action="store_true", help="size and netlist the block schematics instead")
+    parser.add_argument("--point", default=sizes.DEFAULT_POINT,
+                        help=f"sizing point of the block, one of {', '.join(sizes.POINTS)}")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all of the set)")
     args = parser.parse_args(argv)
+    if args.point not in sizes.POINTS:
+        parser.error(f"unknown point {args.point}; the points are {', '.join(sizes.POINTS)}")
     if args.netlist:
-        return netlists(Path(args.out))
-    cells = VARIANTS if args.variants else CELLS
+        return netlists(Path(args.out), args.point)
+    cells = VARIANTS if args.variants else dict(CELLS, firing_comparator=lambda: firing_comparator(args.point))
     names = args.cells or list(cells)
     unknown = [name for name in names if name not in cells]
     if unknown:

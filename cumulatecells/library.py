@@ -11,8 +11,8 @@ def cc_load_mirror():
     return prims.guard_ring(load, tap="nwell", name="cc_load_mirror")
 
 
-def firing_comparator():
-    return blocks.firing_comparator().layout()
+def firing_comparator(point=None):
+    return (blocks.firing_comparator(point=point) if point else blocks.firing_comparator()).layout()
 
 
 CELLS = {

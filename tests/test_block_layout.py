@@ -106,81 +106,103 @@ def test_layout_check_finds_the_pair_and_its_ring(tmp_path, block):
     assert "closed p+ ring around the pair" in report.notes
 
 
-# the channel router
+# the second floorplan
 
-def _channel(down, up, through=()):
-    channel = layout.Channel("T")
-    channel.down, channel.up, channel.through = list(down), list(up), list(through)
-    return channel
+FAST = ("P1", "P2", "X", "Y", "M", "Z", "ZB")
+SLOW_ON_MET2 = ("T1", "T2", "EN", "ENB")
 
 
-@pytest.mark.parametrize("down, up", [
-    ([("A", 1.0)], [("B", 1.1)]),
-    ([("A", 1.1)], [("B", 1.0)]),
-])
-def test_a_stub_from_above_gets_the_higher_track(down, up):
-    channel = _channel(down, up)
-    assert channel.route() == 2
-    assert channel.rows["A"] < channel.rows["B"]
+def _half_width():
+    half = dict(sizes.derive())
+    half["MINP"] = sizes.Device("MINP", "nfet_01v8", 4.0, 1.0, nf=2, group="pair")
+    return half
 
 
-def test_stubs_just_far_enough_apart_share_a_row():
-    far = layout.NEAR
-    channel = _channel([("A", 1.0)], [("B", 1.0 + far)])
-    channel.route()
-    # no order between them; their spans overlap, so they still take two rows
-    assert sorted(channel.rows.values()) == [0, 1]
-    near = _channel([("A", 1.0)], [("B", 1.0 + far - 0.005)])
-    near.route()
-    assert near.rows["A"] < near.rows["B"]
+def _extract(cell, tmp_path):
+    path = cell.write_gds(tmp_path / "block.gds")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return check._Nets(layout, layout.top_cell())
 
 
-def test_nets_apart_in_x_share_a_row():
-    channel = _channel([("A", 1.0), ("A", 2.0), ("B", 5.0), ("B", 6.0)], [])
-    assert channel.route() == 1
+def _probe(nets, layer, x, y):
+    return nets.net(nets.l2n.layer_by_name(layer), kdb.Point(round(x / tech.DBU), round(y / tech.DBU)))
 
 
-@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
-def test_a_net_fed_from_below_takes_a_lower_row(first, second):
-    # B has two stubs from below and one from above, A the other way round
-    stubs = {"A": ([1.0, 2.0], [3.0]), "B": ([6.0], [7.0, 8.0])}
-    down = [(net, x) for net in (first, second) for x in stubs[net][0]]
-    up = [(net, x) for net in (first, second) for x in stubs[net][1]]
-    channel = _channel(down, up)
-    channel.route()
-    assert channel.rows["A"] < channel.rows["B"]
+def _probes(rows):
+    # a point on the li of every strip and on the poly of every gate, by the net the table gives it
+    found = {}
+    for row in rows.values():
+        y = row.dy + row.w / 2
+        for net in set(row.info["nets"]):
+            found.setdefault(net, []).extend(("li", x, y) for x in row.cols(net))
+        for net in row.info["bars"]:
+            found.setdefault(net, []).extend(("poly", x, y) for x in row.licons(net))
+    return found
 
 
-def test_a_low_net_that_must_pass_over_an_upper_net_joins_the_upper_half():
-    # B leans down but its stub from above meets A's stub from below, so B must lie above A
-    channel = _channel([("A", 1.0), ("A", 2.0), ("B", 5.0)], [("A", 5.1), ("B", 8.0), ("B", 9.0)])
-    channel.route()
-    assert channel.rows["B"] < channel.rows["A"]
+@pytest.mark.parametrize("which", ["ABBA", "BAB"])
+def test_every_strip_and_gate_is_on_its_net(which, tmp_path):
+    chosen = sizes.derive() if which == "ABBA" else _half_width()
+    rows, _ = layout.placed(chosen)
+    nets = _extract(layout.draw(chosen), tmp_path)
+    ids = {}
+    for name, points in _probes(rows).items():
+        found = {_probe(nets, layer, x, y).cluster_id for layer, x, y in points}
+        assert len(found) == 1, f"{name} is in {len(found)} pieces"
+        ids[name] = found.pop()
+    assert len(set(ids.values())) == len(ids), "two nets of the table are joined"
 
 
-@pytest.mark.parametrize("pair", [("X", "Y"), ("Z", "ZB"), ("P1", "P2")])
-def test_opposed_nodes_are_kept_a_row_apart(pair):
-    a, b = pair
-    channel = _channel([(a, 1.0), (a, 3.0), (b, 1.5), (b, 3.5)], [])
-    assert channel.route() == 3
-    assert abs(channel.rows[a] - channel.rows[b]) == 2
-    other = _channel([(a, 1.0), (a, 3.0), ("M", 1.5), ("M", 3.5)], [])
-    assert other.route() == 2
+def test_the_half_width_pair_is_drawn_as_bab(tmp_path):
+    rows, _ = layout.placed(_half_width())
+    assert rows["pair"].info["nets"] == ["T1", "T1", "P2", "T1", "P1", "T1", "P2", "T1", "T1"]
+    path = layout.draw(_half_width()).write_gds(tmp_path / "firing_comparator.gds")
+    assert check.check(path, "firing_comparator").passed
 
 
-def test_tracks_just_too_close_take_two_rows():
-    gap = 2 * layout.VIA_REACH + tech.rule("m2.2") + 0.06
-    assert _channel([("A", 1.0), ("B", 1.0 + gap)], []).route() == 1
-    assert _channel([("A", 1.0), ("B", 1.0 + gap - 0.005)], []).route() == 2
+def test_fast_nodes_stay_off_met2(tmp_path):
+    rows, _ = layout.placed(sizes.derive())
+    nets = _extract(layout.draw(sizes.derive()), tmp_path)
+    met2 = nets.l2n.layer_by_name("met2")
+    probes = _probes(rows)
+    for name in FAST + SLOW_ON_MET2:
+        layer, x, y = probes[name][0]
+        shapes = nets.l2n.shapes_of_net(_probe(nets, layer, x, y), met2, True)
+        assert shapes.is_empty() == (name in FAST), name
 
 
-def test_stubs_that_block_each_other_are_refused():
-    channel = _channel([("A", 1.0), ("B", 3.0)], [("B", 1.0), ("A", 3.0)])
-    with pytest.raises(LayoutError, match="block each other"):
-        channel.route()
+def test_the_halves_mirror_about_the_axis():
+    rows, _ = layout.placed(sizes.derive())
+    for left, right in (("loads_x", "loads_y"), ("decision_x", "decision_y")):
+        assert rows[left].left == pytest.approx(-rows[right].right)
+        assert rows[left].col("P1" if left == "loads_x" else "X") == pytest.approx(
+            -rows[right].col("P2" if right == "loads_y" else "Y"))
+    for centred in ("pull", "cross", "pair"):
+        assert rows[centred].left == pytest.approx(-rows[centred].right, abs=tech.GRID)
+    # the pair's own mirror image is itself: its strips read the same from either end
+    strips = rows["pair"].info["nets"]
+    assert strips == strips[::-1]
 
 
-def test_a_stub_on_a_crossing_wire_is_refused():
-    channel = _channel([("A", 1.0)], [], through=[("VSS", 1.1)])
-    with pytest.raises(LayoutError, match="meets the VSS wire"):
-        channel.route()
+def test_the_x_half_sits_under_the_copies_and_the_output_stage_beside_y():
+    rows, _ = layout.placed(sizes.derive())
+    assert rows["decision_x"].col("X") == pytest.approx(rows["loads_x"].col("X"))
+    assert rows["out_pair"].left > rows["decision_y"].right
+    assert rows["out_pair"].col("M") == pytest.approx(rows["out_mirror"].col("M"))
+
+
+def test_the_build_draws_the_point_it_is_given(tmp_path):
+    from cumulatecells import build
+    assert build.main(["--out", str(tmp_path), "--point", "w2", "firing_comparator"]) == 0
+    spice = (tmp_path / "firing_comparator.spice").read_text()
+    # w2's preamp tail has four units and its output tail four; e1's have five and three
+    assert spice.count("XMTAIL.") == 4 and spice.count("XMTO.") == 4
+
+
+def test_an_unknown_point_builds_nothing(tmp_path):
+    from cumulatecells import build
+    with pytest.raises(SystemExit) as stop:
+        build.main(["--out", str(tmp_path), "--point", "zz", "firing_comparator"])
+    assert stop.value.code == 2
+    assert not list(tmp_path.iterdir())

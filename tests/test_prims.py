@@ -4,6 +4,7 @@ import pytest
 from cumulatecells import blocks, prims, tech
 from cumulatecells.library import cc_input_pair, cc_load_mirror
 from cumulatecells.prims import LayoutError
+from cumulatecells.prims.row import Finger, build_row
 
 
 def _region(cell, name):
@@ -195,3 +196,37 @@ def test_a_gate_with_no_column_leaving_the_other_way_reaches_past_the_row():
     cell, info = _row(["G"], ["D", "S"], ["D", "S", "G"], [], l=0.15)
     gate = [pin for pin in info["pins"] if pin.net == "G"]
     assert len(gate) == 1 and gate[0].x > max(info["columns"])
+
+
+def test_each_finger_takes_its_own_length():
+    # a clamp of 0.15 um beside a diode of 1.25 um, sharing the drain strip between them
+    cell, info = _row(["E", "D"], ["S", "D", "S"], ["D"], ["S", "E"], l=[0.15, 1.25])
+    assert [round(g1 - g0, 6) for g0, g1 in info["gates"]] == [0.15, 1.25]
+    assert [device.l for device in cell.devices] == [0.15, 1.25]
+
+
+def test_a_length_for_each_finger_or_none():
+    with pytest.raises(LayoutError, match="one length for each finger"):
+        _row(["E", "D"], ["S", "D", "S"], ["D"], ["S", "E"], l=[0.15])
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_a_bar_runs_out_past_the_end_it_names(end):
+    cell = prims.Cell("t", [])
+    fingers = [Finger("G", False, "M0"), Finger("G", False, "M1")]
+    info = build_row(cell, "nfet_01v8", 0.42, 0.15, fingers, ["S", "D", "S"], ["D"], ["S", "G"], "B",
+                     local=False, ends={"G": end})
+    access = info["bars"]["G"]["access"]
+    pins = [pin for pin in info["pins"] if pin.net == "G"]
+    assert len(access) == 1 and [pin.x for pin in pins] == access
+    if end == "left":
+        assert access[0] < min(info["columns"]) and info["bars"]["G"]["strap"][0] <= access[0]
+    else:
+        assert access[0] > max(info["columns"]) and info["bars"]["G"]["strap"][2] >= access[0]
+
+
+def test_a_bar_cannot_run_out_upwards():
+    cell = prims.Cell("t", [])
+    with pytest.raises(LayoutError, match="left or the right"):
+        build_row(cell, "nfet_01v8", 0.42, 0.15, [Finger("G", False, "M0")], ["S", "D"], ["D"], ["S", "G"],
+                  "B", local=False, ends={"G": "up"})

@@ -57,3 +57,18 @@ def test_command_line_prints_and_fails_on_a_missing_node(capsys):
     assert capsys.readouterr().out.split() == ["X", "1.70", "fF", "Y", "2.50", "fF"]
     assert wiring.main([str(CASES / "wiring_hand.spice"), "X", "Z"]) == 1
     assert "no node Z" in capsys.readouterr().out
+
+
+def test_aims_are_printed_beside_their_nodes(capsys):
+    # X is 1.70 fF: just under an aim of 1.71, just over one of 1.69, and a node without an aim
+    assert wiring.main([str(CASES / "wiring_hand.spice"), "X=1.71", "X=1.69", "Y"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split() == ["X", "1.70", "fF", "aim", "1.71", "fF,", "within"]
+    assert lines[1].split() == ["X", "1.70", "fF", "aim", "1.69", "fF,", "over", "by", "0.01", "fF"]
+    assert lines[2].split() == ["Y", "2.50", "fF"]
+
+
+@pytest.mark.parametrize("text", ["X=", "=2", "X=two", "X=-1", "X=1f"])
+def test_garbled_aims_fail(text, capsys):
+    assert wiring.main([str(CASES / "wiring_hand.spice"), text]) == 1
+    assert "FAIL wiring" in capsys.readouterr().out

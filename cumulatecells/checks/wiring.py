@@ -65,21 +65,42 @@ def read(path):
     return totals
 
 
+def aim_of(text):
+    """NODE or NODE=AIM, the aim in fF: the node's name and its aim in F, or None."""
+    node, sep, aim = text.partition("=")
+    if not node or (sep and not aim):
+        raise WiringError(f"{text!r} is not NODE or NODE=AIM")
+    if not sep:
+        return node, None
+    match = re.fullmatch(r"(\d+\.?\d*|\.\d+)", aim.strip())
+    if not match:
+        raise WiringError(f"the aim in {text!r} is not a number of fF")
+    return node, float(aim) * 1e-15
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cumulatecells.checks.wiring")
     parser.add_argument("netlist")
-    parser.add_argument("nodes", nargs="+", help="nodes to report, as named in the schematic")
+    parser.add_argument("nodes", nargs="+", help="nodes to report, as named in the schematic, each "
+                                                 "with an aim in fF after = if it has one")
     args = parser.parse_args(argv)
     try:
+        wanted = [aim_of(text) for text in args.nodes]
         totals = read(args.netlist)
-        missing = [node for node in args.nodes if node.upper() not in totals]
+        missing = [node for node, _ in wanted if node.upper() not in totals]
         if missing:
             raise WiringError(f"{args.netlist}: no node {', '.join(missing)}")
     except WiringError as error:
         print(f"FAIL wiring: {error}")
         return 1
-    for node in args.nodes:
-        print(f"{node:6} {totals[node.upper()] * 1e15:7.2f} fF")
+    # an aim is the layout's, not a row of the specification: a node over it is reported, not failed
+    for node, aim in wanted:
+        value = totals[node.upper()]
+        line = f"{node:6} {value * 1e15:7.2f} fF"
+        if aim is not None:
+            verdict = "within" if value <= aim * (1 + 1e-9) else f"over by {(value - aim) * 1e15:.2f} fF"
+            line += f"   aim {aim * 1e15:5.2f} fF, {verdict}"
+        print(line)
     return 0
 
 

@@ -49,11 +49,19 @@ class Pin:
     y: float
 
 
-def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balance=(), local=True):
-    # with local=False the cell gets no stubs, met2 or terminals; the block routes from the pins
+def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balance=(), local=True, ends=None):
+    # with local=False the cell gets no stubs, met2 or terminals; the block routes from the pins.
+    # l is one length or one for each finger; ends maps a gate net to "left" or "right", where
+    # its bar's strap runs out past the row's end strip to a contact of its own
     device = tech.DEVICES[kind]
     if len(strips) != len(fingers) + 1:
         raise LayoutError("a row needs one strip more than it has gates")
+    lengths = [l] * len(fingers) if isinstance(l, (int, float)) else list(l)
+    if len(lengths) != len(fingers):
+        raise LayoutError("a row needs one length for each finger")
+    ends = dict(ends or {})
+    if set(ends.values()) - {"left", "right"}:
+        raise LayoutError(f"a bar runs out to the left or the right, not {sorted(set(ends.values()))}")
     side = {}
     for net in top:
         side[net] = "top"
@@ -87,8 +95,8 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
         strip_x.append((x, x + width))
         x += width
         if index < len(fingers):
-            gate_x.append((x, x + l))
-            x = tech.snap(x + l)
+            gate_x.append((x, x + lengths[index]))
+            x = tech.snap(x + lengths[index])
     row_right = x
 
     columns = []
@@ -152,11 +160,13 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
 
     npc = {"top": [], "bottom": []}
     straps = {"top": [], "bottom": []}
+    bar_info = {}
     taken = set()
     for net, (y0, y1) in bars.items():
         where = bar_side[net]
         spans = [gate_x[i] for i, finger in enumerate(fingers) if not finger.dummy and finger.gate == net]
-        extend = max(0.0, tech.snap_up(R("licon.8") - (l - CONTACT) / 2))
+        shortest = min(lengths[i] for i, finger in enumerate(fingers) if not finger.dummy and finger.gate == net)
+        extend = max(0.0, tech.snap_up(R("licon.8") - (shortest - CONTACT) / 2))
         bar_x0, bar_x1 = spans[0][0] - extend, spans[-1][1] + extend
         cell.box("poly", bar_x0, y0, bar_x1, y1)
         cy0 = y0 + R("licon.8a")
@@ -171,7 +181,13 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
         # to the nearest such drain), else it gets stubs on columns whose nets leave the other way
         joined = [c for c, s in zip(columns, strips) if s == net and side[s] == where]
         away = [c for c, s in zip(columns, strips) if side[s] != where and c not in taken]
-        if joined:
+        if net in ends:
+            reach = STUB + R("m1.2") + 0.06
+            access = [tech.snap(columns[-1] + reach if ends[net] == "right" else columns[0] - reach)]
+            joined = []
+            edge = cy0 - R("m1.5") if where == "top" else cy0 + MCON + R("m1.5")
+            pins.append(Pin(net, where, access[0], edge))
+        elif joined:
             access = [c for c in joined if strap_x0 <= c - MCON / 2 and c + MCON / 2 <= strap_x1]
             if not access:
                 access = [min(joined, key=lambda c: min(abs(c - bar_x0), abs(c - bar_x1)))]
@@ -190,9 +206,11 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
         strap_x1 = max(strap_x1, max(access) + MCON / 2)
         cell.box("li", strap_x0, cy0, strap_x1, cy0 + CONTACT)
         straps[where].append((strap_x0, strap_x1, bar_x0, bar_x1, net))
+        bar_info[net] = {"strap": (strap_x0, cy0, strap_x1, cy0 + CONTACT), "access": list(access),
+                         "side": where, "joined": bool(joined)}
         for center in access:
             cell.box("mcon", center - MCON / 2, cy0, center + MCON / 2, cy0 + MCON)
-            if not joined:
+            if not joined and net not in ends:
                 edge = cy0 - R("m1.5") if where == "top" else cy0 + MCON + R("m1.5")
                 pins.append(Pin(net, where, center, edge))
 
@@ -208,7 +226,7 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
             continue
         x0, x1 = gate_x[index]
         outer = 0 if index == 0 else len(strips) - 1
-        pad = max(l, PAD)
+        pad = max(lengths[index], PAD)
         px0, px1 = (x1 - pad, x1) if outer == 0 else (x0, x0 + pad)
         y0, y1 = -BAR_GAP - BAR, -BAR_GAP
         cell.box("poly", px0, y0, px1, y1)
@@ -243,10 +261,13 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
         else:
             gate = finger.gate
             drain, source = (left, right) if side[left] == "top" else (right, left)
-        cell.devices.append(Transistor(finger.device, drain, gate, source, bulk, device.model, w, l, finger.dummy))
+        cell.devices.append(Transistor(finger.device, drain, gate, source, bulk, device.model, w,
+                                       lengths[index], finger.dummy))
 
     return {"columns": columns, "gates": gate_x, "strips": strip_x, "tracks": track_y, "pins": pins,
-            "top_edge": top_edge, "bottom_edge": bottom_edge}
+            "top_edge": top_edge, "bottom_edge": bottom_edge, "bars": bar_info, "nets": list(strips),
+            "gate_nets": [None if f.dummy else f.gate for f in fingers],
+            "stub": (stub_low, stub_high), "li": (li_y0, li_y1)}
 
 
 def draw_stub(cell, x, y_from, via_y, end=None):

@@ -5,7 +5,7 @@ import klayout.db as kdb
 from cumulatecells import tech
 from cumulatecells.prims import Cell, LayoutError, _interleave
 from cumulatecells.prims.ring import WIDTH as RING, MARGIN, draw_ring
-from cumulatecells.prims.row import (Finger, STUB, TRACK, TRACK_PITCH, VIA, build_row, draw_stub)
+from cumulatecells.prims.row import BAR, BAR_GAP, MCON, STUB, VIA, Finger, build_row
 
 R = tech.rule
 
@@ -46,36 +46,33 @@ NETS = {
 
 PINS = ("INP", "INN", "EN", "IBIAS", "OUT", "VDD", "VSS")
 
-# nets that leave a row away from its channel: the bias row's and the PMOS rows' rails,
-# and the NMOS tier's nets of channel B
-AWAY = {"pmos": {"VDD"}, "nmos": {"VSS", "T1", "T2", "INN", "ENB"}, "bias": {"VSS"}}
-
-GAP = 0.4            # between rows of a tier, box to box: nsdm and psdm stay 0.38 apart
-CHANNEL_CLEAR = 0.4  # between a tier's outermost shape and the first track
-FEED_PITCH = tech.snap_up(STUB + R("m1.2") + 0.06)
-NEAR = STUB + R("m1.2")  # stubs closer than this, centre to centre, must not overlap in y
-VIA_REACH = VIA / 2 + R("m2.5")
-RAIL_OVERLAP = 0.1
-# two p+ rings side by side: their psdm, grown past each tap, must keep psdm.1 apart
-IMPLANT_CLEAR = tech.snap_up(R("psdm.1") + 2 * R("nsd.5a") - MARGIN)
+WIRE = STUB                                     # met1 and met2 wires
+LI = R("li.1")                                  # li wires
+MPAD = tech.snap_up(MCON + 2 * R("m1.5"))       # met1 over an mcon
+VPAD = tech.snap_up(VIA + 2 * R("via.5a"))      # met1 and met2 at a via
+PITCH2 = tech.snap_up(VPAD + R("m2.2"))         # met2 lines side by side, via to via
+DIFF_GAP = 0.3                                  # diffusions side by side (difftap.3 is 0.27)
+BAND = BAR_GAP + BAR                            # a row's diffusion edge to the outer edge of its bars
+STRAP = BAR_GAP + R("licon.8a") + MCON / 2      # a row's diffusion edge to the centre of its bar straps
+# the n-well ring's outer edge above the highest NMOS li and n-diffusion
+WELL_CLEAR = R("diff/tap.9") + R("diff/tap.10")
+# air between a long fast wire and a ring side that runs beside it
+AIR = 0.5
 # ring contacts 4 um apart: a dense row of cuts gives the extracted supplies a thousand resistors
 RING_PITCH = 4.0
-# nodes of the signal path that the delay is most sensitive to
-FAST = {"P1", "P2", "X", "Y", "Z", "ZB"}
-# static nets that run most of the block's width, kept off the fast nodes' neighbouring rows
-LONG = {"EN", "ENB"}
-# nodes that swing against each other, whose coupling counts twice
-OPPOSED = [{"X", "Y"}, {"Z", "ZB"}, {"P1", "P2"}]
 
 
 @dataclass(frozen=True)
-class Group:
-    # over: the NMOS row that this row is centred on, where room allows
+class Spec:
+    # fingers run from the row's left end as built; a mirrored row is built the same way and
+    # flipped about its own placement, so each half of the block is the other's mirror image
     name: str
     fingers: tuple
     start: str
-    dummies: bool = False
-    over: str = ""
+    top: frozenset
+    dummy: str = ""
+    ends: tuple = ()
+    prefix: str = "fc"
 
 
 def _pair_fingers(sizes):
@@ -89,443 +86,621 @@ def _pair_fingers(sizes):
     return tuple(name for unit in order for name in (("MINP",) * 2 if unit == "R" else ("MINN",) * 2))
 
 
-def _bias_rows(sizes):
-    # unit fingers chain in one row only while every device but the last has an even count
-    counts = {name: sizes[name].nf * sizes[name].mult for name in ("MREF", "MTAIL", "MTO")}
-    if counts["MREF"] != 1:
-        raise LayoutError(f"the bias row draws one reference finger, not {counts['MREF']}")
-    odd = [name for name in ("MTAIL", "MTO") if counts[name] % 2]
-    if len(odd) > 1:
-        return [Group("bias", ("MREF",) + ("MTAIL",) * counts["MTAIL"], "NB", dummies=True, over="pair"),
-                Group("bias_out", ("MTO",) * counts["MTO"], "VSS", dummies=True, over="out_y")]
-    order = sorted(("MTAIL", "MTO"), key=lambda name: name in odd)
-    fingers = ("MREF",) + tuple(name for name in order for _ in range(counts[name]))
-    return [Group("bias", fingers, "NB", dummies=True, over="pair")]
+def _count(sizes, name):
+    return sizes[name].nf * sizes[name].mult
 
 
-def groups(sizes):
-    copies = ("MCPX",) * sizes["MCPX"].mult + ("MCPY",) * sizes["MCPY"].mult
+def specs(sizes):
+    """Every row of the block; the right half's rows are the left half's with Y for X."""
+    copies = _count(sizes, "MCPX")
+    if copies % 2 or copies != _count(sizes, "MCPY"):
+        raise LayoutError(f"the copies draw pairs of fingers round their drain, not {copies}")
+    tail, out_tail = _count(sizes, "MTAIL"), _count(sizes, "MTO")
+    top = lambda *nets: frozenset(nets)
     return {
-        "pmos": [
-            Group("en_p", ("MENP",), "ENB", over="en_n"),
-            Group("loads", ("MLP", "MLN"), "P1", over="pair"),
-            Group("pull_p", ("MUP1", "MUP2"), "P1"),
-            Group("copies", copies, "VDD", dummies=True, over="cross_x"),
-            Group("pull_m", ("MUPM",), "M"),
-            Group("out_mirror", ("MPZ", "MPM"), "Z", over="clamp_z"),
-            Group("inv1_p", ("MI1P",), "ZB", over="inv1_n"),
-            Group("inv2_p", ("MI2P",), "OUT", over="inv2_n"),
-        ],
-        "nmos": [
-            Group("en_n", ("MENN",), "ENB"),
-            Group("pair", _pair_fingers(sizes), "T1", dummies=True),
-            Group("out_x", ("MOX",), "M"),
-            Group("clamp_x", ("MCLX",), "X"),
-            Group("diode_x", ("MDX",), "X"),
-            Group("cross_x", ("MKX",), "X"),
-            Group("cross_y", ("MKY",), "VSS"),
-            Group("diode_y", ("MDY",), "VSS"),
-            Group("clamp_y", ("MCLY",), "VSS"),
-            Group("out_y", ("MOY",), "T2"),
-            Group("clamp_z", ("MCLZ",), "Z"),
-            Group("inv1_n", ("MI1N",), "ZB"),
-            Group("inv2_n", ("MI2N",), "OUT"),
-        ],
-        "bias": [
-            Group("ref_switch", ("MSWR",), "IBIAS"),
-            Group("clamp_b", ("MCLB",), "NB"),
-            *_bias_rows(sizes),
-        ],
+        # PMOS, in one n-well
+        "menp": Spec("menp", ("MENP",), "VDD", top("VDD")),
+        "loads_x": Spec("loads_x", ("MCPX",) * copies + ("MLP",), "VDD", top("VDD"), dummy="left"),
+        "loads_y": Spec("loads_y", ("MCPY",) * copies + ("MLN",), "VDD", top("VDD"), dummy="left"),
+        "pull": Spec("pull", ("MUP1", "MUP2"), "P1", top("VDD", "EN")),
+        "out_mirror": Spec("out_mirror", ("MUPM", "MPM", "MPZ"), "VDD", top("VDD", "EN")),
+        "inv1_p": Spec("inv1_p", ("MI1P",), "VDD", top("VDD")),
+        "inv2_p": Spec("inv2_p", ("MI2P",), "VDD", top("VDD")),
+        # decision stage and output stage
+        "menn": Spec("menn", ("MENN",), "VSS", top("ENB", "EN")),
+        "decision_x": Spec("decision_x", ("MCLX", "MDX"), "VSS", top("X"), ends=(("ENB", "left"),)),
+        "decision_y": Spec("decision_y", ("MCLY", "MDY"), "VSS", top("Y"), ends=(("ENB", "left"),)),
+        "cross": Spec("cross", ("MKX", "MKY"), "X", top("Y")),
+        "out_pair": Spec("out_pair", ("MOX", "MOY"), "M", top("M", "Z", "Y", "T2"),
+                         ends=(("X", "left"), ("Y", "left"))),
+        "inv1_n": Spec("inv1_n", ("MCLZ", "MI1N"), "Z", top("Z", "ZB")),
+        "inv2_n": Spec("inv2_n", ("MI2N",), "VSS", top("OUT", "ZB")),
+        # input pair, in its own p+ ring
+        "pair": Spec("pair", _pair_fingers(sizes), "T1", top("P2", "T1", "INN"), dummy="both",
+                     ends=(("INN", "right"),), prefix="diff_pair"),
+        # bias row
+        "bias": Spec("bias", ("MTAIL",) * tail + ("MREF",), "T1" if tail % 2 else "VSS",
+                     top("NB", "T1"), dummy="left"),
+        "switch": Spec("switch", ("MSWR",), "NB", top("NB", "IBIAS"), ends=(("EN", "right"),)),
+        "clamp_b": Spec("clamp_b", ("MCLB",), "NB", top("NB")),
+        "bias_out": Spec("bias_out", ("MTO",) * out_tail, "T2" if out_tail % 2 else "VSS",
+                         top("NB", "T2"), dummy="right"),
     }
 
 
-def _strips(group, nets):
-    strips = [group.start]
-    for name in group.fingers:
+def _strips(spec, nets):
+    strips = [spec.start]
+    for name in spec.fingers:
         drain, _, source, _ = nets[name]
         if strips[-1] == drain:
             strips.append(source)
         elif strips[-1] == source:
             strips.append(drain)
         else:
-            raise LayoutError(f"row {group.name}: {name} does not join the strip {strips[-1]} before it")
+            raise LayoutError(f"row {spec.name}: {name} does not join the strip {strips[-1]} before it")
     return strips
 
 
-def _row(group, tier, sizes, nets):
-    devices = {name: sizes[name] for name in group.fingers}
+def _build(spec, sizes, nets):
+    devices = {name: sizes[name] for name in spec.fingers}
     kinds = {device.model for device in devices.values()}
     widths = {round(device.w / device.nf, 6) for device in devices.values()}
-    lengths = {device.l for device in devices.values()}
-    if len(kinds) != 1 or len(widths) != 1 or len(lengths) != 1:
-        raise LayoutError(f"row {group.name} mixes devices of other kinds or sizes")
+    if len(kinds) != 1 or len(widths) != 1:
+        raise LayoutError(f"row {spec.name} mixes devices of other kinds or widths")
     for name, device in devices.items():
-        if group.fingers.count(name) != device.nf * device.mult:
-            raise LayoutError(f"row {group.name} draws {group.fingers.count(name)} fingers of {name}, "
+        if spec.fingers.count(name) != device.nf * device.mult:
+            raise LayoutError(f"row {spec.name} draws {spec.fingers.count(name)} fingers of {name}, "
                               f"which has {device.nf * device.mult}")
-    kind, w, l = kinds.pop(), widths.pop(), lengths.pop()
-    strips = _strips(group, nets)
+    kind, w = kinds.pop(), widths.pop()
+    strips = _strips(spec, nets)
     count = {}
-    fingers = []
-    for name in group.fingers:
+    fingers, lengths = [], []
+    for name in spec.fingers:
         count[name] = count.get(name, 0) + 1
         fingers.append(Finger(nets[name][1], False, f"{name}.{count[name]}"))
-    if group.dummies:
-        fingers = [Finger(strips[0], True, f"{group.name}.DUM1")] + fingers + \
-                  [Finger(strips[-1], True, f"{group.name}.DUM2")]
-        strips = [strips[0]] + strips + [strips[-1]]
+        lengths.append(sizes[name].l)
+    if spec.dummy in ("left", "both"):
+        fingers.insert(0, Finger(strips[0], True, f"{spec.name}.DUM1"))
+        strips.insert(0, strips[0])
+        lengths.insert(0, lengths[0])
+    if spec.dummy in ("right", "both"):
+        fingers.append(Finger(strips[-1], True, f"{spec.name}.DUM2"))
+        strips.append(strips[-1])
+        lengths.append(lengths[-1])
     used = list(dict.fromkeys(strips + [f.gate for f in fingers if not f.dummy]))
-    bottom = [net for net in used if net in AWAY[tier]]
-    top = [net for net in used if net not in AWAY[tier]]
-    prefix = "diff_pair" if group.name == "pair" else "fc"
-    cell = Cell(f"{prefix}_{group.name}", [])
-    bulk = nets[group.fingers[0]][3]
-    info = build_row(cell, kind, w, l, fingers, strips, top, bottom, bulk, local=False)
-    return cell, info
+    top = [net for net in used if net in spec.top]
+    bottom = [net for net in used if net not in spec.top]
+    cell = Cell(f"{spec.prefix}_{spec.name}", [])
+    bulk = nets[spec.fingers[0]][3]
+    info = build_row(cell, kind, w, lengths, fingers, strips, top, bottom, bulk, local=False,
+                     ends=dict(spec.ends))
+    return cell, info, w
 
 
-@dataclass
-class Stub:
-    net: str
-    x: float
-    y: float
-    up: bool
+class Row:
+    """A built row at (dx, dy): its diffusion's lower left corner, or lower right when mirrored."""
 
+    def __init__(self, spec, sizes, nets, mirror=False):
+        self.spec = spec
+        self.cell, self.info, self.w = _build(spec, sizes, nets)
+        self.mirror = mirror
+        self.length = self.info["strips"][-1][1]
+        self.dx = self.dy = 0.0
 
-@dataclass
-class Placed:
-    group: Group
-    cell: Cell
-    dx: float
-    dy: float
-    flip: bool
-    box: tuple
-    stubs: list
-
-
-def _place_row(cell, info, dx, dy, flip):
-    """The row's box and stubs after a shift by (dx, dy), mirrored in y when flip."""
-    x0, y0, x1, y1 = cell.bbox
-    xs = [pin.x for pin in info["pins"]]
-    x0, x1 = min(x0, min(xs) - STUB / 2), max(x1, max(xs) + STUB / 2)
-    if flip:
-        y0, y1 = -y1, -y0
-    stubs = []
-    for pin in info["pins"]:
-        up = pin.side == "top"
-        y = pin.y
-        if flip:
-            up, y = not up, -y
-        stubs.append(Stub(pin.net, pin.x + dx, y + dy, up))
-    return (x0 + dx, y0 + dy, x1 + dx, y1 + dy), stubs
-
-
-class Channel:
-    """One routing channel: a met2 track for each net, met1 stubs from above and below."""
-
-    def __init__(self, name):
-        self.name = name
-        self.down = []     # stubs coming from above: (net, x)
-        self.up = []       # stubs coming from below
-        self.through = []  # met1 that already crosses the whole channel: (net, x)
-        self.rows = {}
-
-    @staticmethod
-    def _coupled(net, other, span):
-        """Two opposed nodes, or a fast node and a long net, whose tracks would run side by side."""
-        if {net, other} not in OPPOSED and not ({net, other} & FAST and {net, other} & LONG):
-            return False
-        (low, high), (other_low, other_high) = span[net], span[other]
-        return low - VIA_REACH < other_high + VIA_REACH and other_low - VIA_REACH < high + VIA_REACH
-
-    def _pack(self, nets, first, span):
-        """Left-edge packing into rows, a net only after the nets in first[net] have rows."""
-        placed = {}
-        row = 0
-        while len(placed) < len(nets):
-            ready = [net for net in nets if net not in placed and (first[net] & set(nets)) <= set(placed)]
-            if not ready:
-                left = ", ".join(sorted(set(nets) - set(placed)))
-                raise LayoutError(f"channel {self.name}: the stubs of {left} block each other")
-            right_end = None
-            previous = [net for net, where in placed.items() if where == row - 1]
-            for net in sorted(ready, key=lambda n: span[n][0]):
-                low, high = span[net]
-                if any(self._coupled(net, other, span) for other in previous):
-                    continue
-                if right_end is None or low - VIA_REACH >= right_end + R("m2.2") + 0.06:
-                    placed[net] = row
-                    right_end = high + VIA_REACH
-            row += 1
-        return placed
-
-    def route(self):
-        """Give every net a row of tracks, counted from the top; returns the row count."""
-        span = {}
-        for net, x in self.down + self.up + self.through:
-            low, high = span.get(net, (x, x))
-            span[net] = (min(low, x), max(high, x))
-        above = {net: set() for net in span}
-        for net_a, xa in self.down:
-            for net_b, xb in self.up:
-                if net_a != net_b and abs(xa - xb) < NEAR:
-                    above[net_b].add(net_a)
-        for net_a, xa in self.through:
-            for net_b, xb in self.down + self.up:
-                if net_a != net_b and abs(xa - xb) < NEAR:
-                    raise LayoutError(f"channel {self.name}: a stub of {net_b} meets the {net_a} wire at x = {xa}")
-        # nets fed mostly from below fill rows from the bottom, the rest from the top
-        lean = {net: sum(1 for n, _ in self.up if n == net) - sum(1 for n, _ in self.down if n == net)
-                for net in span}
-        low_nets = {net for net in span if lean[net] > 0}
-        below = {net: set() for net in span}
-        for net, over in above.items():
-            for other in over:
-                below[other].add(net)
-        # a net fed from below that must pass over a net of the upper half joins the upper half
-        moved = True
-        while moved:
-            moved = False
-            for net in sorted(low_nets):
-                if below[net] - low_nets:
-                    low_nets.discard(net)
-                    moved = True
-        top_rows = self._pack([net for net in span if net not in low_nets], above, span)
-        bottom_rows = self._pack(sorted(low_nets), below, span)
-        count_top = max(top_rows.values(), default=-1) + 1
-        count_bottom = max(bottom_rows.values(), default=-1) + 1
-        # one empty row where fast nodes would meet across the two halves
-        last = [net for net, where in top_rows.items() if where == count_top - 1]
-        first = [net for net, where in bottom_rows.items() if where == 0]
-        gap = int(any(self._coupled(a, b, span) for a in last for b in first))
-        placed = dict(top_rows)
-        for net, where in bottom_rows.items():
-            placed[net] = count_top + gap + count_bottom - 1 - where
-        row = count_top + gap + count_bottom
-        self.rows = placed
-        self.span = span
-        return row
-
-    def draw(self, cell, top_y, labels):
-        """Draw tracks, vias and stubs with row 0 at top_y; labels names the nets to pin."""
-        y_of = {net: tech.snap(top_y - row * TRACK_PITCH) for net, row in self.rows.items()}
-        for net, (low, high) in self.span.items():
-            y = y_of[net]
-            box = cell.box("met2", low - VIA_REACH, y - TRACK / 2, high + VIA_REACH, y + TRACK / 2)
-            if net in labels:
-                cell.label(net, "met2", box)
-        for net, x in self.through:
-            cell.box("via", x - VIA / 2, y_of[net] - VIA / 2, x + VIA / 2, y_of[net] + VIA / 2)
-        self.y_of = y_of
-        self.vias = {net: [x for n, x in self.through if n == net] for net in self.rows}
-        return y_of
-
-    def stub(self, cell, net, x, y_from):
-        """A stub from y_from to the net's track; a via close to one already there is shared."""
-        y = self.y_of[net]
-        near = [v for v in self.vias[net] if abs(v - x) < NEAR]
-        if not near:
-            draw_stub(cell, x, y_from, y)
-            self.vias[net].append(x)
-            return
-        # no second via: the stub stops on the track, and met1 joins it to the via's landing
-        reach = VIA / 2 + R("via.5a")
-        if y > y_from:
-            cell.box("met1", x - STUB / 2, y_from, x + STUB / 2, y + reach)
+    def at(self, left=None, right=None, bottom=0.0):
+        # place by the diffusion's left or right edge
+        if left is not None:
+            self.dx = tech.snap(left + self.length) if self.mirror else tech.snap(left)
         else:
-            cell.box("met1", x - STUB / 2, y - reach, x + STUB / 2, y_from)
-        v = near[0]
-        cell.box("met1", min(x, v) - STUB / 2, y - reach, max(x, v) + STUB / 2, y + reach)
+            self.dx = tech.snap(right) if self.mirror else tech.snap(right - self.length)
+        self.dy = tech.snap(bottom)
+        return self
+
+    def x(self, local):
+        return tech.snap(self.dx - local) if self.mirror else tech.snap(self.dx + local)
+
+    @property
+    def left(self):
+        return min(self.x(0), self.x(self.length))
+
+    @property
+    def right(self):
+        return max(self.x(0), self.x(self.length))
+
+    @property
+    def top(self):
+        return tech.snap(self.dy + self.w)
+
+    def cols(self, net):
+        found = sorted(self.x(c) for c, n in zip(self.info["columns"], self.info["nets"]) if n == net)
+        if not found:
+            raise LayoutError(f"row {self.spec.name} has no strip of {net}")
+        return found
+
+    def col(self, net):
+        found = self.cols(net)
+        if len(found) != 1:
+            raise LayoutError(f"row {self.spec.name} has {len(found)} strips of {net}, not one")
+        return found[0]
+
+    def strap_y(self, net):
+        _, y0, _, y1 = self.info["bars"][net]["strap"]
+        return tech.snap(self.dy + (y0 + y1) / 2)
+
+    def strap(self, net):
+        x0, y0, x1, y1 = self.info["bars"][net]["strap"]
+        a, b = sorted((self.x(x0), self.x(x1)))
+        return (a, tech.snap(self.dy + y0), b, tech.snap(self.dy + y1))
+
+    def access(self, net):
+        return sorted(self.x(x) for x in self.info["bars"][net]["access"])
+
+    def licons(self, net):
+        # centres of the poly contacts of the net's bar, one on each finger
+        return sorted(self.x((g0 + g1) / 2) for (g0, g1), gate in zip(self.info["gates"], self.info["gate_nets"])
+                      if gate == net)
+
+    def stub(self):
+        low, high = self.info["stub"]
+        return tech.snap(self.dy + low), tech.snap(self.dy + high)
+
+    def box(self):
+        x0, y0, x1, y1 = self.cell.bbox
+        a, b = sorted((self.x(x0), self.x(x1)))
+        return (a, tech.snap(self.dy + y0), b, tech.snap(self.dy + y1))
+
+    def place(self, block):
+        trans = kdb.DTrans(kdb.DTrans.M90 if self.mirror else kdb.DTrans.R0, self.dx, self.dy)
+        block.place(self.cell, trans=trans)
+        block.devices += self.cell.devices
 
 
-def _rail(cell, stub, y):
-    """A stub from the row into a ring side's met1 whose inner edge is at y."""
-    if stub.up:
-        cell.box("met1", stub.x - STUB / 2, stub.y, stub.x + STUB / 2, y + RAIL_OVERLAP)
-    else:
-        cell.box("met1", stub.x - STUB / 2, y - RAIL_OVERLAP, stub.x + STUB / 2, stub.y)
+# drawing
 
 
-def _tier(rows, tier, sizes, nets, x_start, flip=False, nmos=()):
-    # the other tiers are centred on the NMOS rows and slid clear of their stubs
-    anchors = {row.group.name: row.box for row in nmos}
-    # stubs of the NMOS tier that come into the same channel from the other side
-    facing = [(stub.net, stub.x) for row in nmos for stub in row.stubs if stub.up == flip]
-    placed = []
-    x = x_start
-    for group in rows:
-        cell, info = _row(group, tier, sizes, nets)
-        # channel side of the diffusion at y = 0
-        w = cell.devices[0].w
-        dy = -w if not flip else w
-        box, _ = _place_row(cell, info, 0, dy, flip)
-        left = x
-        if group.over:
-            if group.over not in anchors:
-                raise LayoutError(f"row {group.name} is placed over {group.over}, which the NMOS tier lacks")
-            anchor = anchors[group.over]
-            left = max(x, (anchor[0] + anchor[2]) / 2 - (box[2] - box[0]) / 2)
-
-        # slide the row right by up to a micron to keep its stubs off the stubs from below
-        def clashes(shift):
-            _, stubs = _place_row(cell, info, tech.snap(left + shift - box[0]), dy, flip)
-            return sum(1 for stub in stubs if stub.up != flip for net, at in facing
-                       if net != stub.net and abs(at - stub.x) < NEAR)
-
-        shift = min((round(step * 0.05, 6) for step in range(21)), key=clashes) if facing else 0.0
-        dx = tech.snap(left + shift - box[0])
-        box, stubs = _place_row(cell, info, dx, dy, flip)
-        placed.append(Placed(group, cell, dx, dy, flip, box, stubs))
-        x = box[2] + GAP
-    return placed
+def _path(block, layer, width, points):
+    half = width / 2
+    if len(points) == 1:
+        points = points * 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if abs(xa - xb) > 1e-9 and abs(ya - yb) > 1e-9:
+            raise LayoutError(f"a {layer} wire from ({xa}, {ya}) to ({xb}, {yb}) is not along x or y")
+        block.box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
 
-def _shift(placed, dy):
-    for row in placed:
-        row.dy = tech.snap(row.dy + dy)
-        x0, y0, x1, y1 = row.box
-        row.box = (x0, y0 + dy, x1, y1 + dy)
-        for stub in row.stubs:
-            stub.y = tech.snap(stub.y + dy)
+def met1(block, *points):
+    _path(block, "met1", WIRE, points)
 
 
-def _grown(box, by):
-    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+def met2(block, *points):
+    _path(block, "met2", WIRE, points)
+
+
+def li(block, *points):
+    _path(block, "li", LI, points)
+
+
+def mcon(block, x, y, li_pad=True):
+    half, pad = MCON / 2, MPAD / 2
+    block.box("mcon", x - half, y - half, x + half, y + half)
+    if li_pad:
+        block.box("li", x - half, y - half, x + half, y + half)
+    block.box("met1", x - pad, y - pad, x + pad, y + pad)
+
+
+def via(block, x, y):
+    half, pad = VIA / 2, VPAD / 2
+    block.box("via", x - half, y - half, x + half, y + half)
+    block.box("met1", x - pad, y - pad, x + pad, y + pad)
+    block.box("met2", x - pad, y - pad, x + pad, y + pad)
+
+
+def column(block, row, x, *ys):
+    """met1 over a strip's contacts at x, stretched to reach every y given."""
+    low, high = row.stub()
+    block.box("met1", x - WIRE / 2, min((low,) + ys), x + WIRE / 2, max((high,) + ys))
+
+
+def bar_pads(block, row, net):
+    # met1 over the contacts that build_row put on a bar's strap
+    for x in row.access(net):
+        mcon(block, x, row.strap_y(net), li_pad=False)
 
 
 def _bounds(boxes):
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
-def draw(sizes, name="firing_comparator", nets=NETS):
-    """The block's cell: every device of sizes, wired as nets says."""
+def _grown(box, by):
+    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+
+
+def placed(sizes, nets=NETS):
+    """Every row of the block, placed, and the levels that its wires run at."""
     missing = sorted(set(sizes) ^ set(nets))
     if missing:
         raise LayoutError(f"the net table and the sizes disagree on {', '.join(missing)}")
-    plan = groups(sizes)
-    drawn = [name for tier in plan.values() for group in tier for name in group.fingers]
+    plan = specs(sizes)
+    drawn = [name for spec in plan.values() for name in spec.fingers]
     if sorted(set(drawn)) != sorted(sizes):
         raise LayoutError(f"devices in no row: {', '.join(sorted(set(sizes) - set(drawn)))}")
+    rows = {key: Row(spec, sizes, nets, mirror=key in MIRRORED) for key, spec in plan.items()}
+    return rows, _place(rows)
 
+
+def draw(sizes, name="firing_comparator", nets=NETS):
+    """The block's cell: every device of sizes, wired as nets says."""
+    rows, levels = placed(sizes, nets)
     block = Cell(name, list(PINS))
-
-    # x: feedthroughs at the left, then the rows of each tier
-    channel_a, channel_b = Channel("A"), Channel("B")
-    left = 0.0
-    nmos = _tier(plan["nmos"], "nmos", sizes, nets, left + FEED_PITCH * 3)
-
-    # the pair's ring: the pair and the rows after it move right to leave room for the ring's sides
-    pair = next(row for row in nmos if row.group.name == "pair")
-    ring_room = RING + MARGIN + IMPLANT_CLEAR
-    for index, row in enumerate(nmos[nmos.index(pair):]):
-        move = ring_room if index == 0 else 2 * ring_room
-        for stub in row.stubs:
-            stub.x = tech.snap(stub.x + move)
-        row.dx = tech.snap(row.dx + move)
-        row.box = (row.box[0] + move, row.box[1], row.box[2] + move, row.box[3])
-
-    bias = _tier(plan["bias"], "bias", sizes, nets, left + FEED_PITCH * 3, nmos=nmos)
-    pmos = _tier(plan["pmos"], "pmos", sizes, nets, left + FEED_PITCH * 3 + RING + MARGIN, flip=True,
-                 nmos=nmos)
-
-    # y: the bias tier's channel side at 0, channel B, the NMOS tier, channel A, the PMOS tier
-    nets_b = {"VSS"}
-    for row in bias:
-        for stub in row.stubs:
-            if stub.up:
-                channel_b.up.append((stub.net, stub.x))
-    for row in nmos:
-        for stub in row.stubs:
-            (channel_a.up if stub.up else channel_b.down).append((stub.net, stub.x))
-    for row in pmos:
-        for stub in row.stubs:
-            if not stub.up:
-                channel_a.down.append((stub.net, stub.x))
-    pair_x0 = pair.box[0] - MARGIN - RING
-    channel_b.down.append(("VSS", tech.snap(pair_x0 + RING / 2)))   # the pair ring's left side
-    nets_b |= {net for net, _ in channel_b.down + channel_b.up}
-    nets_a = {net for net, _ in channel_a.down + channel_a.up}
-    if "VDD" in nets_b:
-        nets_a.add("VDD")
-    crossing = sorted((nets_a & nets_b) - {"VSS"})
-    if len(crossing) > 3:
-        raise LayoutError(f"more nets cross the NMOS tier than the left column holds: {', '.join(crossing)}")
-    feeds = {net: tech.snap(left + FEED_PITCH * (index + 0.5)) for index, net in enumerate(crossing)}
-    for net, x in feeds.items():
-        channel_a.up.append((net, x))
-        channel_b.down.append((net, x))
-
-    # the outer ring's left side carries VSS through channel B
-    outer_x0 = left - MARGIN - RING
-    channel_b.through.append(("VSS", tech.snap(outer_x0 + RING / 2)))
-    # the n-well ring's left side brings VDD down into channel A where B needs it
-    pmos_box = _bounds([row.box for row in pmos])
-    well_x0 = pmos_box[0] - MARGIN - RING
-    if "VDD" in nets_a:
-        channel_a.down.append(("VDD", tech.snap(well_x0 + RING / 2)))
-
-    rows_b = channel_b.route()
-    rows_a = channel_a.route()
-
-    bias_box = _bounds([row.box for row in bias])
-    track_b_low = bias_box[3] + CHANNEL_CLEAR + TRACK / 2
-    track_b_top = track_b_low + (rows_b - 1) * TRACK_PITCH
-    nmos_box = _bounds([row.box for row in nmos])
-    pair_ring_low = pair.box[1] - MARGIN - RING
-    nmos_low = min(nmos_box[1], pair_ring_low)
-    _shift(nmos, tech.snap_up(track_b_top + TRACK / 2 + CHANNEL_CLEAR - nmos_low))
-    nmos_box = _bounds([row.box for row in nmos])
-    pair_ring = pair.box
-    nmos_top = max(nmos_box[3], pair_ring[3] + MARGIN + RING)
-    track_a_low = nmos_top + CHANNEL_CLEAR + TRACK / 2
-    track_a_top = track_a_low + (rows_a - 1) * TRACK_PITCH
-    pmos_box = _bounds([row.box for row in pmos])
-    well_low = pmos_box[1] - MARGIN - RING
-    _shift(pmos, tech.snap_up(track_a_top + TRACK / 2 + CHANNEL_CLEAR - well_low))
-    pmos_box = _bounds([row.box for row in pmos])
-
-    # rows
-    for row in bias + nmos + pmos:
-        trans = kdb.DTrans(kdb.DTrans.M0 if row.flip else kdb.DTrans.R0, row.dx, row.dy)
-        block.place(row.cell, trans=trans)
-        block.devices += row.cell.devices
-
-    # rings
-    draw_ring(block, pair_ring, "psub", strapped=("left", "right"), pitch=RING_PITCH)
-    well = draw_ring(block, pmos_box, "nwell", strapped=("top", "left", "right"), pitch=RING_PITCH)
-    # nwell covering the whole PMOS tier and its ring
-    nwell = _grown(_bounds(list(well.values())), R("diff/tap.10"))
-    block.box("nwell", *nwell)
-    everything = _bounds([nmos_box, bias_box, nwell, _grown(pair_ring, MARGIN + RING + IMPLANT_CLEAR)])
-    inside = (left, bias_box[1], everything[2], everything[3])
-    outer = draw_ring(block, inside, "psub", pitch=RING_PITCH)
-
-    # channels
-    labels = {"INP", "INN", "EN", "IBIAS", "OUT"}
-    y_b = channel_b.draw(block, track_b_top, labels)
-    y_a = channel_a.draw(block, track_a_top, labels - set(y_b))
-    for row in bias:
-        for stub in row.stubs:
-            if stub.up:
-                channel_b.stub(block, stub.net, stub.x, stub.y)
-            else:
-                _rail(block, stub, outer["bottom"][3])
-    for row in nmos:
-        for stub in row.stubs:
-            (channel_a if stub.up else channel_b).stub(block, stub.net, stub.x, stub.y)
-    for row in pmos:
-        for stub in row.stubs:
-            if stub.up:
-                _rail(block, stub, well["top"][1])
-            else:
-                channel_a.stub(block, stub.net, stub.x, stub.y)
-    channel_b.stub(block, "VSS", tech.snap(pair_x0 + RING / 2), pair_ring[1] - MARGIN - RING)
-    for net, x in feeds.items():
-        channel_b.stub(block, net, x, y_a[net])
-        channel_a.stub(block, net, x, y_b[net])
-    if "VDD" in y_a:
-        channel_a.stub(block, "VDD", tech.snap(well_x0 + RING / 2), well["bottom"][1])
-
-    block.label("VDD", "met1", well["top"])
-    block.label("VSS", "met1", outer["bottom"])
+    for row in rows.values():
+        row.place(block)
+    _route(block, rows, levels)
     return block
+
+
+# placement
+
+
+MIRRORED = {"loads_y", "decision_y"}
+PMOS = ("menp", "loads_x", "loads_y", "pull", "out_mirror", "inv1_p", "inv2_p")
+NMOS = ("menn", "decision_x", "decision_y", "cross", "out_pair", "inv1_n", "inv2_n")
+BIAS = ("bias", "switch", "clamp_b", "bias_out")
+REACH = STUB + R("m1.2") + 0.06      # build_row's distance from an end strip to a bar run out past it
+CLEAR = WIRE + R("m1.2")             # two met1 wires side by side, centre to centre
+
+
+def _top_li(row):
+    # the highest li of a row: its top bars' straps, else its strips
+    tops = [row.strap(net)[3] for net, bar in row.info["bars"].items() if bar["side"] == "top"]
+    return max(tops + [tech.snap(row.dy + row.info["li"][1])])
+
+
+def _place(rows):
+    """Place every row and return the levels that the routing runs at."""
+    r = rows
+    # x, PMOS and the decision stage: the pull-ups, the cross pair and the input pair centred on the axis
+    r["pull"].at(left=tech.snap(-r["pull"].length / 2))
+    r["cross"].at(left=tech.snap(-r["cross"].length / 2))
+    pair = r["pair"].at(left=tech.snap(-r["pair"].length / 2))
+    # P1 rises over the pair through the rightmost gap between two strips that lies left of P2's
+    # join and clear of the cross pair's X strip; the gaps come from the pair's own strip list
+    cols = sorted(x for net in set(pair.info["nets"]) for x in pair.cols(net))
+    limit = min(pair.cols("P2")) - CLEAR
+    gaps = [tech.snap((a + b) / 2) for a, b in zip(cols, cols[1:])]
+    gaps = [x for x in gaps if x <= limit and abs(x - r["cross"].col("X")) >= CLEAR]
+    if not gaps:
+        raise LayoutError("no gap in the pair's strips lets P1 rise left of P2's join")
+    x_r1 = max(gaps)
+    # the X half left of the cross pair and clear of P1's riser, its X strip under the copies' X strip:
+    # where the copies' strip lies further right, the loads move out to meet it
+    loads, dec = r["loads_x"], r["decision_x"]
+    loads.at(right=r["pull"].left - DIFF_GAP)
+    dec.at(right=r["cross"].left - DIFF_GAP)
+    dec.at(right=dec.right - max(0.0, dec.col("X") - loads.col("X")))
+    marks = [x for net in set(dec.info["nets"]) for x in dec.cols(net)] + dec.access("ENB")
+    if any(abs(x - x_r1) < CLEAR for x in marks):
+        dec.at(right=dec.right - (max(marks) - (x_r1 - CLEAR)))
+    loads.at(right=loads.right - (loads.col("X") - dec.col("X")))
+    r["decision_y"].at(left=-dec.right)
+    r["loads_y"].at(left=-loads.right)
+    r["menp"].at(right=loads.left - DIFF_GAP)
+    r["menn"].at(left=r["menp"].left)
+    # output stage at the right end: mirror above the output pair, their M strips in line
+    mirror, out = r["out_mirror"], r["out_pair"]
+    mirror.at(left=r["loads_y"].right + DIFF_GAP)
+    out.at(left=0.0)
+    out_m = out.col("M") - out.left
+    mirror_m = mirror.col("M") - mirror.left
+    # the output pair's bars run out left of its M strip; keep them clear of the Y half's clamp bar
+    least = r["decision_y"].access("ENB")[-1] + MCON / 2 + R("li.3") + REACH + MCON / 2 - out_m
+    shift = max(0.0, least - (mirror.left + mirror_m - out_m))
+    mirror.at(left=mirror.left + shift)
+    out.at(left=mirror.left + mirror_m - out_m)
+    inv1_n, inv1_p = r["inv1_n"], r["inv1_p"]
+    inv1_n.at(left=out.right + DIFF_GAP)
+    inv1_p.at(left=0.0)
+    inv1_p.at(left=inv1_n.col("VSS") - (inv1_p.col("VDD") - inv1_p.left))
+    if inv1_p.left < mirror.right + DIFF_GAP:
+        raise LayoutError("the first inverter's PMOS meets the output mirror")
+    inv2_n, inv2_p = r["inv2_n"], r["inv2_p"]
+    inv2_n.at(left=max(inv1_n.right, inv1_p.right) + DIFF_GAP)
+    inv2_p.at(left=0.0)
+    inv2_p.at(left=inv2_n.col("VSS") - (inv2_p.col("VDD") - inv2_p.left))
+    # bias: the reference's NB strip on the axis, the clamp and the output tail to its right
+    bias = r["bias"].at(left=0.0)
+    bias.at(left=bias.left - bias.col("NB"))
+    r["switch"].at(left=bias.right + DIFF_GAP)
+    r["clamp_b"].at(left=r["switch"].access("EN")[-1] + MPAD / 2 + R("m1.2") + 0.02)
+    r["bias_out"].at(left=r["clamp_b"].right + DIFF_GAP)
+
+    # y, from the bias row up
+    lv = {}
+    for key in BIAS:
+        r[key].dy = 0.0
+    bias_top = max(r[key].top for key in BIAS)
+    strap_low = -STRAP - MPAD / 2
+    lv["enb"] = tech.snap(strap_low - R("m1.2") - VPAD / 2)
+    lv["en"] = tech.snap(lv["enb"] - PITCH2)
+    lv["nb"] = bias.strap_y("NB")
+    # the input pins' lines keep half a micron of air above the NB strap
+    lv["inp"] = tech.snap(lv["nb"] + MPAD / 2 + 0.5 + WIRE / 2)
+    lv["inn"] = tech.snap(lv["inp"] + PITCH2)
+    # the pair: P1's join below its bars, INP's li under the join, the ring below that
+    lv["p1_riser"] = x_r1
+    lv["p1_join"] = tech.snap(-STRAP - MPAD / 2 - R("m1.2") - WIRE / 2)
+    lv["inp_cut"] = tech.snap(lv["p1_join"] - WIRE / 2 - R("m1.2") - MPAD / 2)
+    ring_inner = lv["inp_cut"] - MCON / 2 - R("li.3")
+    ring_low = tech.snap_up(lv["inn"] + WIRE / 2 + 0.2)
+    pair.dy = tech.snap(ring_low + RING - ring_inner)
+    lv["p1_join"] = tech.snap(pair.dy + lv["p1_join"])
+    lv["inp_cut"] = tech.snap(pair.dy + lv["inp_cut"])
+    box = pair.box()
+    lv["pair_ring"] = (box[0], tech.snap(ring_low + RING + MARGIN), box[2], box[3])
+    ring_top = box[3] + MARGIN + RING
+    # the decision stage: X's li below the bar straps, clear of the pair ring's li
+    low_rel = -STRAP - LI - R("li.3")
+    y_dec = tech.snap_up(ring_top + AIR + LI / 2 - low_rel)
+    for key in NMOS:
+        r[key].dy = y_dec
+    lv["low"] = tech.snap(y_dec + low_rel)
+    lv["link"] = out.strap_y("Y")
+    # the ring's tap keeps poly contacts licon.14 away, which also keeps li apart
+    well_low = max(max(tech.snap(y_dec + r[key].w) for key in NMOS) + WELL_CLEAR,
+                   max(_top_li(r[key]) for key in NMOS) + R("licon.14"),
+                   lv["link"] + WIRE / 2 + AIR)
+    for key in PMOS:
+        r[key].dy = 0.0
+    below = max(-r[key].box()[1] for key in PMOS)
+    y_p = tech.snap_up(well_low + RING + MARGIN + below)
+    for key in PMOS:
+        r[key].dy = y_p
+    pmos_top = max(max(r[key].top for key in PMOS), max(_top_li(r[key]) for key in PMOS))
+    lv["enb_top"] = tech.snap_up(pmos_top + R("m1.2") + VPAD / 2)
+    lv["en_top"] = tech.snap(lv["enb_top"] + PITCH2)
+    pmos_box = _bounds([r[key].box() for key in PMOS])
+    lv["well_ring"] = (pmos_box[0], pmos_box[1], pmos_box[2], tech.snap(lv["en_top"] + VPAD / 2 + R("m1.2") - MARGIN))
+    return lv
+
+
+# routing
+
+
+def _ring_mid(side, vertical=False):
+    x0, y0, x1, y1 = side
+    return tech.snap((x0 + x1) / 2) if vertical else tech.snap((y0 + y1) / 2)
+
+
+def _route(block, rows, lv):
+    r = rows
+    pair, cross, out, mirror = r["pair"], r["cross"], r["out_pair"], r["out_mirror"]
+    dec_x, dec_y = r["decision_x"], r["decision_y"]
+    loads_x, loads_y, pull = r["loads_x"], r["loads_y"], r["pull"]
+    inv1_n, inv1_p, inv2_n, inv2_p = r["inv1_n"], r["inv1_p"], r["inv2_n"], r["inv2_p"]
+    menn, menp = r["menn"], r["menp"]
+    bias, switch, clamp, bias_out = r["bias"], r["switch"], r["clamp_b"], r["bias_out"]
+    link, low = lv["link"], lv["low"]
+
+    # met1 over every strip's contacts and over every contact that build_row put on a bar
+    for row in rows.values():
+        for net in set(row.info["nets"]):
+            for x in row.cols(net):
+                column(block, row, x)
+        for net in row.info["bars"]:
+            bar_pads(block, row, net)
+
+    # one implant over each tier's rows, so that no two rows leave a gap under nsdm.1 or psdm.1
+    grow = R("nsd.5a")
+    for keys, implant in ((PMOS, "psdm"), (NMOS, "nsdm"), (BIAS, "nsdm")):
+        tier = [r[key] for key in keys]
+        block.box(implant, min(row.left for row in tier) - grow, min(row.dy for row in tier) - grow,
+                  max(row.right for row in tier) + grow, max(row.top for row in tier) + grow)
+
+    # rings: the pair's own, the n-well's, and the outer one round the whole block
+    pair_ring = draw_ring(block, lv["pair_ring"], "psub", strapped=("left",), pitch=RING_PITCH)
+    well_ring = draw_ring(block, lv["well_ring"], "nwell", strapped=("top", "left", "right"), pitch=RING_PITCH)
+    block.box("nwell", *_grown(_bounds(list(well_ring.values())), R("diff/tap.10")))
+    nwell_box = _grown(_bounds(list(well_ring.values())), R("diff/tap.10"))
+    content = _bounds([row.box() for row in rows.values()] + [nwell_box] + list(pair_ring.values()))
+    x_enb = tech.snap(content[0] - 0.5)
+    x_en = tech.snap(x_enb - PITCH2)
+    x_enbr = tech.snap(content[2] + 0.5)
+    inside = (x_en - VPAD / 2, lv["en"] - VPAD / 2, x_enbr + VPAD / 2,
+              max(content[3], lv["en_top"] + VPAD / 2))
+    outer = draw_ring(block, inside, "psub", pitch=RING_PITCH)
+    vss_bottom = _ring_mid(outer["bottom"])
+    vss_left = _ring_mid(outer["left"], vertical=True)
+    # the right side's position comes from the box, not from the side drawn
+    vss_right = tech.snap(inside[2] + MARGIN + RING / 2)
+    vdd_top = _ring_mid(well_ring["top"])
+    pair_top = _ring_mid(pair_ring["top"])
+
+    # supplies
+    for key in PMOS:
+        for x in r[key].cols("VDD"):
+            met1(block, (x, r[key].stub()[1]), (x, vdd_top))
+    for row in (dec_x, dec_y, cross):
+        for x in row.cols("VSS"):
+            met1(block, (x, row.stub()[0]), (x, pair_top))
+            mcon(block, x, pair_top, li_pad=False)
+    for row in (bias, clamp, bias_out):
+        for x in row.cols("VSS"):
+            met1(block, (x, row.stub()[0]), (x, vss_bottom))
+    x = menn.col("VSS")
+    met1(block, (x, menn.dy + menn.w / 2), (vss_left, menn.dy + menn.w / 2))
+    # the pair's ring carries the decision stage's sources; its left side joins the outer ring
+    y = tech.snap(pair.dy + pair.w / 2)
+    met1(block, (_ring_mid(pair_ring["left"], vertical=True), y), (vss_left, y))
+    rail = tech.snap(inv1_n.strap_y("ENB") - MPAD / 2 - R("m1.2") - WIRE / 2)
+    for row in (inv1_n, inv2_n):
+        x = row.col("VSS")
+        met1(block, (x, row.stub()[0]), (x, rail))
+    met1(block, (inv1_n.col("VSS"), rail), (vss_right, rail))
+
+    # X: the copy's drain down to the diode's, on li over to the cross pair, which P1 rises across,
+    # and to MOX by li under the Y half
+    x_x = loads_x.col("X")
+    if abs(x_x - dec_x.col("X")) > 1e-6:
+        raise LayoutError("the X half of the decision stage is not under the copies' X strip")
+    met1(block, (x_x, dec_x.stub()[0]), (x_x, loads_x.stub()[1]))
+    y_x = dec_x.strap_y("X")
+    x_c = cross.col("X")
+    li(block, (dec_x.strap("X")[2] - LI / 2, y_x), (x_c, y_x))
+    mcon(block, x_c, y_x)
+    met1(block, (x_c, cross.strap_y("X")), (x_c, y_x))
+    start = cross.strap("X")[2] - LI / 2
+    end = out.access("X")[0]
+    li(block, (start, cross.strap_y("X")), (start, low), (end, low), (end, out.strap_y("X")))
+
+    # Y: the same on the right, and on met1 to MOY's bar, which runs out past M
+    ys = [loads_y.col("Y"), dec_y.col("Y"), cross.col("Y"), out.access("Y")[0]]
+    met1(block, (ys[0], loads_y.stub()[1]), (ys[0], link))
+    met1(block, (ys[1], dec_y.stub()[0]), (ys[1], link))
+    met1(block, (ys[2], cross.stub()[0]), (ys[2], link))
+    met1(block, (min(ys), link), (max(ys), link))
+
+    # P1: the pair's outer drains joined below it, and straight up beside the leftmost one,
+    # between the X diode's drain and source, to the loads' gate bar
+    p1 = pair.cols("P1")
+    x_r1 = lv["p1_riser"]
+    for x in p1:
+        met1(block, (x, pair.stub()[1]), (x, lv["p1_join"]))
+    met1(block, (min(p1 + [x_r1]), lv["p1_join"]), (max(p1 + [x_r1]), lv["p1_join"]))
+    y_bar = loads_x.strap_y("P1")
+    met1(block, (x_r1, lv["p1_join"]), (x_r1, y_bar))
+    mcon(block, x_r1, y_bar, li_pad=False)
+    for row, x in ((loads_x, loads_x.col("P1")), (pull, pull.col("P1"))):
+        met1(block, (x, row.stub()[0]), (x, y_bar))
+    met1(block, (pull.col("P1"), y_bar), (loads_x.col("P1"), y_bar))
+
+    # P2: the inner drains joined above the pair, up between the cross pair's VSS and Y strips
+    x_r2 = tech.snap((cross.col("VSS") + cross.col("Y")) / 2)
+    y_join = pair.strap_y("INN")
+    p2 = pair.cols("P2")
+    for x in p2:
+        met1(block, (x, pair.stub()[0]), (x, y_join))
+    met1(block, (min(p2 + [x_r2]), y_join), (max(p2 + [x_r2]), y_join))
+    y_bar = loads_y.strap_y("P2")
+    met1(block, (x_r2, y_join), (x_r2, y_bar))
+    heads = [loads_y.col("P2"), pull.col("P2"), x_r2]
+    for row, x in ((loads_y, loads_y.col("P2")), (pull, pull.col("P2"))):
+        met1(block, (x, row.stub()[0]), (x, y_bar))
+    met1(block, (min(heads), y_bar), (max(heads), y_bar))
+
+    # T1: the pair's sources joined on met2, and down to the tail's drains
+    y_pair = tech.snap(pair.dy + pair.w / 2)
+    y_bias = tech.snap(bias.dy + bias.w / 2)
+    t_pair, t_bias = pair.cols("T1"), bias.cols("T1")
+    for x in t_pair:
+        via(block, x, y_pair)
+    for x in t_bias:
+        via(block, x, y_bias)
+    x_t1 = min(t_pair, key=lambda x: min(abs(x - t) for t in t_bias))
+    met2(block, (min(t_pair), y_pair), (max(t_pair), y_pair))
+    met2(block, (min(t_bias + [x_t1]), y_bias), (max(t_bias + [x_t1]), y_bias))
+    met2(block, (x_t1, y_bias), (x_t1, y_pair))
+
+    # T2: the output pair's source down to the output tail
+    x_t2 = out.col("T2")
+    y_out = tech.snap(out.dy + out.w / 2)
+    t_out = bias_out.cols("T2")
+    via(block, x_t2, y_out)
+    for x in t_out:
+        via(block, x, y_bias)
+    met2(block, (min(t_out + [x_t2]), y_bias), (max(t_out + [x_t2]), y_bias))
+    met2(block, (x_t2, y_bias), (x_t2, y_out))
+
+    # NB: one met1 strap over both bias rows' gate bars, with a contact on every finger
+    y_nb = lv["nb"]
+    licons = bias.licons("NB") + bias_out.licons("NB")
+    for x in licons:
+        mcon(block, x, y_nb, li_pad=False)
+    met1(block, (min(licons), y_nb), (max(licons), y_nb))
+    for row in (bias, switch, clamp):
+        x = row.col("NB")
+        met1(block, (x, row.stub()[0]), (x, y_nb))
+
+    # M: the output pair's drain straight up to the mirror
+    x_m = out.col("M")
+    if abs(x_m - mirror.col("M")) > 1e-6:
+        raise LayoutError("the output pair's M strip is not under the mirror's")
+    met1(block, (x_m, out.stub()[0]), (x_m, mirror.stub()[1]))
+
+    # Z: the output pair, the mirror, the output clamp and both gates of the first inverter
+    zs = [mirror.col("Z"), out.col("Z"), inv1_n.col("Z"), inv1_n.access("Z")[0], inv1_p.access("Z")[0]]
+    met1(block, (zs[0], mirror.stub()[0]), (zs[0], link))
+    met1(block, (zs[1], out.stub()[1]), (zs[1], link))
+    met1(block, (zs[2], inv1_n.stub()[1]), (zs[2], link))
+    met1(block, (zs[3], inv1_n.strap_y("Z")), (zs[3], link))
+    met1(block, (zs[4], inv1_p.strap_y("Z")), (zs[4], link))
+    met1(block, (min(zs), link), (max(zs), link))
+
+    # ZB and OUT
+    x_zb = inv1_n.col("ZB")
+    met1(block, (x_zb, inv1_n.stub()[0]), (x_zb, inv1_p.stub()[1]))
+    x_g = inv2_n.access("ZB")[0]
+    met1(block, (x_g, inv2_n.strap_y("ZB")), (x_g, inv2_p.strap_y("ZB")))
+    met1(block, (x_zb, link), (x_g, link))
+    x_on, x_op = inv2_n.col("OUT"), inv2_p.col("OUT")
+    met1(block, (x_on, inv2_n.stub()[0]), (x_on, link), (x_op, link), (x_op, inv2_p.stub()[1]))
+    y_o = tech.snap(inv2_n.dy + inv2_n.w / 2)
+    via(block, x_on, y_o)
+    block.label("OUT", "met2", block.box("met2", x_on - VPAD / 2, y_o - VPAD / 2, x_on + 0.8, y_o + VPAD / 2))
+
+    # EN: along the left edge, the top and the bottom
+    y_en_n = menn.strap_y("EN")
+    x_inv = menn.access("EN")[0]
+    if abs(x_inv - menp.access("EN")[0]) > 1e-6:
+        raise LayoutError("the enable inverter's gates are not in line")
+    met1(block, (x_inv, y_en_n), (x_inv, menp.strap_y("EN")))
+    via(block, x_en, y_en_n)
+    met1(block, (x_en, y_en_n), (x_inv, y_en_n))
+    met2(block, (x_en, lv["en"]), (x_en, lv["en_top"]))
+    block.label("EN", "met2", (x_en - WIRE / 2, lv["en"], x_en + WIRE / 2, lv["en_top"]))
+    heads = []
+    for row in (pull, mirror):
+        x = row.access("EN")[0]
+        via(block, x, lv["en_top"])
+        met1(block, (x, row.strap_y("EN")), (x, lv["en_top"]))
+        heads.append(x)
+    met2(block, (x_en, lv["en_top"]), (max(heads), lv["en_top"]))
+    x = switch.access("EN")[0]
+    via(block, x, lv["en"])
+    met1(block, (x, switch.strap_y("EN")), (x, lv["en"]))
+    met2(block, (x_en, lv["en"]), (x, lv["en"]))
+
+    # ENB: from the inverter to the top, down to each clamp by the shortest stub
+    x_b = menn.col("ENB")
+    if abs(x_b - menp.col("ENB")) > 1e-6:
+        raise LayoutError("the enable inverter's drains are not in line")
+    met1(block, (x_b, menn.stub()[0]), (x_b, lv["enb_top"]))
+    via(block, x_b, lv["enb_top"])
+    met2(block, (x_enb, lv["enb"]), (x_enb, lv["enb_top"]), (x_enbr, lv["enb_top"]))
+    for row in (dec_x, dec_y):
+        x = row.access("ENB")[0]
+        via(block, x, row.strap_y("ENB"))
+        met2(block, (x, row.strap_y("ENB")), (x, lv["enb_top"]))
+    x = inv1_n.access("ENB")[0]
+    y = inv1_n.strap_y("ENB")
+    via(block, x, y)
+    met2(block, (x_enbr, lv["enb_top"]), (x_enbr, y), (x, y))
+    x = clamp.access("ENB")[0]
+    via(block, x, lv["enb"])
+    met1(block, (x, clamp.strap_y("ENB")), (x, lv["enb"]))
+    met2(block, (x_enb, lv["enb"]), (x, lv["enb"]))
+
+    # IBIAS, INP and INN: pins inside the block, IBIAS on met2, the inputs on met1
+    x = switch.col("IBIAS")
+    via(block, x, y_bias)
+    block.label("IBIAS", "met2", block.box("met2", x - WIRE / 2, y_bias, x + WIRE / 2, lv["inn"]))
+    x_end = tech.snap(inside[2])
+    x = pair.access("INP")[0]
+    li(block, (x, pair.strap_y("INP")), (x, lv["inp_cut"]))
+    mcon(block, x, lv["inp_cut"])
+    met1(block, (x, lv["inp_cut"]), (x, lv["inp"]))
+    block.label("INP", "met1", block.box("met1", x - WIRE / 2, lv["inp"] - WIRE / 2, x_end, lv["inp"] + WIRE / 2))
+    x = pair.access("INN")[0]
+    met1(block, (x, pair.strap_y("INN")), (x, lv["inn"]))
+    block.label("INN", "met1", block.box("met1", x - WIRE / 2, lv["inn"] - WIRE / 2, x_end, lv["inn"] + WIRE / 2))
+
+    block.label("VDD", "met1", well_ring["top"])
+    block.label("VSS", "met1", outer["bottom"])

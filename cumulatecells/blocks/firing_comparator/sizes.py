@@ -51,7 +51,8 @@ class Point:
     output_l: float = 0.5
 
 
-# points of the sizing trade at ibias = 10 uA; e1 became the default once the block was drawn
+# points of the sizing trade at ibias = 10 uA; e1 became the default once the block was drawn,
+# and e2 and e3 spend the delay that the second floorplan gave back on longer loads and copies
 POINTS = {
     "u1": Point("u1"),
     "u2": Point("u2", output_tail_units=3),
@@ -59,6 +60,8 @@ POINTS = {
     "w1": Point("w1", load_l=1.0),
     "w2": Point("w2", load_l=1.1),
     "e1": Point("e1", tail_units=5, output_tail_units=3, load_l=1.1),
+    "e2": Point("e2", tail_units=5, output_tail_units=3, load_l=1.15),
+    "e3": Point("e3", tail_units=5, output_tail_units=3, load_l=1.2),
 }
 DEFAULT_POINT = "e1"
 
