@@ -1,14 +1,14 @@
 Design review
 =============
 
-The architecture of the firing comparator went through one design review before any design work began. The review worked from the requirements and *cumulatecells architecture* alone, by reading and hand calculation, and its findings are R1 to R10 of *Design review of the firing comparator plan*. Findings R11 to R17 came later, from schematic sketches of the comparator run at the ten corners and with 40 mismatch samples at tt_cold and tt_hot, and from a second look at the changed architecture (section "Found after the review"). Each finding was fixed in the architecture, and no requirement was eased. Findings N1 to N5 of the same document belong to the blocks of the next release and are not listed here.
+The architecture of the firing comparator went through one design review before any design work began. The review worked from the requirements and *cumulatecells architecture* alone, by reading and hand calculation, and its findings are R1 to R10 of *Design review of the firing comparator plan*. Findings R11 to R17 came later, from schematic sketches of the comparator run at the ten corners and with 40 mismatch samples at tt_cold and tt_hot, and from a second look at the changed architecture (section "Found after the review"). Findings R18 to R21 came from a review of the second floorplan, which ran ngspice on the first drawing's extracted netlist (section "Second floorplan"). Each finding was fixed in the architecture, and no requirement was eased. Findings N1 to N5 of the same document belong to the blocks of the next release and are not listed here.
 
 The fixes are described in *cumulatecells architecture*, sections Firing comparator, Sizing, Starting point, Views and flow, Own checks, Faults and CI. The table below gives each fix as the project now carries it, which is not always the first fix written against the finding, because later findings changed the sizing.
 
 Findings
 --------
 
-The last column names the bench row, check or run in the project that covers each finding. A specification row named there runs in every signoff run on the netlist extracted from the block's layout, and whether it passes is recorded in signoff's report and in signoff/pending, not here. A test or run that does not exist yet is listed as open. The figures of the drawn block are in doc/layout.rst, from commit 9fbb42c.
+The last column names the bench row, check or run in the project that covers each finding. A specification row named there runs in every signoff run on the netlist extracted from the block's layout, and whether it passes is recorded in signoff's report and in signoff/pending, not here. A test or run that does not exist yet is listed as open. The figures of the drawn block are in doc/layout.rst: the first drawing's from commit 9fbb42c, the second drawing's from commit add435f.
 
 .. list-table::
    :header-rows: 1
@@ -23,12 +23,12 @@ The last column names the bench row, check or run in the project that covers eac
      - An ABBA pattern tiled on a common source ends each row on a drain of A, so no dummy can be shorted and LVS fails on the pair, the mirrors and the block. Drain A also sees more strips than drain B.
      - high
      - Each pattern letter and each mirror unit is two fingers on a shared drain, so every row begins and ends on a source strip. The dummies are tied to that source net.
-     - signoff's lvs of the central cells cc_input_pair and cc_load_mirror and of the block (31 devices, the dummies of the pair and the bias row shorted and dropped), and the row-end test of the layout check (cumulatecells/checks/layout.py, ``make check-layout``) on the pair's own cell and on the pair inside the block.
+     - signoff's lvs of the central cells cc_input_pair and cc_load_mirror and of the block (31 devices, the dummies of the pair, the loads and the bias rows shorted and dropped), and the row-end test of the layout check (cumulatecells/checks/layout.py, ``make check-layout``) on the pair's own cell and on the pair inside the block.
    * - R2
      - At 50 mV overdrive the chain is slew limited and the hysteresis takes part of the overdrive current, so with a 4 uA tail the hand estimate at tt_hot after extraction is 11 to 16 ns. The latch formula alone predicts 2 to 3 ns, so the sizing comparison would fail as well.
      - high
      - IBIAS takes ibias / 8 as one bias unit, and the sizing script models the delay node by node along the chain. The decision devices are placed next to the copies, and the self-biased output buffer is the fallback if the extracted delay exceeds 9 ns.
-     - The delay_rise and delay_fall rows at all ten corners after extraction (benches/delay.sp), in every signoff run: 9.24 and 9.84 ns at ss_hot, inside the 10 ns row and over the 9 ns that the fix expected. The decision devices sit under the copies (doc/layout.rst). The fallback buffer was measured on the schematic and fails two rows (L1 below). Open: the sizing comparison of delay.
+     - The delay_rise and delay_fall rows at all ten corners after extraction (benches/delay.sp), in every signoff run: 9.24 and 9.84 ns at ss_hot in the first drawing, over the 9 ns that the fix expected, and 8.32 and 8.62 ns in the second (commit add435f). The decision devices sit under the copies (doc/layout.rst). The fallback buffer was measured on the schematic and fails two rows (L1 below). Open: the sizing comparison of delay.
    * - R3
      - The spread of VH is twice the decision pairs' share of the offset, so with alpha at 1.25 the least of 40 samples at tt_cold falls under 5 mV in 40 to 60% of draws.
      - high
@@ -98,12 +98,32 @@ The last column names the bench row, check or run in the project that covers eac
      - The sketch netlists had no junction areas. With them t1 gives 8.20 ns at ss_hot, over the 8 ns target, and 2 or 3 fF of wiring on each of P1, P2, X, Y, M, Z and ZB raise it to 9.65 and 10.39 ns, over the row.
      - high
      - Every trade-table figure comes from netlists with junction areas, and the floorplan keeps each of those seven nodes near 1.5 fF of wiring. The fallback output buffer is started if the extracted delay exceeds 9 ns.
-     - netlist/firing_comparator.spice carries the ad, as, pd and ps that the kit's xschem symbols write, and so does every netlist of the trade. The wired, wiring and per-node runs in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``) put 1, 1.5, 2 and 3 fF on the seven nodes (w2: 8.61 ns at ss_hot with 2 fF). The drawn block holds 3.2 to 7.7 fF on those nodes (``make wiring``, doc/layout.rst), two to five times the aim (L2 below), and its delay rows after extraction are 9.24 and 9.84 ns at ss_hot with the sizes of e1. The fallback buffer fails two rows (L1 below).
+     - netlist/firing_comparator.spice carries the ad, as, pd and ps that the kit's xschem symbols write, and so does every netlist of the trade. The wired, wiring and per-node runs in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``) put 1, 1.5, 2 and 3 fF on the seven nodes (w2: 8.61 ns at ss_hot with 2 fF). The first drawing held 3.2 to 7.7 fF on those nodes (``make wiring``, doc/layout.rst), two to five times the aim (L2 below), and its delay rows after extraction were 9.24 and 9.84 ns at ss_hot with the sizes of e1. The second drawing holds 1.1 to 5.6 fF and gives 8.32 and 8.62 ns (commit add435f). The fallback buffer fails two rows (L1 below).
    * - R17
      - At sf_cold, t1 finds no crossing at any supply below 1.62 V, and u1 stops switching at sf_cold and sf_hot at 1.5 V. The next release's reset window of 1.45 to 1.60 V was derived at ss_cold alone, so a tile released at 1.50 V could hold a comparator that cannot fire for about 55 us.
      - high for the next release
      - The lowest supply at which the block still switches at 50 mV overdrive, at every corner, is a figure of the trade table. The release window and the por_release row of the tile are set from it before the tile is built.
-     - The low and held runs in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``): the lowest supply at which every corner switches within 100 ns is 1.60 V for w2 (1.58 to 1.64 V over the five points), with sf_cold failing first, and 1.62 V for e1 (commit 39451cf). Open: the crossings study and the tile's window.
+     - The low and held runs in doc/sizing.rst (commit 56b7ecc, ``make trade J=8``): the lowest supply at which every corner switches within 100 ns is 1.60 V for w2 (1.58 to 1.64 V over the five points), with sf_cold failing first, and 1.62 V for e1 (commit 39451cf). After extraction in the second floorplan, e1's rising edge at 1.62 V and sf_cold takes 25.55 ns (doc/layout.rst, commit add435f). Open: the crossings study and the tile's window.
+   * - R18
+     - The half_width_input fault gives MINP two fingers, so the pair row becomes T1 P2 T1 P1 T1 P2 T1 (BAB). Pair routes drawn for the fixed ABBA positions either cannot build the faulty copy or fail lvs in place of spec:offset, and a fault that cannot run fails signoff.
+     - medium, high if built as first written
+     - The pair's joins and P1's riser are taken from the pair row's strip list: P1 rises through the rightmost gap between two strips that lies left of P2's join and clear of the cross pair's X strip, so any pattern builds. The first code of the second floorplan put P1's riser beside the leftmost P1 drain, which the BAB pair has on the axis, and its riser landed in the Y half; the test below found it.
+     - The half_width_input fault in every signoff run of CI. tests/test_block_layout.py builds the BAB block, checks that every strip and gate is on its net in the GDS and that the layout check passes (``test_every_strip_and_gate_is_on_its_net[BAB]``, ``test_the_half_width_pair_is_drawn_as_bab``).
+   * - R19
+     - Wake-up at ss_cold on the first drawing's extracted e1 netlist is 66.79 ns, 63.20 ns with the fast nodes at their aims and 55.88 ns with NB's wiring removed, against the 60 ns target. NB carries 14.4 fF, mostly poly gate bars along 31 um of bias rows, and the plan gave it no aim.
+     - medium, a target
+     - An NB aim of 7 fF in ``make wiring``, from a short bias row whose bars one met1 line straps, with a contact on every finger.
+     - ``make wiring`` in CI prints NB beside its aim: 10.02 fF against 7 fF in the second drawing (14.41 fF in the first), so the aim is missed (doc/layout.rst). The wakeup row after extraction gives 57.80 ns at ss_cold, inside the 60 ns target, and 58.32 ns at fs_cold, the worst corner (commit add435f).
+   * - R20
+     - ABBA places MINP's drains 3.84 um from the axis and MINN's 1.28 um, so P1 needs a join about 5 um longer than P2's; a matching aim of 0.2 fF cannot be met, and 0.45 fF more on P1 moved the offset by 5 uV at tt_cold.
+     - medium, a target that fails by construction
+     - No matching aims. P1's join runs below the pair and P2's above it.
+     - ``make wiring``'s per-node figures (P1 5.55, P2 4.50 fF in the second drawing) and the offset rows after extraction (13.89 and 13.80 mV at e1, commit add435f).
+   * - R21
+     - The plan's table put the output stage left of the axis (the X half) while its text put it beside Y. 0.6 fF more on Y gave 8.26 ns falling against 8.19 ns with it on X, and the falling edge is the slower one.
+     - low
+     - The output stage and the driver at the right end, beside the Y half. Y reaches MOY on met1, and X crosses the Y half once, on li, to MOX.
+     - delay_fall after extraction in every signoff run (8.62 ns at ss_hot at e1, commit add435f), and ``test_the_x_half_sits_under_the_copies_and_the_output_stage_beside_y`` in tests/test_block_layout.py.
 
 Found in the sizing trade
 -------------------------
@@ -152,6 +172,6 @@ These were found by drawing and extracting the block (doc/layout.rst) and are no
    * - L2
      - A floorplan of one row per device group with two routing channels gives 3.2 to 7.7 fF of wiring on P1, P2, X, Y, M, Z and ZB, against the 1.5 fF that *cumulatecells architecture* assumed, and w2 then takes 11.75 ns at ss_hot, over the delay row. Most of it is the edge capacitance of the met1 stubs, the met2 tracks and the poly bars.
      - high
-     - One unit moved from the output tail to the preamp tail (e1), the decision stage under the copies, the fast nodes kept off neighbouring tracks and the tracks packed by the side their stubs come from, which bring the delay to 9.84 ns at the worst corner.
-     - The delay rows after extraction in every signoff run, and ``make wiring`` in .ci/run, which prints the wiring of each node from the netlist that signoff simulated.
+     - One unit moved from the output tail to the preamp tail (e1), the decision stage under the copies, the fast nodes kept off neighbouring tracks and the tracks packed by the side their stubs come from, which brought the delay to 9.84 ns at the worst corner. Then the second floorplan of *cumulatecells architecture* (section Block floorplan), mirror-symmetric with local routing: 1.1 to 5.6 fF on those nodes and 8.62 ns at the worst corner (commit add435f).
+     - The delay rows after extraction in every signoff run, and ``make wiring`` in .ci/run, which prints the wiring of each node from the netlist that signoff simulated, beside its aim.
 

@@ -1,41 +1,53 @@
 Layout of the firing comparator
 ===============================
 
-``blocks.firing_comparator(ibias).write_gds(path)`` draws the whole block with the library's own klayout.db geometry, and ``make layout`` writes it to ``build/firing_comparator.gds``. The generator is ``cumulatecells/blocks/firing_comparator/layout.py``. Every width, length and finger count comes from ``sizes.derive(ibias, point)``, the same call that sizes the schematic, and the connection of every device terminal is written once, in the net table ``NETS``. A test holds ``NETS`` to the committed netlist, so a changed net in the schematic fails ``make test`` until the table follows it. An ibias that the sizes refuse builds no GDS.
+``blocks.firing_comparator(ibias).write_gds(path)`` draws the whole block with the library's own klayout.db geometry, and ``make layout`` writes it to ``build/firing_comparator.gds`` (``make layout POINT=w2`` draws another point of ``sizes.POINTS``). The generator is ``cumulatecells/blocks/firing_comparator/layout.py``. Every width, length and finger count comes from ``sizes.derive(ibias, point)``, the same call that sizes the schematic, and the connection of every device terminal is written once, in the net table ``NETS``. A test holds ``NETS`` to the committed netlist, so a changed net in the schematic fails ``make test`` until the table follows it. An ibias that the sizes refuse builds no GDS.
 
 .. image:: images/firing_comparator.png
    :alt: the firing comparator drawn from its GDS
 
-The picture is drawn from the GDS by ``make images`` (``doc/images/draw.py``, KLayout in batch mode with the kit's layer properties).
+The picture is drawn from the GDS of commit add435f by ``make images`` (``doc/images/draw.py``, KLayout in batch mode with the kit's layer properties).
 
 Floorplan
 ---------
 
-The block is three tiers of device rows with a routing channel between each pair of tiers, inside an outer p+ ring (VSS):
+The block as drawn now (commit add435f) is the second floorplan of *cumulatecells architecture* (section Block floorplan): mirror-symmetric about a vertical axis, with every fast node routed locally on poly, li and met1. From the top:
 
 .. list-table::
    :header-rows: 1
 
-   * - Tier, top to bottom
-     - Rows, left to right
+   * - Region
+     - Left of the axis
+     - On the axis
+     - Right of the axis
    * - PMOS, in one n-well with an n+ ring (VDD)
-     - MENP; MLP and MLN; MUP1 and MUP2; MCPX and MCPY with dummies; MUPM; MPZ and MPM; MI1P; MI2P
-   * - channel A
-     - one met2 track for each net between the PMOS and NMOS tiers
-   * - NMOS
-     - MENN; the input pair in its own p+ ring; MOX; MCLX; MDX; MKX; MKY; MDY; MCLY; MOY; MCLZ; MI1N; MI2N
-   * - channel B
-     - one met2 track for each net between the NMOS and bias tiers
+     - MENP; a VDD dummy, MCPX, MCPX and MLP in one row
+     - MUP1 and MUP2 in one row, sharing their VDD strip
+     - MLN, MCPY, MCPY and a VDD dummy (the mirror image); the output mirror row MUPM, MPM, MPZ; MI1P; MI2P
+   * - decision stage
+     - MENN; MCLX and MDX in one row, sharing their X strip
+     - MKX and MKY in one row, sharing their VSS strip
+     - MDY and MCLY (the mirror image); the output pair MOX, MOY; MCLZ and MI1N in one row; MI2N
+   * - input pair, in its own p+ ring
+     -
+     - MINP and MINN, ABBA, with a dummy at each end
+     -
    * - bias
-     - MSWR; MCLB; MREF and the preamp tail MTAIL with dummies; the output tail MTO with dummies
+     - MTAIL and MREF in one row, with a dummy at the outer end
+     - MREF's drain (NB); MSWR; MCLB
+     - MTO, with a dummy at the outer end
 
-Each row is one diffusion strip drawn by the primitives' row builder: fingers share their source and drain strips, gates of one net are joined by a poly bar, and a diode-connected gate is joined to its drain on li. The input pair interleaves its two devices in units of two fingers (ABBA, 2 um fingers), begins and ends on the common source with a shorted dummy, and is the cell ``diff_pair_pair``, so the layout check of the primitives finds it and its ring in the block (``make check-layout``). The loads row carries no dummies, because a dummy at its ends would be tied to P1 or P2 and add its gate to those nodes.
+Each row is one diffusion strip drawn by the primitives' row builder. Fingers share their source and drain strips, gates of one net are joined by a poly bar with an li strap, and a diode-connected gate is joined to its own drain. A row may mix lengths (MCLX at 0.15 um beside MDX at 1.25 um), and a bar may run out past the row's end strip to a contact of its own. The rows of the right half are built like those of the left half and placed mirrored, so that each load, copy and decision device has its mirror image across the axis. The input pair is the cell ``diff_pair_pair``, so the layout check finds it and its ring in the block (``make check-layout``). Its strips read the same from either end (T1 P1 T1 P2 T1 P2 T1 P1 T1 between the dummies), so the row is its own mirror image.
 
-The PMOS rows are mirrored, so every row faces its channel with its drains and gates, and its sources face a rail: the n-well ring's top side for the PMOS tier, the outer ring's bottom side for the bias tier, and a VSS track of channel B for the NMOS tier. Every terminal reaches its track by one met1 stub, and a track runs only between the net's outermost stubs. The router packs the tracks of a channel from both sides: a net fed mostly from above takes a row near the top, one fed mostly from below a row near the bottom, and a net whose stub from above lands on another net's stub from below is put above it. X and Y, Z and ZB, and P1 and P2 never run side by side in neighbouring rows, and neither does a fast node beside EN or ENB. The rows of the upper and lower tiers are centred on the rows they serve (the copies on the decision stage, the diode loads and the bias row on the pair) and slid by up to 1 um to keep their stubs off the stubs of other nets. EN and ENB, the only signal nets in both channels, cross the NMOS tier on met1 at its left. The input pair's ring and the n-well ring carry met1 only on the sides that no stub crosses; their other sides are tap and li.
+Each load and its copy share a gate bar and a VDD strip: P1 is the bar under MCPX and MLP, joined to MLP's drain, and the pull-up MUP1 sits beside it on the axis. The X half of the decision stage lies directly under MCPX, with MCLX and MDX sharing the X strip that is in line with the copies' X strip, so X drops straight down on met1. The cross pair's gates cross the axis on li: Y's bar over MKX reaches across to MKY's Y drain, and X's bar under MKY reaches back to MKX's X drain. The output stage and the driver sit at the right end beside the Y half (finding R21 of *Design review of the firing comparator plan*), with the output mirror above the output pair and their M strips in line. Y reaches MOY on met1 above the decision stage, and X reaches MOX on li under the Y half.
 
-The decision stage sits under the copies with the X devices left of the Y devices (MCLX, MDX, MKX, then MKY, MDY, MCLY), so X and Y stay about 7 um long. The input pair sits left of it under the diode loads, and P1 and P2 run from the pair to the copies' gates. MOX sits at the left end of the decision stage and MOY at its right end, beside the output mirror and the inverters, so M, the node that loads the delay least, crosses the decision stage from MOX to the mirror.
+ABBA puts MINP's drains at the pair's outer drain strips and MINN's beside the axis. P1 joins its drains by a met1 strap below the pair and rises over the pair through a gap between two strips, straight to the loads' bar. P2 joins its drains above the pair, over INN's strap, and rises between the cross pair's VSS and Y strips. Where P1 rises is taken from the pair's own strip list (the rightmost gap that lies left of P2's join and clear of the cross pair's X strip), and so are the joins, so the pair of the half_width_input fault (MINP in two fingers, T1 P2 T1 P1 T1 P2 T1) builds and connects too (finding R18). A test builds both pairs and checks that every strip and every gate of the block is on the net that ``NETS`` gives it.
 
-Rings have their contacts 4 um apart. The first floorplan (A1 below), with the densest row of contacts, extracted to 1,749 resistors, 1,032 of them on VSS and 477 on VDD, because signoff's extraction keeps every resistor (``extresist simplify off``). The block as drawn now extracts to 899.
+Only IBIAS, T1, T2, EN, ENB and OUT use met2. A test extracts the block's nets from its GDS and finds no met2 on P1, P2, X, Y, M, Z or ZB. T1 joins the pair's sources on met2 across the middle of the pair and drops to the tail's drains, and T2 drops from the output pair to MTO. EN and ENB run on met2 around the block's outer edge, EN outside ENB: EN from its pin on the left edge to the top (MUP1, MUP2 and MUPM) and to the bottom (MSWR), ENB from the enable inverter at the left to the top and the bottom, with one stub down to each clamp. NB is a short bias row whose bars are strapped by one met1 line with a contact on every finger (finding R19). The pins INP and INN are met1 lines inside the block below the pair's ring, half a micron above the NB strap, and IBIAS and OUT are met2 pads.
+
+The pair's ring carries the decision stage's sources on its top side and joins the outer ring on its left side. The n-well ring is strapped on met1 on its top, left and right sides; its bottom side, which X, Y, P1, P2, M and Z cross, is tap and li only. Rings have their contacts 4 um apart, and the block extracts to 908 resistors. The block is 32.4 um by 19.8 um (639.7 um2), against 853.2 um2 for the first drawing.
+
+The first drawing (commits 1f894bb to aa79023) placed three tiers of device rows, PMOS, NMOS and bias, with a routing channel of met2 tracks between each pair of tiers, one track for each net. It was clean in drc and lvs and met every binding row after extraction, with 9.24 and 9.84 ns at ss_hot, but the channels put two to five times the planned wiring on every fast node. Its figures stay below beside the second drawing's.
 
 Checks
 ------
@@ -49,16 +61,16 @@ signoff's drc (the kit's KLayout deck and Magic's full rules), lvs (31 devices a
      - Patch
      - Caught by
    * - open_tail
-     - the pair's source stubs stop a track short of the T1 track
+     - the met2 drop from the pair's T1 line to the tail's T1 line left out
      - lvs of the block
    * - half_width_input
-     - MINP at 4 um in two fingers, in the sizes, so schematic and layout both change
+     - MINP at 4 um in two fingers, in the sizes, so schematic and layout both change; the pair row becomes BAB
      - spec:offset
    * - doubled_cross_ratio
      - MKX and MKY at twice their width, in the sizes
      - spec:hysteresis
    * - enable_left_on
-     - MSWR's gate on VDD in the schematic and in ``NETS``; the router then brings VDD to the bias row
+     - MSWR's gate on VDD in the schematic and in ``NETS``; the generator then takes VDD from the n-well ring down the left edge and along the bottom edge to the switch's gate
      - spec:disabled_current
    * - guard_ring_segment
      - the right side of every ring left out
@@ -67,48 +79,108 @@ signoff's drc (the kit's KLayout deck and Magic's full rules), lvs (31 devices a
      - inner strips 0.2 um wide
      - drc of cc_input_pair; the block's generator refuses these gate bars, so the fault builds the pair's cell alone
 
-The simulations use the KLU solver (``options = "klu"`` in the configuration). With the Sparse solver a ramp run on the extracted netlist took 19.8 s, 13.3 s of it factoring the matrix of 556 equations; with KLU it took 8.3 s, and offset and hysteresis agreed within 2 uV.
+The simulations use the KLU solver (``options = "klu"`` in the configuration). With the Sparse solver a ramp run on the first drawing's extracted netlist took 19.8 s, 13.3 s of it factoring the matrix of 556 equations; with KLU it took 8.3 s, and offset and hysteresis agreed within 2 uV.
 
 Wiring
 ------
 
-signoff reports one wiring figure for the whole block (102.6 fF). ``make wiring`` (``cumulatecells/checks/wiring.py``) sums, for each node of the signal path, every capacitor with a terminal on it in the netlist that signoff extracted and simulated: the capacitance to ground and the coupling to other nets, both counted in full. With RC extraction a node is split into pieces named ``NODE__*``, which are summed as one node, and a capacitor between two pieces of the same node is counted once. For X, P1 and Z the same sums taken from Magic's own extraction file (``flat.ext``: the node's substrate capacitance plus every coupling line) gave 3.895, 7.562 and 3.171 fF, against 3.90, 7.56 and 3.17 fF from the netlist.
+signoff reports one wiring figure for the whole block (82.6 fF for the second drawing, 102.6 fF for the first). ``make wiring`` (``cumulatecells/checks/wiring.py``) sums, for each node of the signal path and for NB, every capacitor with a terminal on it in the netlist that signoff extracted and simulated: the capacitance to ground and the coupling to other nets, both counted in full, and prints it beside the node's aim from *cumulatecells architecture* (section Block floorplan). A node over its aim is reported, not failed, because an aim is the layout's and not a row of the specification. With RC extraction a node is split into pieces named ``NODE__*``, which are summed as one node, and a capacitor between two pieces of the same node is counted once. For X, P1 and Z of the first drawing the same sums taken from Magic's own extraction file (``flat.ext``: the node's substrate capacitance plus every coupling line) gave 3.895, 7.562 and 3.171 fF, against 3.90, 7.56 and 3.17 fF from the netlist.
+
+The first drawing's column is from ``make layout`` and ``signoff run signoff/firing_comparator.toml --only drc,lvs,pex`` in a clone of commit aa79023, the second's from the signoff run of e1 at commit add435f below, both summed by ``make wiring``. The largest parts are the second drawing's, split by the other terminal of each capacitor.
 
 .. list-table::
    :header-rows: 1
 
    * - Node
-     - Wiring (fF)
-     - Largest parts (fF)
+     - Aim (fF)
+     - First drawing (fF)
+     - Second drawing (fF)
+     - Largest parts, second drawing (fF)
    * - P1
+     - 3.5
      - 7.56
-     - VDD 1.90, P2 1.43, ground 1.16, EN 1.08
+     - 5.55
+     - VDD 1.70, INP 1.10, ground 0.81, T1 0.81, X 0.56
    * - P2
+     - 3.5
      - 7.74
-     - VDD 1.88, P1 1.43, ground 1.35
+     - 4.50
+     - VDD 1.68, INN 0.72, T1 0.64, ground 0.49, Y 0.43
    * - X
+     - 2.0
      - 3.90
-     - ground 2.06, Y 0.56
+     - 3.77
+     - ground 1.99, P1 0.56, VDD 0.38, Y 0.31, ENB 0.27
    * - Y
+     - 2.0
      - 4.23
-     - ground 2.14, P2 0.69, X 0.56
+     - 3.31
+     - ground 1.33, VDD 0.73, P2 0.43, X 0.31, ENB 0.19
    * - M
+     - 2.0
      - 4.99
-     - EN 1.57, ground 0.79, VDD 0.78
+     - 1.10
+     - VDD 0.55, Z 0.16, ground 0.10, Y 0.10
    * - Z
+     - 2.0
      - 3.17
-     - ground 0.87, ZB 0.87
+     - 1.65
+     - VDD 0.54, ground 0.37, ZB 0.31, M 0.16
    * - ZB
+     - 2.0
      - 3.60
-     -
+     - 1.75
+     - VDD 0.68, ground 0.44, Z 0.31, OUT 0.27
    * - OUT
-     - 2.42
      -
+     - 2.42
+     - 1.50
+     - VDD 0.75, ground 0.37, ZB 0.27
+   * - NB
+     - 7.0
+     - 14.41
+     - 10.02
+     - ground 7.23, T1 0.89, INP 0.62, T2 0.57, IBIAS 0.39
 
-Every node is two to five times the 1.5 fF that the floorplan aimed at. Traced from the GDS, the wire of X is 18 um of met1 stubs, a 7.3 um met2 track and 4.1 um2 of poly, and in Magic's values the edges (40 aF per um of met1 or li, 38 of met2, 55 of poly) count for more than the areas. P1 and P2 also carry gate bars and gate ends (2.7 um2 of poly outside the gates) and 1.5 um2 of met1 over the n-well, which give most of their 1.9 fF to VDD. A layout with abutted devices and local li and met1 in place of channel tracks would be needed to come near 1.5 fF.
+M, Z and ZB meet their aims. P1, P2, X, Y and NB miss theirs. To see where the wiring of a missed node lies, pieces of the second drawing's GDS were cut out one at a time and the GDS extracted again (``signoff run ... --only pex`` on the edited GDS, with labels added on the nodes). X was cut on state B3 of the table below, whose X is drawn as at add435f (3.77 fF), and P1 and P2 on state B2 (5.48 and 4.45 fF):
+
+- X: its path to MOX, the li line under the Y half with MOX's bar, is 1.18 fF of the 3.77 fF. The copies' X drain with the met1 drop to the X half is 0.81 fF (0.42 fF of it to P1, across the copies' gates). The X half and the cross pair alone are 1.78 fF, most of it to ground from the decision devices' gate bars and the cross pair's X strap. The output stage beside the Y half sets the first part (finding R21), and the X half alone is near the 2 fF aim, so the aim cannot be met with this floorplan.
+- P1 and P2: the pair's drains, P1's join and its riser up to the decision stage are 2.37 fF (INP 1.03, T1 0.66), and P2's drains and join 1.62 fF (INN 0.71, T1 0.63). The coupling to INP and INN comes mostly from the drain strips' li and met1 beside the input gates, which a contacted drain strip keeps. The remaining 3.1 and 2.8 fF lie above the pair: the risers, the loads' gate bars over the n-well and the copies' gates beside X and Y, which give 1.7 fF to VDD on each node.
+- NB: its gate bars run over nine fingers of 2 um in two rows, 25 um in all, and the strap ties them over the gap between the rows. 7.23 fF of the 10.02 fF goes to ground.
+
+The attempts on the second drawing, each at e1, with the extracted delay from ``signoff sim signoff/firing_comparator.toml delay --corner ss_hot`` on the netlist that the same state extracted (working states before commit add435f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Change
+     - Rise, fall at ss_hot (ns)
+     - P1, P2, X, Y, NB (fF)
+   * - B1
+     - the second floorplan as first drawn: P1 rising over the pair's left dummy and across to the loads' bar, X's link to the cross pair on met1, the input pins 0.14 um above the NB strap
+     - 8.35, 8.63
+     - 6.18, 4.45, 3.92, 3.38, 10.37
+   * - B2
+     - P1 rising between its leftmost drain and the source strip beside it, straight to the loads' bar; X's link to the cross pair on li at the X half's strap, which P1's riser crosses; the input pins 0.5 um above the NB strap
+     - not run
+     - 5.48, 4.45, 4.02, 3.38, 9.89
+   * - B3
+     - 0.5 um of air between X's li line and the pair's ring, and between the Y link and the n-well ring
+     - 8.32, 8.62
+     - 5.55, 4.50, 3.77, 3.31, 9.89
+   * - add435f
+     - MSWR in a row of its own, so that a scaled ibias, whose unit devices are narrower than MSWR, still draws
+     - 8.32, 8.62
+     - 5.55, 4.50, 3.77, 3.31, 10.02
 
 Delay and the attempts
 ----------------------
+
+The second drawing gives e1 8.32 and 8.62 ns at ss_hot after extraction, against 9.24 and 9.84 ns for the first drawing: 1.22 ns of the falling edge's delay came back, and 0.38 ns of margin to the 9 ns target. *cumulatecells architecture* expected 7.68 and 8.13 ns with every fast node at its aim, and the goal set for the second floorplan was 8.2 ns or less at e1, a margin of 18% on the row. The drawing misses that goal by 0.42 ns on the falling edge, because X, Y, P1 and P2 stay over their aims. The energy of one decision at the worst corner, VDD times the worst active current times the worst delay, falls from 1.8 V x 23.28 uA x 9.84 ns = 0.41 pJ to 1.8 V x 23.29 uA x 8.62 ns = 0.36 pJ, short of the goal of 0.34 pJ or less.
+
+First drawing
+~~~~~~~~~~~~~
 
 The delay rows are the ones that wiring moves. The figures below are the worst delay, at ss_hot in every case, from ``make layout netlist`` and ``signoff sim signoff/firing_comparator.toml delay --corner ss_hot`` in a clean clone of each commit, with the wiring of the nodes summed from the netlist that run extracted. The row "e1 on A3" was run on a working state between commits 6db06aa and 9fbb42c. States A1 to A3 are at the trade's point w2, which gave 7.14 ns rise and 7.31 ns fall on the schematic.
 
@@ -143,6 +215,60 @@ The delay rows are the ones that wiring moves. The figures below are the worst d
 Removing the wiring of one group of nodes at a time from the netlist of e1 on A3 (every capacitor with a terminal on it deleted, one ngspice run each at ss_hot) showed where the delay goes: without Y the fall delay drops by 1.8 ns and without X the rise by 1.3 ns; Z is worth 0.9 and 1.2 ns, P1 and P2 0.6 to 0.8 ns each, ZB 0.4 to 0.5 ns and M 0.2 to 0.4 ns. With no wiring at all the netlist gives 6.38 and 6.46 ns, within 0.15 ns of the schematic.
 
 Tried and not kept: tracks packed from the top only with no rows kept apart (w2: 10.78 and 11.64 ns); every fast node kept a row apart from every other net (w2: 11.30 and 11.83 ns); the copies slid onto stubs of their own nets (e1: 9.83 and 10.65 ns). Sizes were also tried on the schematic with the measured wiring added as capacitors (``--at cwirep=8f --at cwirexy=5.5f --at cwirez=3.8f --at cwirem=3.7f``): decision devices 1 um long gained about 1 ns, and with loads 1 um long as well (1.2 ns) they left the smallest of 40 hysteresis samples at 4.21 mV, under the 5 mV row, with an offset of 14.11 mV on the schematic; loads 1 um long alone gained 0.35 ns, and with the tails of e1 cost 0.7 mV of offset; a 5-unit preamp tail with the 4-unit output tail gained 1.2 ns but sits at the 25 uA row by its budget. e1 gained 0.94 ns on that model, lowered the offset on the schematic from 12.37 to 11.58 mV and draws 23.27 uA at ff_hot.
+
+
+The point chosen again after extraction
+---------------------------------------
+
+e1 and w2 were drawn and extracted in the second floorplan, and so were two points that spend e1's regained delay margin on longer loads and copies: e2 (1.2 um by 1.15 um) and e3 (1.2 um by 1.2 um), with e1's tails. Each ran at commit add435f in a copy of the tree of its own on two cores, as ``make layout netlist POINT=NAME``, then ``signoff run signoff/firing_comparator.toml -D netlist=build/netlist --only drc,lvs,pex,spec``, then ``make wiring``, then ``signoff sim signoff/firing_comparator.toml delay -D netlist=build/netlist --corner sf_cold --at vdd=1.62``. drc, lvs and pex passed for every point. The offset and hysteresis figures come from the run logs of the 40 samples at each of tt_cold and tt_hot. The active current is at full steering, the worst of the supply bench's cases, at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Loads and copies W / L (um); tails (units)
+     - Worst delay (ns)
+     - Active current (uA)
+     - Offset abs(mean) + 3 sigma, tt_cold / tt_hot (mV)
+     - Hysteresis samples, least to greatest, tt_cold / tt_hot (mV)
+     - Wake-up at ss_cold (ns)
+     - Delay at 1.62 V, sf_cold, rise / fall (ns)
+   * - e1
+     - 1.2 / 1.1; 5 and 3
+     - 8.62 (ss_hot)
+     - 23.29
+     - 13.89 / 13.80
+     - 13.85 to 28.90 / 20.13 to 33.74
+     - 57.80
+     - 25.55 / 8.94
+   * - w2
+     - 1.2 / 1.1; 4 and 4
+     - 9.56 (ss_hot)
+     - 20.91
+     - 14.67 / 14.52
+     - 12.74 to 32.02 / 18.77 to 36.96
+     - 60.62
+     - 12.26 / 8.39
+   * - e2
+     - 1.2 / 1.15; 5 and 3
+     - 8.77 (ss_hot)
+     - 23.28
+     - 14.72 / 14.54
+     - 13.76 to 25.50 / 19.89 to 30.56
+     - 58.50
+     - 67.33 / 9.73
+   * - e3
+     - 1.2 / 1.2; 5 and 3
+     - 8.94 (ss_hot)
+     - 23.26
+     - 14.09 / 13.94
+     - 13.87 to 27.37 / 20.04 to 32.29
+     - 58.60
+     - no edge / no edge
+
+The wiring of every node is the same for the four points within 0.1 fF (P1 5.55 to 5.61, P2 4.50 to 4.61, X 3.76 to 3.77, Y 3.31 to 3.34, M 1.10, Z 1.65, ZB 1.74 to 1.75, OUT 1.49 to 1.50, NB 9.98 to 10.02 fF). Every point meets every binding row after extraction. w2 takes 9.56 ns at ss_hot, over the 9 ns that the choice allows. Of e1, e2 and e3, which meet it, e1 has the most margin on the offset row (1.11 mV, against 0.28 and 0.91 mV), so e1 stays the default point. None of them draws 21 uA or less, so the preference for such a point does not arise.
+
+The longer loads did not lower the offset in these runs. The change that they should bring is a few tenths of a millivolt (0.15 um shorter loads raised the pooled offset of 240 samples by 0.84 to 0.87 mV in doc/sizing.rst), while each point's 40 samples are one draw, and a sigma from 40 samples is known only to about -18% and +28% (95%). The 500-sample run will tell the points apart better. The longer loads also take headroom: at 1.62 V and sf_cold e1's rising edge takes 25.55 ns, e2's 67.33 ns, and e3 gives no edge within the bench's window. That supply is outside the specification's corners and is listed as a ``miss:`` row for the crossings study.
 
 Output buffer fallback
 ----------------------
@@ -183,7 +309,7 @@ The buffer gains 1.0 to 1.4 ns but fails two rows, so it is not taken into the b
 Schematic and extracted figures
 -------------------------------
 
-Both columns are at commit 9fbb42c (point e1). The schematic column is from ``signoff sim signoff/firing_comparator.toml BENCH --schematic`` for each bench, and the extracted column from ``signoff run signoff/firing_comparator.toml``. Each figure is the worst over the ten corners, or over the 40 mismatch samples of the rows with samples. At 9fbb42c the tt_hot samples came from two rows of the project's own; the locked offset and hysteresis_mismatch rows now draw their samples at both tt_cold and tt_hot, and the CI run of a clean clone of commit 7adeaea (``bash .ci/run``, two cores, an empty HOME) gave every extracted figure of the table again.
+Both columns are at the default point e1. The schematic column is from ``signoff sim signoff/firing_comparator.toml BENCH --schematic`` for each bench at commit 9fbb42c, whose sizes are those of e1 now, and doc/benches.rst repeats it at commit 6d61d89. The extracted column is from the signoff run of e1 in the second floorplan at commit add435f above. Each figure is the worst over the ten corners, or over the 40 mismatch samples of the rows with samples.
 
 .. list-table::
    :header-rows: 1
@@ -191,71 +317,87 @@ Both columns are at commit 9fbb42c (point e1). The schematic column is from ``si
    * - Row
      - Limit
      - Schematic
-     - Extracted
+     - Extracted, first drawing
+     - Extracted, second drawing
    * - delay_rise (ns)
      - at most 10
      - 6.52 (ss_hot)
      - 9.24 (ss_hot)
+     - 8.32 (ss_hot)
    * - delay_fall (ns)
      - at most 10
      - 6.57 (ss_hot)
      - 9.84 (ss_hot)
+     - 8.62 (ss_hot)
    * - offset at tt_cold (mV, abs(mean) + 3 sigma)
      - 15
      - 11.58
      - 13.68
+     - 13.89
    * - offset at tt_hot (mV)
      - 15
      - 11.48
      - 13.56
+     - 13.80
    * - hysteresis (mV)
      - 5 to 40
      - 17.56 to 28.89
      - 17.41 to 28.72
+     - 17.31 to 28.58
    * - hysteresis_mismatch at tt_cold (mV)
      - 5 to 40
      - 11.64 to 30.47
      - 12.07 to 27.65
+     - 13.85 to 28.90
    * - hysteresis_mismatch at tt_hot (mV)
      - 5 to 40
      - 17.88 to 35.11
      - 18.22 to 32.57
+     - 20.13 to 33.74
    * - active_current (uA)
      - at most 25
      - 23.27 (ff_hot)
      - 23.28 (ff_hot)
+     - 23.29 (ff_hot)
    * - disabled_current (nA)
      - at most 50
      - 5.26 (fs_hot)
+     - 5.28 (fs_hot)
      - 5.28 (fs_hot)
    * - wakeup (ns)
      - at most 200
      - 45.13 (fs_cold)
      - 66.75 (ss_cold)
+     - 58.32 (fs_cold)
    * - wakeup_quiet (mV)
      - at most 200
      - 0.04 (ff_cold)
      - 2.66 (ff_cold)
+     - 2.70 (ss_hot)
    * - delay_1v_step, stretch (ns)
      - at most 10
      - 7.17 (sf_cold)
      - 9.56 (sf_cold)
+     - 8.22 (sf_cold)
    * - icmr_high, stretch (ns)
      - at most 10
      - 38.74 (ss_cold); no edge at sf_cold and sf_hot
      - 46.28 (ss_cold); no edge at sf_cold and sf_hot
+     - 46.79 (ss_cold); no edge at sf_cold and sf_hot
    * - icmr_low, stretch (ns)
      - at most 10
      - 8043 (fs_cold)
      - 5414 (tt_cold); no falling edge at ss_cold and fs_cold
+     - 8332 (ss_cold); no falling edge at fs_cold
    * - area, stretch (um2)
      - at most 2500
      -
      - 853.2
+     - 639.7
 
-Every binding row holds after extraction at every corner and over the samples, and the whole signoff run of a clean clone of commit 83dd93e (``bash .ci/run``, two cores) ends in SIGNOFF PASS with the same figures. e1 costs headroom at a high input common mode: its 5-unit tail takes more VSG from the loads, and with INN at 1.2 V the rising delay at tt_cold is 24.06 ns on the schematic, where w2 gave 9.37 ns. icmr_high is a stretch row, and its misses are listed in ``signoff/pending``. The trade's runs of e1 on the schematic (commit 39451cf, ``python3 -m cumulatecells.study.trade run e1 -j 6``, then ``summary e1``) give 7.83 ns with 2 fF on each inner node, VH - 3.5 sigma of 7.66 mV at tt_cold, and a lowest supply at which every corner switches of 1.62 V, 20 mV above w2's; at 1.62 V its rising delay at sf_cold is 14.80 ns, where w2 gave 8.91 ns. That case has a ``miss:`` row for the crossings study, which findings R14 and R17 of the review depend on. The delay misses the 9 ns that *cumulatecells architecture* expected with wiring, and the offset misses its 12.5 mV target, each with the margin above to its row. The offset is estimated from 40 samples, whose sigma has a 95% interval of about 0.82 to 1.28 times the estimate, so the 500-sample run may still find the row missed. The stretch rows icmr_low and icmr_high are listed in ``signoff/pending`` with their extracted figures.
+Every binding row holds after extraction at every corner and over the samples. The first drawing's column is from the CI run of a clean clone of commit 7adeaea (``bash .ci/run``, two cores, an empty HOME). The offset moves by a few tenths of a millivolt between the two drawings although the sizes are the same. Each finger of the extracted netlist draws its own mismatch, and the two drawings list their fingers in another order, so the same seeds give another draw. The wake-up at ss_cold falls from 66.75 to 57.80 ns with NB's wiring, inside the 60 ns target, and the worst wake-up is now 58.32 ns at fs_cold. e1 costs headroom at a high input common mode: its 5-unit tail takes more VSG from the loads, and with INN at 1.2 V the rising delay at tt_cold is 39.47 ns after extraction. icmr_high and icmr_low are stretch rows, and their misses are listed in ``signoff/pending`` with the second drawing's figures. The delay misses the 8 ns target on the schematic's allowance and meets the 9 ns after extraction, and the offset misses its 12.5 mV target, with the margins above to its row. The offset is estimated from 40 samples, whose sigma has a 95% interval of about 0.82 to 1.28 times the estimate, so the 500-sample run may still find the row missed.
 
 Not done
 --------
 
-The per-node wiring is read from the netlist by the project's own sum, because signoff reports only the cell's total. The 1.5 fF per node of the floorplan and the 9 ns delay target are not met, and the output buffer fallback was measured on the schematic only. Antenna rules are not run by signoff.
+The per-node wiring is read from the netlist by the project's own sum, because signoff reports only the cell's total. The aims on P1, P2, X, Y and NB are missed, as recorded above. The output buffer fallback was measured on the schematic only. Antenna rules are not run by signoff.

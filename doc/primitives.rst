@@ -14,6 +14,8 @@ Each letter of a pair pattern and each unit of a mirror is two fingers that shar
 
 The implant encloses the diffusion by 0.125 um, and a PMOS row draws its own n-well 0.18 um around the diffusion.
 
+The block's generator calls the same row builder with ``local=False``, which draws a row without stubs, tracks or terminals and returns where each strip's contacts and each gate bar's strap lie, so that the block routes from them. Two options serve it. ``l`` may be a list with one length for each finger, so that a clamp of 0.15 um and a diode of 1.25 um share one drain strip. ``ends`` names gate nets whose bar runs out past the row's first or last strip (``"left"`` or ``"right"``) to a contact of its own, which the block reaches from outside the row.
+
 Calls
 -----
 

@@ -1,7 +1,7 @@
 Sizing trade of the firing comparator
 =====================================
 
-The comparator's figures move with a handful of sizes: the length of the preamp loads and their copies, which sets most of the offset, the headroom at a low supply and part of the delay, and the two tails, which set the speed and the supply current. The trade measures five points on these axes with the project's own benches, on netlists that xschem writes from the schematic with the junction areas (ad, as, pd, ps) of the kit's symbols. The trade chose w2. The drawn block's wiring then slowed w2 past the delay row, and the default point of ``cumulatecells/blocks/firing_comparator/sizes.py``, the one that CI's signoff run judges, is now e1, which is w2 with one unit moved from the output tail to the preamp tail (doc/layout.rst).
+The comparator's figures move with a handful of sizes: the length of the preamp loads and their copies, which sets most of the offset, the headroom at a low supply and part of the delay, and the two tails, which set the speed and the supply current. The trade measures five points on these axes with the project's own benches, on netlists that xschem writes from the schematic with the junction areas (ad, as, pd, ps) of the kit's symbols. The trade chose w2. The drawn block's wiring then slowed w2 past the delay row, and the default point of ``cumulatecells/blocks/firing_comparator/sizes.py``, the one that CI's signoff run judges, is now e1, which is w2 with one unit moved from the output tail to the preamp tail (doc/layout.rst). e2 and e3 are e1 with loads and copies 1.15 and 1.2 um long. e1, w2, e2 and e3 were drawn and extracted again in the block's second floorplan, and e1 stayed the default, with the most margin on the offset row among the points within 9 ns after extraction (doc/layout.rst, section The point chosen again after extraction).
 
 Points
 ------

@@ -141,11 +141,18 @@ def _probes(rows):
     return found
 
 
-@pytest.mark.parametrize("which", ["ABBA", "BAB"])
+def _switch_on_vdd():
+    nets = dict(layout.NETS)
+    nets["MSWR"] = ("IBIAS", "VDD", "NB", "VSS")
+    return nets
+
+
+@pytest.mark.parametrize("which", ["ABBA", "BAB", "switch on VDD"])
 def test_every_strip_and_gate_is_on_its_net(which, tmp_path):
-    chosen = sizes.derive() if which == "ABBA" else _half_width()
-    rows, _ = layout.placed(chosen)
-    nets = _extract(layout.draw(chosen), tmp_path)
+    chosen = _half_width() if which == "BAB" else sizes.derive()
+    table = _switch_on_vdd() if which == "switch on VDD" else layout.NETS
+    rows, _ = layout.placed(chosen, table)
+    nets = _extract(layout.draw(chosen, nets=table), tmp_path)
     ids = {}
     for name, points in _probes(rows).items():
         found = {_probe(nets, layer, x, y).cluster_id for layer, x, y in points}
@@ -206,3 +213,10 @@ def test_an_unknown_point_builds_nothing(tmp_path):
         build.main(["--out", str(tmp_path), "--point", "zz", "firing_comparator"])
     assert stop.value.code == 2
     assert not list(tmp_path.iterdir())
+
+
+def test_a_bias_gate_on_a_net_with_no_line_along_the_edge_is_refused():
+    nets = dict(layout.NETS)
+    nets["MCLB"] = ("NB", "Z", "VSS", "VSS")
+    with pytest.raises(LayoutError, match="no line along the bottom edge for Z"):
+        layout.draw(sizes.derive(), nets=nets)

@@ -5,7 +5,7 @@ import klayout.db as kdb
 from cumulatecells import tech
 from cumulatecells.prims import Cell, LayoutError, _interleave
 from cumulatecells.prims.ring import WIDTH as RING, MARGIN, draw_ring
-from cumulatecells.prims.row import BAR, BAR_GAP, MCON, STUB, VIA, Finger, build_row
+from cumulatecells.prims.row import BAR_GAP, MCON, STUB, VIA, Finger, build_row
 
 R = tech.rule
 
@@ -52,7 +52,6 @@ MPAD = tech.snap_up(MCON + 2 * R("m1.5"))       # met1 over an mcon
 VPAD = tech.snap_up(VIA + 2 * R("via.5a"))      # met1 and met2 at a via
 PITCH2 = tech.snap_up(VPAD + R("m2.2"))         # met2 lines side by side, via to via
 DIFF_GAP = 0.3                                  # diffusions side by side (difftap.3 is 0.27)
-BAND = BAR_GAP + BAR                            # a row's diffusion edge to the outer edge of its bars
 STRAP = BAR_GAP + R("licon.8a") + MCON / 2      # a row's diffusion edge to the centre of its bar straps
 # the n-well ring's outer edge above the highest NMOS li and n-diffusion
 WELL_CLEAR = R("diff/tap.9") + R("diff/tap.10")
@@ -90,8 +89,8 @@ def _count(sizes, name):
     return sizes[name].nf * sizes[name].mult
 
 
-def specs(sizes):
-    """Every row of the block; the right half's rows are the left half's with Y for X."""
+def specs(sizes, nets=NETS):
+    """Every row of the block. The right half's rows are the left half's with Y for X."""
     copies = _count(sizes, "MCPX")
     if copies % 2 or copies != _count(sizes, "MCPY"):
         raise LayoutError(f"the copies draw pairs of fingers round their drain, not {copies}")
@@ -121,7 +120,7 @@ def specs(sizes):
         # bias row
         "bias": Spec("bias", ("MTAIL",) * tail + ("MREF",), "T1" if tail % 2 else "VSS",
                      top("NB", "T1"), dummy="left"),
-        "switch": Spec("switch", ("MSWR",), "NB", top("NB", "IBIAS"), ends=(("EN", "right"),)),
+        "switch": Spec("switch", ("MSWR",), "NB", top("NB", "IBIAS"), ends=((nets["MSWR"][1], "right"),)),
         "clamp_b": Spec("clamp_b", ("MCLB",), "NB", top("NB")),
         "bias_out": Spec("bias_out", ("MTO",) * out_tail, "T2" if out_tail % 2 else "VSS",
                          top("NB", "T2"), dummy="right"),
@@ -320,7 +319,7 @@ def placed(sizes, nets=NETS):
     missing = sorted(set(sizes) ^ set(nets))
     if missing:
         raise LayoutError(f"the net table and the sizes disagree on {', '.join(missing)}")
-    plan = specs(sizes)
+    plan = specs(sizes, nets)
     drawn = [name for spec in plan.values() for name in spec.fingers]
     if sorted(set(drawn)) != sorted(sizes):
         raise LayoutError(f"devices in no row: {', '.join(sorted(set(sizes) - set(drawn)))}")
@@ -410,17 +409,18 @@ def _place(rows):
     bias = r["bias"].at(left=0.0)
     bias.at(left=bias.left - bias.col("NB"))
     r["switch"].at(left=bias.right + DIFF_GAP)
-    r["clamp_b"].at(left=r["switch"].access("EN")[-1] + MPAD / 2 + R("m1.2") + 0.02)
+    (gate,) = r["switch"].info["bars"]
+    r["clamp_b"].at(left=r["switch"].access(gate)[-1] + MPAD / 2 + R("m1.2") + 0.02)
     r["bias_out"].at(left=r["clamp_b"].right + DIFF_GAP)
 
     # y, from the bias row up
     lv = {}
     for key in BIAS:
         r[key].dy = 0.0
-    bias_top = max(r[key].top for key in BIAS)
     strap_low = -STRAP - MPAD / 2
     lv["enb"] = tech.snap(strap_low - R("m1.2") - VPAD / 2)
     lv["en"] = tech.snap(lv["enb"] - PITCH2)
+    lv["vdd_low"] = tech.snap(lv["en"] - PITCH2)
     lv["nb"] = bias.strap_y("NB")
     # the input pins' lines keep half a micron of air above the NB strap
     lv["inp"] = tech.snap(lv["nb"] + MPAD / 2 + 0.5 + WIRE / 2)
@@ -503,8 +503,18 @@ def _route(block, rows, lv):
     content = _bounds([row.box() for row in rows.values()] + [nwell_box] + list(pair_ring.values()))
     x_enb = tech.snap(content[0] - 0.5)
     x_en = tech.snap(x_enb - PITCH2)
+    x_vdd = tech.snap(x_en - PITCH2)
     x_enbr = tech.snap(content[2] + 0.5)
-    inside = (x_en - VPAD / 2, lv["en"] - VPAD / 2, x_enbr + VPAD / 2,
+    # the bias tier's gates take the line of their net along the bottom edge; VDD, which the
+    # block needs there only when the net table says so, has a line of its own up the left edge
+    bottom = {"EN": (x_en, lv["en"]), "ENB": (x_enb, lv["enb"]), "VDD": (x_vdd, lv["vdd_low"])}
+    gates = [(row, net) for row in (switch, clamp) for net in row.info["bars"]]
+    for row, net in gates:
+        if net not in bottom:
+            raise LayoutError(f"row {row.spec.name}: no line along the bottom edge for {net}")
+    used = {net for _, net in gates}
+    edge = [bottom[net] for net in used] + [(x_en, lv["en"])]
+    inside = (min(x for x, _ in edge) - VPAD / 2, min(y for _, y in edge) - VPAD / 2, x_enbr + VPAD / 2,
               max(content[3], lv["en_top"] + VPAD / 2))
     outer = draw_ring(block, inside, "psub", pitch=RING_PITCH)
     vss_bottom = _ring_mid(outer["bottom"])
@@ -536,8 +546,7 @@ def _route(block, rows, lv):
         met1(block, (x, row.stub()[0]), (x, rail))
     met1(block, (inv1_n.col("VSS"), rail), (vss_right, rail))
 
-    # X: the copy's drain down to the diode's, on li over to the cross pair, which P1 rises across,
-    # and to MOX by li under the Y half
+    # X: copies down to the X half, li over to the cross pair, li under the Y half to MOX
     x_x = loads_x.col("X")
     if abs(x_x - dec_x.col("X")) > 1e-6:
         raise LayoutError("the X half of the decision stage is not under the copies' X strip")
@@ -558,8 +567,7 @@ def _route(block, rows, lv):
     met1(block, (ys[2], cross.stub()[0]), (ys[2], link))
     met1(block, (min(ys), link), (max(ys), link))
 
-    # P1: the pair's outer drains joined below it, and straight up beside the leftmost one,
-    # between the X diode's drain and source, to the loads' gate bar
+    # P1: drains joined below the pair, up through the chosen gap to the loads' bar
     p1 = pair.cols("P1")
     x_r1 = lv["p1_riser"]
     for x in p1:
@@ -572,7 +580,7 @@ def _route(block, rows, lv):
         met1(block, (x, row.stub()[0]), (x, y_bar))
     met1(block, (pull.col("P1"), y_bar), (loads_x.col("P1"), y_bar))
 
-    # P2: the inner drains joined above the pair, up between the cross pair's VSS and Y strips
+    # P2: drains joined above the pair, up between the cross pair's VSS and Y strips
     x_r2 = tech.snap((cross.col("VSS") + cross.col("Y")) / 2)
     y_join = pair.strap_y("INN")
     p2 = pair.cols("P2")
@@ -654,8 +662,9 @@ def _route(block, rows, lv):
     met1(block, (x_inv, y_en_n), (x_inv, menp.strap_y("EN")))
     via(block, x_en, y_en_n)
     met1(block, (x_en, y_en_n), (x_inv, y_en_n))
-    met2(block, (x_en, lv["en"]), (x_en, lv["en_top"]))
-    block.label("EN", "met2", (x_en - WIRE / 2, lv["en"], x_en + WIRE / 2, lv["en_top"]))
+    en_low = lv["en"] if "EN" in used else y_en_n
+    met2(block, (x_en, en_low), (x_en, lv["en_top"]))
+    block.label("EN", "met2", (x_en - WIRE / 2, en_low, x_en + WIRE / 2, lv["en_top"]))
     heads = []
     for row in (pull, mirror):
         x = row.access("EN")[0]
@@ -663,10 +672,6 @@ def _route(block, rows, lv):
         met1(block, (x, row.strap_y("EN")), (x, lv["en_top"]))
         heads.append(x)
     met2(block, (x_en, lv["en_top"]), (max(heads), lv["en_top"]))
-    x = switch.access("EN")[0]
-    via(block, x, lv["en"])
-    met1(block, (x, switch.strap_y("EN")), (x, lv["en"]))
-    met2(block, (x_en, lv["en"]), (x, lv["en"]))
 
     # ENB: from the inverter to the top, down to each clamp by the shortest stub
     x_b = menn.col("ENB")
@@ -674,7 +679,8 @@ def _route(block, rows, lv):
         raise LayoutError("the enable inverter's drains are not in line")
     met1(block, (x_b, menn.stub()[0]), (x_b, lv["enb_top"]))
     via(block, x_b, lv["enb_top"])
-    met2(block, (x_enb, lv["enb"]), (x_enb, lv["enb_top"]), (x_enbr, lv["enb_top"]))
+    enb_low = lv["enb"] if "ENB" in used else lv["enb_top"]
+    met2(block, (x_enb, enb_low), (x_enb, lv["enb_top"]), (x_enbr, lv["enb_top"]))
     for row in (dec_x, dec_y):
         x = row.access("ENB")[0]
         via(block, x, row.strap_y("ENB"))
@@ -683,10 +689,19 @@ def _route(block, rows, lv):
     y = inv1_n.strap_y("ENB")
     via(block, x, y)
     met2(block, (x_enbr, lv["enb_top"]), (x_enbr, y), (x, y))
-    x = clamp.access("ENB")[0]
-    via(block, x, lv["enb"])
-    met1(block, (x, clamp.strap_y("ENB")), (x, lv["enb"]))
-    met2(block, (x_enb, lv["enb"]), (x, lv["enb"]))
+
+    # the switch's and the clamp's gates
+    for row, net in gates:
+        x_edge, y = bottom[net]
+        x = row.access(net)[0]
+        via(block, x, y)
+        met1(block, (x, row.strap_y(net)), (x, y))
+        met2(block, (x_edge, y), (x, y))
+    if "VDD" in used:
+        y = _ring_mid(well_ring["left"])
+        via(block, x_vdd, y)
+        met2(block, (x_vdd, lv["vdd_low"]), (x_vdd, y))
+        met1(block, (x_vdd, y), (_ring_mid(well_ring["left"], vertical=True), y))
 
     # IBIAS, INP and INN: pins inside the block, IBIAS on met2, the inputs on met1
     x = switch.col("IBIAS")

@@ -55,18 +55,18 @@ block.write_schematic("build/fc/firing_comparator.sch")
 block.write_gds("build/fc/firing_comparator.gds")
 ```
 
-The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`, shipped with the package, the testbenches are in `benches/`, and doc/firing_comparator.rst and doc/benches.rst describe the block and its benches. The layout is drawn from the same sizes and from the net table of `cumulatecells/blocks/firing_comparator/layout.py`; doc/layout.rst gives its floorplan, wiring and extracted figures. A bad ibias or an unknown point raises `blocks.SizingError` before anything is written. The named points are in `sizes.POINTS`: doc/sizing.rst gives the trade's figures and why it chose w2, and doc/layout.rst why the default became e1 once the block was drawn.
+The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`, shipped with the package, the testbenches are in `benches/`, and doc/firing_comparator.rst and doc/benches.rst describe the block and its benches. The layout is drawn from the same sizes and from the net table of `cumulatecells/blocks/firing_comparator/layout.py`; doc/layout.rst gives its floorplan (the second, mirror-symmetric one), the wiring of both drawings and the extracted figures. A bad ibias or an unknown point raises `blocks.SizingError` before anything is written. The named points are in `sizes.POINTS`: doc/sizing.rst gives the trade's figures and why it chose w2, and doc/layout.rst why the default became e1 once the block was drawn and why e1 stayed the default when e1, w2, e2 and e3 were drawn and extracted again in the second floorplan.
 
 ## Make targets
 
 | Target | Result |
 | --- | --- |
-| `make layout` | GDS and SPICE of each cell in build/ |
-| `make netlist` | writes the sizes into the comparator's schematic and netlists it into build/netlist/ |
+| `make layout` | GDS and SPICE of each cell in build/; `POINT=w2` draws another point of `sizes.POINTS` |
+| `make netlist` | writes the sizes into the comparator's schematic and netlists it into build/netlist/; `POINT` as for `make layout` |
 | `make drc`, `make lvs` | `signoff run` with `--only drc` or `--only lvs` |
 | `make pex` | `signoff extract` of each cell into build/extracted/ |
 | `make check-layout` | the layout check of the input pair, in its own cell and inside the block (guard ring closed, rows ending on the common source with shorted dummies) |
-| `make wiring` | the wiring capacitance of each node of the signal path in the netlist that the last signoff run extracted |
+| `make wiring` | the wiring capacitance of each node of the signal path and of NB in the netlist that the last signoff run extracted, each beside the floorplan's aim; a node over its aim is reported, not failed |
 | `make test` | pytest |
 | `make signoff` | the whole `signoff run` |
 | `make images` | the cell pictures in doc/images/ |
