@@ -45,3 +45,5 @@ def _ringed(name, make, tap):
 
 
 VARIANTS = {name: _ringed(name, make, tap) for name, make, tap in _VARIANTS}
+# the block at half the bias current, whose unit devices and decision devices stretch
+VARIANTS["pv_block_5u"] = lambda: blocks.firing_comparator(ibias=5e-6).layout_named("pv_block_5u")

@@ -52,7 +52,7 @@ The first drawing (commits 1f894bb to aa79023) placed three tiers of device rows
 Checks
 ------
 
-signoff's drc (the kit's KLayout deck and Magic's full rules), lvs (31 devices and 7 ports) and pex pass for the block. The layout check passes on the block's input pair (closed p+ ring, eight fingers between dummies shorted to the common source). The faults of the block are in ``signoff/firing_comparator.toml``:
+signoff's drc (the kit's KLayout deck and Magic's full rules), lvs (31 devices and 7 ports) and pex pass for the block. ``make sweep`` also draws the block at ibias = 5 uA (``pv_block_5u``), whose unit devices are 0.5 um wide and whose decision devices are 2.5 um long, and runs it through drc, lvs and pex with the primitive variants. That block moves the loads out to meet the longer X half, bridges NB over the reference switch and raises the links above the decision stage, and it showed four faults of placement that the default sizes did not: P1's contact beside the loads' bar, the OUT pin's via 0.135 um under OUT's jog, ZB's link across MI2N's source and NB's strap across the switch's IBIAS strip. The raised links then left notches of 0.075 um above the decision rows' contact pads, so a link now either overlaps each pad or clears it by the met1 spacing. The layout check passes on the block's input pair (closed p+ ring, eight fingers between dummies shorted to the common source). The faults of the block are in ``signoff/firing_comparator.toml``:
 
 .. list-table::
    :header-rows: 1

@@ -1,3 +1,4 @@
+import numbers
 from dataclasses import dataclass
 
 from cumulatecells import tech
@@ -56,7 +57,7 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
     device = tech.DEVICES[kind]
     if len(strips) != len(fingers) + 1:
         raise LayoutError("a row needs one strip more than it has gates")
-    lengths = [l] * len(fingers) if isinstance(l, (int, float)) else list(l)
+    lengths = [l] * len(fingers) if isinstance(l, numbers.Real) else list(l)
     if len(lengths) != len(fingers):
         raise LayoutError("a row needs one length for each finger")
     ends = dict(ends or {})
@@ -207,7 +208,7 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
         cell.box("li", strap_x0, cy0, strap_x1, cy0 + CONTACT)
         straps[where].append((strap_x0, strap_x1, bar_x0, bar_x1, net))
         bar_info[net] = {"strap": (strap_x0, cy0, strap_x1, cy0 + CONTACT), "access": list(access),
-                         "side": where, "joined": bool(joined)}
+                         "side": where}
         for center in access:
             cell.box("mcon", center - MCON / 2, cy0, center + MCON / 2, cy0 + MCON)
             if not joined and net not in ends:

@@ -32,6 +32,9 @@ class FiringComparator:
         """The block's cell, drawn from the net table and these sizes."""
         return _layout.draw(self.sizes, self.name)
 
+    def layout_named(self, name):
+        return _layout.draw(self.sizes, name)
+
     def write_gds(self, path):
         return self.layout().write_gds(path)
 

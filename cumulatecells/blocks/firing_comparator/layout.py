@@ -95,7 +95,7 @@ def specs(sizes, nets=NETS):
     if copies % 2 or copies != _count(sizes, "MCPY"):
         raise LayoutError(f"the copies draw pairs of fingers round their drain, not {copies}")
     tail, out_tail = _count(sizes, "MTAIL"), _count(sizes, "MTO")
-    top = lambda *nets: frozenset(nets)
+    top = lambda *names: frozenset(names)
     return {
         # PMOS, in one n-well
         "menp": Spec("menp", ("MENP",), "VDD", top("VDD")),
@@ -422,8 +422,11 @@ def _place(rows):
     lv["en"] = tech.snap(lv["enb"] - PITCH2)
     lv["vdd_low"] = tech.snap(lv["en"] - PITCH2)
     lv["nb"] = bias.strap_y("NB")
+    # NB bridges over the switch and the clamp where their strips reach higher than the bars
+    lv["nb_bridge"] = tech.snap_up(max([lv["nb"], r["bias_out"].strap_y("NB")] +
+                                       [r[key].stub()[1] + WIRE / 2 + R("m1.2") for key in ("switch", "clamp_b")]))
     # the input pins' lines keep half a micron of air above the NB strap
-    lv["inp"] = tech.snap(lv["nb"] + MPAD / 2 + 0.5 + WIRE / 2)
+    lv["inp"] = tech.snap(lv["nb_bridge"] + MPAD / 2 + 0.5 + WIRE / 2)
     lv["inn"] = tech.snap(lv["inp"] + PITCH2)
     # the pair: P1's join below its bars, INP's li under the join, the ring below that
     lv["p1_riser"] = x_r1
@@ -443,7 +446,15 @@ def _place(rows):
     for key in NMOS:
         r[key].dy = y_dec
     lv["low"] = tech.snap(y_dec + low_rel)
-    lv["link"] = out.strap_y("Y")
+    # the links above the decision stage clear every strip's met1 there, and either overlap each
+    # top bar's contact pad or clear it too, so that no notch is left between them
+    link = tech.snap_up(max([out.strap_y("Y")] + [r[key].stub()[1] + WIRE / 2 + R("m1.2") for key in NMOS]))
+    pads = [r[key].strap_y(net) + MPAD / 2 for key in NMOS for net, bar in r[key].info["bars"].items()
+            if bar["side"] == "top"]
+    for top in sorted(pads):
+        if 0 < link - WIRE / 2 - top < R("m1.2"):
+            link = tech.snap_up(top + R("m1.2") + WIRE / 2)
+    lv["link"] = link
     # the ring's tap keeps poly contacts licon.14 away, which also keeps li apart
     well_low = max(max(tech.snap(y_dec + r[key].w) for key in NMOS) + WELL_CLEAR,
                    max(_top_li(r[key]) for key in NMOS) + R("licon.14"),
@@ -566,6 +577,7 @@ def _route(block, rows, lv):
     met1(block, (ys[1], dec_y.stub()[0]), (ys[1], link))
     met1(block, (ys[2], cross.stub()[0]), (ys[2], link))
     met1(block, (min(ys), link), (max(ys), link))
+    met1(block, (ys[3], out.strap_y("Y")), (ys[3], link))
 
     # P1: drains joined below the pair, up through the chosen gap to the loads' bar
     p1 = pair.cols("P1")
@@ -575,10 +587,16 @@ def _route(block, rows, lv):
     met1(block, (min(p1 + [x_r1]), lv["p1_join"]), (max(p1 + [x_r1]), lv["p1_join"]))
     y_bar = loads_x.strap_y("P1")
     met1(block, (x_r1, lv["p1_join"]), (x_r1, y_bar))
-    mcon(block, x_r1, y_bar, li_pad=False)
+    heads = [pull.col("P1"), loads_x.col("P1")]
+    strap = loads_x.strap("P1")
+    # where the loads sit further out than the riser, the link to the pull-up takes it in
+    if strap[0] + MCON / 2 <= x_r1 <= strap[2] - MCON / 2:
+        mcon(block, x_r1, y_bar, li_pad=False)
+    else:
+        heads.append(x_r1)
     for row, x in ((loads_x, loads_x.col("P1")), (pull, pull.col("P1"))):
         met1(block, (x, row.stub()[0]), (x, y_bar))
-    met1(block, (pull.col("P1"), y_bar), (loads_x.col("P1"), y_bar))
+    met1(block, (min(heads), y_bar), (max(heads), y_bar))
 
     # P2: drains joined above the pair, up between the cross pair's VSS and Y strips
     x_r2 = tech.snap((cross.col("VSS") + cross.col("Y")) / 2)
@@ -618,14 +636,19 @@ def _route(block, rows, lv):
     met2(block, (x_t2, y_bias), (x_t2, y_out))
 
     # NB: one met1 strap over both bias rows' gate bars, with a contact on every finger
-    y_nb = lv["nb"]
-    licons = bias.licons("NB") + bias_out.licons("NB")
-    for x in licons:
+    y_nb, y_out, y_bridge = lv["nb"], bias_out.strap_y("NB"), lv["nb_bridge"]
+    left, right = bias.licons("NB"), bias_out.licons("NB")
+    for x in left:
         mcon(block, x, y_nb, li_pad=False)
-    met1(block, (min(licons), y_nb), (max(licons), y_nb))
-    for row in (bias, switch, clamp):
+    for x in right:
+        mcon(block, x, y_out, li_pad=False)
+    met1(block, (min(left), y_nb), (max(left), y_nb), (max(left), y_bridge), (min(right), y_bridge),
+         (min(right), y_out), (max(right), y_out))
+    x = bias.col("NB")
+    met1(block, (x, bias.stub()[0]), (x, y_nb))
+    for row in (switch, clamp):
         x = row.col("NB")
-        met1(block, (x, row.stub()[0]), (x, y_nb))
+        met1(block, (x, row.stub()[0]), (x, y_bridge))
 
     # M: the output pair's drain straight up to the mirror
     x_m = out.col("M")
@@ -650,7 +673,8 @@ def _route(block, rows, lv):
     met1(block, (x_zb, link), (x_g, link))
     x_on, x_op = inv2_n.col("OUT"), inv2_p.col("OUT")
     met1(block, (x_on, inv2_n.stub()[0]), (x_on, link), (x_op, link), (x_op, inv2_p.stub()[1]))
-    y_o = tech.snap(inv2_n.dy + inv2_n.w / 2)
+    # the pin's via at the foot of the column, away from the jog at the link
+    y_o = tech.snap(inv2_n.stub()[0] + VPAD / 2)
     via(block, x_on, y_o)
     block.label("OUT", "met2", block.box("met2", x_on - VPAD / 2, y_o - VPAD / 2, x_on + 0.8, y_o + VPAD / 2))
 

@@ -71,4 +71,4 @@ The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`,
 | `make signoff` | the whole `signoff run` |
 | `make images` | the cell pictures in doc/images/ |
 | `make trade` | the sizing trade of doc/sizing.rst, outside CI: each named point netlisted and run through the benches with `signoff sim`, its figures printed; `POINTS`, `DRAWN` and `J` (cores) may be set |
-| `make sweep` | builds the primitive variants of `cumulatecells.library.VARIANTS` (least sizes, odd fingers, other patterns and ratios) into build/sweep/ and runs them through signoff's drc, lvs and pex only |
+| `make sweep` | builds the primitive variants of `cumulatecells.library.VARIANTS` (least sizes, odd fingers, other patterns and ratios) and the block at ibias = 5 uA into build/sweep/ and runs them through signoff's drc, lvs and pex only |
