@@ -1,4 +1,5 @@
 from cumulatecells import blocks, prims
+from cumulatecells.blocks.firing_comparator.sizes import DEFAULT_POINT
 
 
 def cc_input_pair():
@@ -11,8 +12,8 @@ def cc_load_mirror():
     return prims.guard_ring(load, tap="nwell", name="cc_load_mirror")
 
 
-def firing_comparator(point=None):
-    return (blocks.firing_comparator(point=point) if point else blocks.firing_comparator()).layout()
+def firing_comparator(point=DEFAULT_POINT):
+    return blocks.firing_comparator(point=point).layout()
 
 
 CELLS = {
@@ -46,4 +47,4 @@ def _ringed(name, make, tap):
 
 VARIANTS = {name: _ringed(name, make, tap) for name, make, tap in _VARIANTS}
 # the block at half the bias current, whose unit devices and decision devices stretch
-VARIANTS["pv_block_5u"] = lambda: blocks.firing_comparator(ibias=5e-6).layout_named("pv_block_5u")
+VARIANTS["pv_block_5u"] = lambda: blocks.firing_comparator(ibias=5e-6).layout("pv_block_5u")

@@ -115,12 +115,12 @@ The last column names the bench row, check or run in the project that covers eac
      - An NB aim of 7 fF in ``make wiring``, from a short bias row whose bars one met1 line straps, with a contact on every finger.
      - ``make wiring`` in CI prints NB beside its aim: 10.02 fF against 7 fF in the second drawing (14.41 fF in the first), so the aim is missed (doc/layout.rst). The wakeup row after extraction gives 57.80 ns at ss_cold, inside the 60 ns target, and 58.32 ns at fs_cold, the worst corner (commit add435f).
    * - R20
-     - ABBA places MINP's drains 3.84 um from the axis and MINN's 1.28 um, so P1 needs a join about 5 um longer than P2's; a matching aim of 0.2 fF cannot be met, and 0.45 fF more on P1 moved the offset by 5 uV at tt_cold.
+     - ABBA places MINP's drains 3.84 um from the axis and MINN's 1.28 um, so P1 needs a join about 5 um longer than P2's. A matching aim of 0.2 fF cannot be met, and 0.45 fF more on P1 moved the offset by 5 uV at tt_cold.
      - medium, a target that fails by construction
      - No matching aims. P1's join runs below the pair and P2's above it.
      - ``make wiring``'s per-node figures (P1 5.55, P2 4.50 fF in the second drawing) and the offset rows after extraction (13.89 and 13.80 mV at e1, commit add435f).
    * - R21
-     - The plan's table put the output stage left of the axis (the X half) while its text put it beside Y. 0.6 fF more on Y gave 8.26 ns falling against 8.19 ns with it on X, and the falling edge is the slower one.
+     - The floorplan table of *cumulatecells architecture* put the output stage left of the axis (the X half) while its text put it beside Y. 0.6 fF more on Y gave 8.26 ns falling against 8.19 ns with it on X, and the falling edge is the slower one.
      - low
      - The output stage and the driver at the right end, beside the Y half. Y reaches MOY on met1, and X crosses the Y half once, on li, to MOX.
      - delay_fall after extraction in every signoff run (8.62 ns at ss_hot at e1, commit add435f), and ``test_the_x_half_sits_under_the_copies_and_the_output_stage_beside_y`` in tests/test_block_layout.py.

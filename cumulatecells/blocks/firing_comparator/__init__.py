@@ -28,12 +28,9 @@ class FiringComparator:
     def active_current(self):
         return _sizes.active_current(self.ibias, self.point)
 
-    def layout(self):
+    def layout(self, name=None):
         """The block's cell, drawn from the net table and these sizes."""
-        return _layout.draw(self.sizes, self.name)
-
-    def layout_named(self, name):
-        return _layout.draw(self.sizes, name)
+        return _layout.draw(self.sizes, name or self.name)
 
     def write_gds(self, path):
         return self.layout().write_gds(path)
