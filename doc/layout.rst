@@ -6,12 +6,12 @@ Layout of the firing comparator
 .. image:: images/firing_comparator.png
    :alt: the firing comparator drawn from its GDS
 
-The picture is drawn from the GDS of commit add435f by ``make images`` (``doc/images/draw.py``, KLayout in batch mode with the kit's layer properties).
+The picture is drawn by ``make images`` (``doc/images/draw.py``, KLayout in batch mode with the kit's layer properties).
 
 Floorplan
 ---------
 
-The block as drawn now (commit add435f) is the second floorplan of *cumulatecells architecture* (section Block floorplan): mirror-symmetric about a vertical axis, with every fast node routed locally on poly, li and met1. From the top:
+The block is drawn in the second floorplan of *cumulatecells architecture* (section Block floorplan): mirror-symmetric about a vertical axis, with every fast node routed locally on poly, li and met1. From the top:
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,63 @@ e1 and w2 were drawn and extracted in the second floorplan, and so were two poin
      - 58.60
      - no edge / no edge
 
-The wiring of every node is the same for the four points within 0.1 fF (P1 5.55 to 5.61, P2 4.50 to 4.61, X 3.76 to 3.77, Y 3.31 to 3.34, M 1.10, Z 1.65, ZB 1.74 to 1.75, OUT 1.49 to 1.50, NB 9.98 to 10.02 fF). Every point meets every binding row after extraction. w2 takes 9.56 ns at ss_hot, over the 9 ns that the choice allows. Of e1, e2 and e3, which meet it, e1 has the most margin on the offset row (1.11 mV, against 0.28 and 0.91 mV), so e1 stays the default point. None of them draws 21 uA or less, so the preference for such a point does not arise.
+The wiring of each node, from ``make wiring`` in the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - P1
+     - P2
+     - X
+     - Y
+     - M
+     - Z
+     - ZB
+     - OUT
+     - NB (fF)
+   * - e1
+     - 5.55
+     - 4.50
+     - 3.77
+     - 3.31
+     - 1.10
+     - 1.65
+     - 1.75
+     - 1.50
+     - 10.02
+   * - w2
+     - 5.55
+     - 4.50
+     - 3.77
+     - 3.31
+     - 1.10
+     - 1.65
+     - 1.74
+     - 1.49
+     - 9.98
+   * - e2
+     - 5.57
+     - 4.55
+     - 3.76
+     - 3.32
+     - 1.10
+     - 1.65
+     - 1.75
+     - 1.50
+     - 10.02
+   * - e3
+     - 5.61
+     - 4.61
+     - 3.76
+     - 3.34
+     - 1.10
+     - 1.65
+     - 1.75
+     - 1.50
+     - 10.02
+
+The longer loads add up to 0.11 fF on P1 and P2, and the wiring of the other nodes stays within 0.04 fF. Every point meets every binding row after extraction. w2 takes 9.56 ns at ss_hot, over the 9 ns that the choice allows. Of e1, e2 and e3, which meet it, e1 has the most margin on the offset row (1.11 mV, against 0.28 and 0.91 mV), so e1 stays the default point. None of them draws 21 uA or less, so the preference for such a point does not arise.
 
 The longer loads did not lower the offset in these runs. The change that they should bring is a few tenths of a millivolt (0.15 um shorter loads raised the pooled offset of 240 samples by 0.84 to 0.87 mV in doc/sizing.rst), while each point's 40 samples are one draw, and a sigma from 40 samples is known only to about -18% and +28% (95%). The 500-sample run will tell the points apart better. The longer loads also take headroom: at 1.62 V and sf_cold e1's rising edge takes 25.55 ns, e2's 67.33 ns, and e3 gives no edge within the bench's window. That supply is outside the specification's corners and is listed as a ``miss:`` row for the crossings study.
 
@@ -395,7 +451,7 @@ Both columns are at the default point e1. The schematic column is from ``signoff
      - 853.2
      - 639.7
 
-Every binding row holds after extraction at every corner and over the samples. The first drawing's column is from the CI run of a clean clone of commit 7adeaea (``bash .ci/run``, two cores, an empty HOME). The offset moves by a few tenths of a millivolt between the two drawings although the sizes are the same. Each finger of the extracted netlist draws its own mismatch, and the two drawings list their fingers in another order, so the same seeds give another draw. The wake-up at ss_cold falls from 66.75 to 57.80 ns with NB's wiring, inside the 60 ns target, and the worst wake-up is now 58.32 ns at fs_cold. e1 costs headroom at a high input common mode: its 5-unit tail takes more VSG from the loads, and with INN at 1.2 V the rising delay at tt_cold is 39.47 ns after extraction. icmr_high and icmr_low are stretch rows, and their misses are listed in ``signoff/pending`` with the second drawing's figures. The delay misses the 8 ns target on the schematic's allowance and meets the 9 ns after extraction, and the offset misses its 12.5 mV target, with the margins above to its row. The offset is estimated from 40 samples, whose sigma has a 95% interval of about 0.82 to 1.28 times the estimate, so the 500-sample run may still find the row missed.
+Every binding row holds after extraction at every corner and over the samples. The first drawing's column is from the CI run of a clean clone of commit 7adeaea (``bash .ci/run``, two cores, an empty HOME). The same command on a clean clone of commit 809a8ef, whose drawing of e1 differs from add435f only in the OUT pin's via, ended in SIGNOFF PASS with all six faults caught. It gave every figure of the second drawing's column again within 0.03 mV and 0.001 ns, except wakeup_quiet (2.96 mV), and ``make wiring`` gave the wiring table's figures again, with OUT at 1.52 fF. The offset moves by a few tenths of a millivolt between the two drawings although the sizes are the same. Each finger of the extracted netlist draws its own mismatch, and the two drawings list their fingers in another order, so the same seeds give another draw. The wake-up at ss_cold falls from 66.75 to 57.80 ns with NB's wiring, inside the 60 ns target, and the worst wake-up is now 58.32 ns at fs_cold. e1 costs headroom at a high input common mode: its 5-unit tail takes more VSG from the loads, and with INN at 1.2 V the rising delay at tt_cold is 39.47 ns after extraction. icmr_high and icmr_low are stretch rows, and their misses are listed in ``signoff/pending`` with the second drawing's figures. The delay misses the 8 ns target on the schematic's allowance and meets the 9 ns after extraction, and the offset misses its 12.5 mV target, with the margins above to its row. The offset is estimated from 40 samples, whose sigma has a 95% interval of about 0.82 to 1.28 times the estimate, so the 500-sample run may still find the row missed.
 
 Not done
 --------
