@@ -186,13 +186,12 @@ class Row:
         self.length = self.info["strips"][-1][1]
         self.dx = self.dy = 0.0
 
-    def at(self, left=None, right=None, bottom=0.0):
-        # place by the diffusion's left or right edge
+    def at(self, left=None, right=None):
+        # place by the diffusion's left or right edge; the tiers set dy
         if left is not None:
             self.dx = tech.snap(left + self.length) if self.mirror else tech.snap(left)
         else:
             self.dx = tech.snap(right) if self.mirror else tech.snap(right - self.length)
-        self.dy = tech.snap(bottom)
         return self
 
     def x(self, local):
@@ -509,8 +508,8 @@ def _route(block, rows, lv):
     # rings: the pair's own, the n-well's, and the outer one round the whole block
     pair_ring = draw_ring(block, lv["pair_ring"], "psub", strapped=("left",), pitch=RING_PITCH)
     well_ring = draw_ring(block, lv["well_ring"], "nwell", strapped=("top", "left", "right"), pitch=RING_PITCH)
-    block.box("nwell", *_grown(_bounds(list(well_ring.values())), R("diff/tap.10")))
     nwell_box = _grown(_bounds(list(well_ring.values())), R("diff/tap.10"))
+    block.box("nwell", *nwell_box)
     content = _bounds([row.box() for row in rows.values()] + [nwell_box] + list(pair_ring.values()))
     x_enb = tech.snap(content[0] - 0.5)
     x_en = tech.snap(x_enb - PITCH2)
