@@ -22,6 +22,8 @@ TRACK_PITCH = tech.snap_up(TRACK + R("m2.2") + 0.06)
 TRACK_CLEAR = 0.3
 LI_MIN = tech.snap_up(R("li.6") / R("li.1")) + 0.005
 PAD = tech.snap_up(CONTACT + 2 * R("licon.8"))
+# from an end strip to the contact of a bar that runs out past it, clear of a stub beside that strip
+END_REACH = tech.snap_up(STUB + R("m1.2") + 0.06)
 
 
 @dataclass
@@ -183,11 +185,8 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
         joined = [c for c, s in zip(columns, strips) if s == net and side[s] == where]
         away = [c for c, s in zip(columns, strips) if side[s] != where and c not in taken]
         if net in ends:
-            reach = STUB + R("m1.2") + 0.06
-            access = [tech.snap(columns[-1] + reach if ends[net] == "right" else columns[0] - reach)]
+            access = [tech.snap(columns[-1] + END_REACH if ends[net] == "right" else columns[0] - END_REACH)]
             joined = []
-            edge = cy0 - R("m1.5") if where == "top" else cy0 + MCON + R("m1.5")
-            pins.append(Pin(net, where, access[0], edge))
         elif joined:
             access = [c for c in joined if strap_x0 <= c - MCON / 2 and c + MCON / 2 <= strap_x1]
             if not access:
@@ -211,7 +210,7 @@ def build_row(cell: Cell, kind, w, l, fingers, strips, top, bottom, bulk, balanc
                          "side": where}
         for center in access:
             cell.box("mcon", center - MCON / 2, cy0, center + MCON / 2, cy0 + MCON)
-            if not joined and net not in ends:
+            if not joined:
                 edge = cy0 - R("m1.5") if where == "top" else cy0 + MCON + R("m1.5")
                 pins.append(Pin(net, where, center, edge))
 

@@ -5,7 +5,7 @@ import klayout.db as kdb
 from cumulatecells import tech
 from cumulatecells.prims import Cell, LayoutError, _interleave
 from cumulatecells.prims.ring import WIDTH as RING, MARGIN, draw_ring
-from cumulatecells.prims.row import BAR_GAP, MCON, STUB, VIA, Finger, build_row
+from cumulatecells.prims.row import BAR_GAP, END_REACH, MCON, STUB, VIA, Finger, build_row
 
 R = tech.rule
 
@@ -74,19 +74,19 @@ class Spec:
     prefix: str = "fc"
 
 
+def _count(sizes, name):
+    return sizes[name].nf * sizes[name].mult
+
+
 def _pair_fingers(sizes):
     units = []
     for name in ("MINP", "MINN"):
-        count = sizes[name].nf * sizes[name].mult
+        count = _count(sizes, name)
         if count % 2:
             raise LayoutError(f"{name} has {count} fingers; the pair draws units of two fingers")
         units.append(count // 2)
     order = _interleave(tuple(units))
     return tuple(name for unit in order for name in (("MINP",) * 2 if unit == "R" else ("MINN",) * 2))
-
-
-def _count(sizes, name):
-    return sizes[name].nf * sizes[name].mult
 
 
 def specs(sizes, nets=NETS):
@@ -146,10 +146,10 @@ def _build(spec, sizes, nets):
     widths = {round(device.w / device.nf, 6) for device in devices.values()}
     if len(kinds) != 1 or len(widths) != 1:
         raise LayoutError(f"row {spec.name} mixes devices of other kinds or widths")
-    for name, device in devices.items():
-        if spec.fingers.count(name) != device.nf * device.mult:
+    for name in devices:
+        if spec.fingers.count(name) != _count(sizes, name):
             raise LayoutError(f"row {spec.name} draws {spec.fingers.count(name)} fingers of {name}, "
-                              f"which has {device.nf * device.mult}")
+                              f"which has {_count(sizes, name)}")
     kind, w = kinds.pop(), widths.pop()
     strips = _strips(spec, nets)
     count = {}
@@ -293,16 +293,18 @@ def via(block, x, y):
     block.box("met2", x - pad, y - pad, x + pad, y + pad)
 
 
-def column(block, row, x, *ys):
-    """met1 over a strip's contacts at x, stretched to reach every y given."""
+def column(block, row, x):
+    """met1 over a strip's contacts at x."""
     low, high = row.stub()
-    block.box("met1", x - WIRE / 2, min((low,) + ys), x + WIRE / 2, max((high,) + ys))
+    block.box("met1", x - WIRE / 2, low, x + WIRE / 2, high)
 
 
 def bar_pads(block, row, net):
     # met1 over the contacts that build_row put on a bar's strap
+    pad = MPAD / 2
+    y = row.strap_y(net)
     for x in row.access(net):
-        mcon(block, x, row.strap_y(net), li_pad=False)
+        block.box("met1", x - pad, y - pad, x + pad, y + pad)
 
 
 def _bounds(boxes):
@@ -343,7 +345,6 @@ MIRRORED = {"loads_y", "decision_y"}
 PMOS = ("menp", "loads_x", "loads_y", "pull", "out_mirror", "inv1_p", "inv2_p")
 NMOS = ("menn", "decision_x", "decision_y", "cross", "out_pair", "inv1_n", "inv2_n")
 BIAS = ("bias", "switch", "clamp_b", "bias_out")
-REACH = STUB + R("m1.2") + 0.06      # build_row's distance from an end strip to a bar run out past it
 CLEAR = WIRE + R("m1.2")             # two met1 wires side by side, centre to centre
 
 
@@ -390,7 +391,7 @@ def _place(rows):
     out_m = out.col("M") - out.left
     mirror_m = mirror.col("M") - mirror.left
     # the output pair's bars run out left of its M strip; keep them clear of the Y half's clamp bar
-    least = r["decision_y"].access("ENB")[-1] + MCON / 2 + R("li.3") + REACH + MCON / 2 - out_m
+    least = r["decision_y"].access("ENB")[-1] + MCON / 2 + R("li.3") + END_REACH + MCON / 2 - out_m
     shift = max(0.0, least - (mirror.left + mirror_m - out_m))
     mirror.at(left=mirror.left + shift)
     out.at(left=mirror.left + mirror_m - out_m)
