@@ -3,7 +3,7 @@ PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := cc_input_pair cc_load_mirror firing_comparator
 
-.PHONY: all setup layout netlist drc lvs pex check-layout test signoff wiring images sweep trade clean
+.PHONY: all setup layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade clean
 
 all: layout netlist
 
@@ -50,6 +50,15 @@ signoff: layout netlist
 NODES ?= P1=3.5 P2=3.5 X=2.0 Y=2.0 M=2.0 Z=2.0 ZB=2.0 OUT NB=7.0
 wiring:
 	$(PY) -m cumulatecells.checks.wiring build/signoff/firing_comparator/netlists/firing_comparator.spice $(NODES)
+
+# the crossing finder's differences over every delay and ramp run of the last signoff run
+crossing: setup
+	$(PY) -m cumulatecells.checks.crossing summary build/signoff/firing_comparator/spec
+
+# the sizing model's figures beside those of the last signoff run; a prediction outside its
+# tolerance must have its miss:sizing row in signoff/pending
+sizing: setup
+	$(PY) -m cumulatecells.blocks.firing_comparator.sizing
 
 images: layout
 	$(PY) doc/images/draw.py build doc/images $(CELLS)

@@ -17,6 +17,7 @@ cl out 0 50f
 * the nodes because it does not see .param values
 .control
 run
+write delay.raw v(inp) v(inn) v(out) v(vdd)
 let threshold = v(inn)[0]
 let half = v(vdd)[0] / 2
 let tr = -1

@@ -20,4 +20,12 @@ cl out 0 50f
 .meas tran trip_dn_mv param='(vtrip_dn-vinn)*1e3'
 .meas tran offset_mv param='(trip_up_mv+trip_dn_mv)/2'
 .meas tran hyst_mv param='trip_up_mv-trip_dn_mv'
+
+* quit ends the run after the write, because ngspice in batch mode would otherwise run the
+* transient a second time for the .meas lines, and the param measures then fail
+.control
+run
+write ramp.raw v(inp) v(inn) v(out) v(vdd)
+quit
+.endc
 .end

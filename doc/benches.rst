@@ -112,6 +112,75 @@ The offset and hysteresis_mismatch rows have ``samples = 40`` and ``corners = ["
 
 For the offset row, ``statistic = "3sigma"`` judges mean - 3 sigma against the lower limit and mean + 3 sigma against the upper one at each corner, with the sample standard deviation (n - 1), and the row's figure is the worst of the four values. This was read from ``report.json`` and ``spec/values.csv`` of a whole run, which gave the two values -10.904 and 11.214 mV at tt_cold (commit 774d5aa), and the same two values follow from the 40 samples' ``offset_mv`` in their run logs. With limits of -15 and 15 mV this is the row's abs(mean) + 3 sigma, so no stand-in is needed.
 
+Crossing finder
+---------------
+
+The delay and ramp figures are measured a second time, outside ngspice, by the crossing finder (``python3 -m cumulatecells.checks.crossing``). Each of the two decks writes its waveforms after ``run``, as ``delay.raw`` or ``ramp.raw`` in ngspice's binary raw format with V(INP), V(INN), V(OUT) and V(VDD). The finder runs as the bench's ``post`` script after every corner and mismatch sample. It reads the raw file and the deck's own figures from ``run.log``, finds each crossing by linear interpolation between the two points on either side of it, and prints its own figures and their differences from the deck's. INN and VDD/2 are read from the first point of their vectors, as the delay deck reads them.
+
+The delay of an edge runs from the first crossing of INN by INP in that edge's sense to the first crossing of VDD/2 by OUT in the same sense after it, and an edge that does not come within 200 ns prints ``failed``, as in the deck. The upper trip point is INP - INN at the first rising crossing of VDD/2 by OUT, and the lower trip point is INP - INN at the first falling crossing after that. Every difference is the finder's figure minus the deck's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Meaning
+     - Rows and bounds
+   * - delay
+     - ``xf_tpd_rise_ns``, ``xf_tpd_fall_ns``
+     - the finder's delays
+     -
+   * - delay
+     - ``xf_rise_diff_ps``, ``xf_fall_diff_ps``
+     - less ``tpd_rise_ns`` and ``tpd_fall_ns``
+     - crossing_rise and crossing_fall, -20 to 20 ps
+   * - ramp
+     - ``xf_trip_up_mv``, ``xf_trip_dn_mv``, ``xf_hyst_mv``, ``xf_offset_mv``
+     - the finder's trip points, their difference and their mean
+     -
+   * - ramp
+     - ``xf_trip_up_diff_mv``, ``xf_trip_dn_diff_mv``
+     - less ``trip_up_mv`` and ``trip_dn_mv``
+     - crossing_trip_up and crossing_trip_down, and over the mismatch samples crossing_trip_up_mismatch and crossing_trip_down_mismatch, -0.2 to 0.2 mV
+   * - ramp
+     - ``xf_hyst_diff_mv``
+     - less ``hyst_mv``
+     -
+
+The rows bound the signed difference from both sides, because signoff fails a figure that meets a lone maximum only by being negative. The mismatch rows draw their 40 samples at tt_cold and tt_hot, as the hysteresis_mismatch row does.
+
+The finder exits with an error, and signoff then voids the run, only where it cannot measure. This covers a raw file or ``run.log`` that is missing, truncated or garbled, a header line that it cannot parse, a missing vector, complex or non-finite data, a deck figure that is missing or not a finite number, and a ramp on which OUT does not rise and then fall through VDD/2. ``failed`` is accepted from the deck for ``tpd_rise_ns`` and ``tpd_fall_ns`` only. Where neither method finds an edge, the difference prints ``failed``. Where exactly one of them finds it, the difference prints ``failed`` as well and ``post.log`` in the run folder states what each method found, so the crossing row fails on the missing value and the disagreement is never silent. The delay bench lists the four ``xf_`` figures in ``may_fail``.
+
+The ramp deck ends its ``.control`` block with ``quit``. Without it, ngspice in batch mode runs the transient a second time for the ``.meas`` lines, and the ``param`` measures then print ``failed``. With ``quit`` the ``.meas`` lines print exactly as before, which was compared at tt_cold and its first two samples.
+
+After a signoff run, ``python3 -m cumulatecells.checks.crossing summary build/signoff/firing_comparator/spec`` prints the differences of every delay and ramp run from its ``post.log``, then the largest absolute difference of each kind with the run that gave it, judged against the bounds above. It exits with 1 where a bench has no runs, a run folder has no ``post.log``, a ``post.log`` holds a line that is neither a figure nor a note of the finder, a difference is missing, garbled or ``failed``, or a largest difference is past its bound.
+
+The largest differences on the extracted netlist, from ``signoff sim signoff/firing_comparator.toml delay ramp --corner tt_cold,ss_hot,ff_hot --samples 2 -j 3``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Difference
+     - Largest
+     - Where
+   * - rising delay
+     - -0.0050 ps
+     - ff_hot
+   * - falling delay
+     - 0.0041 ps
+     - tt_cold
+   * - upper trip point
+     - -0.000042 mV
+     - ss_hot, sample 1
+   * - lower trip point
+     - 0.000043 mV
+     - ff_hot
+   * - hysteresis
+     - 0.000049 mV
+     - ss_hot, sample 1
+
+At tt_cold the deck prints 6.49515 ns and 6.99159 ns, and the finder reads 6.495154 ns and 6.991594 ns. The differences are the rounding of the deck's printed figures to six digits. The finder's tests also hold it to a raw file that ngspice wrote for an RC step of 1 kohm and 1 pF, whose output crosses 50% at RC ln 2 (693.1 ps) after each input edge. The finder reads 693.2 ps on both edges.
+
 Results on the schematic
 ------------------------
 

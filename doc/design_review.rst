@@ -28,12 +28,12 @@ The last column names the bench row, check or run in the project that covers eac
      - At 50 mV overdrive the chain is slew limited and the hysteresis takes part of the overdrive current, so with a 4 uA tail the hand estimate at tt_hot after extraction is 11 to 16 ns. The latch formula alone predicts 2 to 3 ns, so the sizing comparison would fail as well.
      - high
      - IBIAS takes ibias / 8 as one bias unit, and the sizing script models the delay node by node along the chain. The decision devices are placed next to the copies, and the self-biased output buffer is the fallback if the extracted delay exceeds 9 ns.
-     - The delay_rise and delay_fall rows at all ten corners after extraction (benches/delay.sp), in every signoff run: 9.24 and 9.84 ns at ss_hot in the first drawing, over the 9 ns that the fix expected, and 8.32 and 8.62 ns in the second (commit add435f). The decision devices sit under the copies (doc/layout.rst). The fallback buffer was measured on the schematic and fails two rows (L1 below). Open: the sizing comparison of delay.
+     - The delay_rise and delay_fall rows at all ten corners after extraction (benches/delay.sp), in every signoff run: 9.24 and 9.84 ns at ss_hot in the first drawing, over the 9 ns that the fix expected, and 8.32 and 8.62 ns in the second (commit add435f). The decision devices sit under the copies (doc/layout.rst). The fallback buffer was measured on the schematic and fails two rows (L1 below). The sizing model of doc/sizing.rst (section Sizing model) adds the node times along the chain, runs in CI after signoff and predicts the rising edge within 4% and the falling edge 18% to 21% short, inside its 25% tolerance.
    * - R3
      - The spread of VH is twice the decision pairs' share of the offset, so with alpha at 1.25 the least of 40 samples at tt_cold falls under 5 mV in 40 to 60% of draws.
      - high
      - The decision devices have a long channel and alpha is 1.40. The sizing keeps VH at tt_cold less 3.5 sigma_VH above 5 mV, and VH at tt_hot plus 3.5 sigma_VH below 40 mV.
-     - The hysteresis_mismatch row over 40 samples at each of tt_cold and tt_hot, with the same seeds at both, after extraction (benches/ramp.sp), in every signoff run. Open: the sizing comparison of sigma_VH against the 500-sample run.
+     - The hysteresis_mismatch row over 40 samples at each of tt_cold and tt_hot, with the same seeds at both, after extraction (benches/ramp.sp), in every signoff run. The sizing model of doc/sizing.rst predicts sigma_VH from the kit's mismatch constants and the latch's fold within 8% of the 40 samples at both temperatures, in CI. Open: the comparison against the 500-sample run.
    * - R4
      - A 20 mV/us ramp trips at a fold where the lag grows as the excess input shrinks, so each trip reads 0.4 to 2 mV late and VH 1 to 4 mV high. A 50 mV span misses the upper trip of the half-width and doubled-ratio copies, so those faults void the run instead of failing their rows.
      - high
@@ -63,7 +63,7 @@ The last column names the bench row, check or run in the project that covers eac
      - In a fresh clone with an empty HOME the own checks can run before their inputs exist, and a NaN or a missing ring compares false and passes. Without the kit's xschemrc and ``$HOME/.xschem``, xschem netlists nothing or writes elsewhere, which leaves LVS on a stale committed netlist.
      - high
      - xschem netlists with the kit's xschemrc into build/netlist, and the committed copy is compared with that build. An absent, NaN or unfound value fails an own check, and .ci/run creates ``$HOME/.xschem`` and must pass in a fresh clone with an empty HOME.
-     - The ``[[rebuilt]]`` entry for netlist/firing_comparator.spice in signoff/firing_comparator.toml, and .ci/run in a fresh clone with an empty HOME. Open: the crossing finder and the sizing comparison.
+     - The ``[[rebuilt]]`` entry for netlist/firing_comparator.spice in signoff/firing_comparator.toml, and .ci/run in a fresh clone with an empty HOME. The crossing finder (doc/benches.rst) runs as the post script of the delay and ramp benches and fails a run whose raw file or deck figure is missing, garbled or NaN, and the sizing comparison (doc/sizing.rst) fails on a missing or unreadable report or value. Both have tests of those cases (tests/test_crossing.py, tests/test_sizing.py).
    * - R10
      - About 330 ngspice runs (the corner benches, 40 samples at three typical corners and the offset fault repeating them) fit in 60 minutes on 2 cores only if a ramp run takes 8 s or less.
      - medium

@@ -396,6 +396,89 @@ Checks of the summary
 
 signoff does not judge the trade's own figures, so each kind was set against a second reading at one point. For w2 at commit 56b7ecc, signoff's rows in the base run's output give 7.311 ns at ss_hot for delay_fall, 20.868 uA at ff_hot for active_current and 12.027 mV for the offset row's mean + 3 sigma at tt_cold, the same as the summary's 7.31 ns, 20.87 uA and 12.03 mV. signoff's mismatch line for the same samples gives a sigma of the hysteresis of 3.71 mV, as does the summary. The lowest supply of w2 was read by hand from the low run's output: at sf_cold both edges come at 1.60 V (13.82 and 7.23 ns) and neither at 1.58 V, and every other corner switches at 1.58 V, as the summary gives. The summary's statistics and its picks of the worst, the least and the lowest supply are covered by tests/test_trade.py, with a hand-worked mean and sigma and each pick tried with its values in both orders.
 
+Sizing model
+------------
+
+``python -m cumulatecells.blocks.firing_comparator.sizing`` (``make sizing``) predicts the block's figures from its sizes and prints each beside the figure that the last signoff run simulated. CI runs it after ``signoff run``. It reads build/signoff/firing_comparator/report.json and the spec/values.csv beside it, and it fails when the report, a row or a value is missing, garbled or not a finite number, or when ngspice cannot run. A prediction outside its tolerance is printed as a miss, and each miss must have a ``miss:sizing:FIGURE`` row in signoff/pending. A miss without its row fails the command, and so does a row whose prediction is back within its tolerance.
+
+The model takes its device figures from the kit's models, through one ngspice run at each corner that it predicts. The run finds the operating points of the schematic's netlist in the benches' fixture with INP at INN - 50 mV, at INN and at INN + 50 mV, and the saturation current of each driver device at full gate drive. It also sweeps a replica of the decision latch: the Y side fed by its copy current at balance, the X side forced from 0 V to VDD. The X side's sink current rises while the cross device leaves triode, then falls as the cross device on Y steals Y's current, and rises again on the X diode. The first maximum is the fold at which the latch trips, and the fold current over the copy current is the ratio that the hysteresis and the decision stage use in place of the drawn alpha. The same sweep is repeated with 1 mV more threshold on each of the four devices, which gives the fold's sensitivity to each.
+
+Each node's capacitance is summed from the kit's charge matrix at the operating point (for a diode-connected device, the gate and drain block of the matrix), the overlap capacitances to terminals off the node and the drain and source junctions. The wiring of each node is added from the netlist that signoff extracted, as ``make wiring`` reads it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+   * - Preamp lag
+     - tau_p = C_P / gm of the load at balance; the pair's current fraction settles from its value at -50 mV towards its value at +50 mV and passes the trip fraction r / (1 + r) after tau_p ln((f_after - f_before) / (f_after - f_trip)), with r the fold ratio
+   * - Decision slew
+     - X rises from its low level to the latch's balance point, where the diode carries the trip current / (1 + r) (EKV, from the diode's operating point), on the net current i_copy,X - r i_copy,Y, which rises from zero with tau_p
+   * - Regeneration
+     - tau = C_X / ((r - 1) gm_d), t = tau ln((VOH - VOL) / (2 dVi)), with dVi the imbalance that the net current sets in one tau; zero when dVi is more than half the swing
+   * - Output stage
+     - rising edge: M falls through its swing, then Z rises to VDD / 2, both on the output tail's current (I = C dV / t); falling edge: M recovers with C_M / gm of MPM, then Z falls to VDD / 2 on the tail current
+   * - Driver
+     - each inverter takes its load through VDD / 2 at the saturation current of the device that pulls (I = C dV / t)
+   * - Hysteresis
+     - twice the trip point, the input difference at which the pair (EKV, its slope factor and specific current from gm / ID at balance) splits its tail as r : 1
+   * - Offset sigma
+     - the pair's threshold mismatch, plus the loads' and the copies' each times (gm / ID) / (gm / ID of the pair), plus the latch's share (below)
+   * - Sigma of the hysteresis
+     - both trip points move with the same four latch devices, whose roles swap between the edges, so the hysteresis takes the sum of a device's two sensitivities and the offset half their difference, each over the pair's gm / ID
+   * - Active current
+     - the budget, 19 units of ibias / 8 at e1
+
+The threshold sigma of each device is the kit's own: the constants sw_mm_vth0 of nfet_01v8 and pfet_01v8 in the kit's models_global.spice (3.356 and 5.856 mV um) over the square root of W L mult, and for nfet_01v8 the length, width and area terms of its delvto line, which the script reads from the kit. The width term makes a 0.42 um decision device 1.55 times worse than the area alone gives (8.27 mV for MDX).
+
+The tolerances are claimed before the comparison: 25% on a delay, 3 mV on the hysteresis, 30% on either sigma, because a sigma from 40 samples is known only to -18% and +28% (95%), and 5% on the active current.
+
+Figures of e1 after extraction, from ``python -m cumulatecells.blocks.firing_comparator.sizing --report build/signoff/firing_comparator`` run on the signoff report of ``bash .ci/run`` at commit 91995c9. The block and its netlist have not changed since, and the benches only write their waveforms for the crossing finder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Simulated
+     - Error
+   * - delay_rise, ss_hot (worst)
+     - 8.00 ns
+     - 8.32 ns
+     - -3.8%
+   * - delay_rise, tt_cold / tt_hot
+     - 6.45 / 7.45 ns
+     - 6.50 / 7.74 ns
+     - -0.8% / -3.8%
+   * - delay_fall, ss_hot (worst)
+     - 7.05 ns
+     - 8.62 ns
+     - -18.2%
+   * - delay_fall, tt_cold / tt_hot
+     - 5.56 / 6.59 ns
+     - 6.99 / 8.13 ns
+     - -20.5% / -18.9%
+   * - Hysteresis, tt_cold / tt_hot
+     - 18.73 / 24.87 mV
+     - 19.75 / 25.41 mV
+     - -1.02 / -0.54 mV
+   * - Offset sigma, tt_cold / tt_hot
+     - 3.85 / 3.87 mV
+     - 4.61 / 4.57 mV
+     - -16.6% / -15.2%
+   * - Sigma of the hysteresis, tt_cold / tt_hot
+     - 3.30 / 2.92 mV
+     - 3.45 / 3.14 mV
+     - -4.4% / -7.1%
+   * - Active current, worst (ff_hot)
+     - 23.75 uA
+     - 23.29 uA
+     - +2.0%
+
+Every prediction is within its tolerance, so signoff/pending holds no ``miss:sizing`` row. At ss_hot the rising edge splits into 1.73 ns of preamp lag, 4.11 ns of decision slew, 0.71 ns for M, 1.09 ns for Z and 0.37 ns in the driver. The regeneration term is zero at every corner, because the net current into X sets an imbalance of more than half the swing within one tau. The chain is slew limited at 50 mV overdrive, as *cumulatecells architecture* (section Sizing) expects. The fold ratio is 1.25 at tt_cold and tt_hot and 1.28 at ss_hot, against the drawn 1.40. At tt_cold the nodes hold 25.2 fF of devices and 5.6 fF of wiring on P1, 11.3 and 3.8 fF on X, 1.8 and 1.1 fF on M, and 2.6 and 1.7 fF on Z.
+
+The falling edge is predicted 18% to 21% short at all three corners, while the rising edge is within 4%. In the extracted transient at tt_cold, Y crosses the middle of its swing 3.9 ns after the step on the falling edge, which the model follows, but X, the side that loses, falls through the middle only at 6.3 ns, and Z follows X. The model lets the output stage switch once the rising side has reached the balance point, so it misses the time that the losing side takes to fall on its diode's decaying current. The offset sigma is predicted 15% to 17% low at both temperatures. The model counts the pair, the loads, the copies and the latch, and leaves out the output stage. It also refers the loads' and the copies' mismatch through gm / ID at balance rather than at the trip point. Neither cause was confirmed by a run.
+
 Not done here
 -------------
 

@@ -9,7 +9,7 @@ On a fresh machine with the tools below, each command does its own set-up (it in
 | Command | What it does |
 | --- | --- |
 | `make signoff` | the main job: builds every layout and netlist from source and runs `signoff run signoff/firing_comparator.toml` |
-| `make test` | runs the tests of the primitives, the comparator's sizes and layout, the layout check, the wiring sum and the trade study's summary with pytest, and installs a copy of the package with `pip install --target` into a temporary folder to call it from outside the checkout (pip fetches setuptools for the build, as it does for the set-up) |
+| `make test` | runs the tests of the primitives, the comparator's sizes and layout, the layout check, the wiring sum, the crossing finder, the sizing model and the trade study's summary with pytest, and installs a copy of the package with `pip install --target` into a temporary folder to call it from outside the checkout (pip fetches setuptools for the build, as it does for the set-up) |
 
 The tools that the project needs are on the PATH of the machine, with the process kit in `$PDK_ROOT` (sky130A):
 
@@ -21,7 +21,7 @@ The tools that the project needs are on the PATH of the machine, with the proces
 | xschem | netlists the comparator's schematic with the kit's xschemrc (`$HOME/.xschem` must exist) |
 | python3 with pip | the package and its tests |
 
-`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts and the netlist, runs `make test`, the whole `signoff run`, `make wiring` and `make sweep`, prints `signoff/pending` and its own wall time, and fails when signoff fails.
+`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts and the netlist, runs `make test`, the whole `signoff run`, `make wiring`, `make crossing`, `make sizing` and `make sweep`, prints `signoff/pending` and its own wall time, and fails when signoff or any of these fails.
 
 ## Primitives
 
@@ -70,5 +70,7 @@ The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`,
 | `make test` | pytest |
 | `make signoff` | the whole `signoff run` |
 | `make images` | the cell pictures in doc/images/ |
+| `make crossing` | the crossing finder's differences from .meas for every delay and ramp run of the last signoff run, with the largest of each kind (doc/benches.rst, section Crossing finder); the finder itself runs as the post script of both benches |
+| `make sizing` | the sizing model's delay, hysteresis, offset sigma, sigma of the hysteresis and active current beside the figures of the last signoff run (doc/sizing.rst, section Sizing model); a prediction outside its tolerance must have its `miss:sizing` row in signoff/pending |
 | `make trade` | the sizing trade of doc/sizing.rst, outside CI: each named point netlisted and run through the benches with `signoff sim`, its figures printed; `POINTS`, `DRAWN` and `J` (cores) may be set |
 | `make sweep` | builds the primitive variants of `cumulatecells.library.VARIANTS` (least sizes, odd fingers, other patterns and ratios) and the block at ibias = 5 uA into build/sweep/ and runs them through signoff's drc, lvs and pex only |
