@@ -155,7 +155,7 @@ The ramp deck ends its ``.control`` block with ``quit``. Without it, ngspice in 
 
 After a signoff run, ``python3 -m cumulatecells.checks.crossing summary build/signoff/firing_comparator/spec`` prints the differences of every delay and ramp run from its ``post.log``, then the largest absolute difference of each kind with the run that gave it, judged against the bounds above. It exits with 1 where a bench has no runs, a run folder has no ``post.log``, a ``post.log`` holds a line that is neither a figure nor a note of the finder, a difference is missing, garbled or ``failed``, or a largest difference is past its bound.
 
-The largest differences on the extracted netlist, from ``signoff sim signoff/firing_comparator.toml delay ramp --corner tt_cold,ss_hot,ff_hot --samples 2 -j 3``:
+The largest differences on the extracted netlist, at commit e65f919 from ``signoff sim signoff/firing_comparator.toml delay ramp --corner tt_cold,ss_hot,ff_hot --samples 2 -j 3`` and ``python3 -m cumulatecells.checks.crossing summary`` on its output:
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,11 @@ The largest differences on the extracted netlist, from ``signoff sim signoff/fir
      - 0.000049 mV
      - ss_hot, sample 1
 
+Over a whole signoff run, ``make crossing`` in ``bash .ci/run`` at commit e65f919 read the ten delay runs and the 90 ramp runs (ten corners and 40 samples at each of tt_cold and tt_hot). The largest differences were -0.0052 ps on the rising delay (sf_hot), -0.0050 ps on the falling delay (ff_cold), -0.000043 mV on the upper trip point and -0.000048 mV on the lower one (tt_cold samples 15 and 25), and -0.000049 mV on the hysteresis.
+
 At tt_cold the deck prints 6.49515 ns and 6.99159 ns, and the finder reads 6.495154 ns and 6.991594 ns. The differences are the rounding of the deck's printed figures to six digits. The finder's tests also hold it to a raw file that ngspice wrote for an RC step of 1 kohm and 1 pF, whose output crosses 50% at RC ln 2 (693.1 ps) after each input edge. The finder reads 693.2 ps on both edges.
+
+The fault quarter_supply_threshold plants a deck that measures OUT at a quarter of VDD. Its rising delay then reads 159 ps short and its falling delay 92 ps long at ss_hot, and crossing_rise and crossing_fall fail at both corners run (commit e65f919 with the patch applied, ``signoff sim signoff/firing_comparator.toml delay --corner tt_cold,ss_hot``). signoff's faults check runs it against crossing_rise.
 
 Results on the schematic
 ------------------------

@@ -429,11 +429,11 @@ Each node's capacitance is summed from the kit's charge matrix at the operating 
    * - Active current
      - the budget, 19 units of ibias / 8 at e1
 
-The threshold sigma of each device is the kit's own: the constants sw_mm_vth0 of nfet_01v8 and pfet_01v8 in the kit's models_global.spice (3.356 and 5.856 mV um) over the square root of W L mult, and for nfet_01v8 the length, width and area terms of its delvto line, which the script reads from the kit. The width term makes a 0.42 um decision device 1.55 times worse than the area alone gives (8.27 mV for MDX).
+The threshold sigma of each device is the kit's own: the constants sw_mm_vth0 of nfet_01v8 and pfet_01v8 in the kit's models_global.spice (3.356 and 5.856 mV um) over the square root of W L mult, and for nfet_01v8 the length, width and area terms of its delvto line, which the script reads from the kit. With all three terms MDX has 8.27 mV, 1.79 times what its area alone gives, most of it from the width term (1.55) of a 0.42 um device.
 
 The tolerances are claimed before the comparison: 25% on a delay, 3 mV on the hysteresis, 30% on either sigma, because a sigma from 40 samples is known only to -18% and +28% (95%), and 5% on the active current.
 
-Figures of e1 after extraction, from ``python -m cumulatecells.blocks.firing_comparator.sizing --report build/signoff/firing_comparator`` run on the signoff report of ``bash .ci/run`` at commit 91995c9. The block and its netlist have not changed since, and the benches only write their waveforms for the crossing finder:
+Figures of e1 after extraction, from ``make sizing`` in ``bash .ci/run`` at commit e65f919, on that run's signoff report:
 
 .. list-table::
    :header-rows: 1
@@ -475,9 +475,9 @@ Figures of e1 after extraction, from ``python -m cumulatecells.blocks.firing_com
      - 23.29 uA
      - +2.0%
 
-Every prediction is within its tolerance, so signoff/pending holds no ``miss:sizing`` row. At ss_hot the rising edge splits into 1.73 ns of preamp lag, 4.11 ns of decision slew, 0.71 ns for M, 1.09 ns for Z and 0.37 ns in the driver. The regeneration term is zero at every corner, because the net current into X sets an imbalance of more than half the swing within one tau. The chain is slew limited at 50 mV overdrive, as *cumulatecells architecture* (section Sizing) expects. The fold ratio is 1.25 at tt_cold and tt_hot and 1.28 at ss_hot, against the drawn 1.40. At tt_cold the nodes hold 25.2 fF of devices and 5.6 fF of wiring on P1, 11.3 and 3.8 fF on X, 1.8 and 1.1 fF on M, and 2.6 and 1.7 fF on Z.
+Every prediction is within its tolerance, so signoff/pending holds no ``miss:sizing`` row. At ss_hot the rising edge splits into 1.73 ns of preamp lag, 4.11 ns of decision slew, 0.71 ns for M, 1.09 ns for Z and 0.37 ns in the driver. The regeneration term is zero at all three corners, because the net current into X sets an imbalance of more than half the swing within one tau. The chain is slew limited at 50 mV overdrive, as *cumulatecells architecture* (section Sizing) expects. The fold ratio is 1.25 at tt_cold and tt_hot and 1.28 at ss_hot, against the drawn 1.40. At tt_cold the nodes hold 25.2 fF of devices and 5.6 fF of wiring on P1, 11.3 and 3.8 fF on X, 1.8 and 1.1 fF on M, and 2.6 and 1.7 fF on Z.
 
-The falling edge is predicted 18% to 21% short at all three corners, while the rising edge is within 4%. In the extracted transient at tt_cold, Y crosses the middle of its swing 3.9 ns after the step on the falling edge, which the model follows, but X, the side that loses, falls through the middle only at 6.3 ns, and Z follows X. The model lets the output stage switch once the rising side has reached the balance point, so it misses the time that the losing side takes to fall on its diode's decaying current. The offset sigma is predicted 15% to 17% low at both temperatures. The model counts the pair, the loads, the copies and the latch, and leaves out the output stage. It also refers the loads' and the copies' mismatch through gm / ID at balance rather than at the trip point. Neither cause was confirmed by a run.
+The falling edge is predicted 18% to 21% short at all three corners, while the rising edge is within 4%. The output stage follows X on both edges, because MOX, whose gate is X, drives the mirror's diode node M. On the rising edge X is the side of the latch that wins, and M falls as soon as X passes the balance point. On the falling edge X is the side that loses, and the mirror keeps sourcing into Z until X has fallen. In a transient of the delay bench at tt_cold on the extracted netlist of commit 91995c9 (the run deck of ``signoff sim signoff/firing_comparator.toml delay --corner tt_cold``, with the inner nodes written out), Y passes the middle of its swing 3.9 ns after the falling step and X only at 6.3 ns, and Z crosses VDD/2 with X. The model starts the output stage at the balance point on both edges, so on the falling edge it leaves out the time that X takes to fall. The offset sigma is predicted 15% to 17% low at both temperatures. The model counts the pair, the loads, the copies and the latch, and leaves out the output stage. It also refers the loads' and the copies' mismatch through gm / ID at balance rather than at the trip point. Neither cause was confirmed by a run.
 
 Not done here
 -------------
