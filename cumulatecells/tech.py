@@ -1,4 +1,6 @@
+import os
 from dataclasses import dataclass
+from pathlib import Path
 
 GRID = 0.005
 DBU = 0.001
@@ -126,3 +128,8 @@ def snap_up(value):
     if abs(steps - whole) < 1e-6:
         return round(whole * GRID, 6)
     return round((int(steps) + 1) * GRID, 6)
+
+
+def kit_file(*parts, root=None):
+    """A path under the kit's libs.tech, in root or else in $PDK_ROOT."""
+    return Path(root or os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / Path(*parts)

@@ -7,6 +7,7 @@ from pathlib import Path
 from cumulatecells.blocks.firing_comparator import layout as _layout
 from cumulatecells.blocks.firing_comparator import sizes as _sizes
 from cumulatecells.blocks.firing_comparator.sizes import SizingError
+from cumulatecells.tech import kit_file
 
 PORTS = ("INP", "INN", "EN", "IBIAS", "OUT", "VDD", "VSS")
 
@@ -54,7 +55,7 @@ def run_xschem(schematic, out_dir):
     schematic = Path(schematic).resolve()
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    rcfile = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    rcfile = kit_file("xschem", "xschemrc")
     if not rcfile.is_file():
         raise FileNotFoundError(f"no kit xschemrc at {rcfile}")
     home = Path(os.environ.get("HOME") or tempfile.gettempdir())

@@ -2,7 +2,6 @@ import argparse
 import csv
 import json
 import math
-import os
 import re
 import shutil
 import statistics
@@ -15,6 +14,7 @@ from pathlib import Path
 
 from cumulatecells.blocks.firing_comparator import sizes as _sizes
 from cumulatecells.checks import wiring as _wiring
+from cumulatecells.tech import kit_file
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -160,7 +160,7 @@ def slew(capacitance, swing, current):
 # kit mismatch
 
 def kit_library():
-    library = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library = kit_file("combined", "sky130.lib.spice")
     if not library.is_file():
         raise SizingError(f"no kit library at {library}")
     return library
@@ -168,8 +168,7 @@ def kit_library():
 
 def kit_mismatch(pdk_root=None):
     """Threshold mismatch constants (V um) of nfet_01v8 and pfet_01v8, and the nfet's geometry terms."""
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", ""))
-    models = root / "sky130A" / "libs.tech" / "combined" / "continuous"
+    models = kit_file("combined", "continuous", root=pdk_root)
     try:
         globals_text = (models / "models_global.spice").read_text()
         fets = (models / "models_fet.spice").read_text()
@@ -413,8 +412,8 @@ def corners(limits=LIMITS):
 
 def edge_names(edge):
     if edge == "rise":
-        return dict(p="p1", load="MLP", other="MLN", copy="MCPX", copy_other="MCPY", x="x", y="y")
-    return dict(p="p2", load="MLN", other="MLP", copy="MCPY", copy_other="MCPX", x="y", y="x")
+        return dict(p="p1", load="MLP", other="MLN", copy="MCPX", copy_other="MCPY", rising="x")
+    return dict(p="p2", load="MLN", other="MLP", copy="MCPY", copy_other="MCPX", rising="y")
 
 
 def delay(records, terminals, wiring, corner, edge):
@@ -441,12 +440,12 @@ def delay(records, terminals, wiring, corner, edge):
     trip_copy = copies * ratio / (1 + ratio)
     diode = Transistor.at(op[high]["MDX" if edge == "rise" else "MDY"], ut)
     balance_current = trip_copy / (1 + ratio)
-    balance = (node[high][names["x"]] - diode.slope * ut * (ekv_inverse(diode.current / diode.specific)
+    balance = (node[high][names["rising"]] - diode.slope * ut * (ekv_inverse(diode.current / diode.specific)
                                                             - ekv_inverse(balance_current / diode.specific)))
     net = abs(op[high][names["copy"]]["id"]) - ratio * abs(op[high][names["copy_other"]]["id"])
-    c_x = capacitance(low, names["x"])
-    stages["slew"] = ramp_time(c_x * (balance - node[low][names["x"]]), net, tau)
-    swing = node[high][names["x"]] - node[low][names["x"]]
+    c_x = capacitance(low, names["rising"])
+    stages["slew"] = ramp_time(c_x * (balance - node[low][names["rising"]]), net, tau)
+    swing = node[high][names["rising"]] - node[low][names["rising"]]
     stages["regeneration"] = regeneration(c_x, ratio, diode.gm(balance_current), swing, net)
 
     # output stage: M and Z move on the output tail's current
