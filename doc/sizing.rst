@@ -413,7 +413,7 @@ Each node's capacitance is summed from the kit's charge matrix at the operating 
    * - Preamp lag
      - tau_p = C_P / gm of the load at balance; the pair's current fraction settles from its value at -50 mV towards its value at +50 mV and passes the trip fraction r / (1 + r) after tau_p ln((f_after - f_before) / (f_after - f_trip)), with r the fold ratio
    * - Decision slew
-     - X rises from its low level to the latch's balance point, where the diode carries the trip current / (1 + r) (EKV, from the diode's operating point), on the net current i_copy,X - r i_copy,Y, which rises from zero with tau_p
+     - X (Y on the falling edge) rises from its low level to the latch's balance point, where the diode carries the trip current / (1 + r) (EKV, from the diode's operating point), on the net current i_copy,X - r i_copy,Y, which rises from zero with tau_p
    * - Regeneration
      - tau = C_X / ((r - 1) gm_d), t = tau ln((VOH - VOL) / (2 dVi)), with dVi the imbalance that the net current sets in one tau; zero when dVi is more than half the swing
    * - Output stage
@@ -431,7 +431,7 @@ Each node's capacitance is summed from the kit's charge matrix at the operating 
 
 The threshold sigma of each device is the kit's own: the constants sw_mm_vth0 of nfet_01v8 and pfet_01v8 in the kit's models_global.spice (3.356 and 5.856 mV um) over the square root of W L mult, and for nfet_01v8 the length, width and area terms of its delvto line, which the script reads from the kit. With all three terms MDX has 8.27 mV, 1.79 times what its area alone gives, most of it from the width term (1.55) of a 0.42 um device.
 
-The tolerances are claimed before the comparison: 25% on a delay, 3 mV on the hysteresis, 30% on either sigma, because a sigma from 40 samples is known only to -18% and +28% (95%), and 5% on the active current.
+The comparison claims 25% on a delay, 3 mV on the hysteresis, 5% on the active current and 30% on either sigma, because a sigma from 40 samples is known only to -18% and +28% (95%).
 
 Figures of e1 after extraction, from ``make sizing`` in ``bash .ci/run`` at commit e65f919, on that run's signoff report:
 
@@ -475,7 +475,7 @@ Figures of e1 after extraction, from ``make sizing`` in ``bash .ci/run`` at comm
      - 23.29 uA
      - +2.0%
 
-Every prediction is within its tolerance, so signoff/pending holds no ``miss:sizing`` row. At ss_hot the rising edge splits into 1.73 ns of preamp lag, 4.11 ns of decision slew, 0.71 ns for M, 1.09 ns for Z and 0.37 ns in the driver. The regeneration term is zero at all three corners, because the net current into X sets an imbalance of more than half the swing within one tau. The chain is slew limited at 50 mV overdrive, as *cumulatecells architecture* (section Sizing) expects. The fold ratio is 1.25 at tt_cold and tt_hot and 1.28 at ss_hot, against the drawn 1.40. At tt_cold the nodes hold 25.2 fF of devices and 5.6 fF of wiring on P1, 11.3 and 3.8 fF on X, 1.8 and 1.1 fF on M, and 2.6 and 1.7 fF on Z.
+Every prediction is within its tolerance, so signoff/pending holds no ``miss:sizing`` row. At ss_hot the rising edge splits into 1.73 ns of preamp lag, 4.11 ns of decision slew, 0.71 ns for M, 1.09 ns for Z and 0.37 ns in the driver. The regeneration term is zero at all three corners, because the net current into X sets an imbalance of more than half the swing within one tau. The chain is slew limited at 50 mV overdrive, as *cumulatecells architecture* (section Sizing) expects. The fold ratio is 1.25 at tt_cold and tt_hot and 1.28 at ss_hot, against the drawn 1.40. At tt_cold, with INP at INN, the nodes hold 25.2 fF of devices and 5.6 fF of wiring on P1, 11.3 and 3.8 fF on X, 1.8 and 1.1 fF on M, and 2.6 and 1.7 fF on Z.
 
 The falling edge is predicted 18% to 21% short at all three corners, while the rising edge is within 4%. The output stage follows X on both edges, because MOX, whose gate is X, drives the mirror's diode node M. On the rising edge X is the side of the latch that wins, and M falls as soon as X passes the balance point. On the falling edge X is the side that loses, and the mirror keeps sourcing into Z until X has fallen. In a transient of the delay bench at tt_cold on the extracted netlist of commit 91995c9 (the run deck of ``signoff sim signoff/firing_comparator.toml delay --corner tt_cold``, with the inner nodes written out), Y passes the middle of its swing 3.9 ns after the falling step and X only at 6.3 ns, and Z crosses VDD/2 with X. The model starts the output stage at the balance point on both edges, so on the falling edge it leaves out the time that X takes to fall. The offset sigma is predicted 15% to 17% low at both temperatures. The model counts the pair, the loads, the copies and the latch, and leaves out the output stage. It also refers the loads' and the copies' mismatch through gm / ID at balance rather than at the trip point. Neither cause was confirmed by a run.
 
