@@ -403,7 +403,7 @@ Sizing model
 
 The model takes its device figures from the kit's models, through one ngspice run at each corner that it predicts. The run finds the operating points of the schematic's netlist in the benches' fixture with INP at INN - 50 mV, at INN and at INN + 50 mV, and the saturation current of each driver device at full gate drive. It also sweeps a replica of the decision latch: the Y side fed by its copy current at balance, the X side forced from 0 V to VDD. The X side's sink current rises while the cross device leaves triode, then falls as the cross device on Y steals Y's current, and rises again on the X diode. The first maximum is the fold at which the latch trips, and the fold current over the copy current is the ratio that the hysteresis and the decision stage use in place of the drawn alpha. The same sweep is repeated with 1 mV more threshold on each of the four devices, which gives the fold's sensitivity to each.
 
-Each node's capacitance is summed from the kit's charge matrix at the operating point (for a diode-connected device, the gate and drain block of the matrix), the overlap capacitances to terminals off the node and the drain and source junctions. The wiring of each node is added from the netlist that signoff extracted, as ``make wiring`` reads it.
+Each node's capacitance is summed, over the devices that the block's net table (``NETS`` in layout.py) puts on the node, from the kit's charge matrix at the operating point (for a diode-connected device, the gate and drain block of the matrix), the overlap capacitances to terminals off the node and the drain and source junctions. The wiring of each node is added from the netlist that signoff extracted, as ``make wiring`` reads it.
 
 .. list-table::
    :header-rows: 1

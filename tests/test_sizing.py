@@ -115,8 +115,8 @@ def test_node_capacitance_by_hand():
     assert sizing.device_capacitance(POINT, "g") == pytest.approx(6.17e-15)
     assert sizing.device_capacitance(POINT, "dg") == pytest.approx((6.0 - 0.1 - 2.0 + 0.2 + 0.08 + 0.5) * 1e-15)
     assert sizing.device_capacitance(POINT, "d") == pytest.approx(0.79e-15)
-    terminals = {"MA": ("x", "x", "vss"), "MB": ("y", "x", "vss")}
-    total = sizing.node_capacitance("x", terminals, {"MA": POINT, "MB": POINT})
+    nets = {"MA": ("X", "X", "VSS", "VSS"), "MB": ("Y", "X", "VSS", "VSS")}
+    total = sizing.node_capacitance("X", {"MA": POINT, "MB": POINT}, nets)
     assert total == pytest.approx(sizing.device_capacitance(POINT, "dg") + 6.17e-15)
 
 

@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cumulatecells.blocks.firing_comparator import sizes as _sizes
+from cumulatecells.blocks.firing_comparator.layout import NETS
 from cumulatecells.checks import wiring as _wiring
 from cumulatecells.tech import kit_file
 
@@ -207,21 +208,6 @@ def device_sigma(device, kit):
 
 # operating points
 
-def read_terminals(netlist):
-    """Device name -> (drain, gate, source) nets of the block's schematic netlist."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise SizingError(f"{path}: no such netlist")
-    terminals = {}
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) >= 6 and fields[0].upper().startswith("XM") and "sky130_fd_pr__" in fields[5]:
-            terminals[fields[0][1:].upper()] = tuple(net.lower() for net in fields[1:4])
-    if not terminals:
-        raise SizingError(f"{path}: no kit devices found")
-    return terminals
-
-
 def _instance(name, kind):
     return f"@m.xdut.x{name.lower()}.msky130_fd_pr__{kind}"
 
@@ -382,10 +368,10 @@ def device_capacitance(point, on_node):
     return total
 
 
-def node_capacitance(node, terminals, points):
+def node_capacitance(node, points, nets=NETS):
     total = 0.0
-    for name, nets in terminals.items():
-        on_node = "".join(t for t, net in zip("dgs", nets) if net == node)
+    for name, terminals in nets.items():
+        on_node = "".join(t for t, net in zip("dgs", terminals) if net == node)
         if on_node:
             total += device_capacitance(points[name], on_node)
     return total
@@ -416,7 +402,7 @@ def edge_names(edge):
     return dict(p="p2", load="MLN", other="MLP", copy="MCPY", copy_other="MCPX", rising="y")
 
 
-def delay(records, terminals, wiring, corner, edge):
+def delay(records, wiring, corner, edge):
     """Stage times in s of one edge, from the chain's operating points and the latch replica."""
     ut = thermal_voltage(corner.temp)
     names = edge_names(edge)
@@ -424,7 +410,7 @@ def delay(records, terminals, wiring, corner, edge):
     op, node = records["op"], records["node"]
 
     def capacitance(state, net):
-        return node_capacitance(net, terminals, op[state]) + wiring.get(net.upper(), 0.0)
+        return node_capacitance(net.upper(), op[state]) + wiring.get(net.upper(), 0.0)
 
     ratio = fold_ratio(records)
     stages = {}
@@ -506,10 +492,8 @@ def mismatch(records, sizes, kit):
 
 def predict(corner_names, netlist, wiring, ibias, point, work, kit):
     sizes = _sizes.derive(ibias, point)
-    terminals = read_terminals(netlist)
-    missing = sorted(set(sizes) - set(terminals))
-    if missing:
-        raise SizingError(f"devices missing from {netlist}: {', '.join(missing)}")
+    if not Path(netlist).is_file():
+        raise SizingError(f"{netlist}: no such netlist")
     table = corners()
     library = kit_library()
     predicted = {}
@@ -520,7 +504,7 @@ def predict(corner_names, netlist, wiring, ibias, point, work, kit):
         records = operating_points(dict(name=name, library=library, process=corner.process, temp=corner.temp,
                                         vdd=corner.vdd), netlist, sizes, Path(work) / name)
         for edge in ("rise", "fall"):
-            stages = delay(records, terminals, wiring, corner, edge)
+            stages = delay(records, wiring, corner, edge)
             predicted[("delay", edge, name)] = (sum(stages.values()), stages)
         if name in TYPICAL:
             predicted[("hysteresis", None, name)] = (hysteresis(records, corner), None)
