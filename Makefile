@@ -3,24 +3,33 @@ PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := cc_input_pair cc_load_mirror firing_comparator
 
-.PHONY: all setup layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade clean
+.PHONY: all setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths clean
 
 all: layout netlist
 
-# installs only where the package or its dependencies are missing, so a copy of the tree reuses them
+INSTALL := $(PYTHON) -m pip install --quiet --disable-pip-version-check -e "$(CURDIR)[test]"
+
+# installs this tree where python, run outside it, imports cumulatecells from another tree or
+# misses a dependency
 setup:
-	@$(PYTHON) -c "import klayout.db, numpy, pytest, cumulatecells" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	@cd / && $(PYTHON) -c "import sys, pathlib, klayout.db, numpy, pytest, cumulatecells; \
+		sys.exit(pathlib.Path(cumulatecells.__file__).resolve().parent != pathlib.Path(sys.argv[1]).resolve())" \
+		"$(CURDIR)/cumulatecells" 2>/dev/null || $(INSTALL)
+
+# the targets below run this tree's code through PYTHONPATH and need only the dependencies, so a
+# copy of the tree, such as a planted fault's, leaves the installed package alone
+deps:
+	@$(PY) -c "import klayout.db, numpy" 2>/dev/null || $(INSTALL)
 
 # POINT selects a sizing point of sizes.POINTS for the block; empty, the default point
 POINT ?=
 POINT_ARG = $(if $(POINT),--point $(POINT))
 
-layout: setup
+layout: deps
 	$(PY) -m cumulatecells.build --out build $(POINT_ARG) $(CELLS)
 
 # sizes are written into the schematic first, then xschem netlists it with the kit's xschemrc
-netlist: setup
+netlist: deps
 	$(PY) -m cumulatecells.build --netlist --out build/netlist $(POINT_ARG)
 
 drc: layout
@@ -42,7 +51,7 @@ check-layout: layout
 test: setup
 	$(PY) -m pytest -q
 
-signoff: layout netlist
+signoff: setup layout netlist
 	signoff run $(CONFIG)
 
 # wiring capacitance of the signal path's nodes in the netlist that the last signoff run simulated,
@@ -52,12 +61,12 @@ wiring:
 	$(PY) -m cumulatecells.checks.wiring build/signoff/firing_comparator/netlists/firing_comparator.spice $(NODES)
 
 # the crossing finder's differences over every delay and ramp run of the last signoff run
-crossing: setup
+crossing: deps
 	$(PY) -m cumulatecells.checks.crossing summary build/signoff/firing_comparator/spec
 
 # the sizing model's figures beside those of the last signoff run; a prediction outside its
 # tolerance must have its miss:sizing row in signoff/pending
-sizing: setup
+sizing: deps
 	$(PY) -m cumulatecells.blocks.firing_comparator.sizing
 
 images: layout
@@ -68,13 +77,19 @@ images: layout
 POINTS ?= u1 u2 u3 w1 w2
 DRAWN ?= u1 w2
 J ?= 2
-trade: setup
+trade: deps
 	$(PY) -m cumulatecells.study.trade run $(POINTS) -j $(J)
 	$(PY) -m cumulatecells.study.trade draws $(DRAWN) --seeds 2,3,4,5,6 -j $(J)
+
+# the block with its cross pair at every width from the least to past the widest that the sizes
+# admit, through drc and lvs, outside CI
+cross-widths: deps
+	$(PY) -m cumulatecells.study.cross_widths --out build/cross_widths
+	signoff run build/cross_widths/cross_widths.toml --only drc,lvs
 
 clean:
 	rm -rf build
 
-sweep: setup
+sweep: deps
 	$(PY) -m cumulatecells.build --variants --out build/sweep
 	signoff run signoff/primitive_sweep.toml --only drc,lvs,pex

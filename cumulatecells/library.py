@@ -1,5 +1,7 @@
+from dataclasses import replace
+
 from cumulatecells import blocks, prims
-from cumulatecells.blocks.firing_comparator.sizes import DEFAULT_POINT
+from cumulatecells.blocks.firing_comparator.sizes import ALPHA_RANGE, DEFAULT_POINT, POINTS
 
 
 def cc_input_pair():
@@ -48,3 +50,9 @@ def _ringed(name, make, tap):
 VARIANTS = {name: _ringed(name, make, tap) for name, make, tap in _VARIANTS}
 # the block at half the bias current, whose unit devices and decision devices stretch
 VARIANTS["pv_block_5u"] = lambda: blocks.firing_comparator(ibias=5e-6).layout("pv_block_5u")
+# the cross pair at 1.175 um, as the doubled_cross_ratio fault draws it
+VARIANTS["pv_block_wide_cross"] = lambda: blocks.firing_comparator(
+    point=replace(POINTS[DEFAULT_POINT], name="wide_cross", alpha=2.8)).layout("pv_block_wide_cross")
+# the widest block admitted: the highest ibias within the current row and the highest alpha
+VARIANTS["pv_block_top"] = lambda: blocks.firing_comparator(
+    ibias=10.5e-6, point=replace(POINTS[DEFAULT_POINT], name="top", alpha=ALPHA_RANGE[1])).layout("pv_block_top")

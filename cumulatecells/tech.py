@@ -110,11 +110,14 @@ class Device:
     well: bool
     w_min: float
     l_min: float
+    w_max: float
+    l_max: float
 
 
+# the kit's binned models of both devices end at W = 100 um and L = 100 um
 DEVICES = {
-    "nfet_01v8": Device("nfet_01v8", "sky130_fd_pr__nfet_01v8", "nsdm", "psdm", False, 0.42, 0.15),
-    "pfet_01v8": Device("pfet_01v8", "sky130_fd_pr__pfet_01v8", "psdm", "nsdm", True, 0.42, 0.15),
+    "nfet_01v8": Device("nfet_01v8", "sky130_fd_pr__nfet_01v8", "nsdm", "psdm", False, 0.42, 0.15, 100.0, 100.0),
+    "pfet_01v8": Device("pfet_01v8", "sky130_fd_pr__pfet_01v8", "psdm", "nsdm", True, 0.42, 0.15, 100.0, 100.0),
 }
 
 

@@ -1,4 +1,10 @@
+import importlib.util
 import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as kdb
@@ -147,10 +153,7 @@ def _switch_on_vdd():
     return nets
 
 
-@pytest.mark.parametrize("which", ["ABBA", "BAB", "switch on VDD"])
-def test_every_strip_and_gate_is_on_its_net(which, tmp_path):
-    chosen = _half_width() if which == "BAB" else sizes.derive()
-    table = _switch_on_vdd() if which == "switch on VDD" else layout.NETS
+def _assert_on_nets(chosen, table, tmp_path):
     rows, _ = layout.placed(chosen, table)
     nets = _extract(layout.draw(chosen, nets=table), tmp_path)
     ids = {}
@@ -159,6 +162,68 @@ def test_every_strip_and_gate_is_on_its_net(which, tmp_path):
         assert len(found) == 1, f"{name} is in {len(found)} pieces"
         ids[name] = found.pop()
     assert len(set(ids.values())) == len(ids), "two nets of the table are joined"
+
+
+@pytest.mark.parametrize("which", ["ABBA", "BAB", "switch on VDD"])
+def test_every_strip_and_gate_is_on_its_net(which, tmp_path):
+    chosen = _half_width() if which == "BAB" else sizes.derive()
+    table = _switch_on_vdd() if which == "switch on VDD" else layout.NETS
+    _assert_on_nets(chosen, table, tmp_path)
+
+
+# the planted spec faults that change the block's sizes or nets, each drawn from its own patch
+
+FAULTS = [fault for fault in tomllib.loads((ROOT / "signoff" / "firing_comparator.toml").read_text())["fault"]
+          if fault.get("fails", "").startswith("spec:") and "make layout" in fault.get("build", "")]
+
+
+def _patched(fault, tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "cumulatecells", tree / "cumulatecells",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "-d", str(tree), "-i", str(ROOT / fault["patch"])], check=True)
+    found = []
+    for name in ("sizes", "layout"):
+        path = tree / "cumulatecells" / "blocks" / "firing_comparator" / f"{name}.py"
+        spec = importlib.util.spec_from_file_location(f"fault_{name}", path)
+        module = importlib.util.module_from_spec(spec)
+        sys.modules[spec.name] = module
+        try:
+            spec.loader.exec_module(module)
+        finally:
+            del sys.modules[spec.name]
+        found.append(module)
+    return found[0].derive(), found[1].NETS
+
+
+def test_the_layout_faults_are_the_spec_faults_that_redraw_the_block():
+    assert sorted(fault["name"] for fault in FAULTS) == ["doubled_cross_ratio", "enable_left_on", "half_width_input"]
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=[fault["name"] for fault in FAULTS])
+def test_every_strip_and_gate_of_a_fault_copy_is_on_its_net(fault, tmp_path):
+    chosen, table = _patched(fault, tmp_path)
+    assert chosen != sizes.derive() or table != layout.NETS, "the patch changed nothing that the layout draws"
+    _assert_on_nets(chosen, table, tmp_path)
+    path = layout.draw(chosen, nets=table).write_gds(tmp_path / "firing_comparator.gds")
+    report = check.check(path, "firing_comparator")
+    assert report.passed, report.failures
+
+
+def test_the_doubled_cross_ratio_copy_draws_the_wider_cross_pair(tmp_path):
+    (fault,) = [fault for fault in FAULTS if fault["name"] == "doubled_cross_ratio"]
+    chosen, _ = _patched(fault, tmp_path)
+    assert chosen["MKX"].w == chosen["MKY"].w == pytest.approx(2 * sizes.derive()["MKX"].w, abs=sizes.GRID)
+    cell = layout.draw(chosen)
+    assert sum(d.w for d in cell.devices if d.name.startswith("MKX.")) == chosen["MKX"].w
+
+
+@pytest.mark.parametrize("alpha", [1.0, 2.8, 4.0])
+def test_the_cross_pair_is_on_its_nets_over_the_ratios_admitted(alpha, tmp_path):
+    # the widest is drawn at the highest ibias that the budget admits
+    point = replace(sizes.POINTS["e1"], name="edge", alpha=alpha)
+    chosen = sizes.derive(10.5e-6, point)
+    _assert_on_nets(chosen, layout.NETS, tmp_path)
 
 
 def test_the_half_width_pair_is_drawn_as_bab(tmp_path):

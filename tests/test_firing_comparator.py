@@ -1,5 +1,6 @@
 import math
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -47,6 +48,20 @@ def test_ibias_just_past_the_modelled_length():
     assert blocks.firing_comparator(ibias=0.63e-6).sizes["MDX"].l <= 20.0
     with pytest.raises(blocks.SizingError, match="MDX"):
         blocks.firing_comparator(ibias=0.62e-6)
+
+
+@pytest.mark.parametrize("alpha", [1.0, 4.0])
+def test_alpha_at_either_bound_is_drawn_at_its_ratio(alpha):
+    point = replace(sizes.POINTS["e1"], name="edge", alpha=alpha)
+    found = blocks.firing_comparator(point=point).sizes
+    assert found["MKX"].w == pytest.approx(0.42 * alpha, abs=sizes.GRID)
+
+
+@pytest.mark.parametrize("alpha", [0.999, 4.001, float("nan"), "1.4", True])
+def test_alpha_past_its_bounds_is_refused(alpha):
+    point = replace(sizes.POINTS["e1"], name="edge", alpha=alpha)
+    with pytest.raises(blocks.SizingError, match=re.escape(f"alpha = {alpha!r} is outside 1 to 4")):
+        blocks.firing_comparator(point=point)
 
 
 def test_budget_by_hand():
@@ -114,8 +129,12 @@ def test_scaled_groups_keep_their_ratios(ibias):
         ratio = (scaled[name].w / scaled[name].l) / (nominal[name].w / nominal[name].l)
         assert ratio == pytest.approx(scale, rel=0.02)
         assert scaled[name].w / scaled[name].nf >= sizes.W_LEAST
-    for name in ["MSWR", "MCLX", "MI2P", "MUPM"]:
+    for name in ["MSWR", "MI2P"]:
         assert scaled[name] == nominal[name]
+    # the clamps and the pull-up share a diffusion with a scaled device, so they follow its width
+    for name, beside in [("MCLX", "MDX"), ("MCLY", "MDY"), ("MUPM", "MPM")]:
+        assert scaled[name].l == nominal[name].l
+        assert scaled[name].w == max(nominal[name].w, scaled[beside].w)
 
 
 def test_sizes_lie_on_the_grid():

@@ -30,6 +30,23 @@ except blocks.SizingError as error:
     assert "not a number" in str(error), error
 else:
     raise AssertionError("ibias given as a string was accepted")
+
+refused = [
+    (lambda: prims.diff_pair("nfet_01v8", w=1e6, l=1.0, fingers=4), "w = 1000000.0 um is above the maximum"),
+    (lambda: prims.mos("nfet_01v8", w=1.0, l=100.005), "l = 100.005 um is above the maximum"),
+    (lambda: prims.mos("nfet_01v8", w=1.0, l=1.0, fingers=101), "fingers = 101"),
+    (lambda: prims.guard_ring(prims.guard_ring(prims.mos("nfet_01v8", 1.0, 0.15))), "guard ring round it already"),
+    (lambda: prims.mos("nfet_01v8", 1.0, 0.15).write_gds("."), "does not end in .gds"),
+    (lambda: prims.mos("nfet_01v8", 1.0, 0.15).write_gds("fc"), "does not end in .gds"),
+    (lambda: prims.mos("nfet_01v8", 1.0, 0.15).write_gds("/proc/cell.gds"), "cannot write /proc/cell.gds"),
+]
+for call, words in refused:
+    try:
+        call()
+    except prims.LayoutError as error:
+        assert words in str(error), error
+    else:
+        raise AssertionError(f"accepted, where it should say {words!r}")
 """
 
 

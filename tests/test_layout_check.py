@@ -5,6 +5,7 @@ from cumulatecells import prims, tech
 from cumulatecells.checks import layout as check
 from cumulatecells.library import cc_input_pair, cc_load_mirror
 from cumulatecells.prims import Cell
+from cumulatecells.prims.ring import draw_ring
 from cumulatecells.prims.row import Finger, build_row
 
 
@@ -163,8 +164,17 @@ def _open_ring_pair():
     return cell
 
 
+def _outer_ring(cell, name):
+    # a second p+ ring round a ringed pair, as the block draws one round its pair's own;
+    # guard_ring refuses a ring round a ring, so the block's ring drawer makes it
+    outer = Cell(name, list(cell.ports))
+    outer.place(cell)
+    draw_ring(outer, cell.bbox, "psub")
+    return outer
+
+
 def test_outer_ring_does_not_hide_an_open_pair_ring(tmp_path):
-    outer = prims.guard_ring(_open_ring_pair(), "psub", name="outer_closed")
+    outer = _outer_ring(_open_ring_pair(), "outer_closed")
     assert "not closed" in _fail_text(check.check(_write(outer, tmp_path)))
 
 
@@ -173,7 +183,7 @@ def test_open_pair_ring_alone_fails(tmp_path):
 
 
 def test_closed_pair_ring_inside_a_ring_without_p_implant_passes(tmp_path):
-    outer = prims.guard_ring(cc_input_pair(), "psub", name="outer_bare")
+    outer = _outer_ring(cc_input_pair(), "outer_bare")
     outer.top.shapes(outer.layer("psdm")).clear()
     report = check.check(_write(outer, tmp_path))
     assert report.passed, report.failures

@@ -135,6 +135,20 @@ def test_netlist_names_kit_devices(tmp_path):
     (lambda: prims.guard_ring(prims.mirror("pfet_01v8", w=2.0, l=2.0, ratio=(1, 1), dummies=True),
                               tap="psub"), "PMOS"),
     (lambda: prims.guard_ring(prims.mos("pfet_01v8", 0.42, 0.15), tap="psub"), "PMOS"),
+    # upper bounds: the kit's models end at 100 um, and a row holds at most 100 fingers
+    (lambda: prims.diff_pair("nfet_01v8", w=1e6, l=1.0, fingers=4), "w = 1000000.0 um is above the maximum"),
+    (lambda: prims.mos("nfet_01v8", 1000, 1.0), "w = 1000 um is above the maximum"),
+    (lambda: prims.mos("nfet_01v8", 100.005, 0.15), "w = 100.005 um is above the maximum"),
+    (lambda: prims.mos("pfet_01v8", 0.42, 100.005), "l = 100.005 um is above the maximum"),
+    (lambda: prims.mirror("nfet_01v8", 1.0, 100.005), "l = 100.005 um is above the maximum"),
+    (lambda: prims.mos("nfet_01v8", 0.42, 0.15, fingers=101), "fingers = 101 draws 101 fingers"),
+    (lambda: prims.diff_pair("nfet_01v8", 0.42, 0.15, 51, pattern="AB"), "fingers = 51 draws 102 fingers"),
+    (lambda: prims.mirror("nfet_01v8", 0.42, 0.15, ratio=(25, 26)), r"ratio = \(25, 26\) draws 102 fingers"),
+    (lambda: prims.mirror("nfet_01v8", 0.42, 0.15, ratio=(26, 25)), r"ratio = \(26, 25\) draws 102 fingers"),
+    # a ring round a ring
+    (lambda: prims.guard_ring(cc_input_pair()), "cc_input_pair has a psub guard ring round it already"),
+    (lambda: prims.guard_ring(cc_load_mirror(), tap="nwell"), "has a nwell guard ring round it already"),
+    (lambda: prims.guard_ring(blocks.firing_comparator().layout()), "has a psub guard ring round it already"),
 ])
 def test_bad_input_is_refused_and_writes_nothing(tmp_path, call, words):
     target = tmp_path / "bad.gds"
@@ -144,9 +158,75 @@ def test_bad_input_is_refused_and_writes_nothing(tmp_path, call, words):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("w, l", [(0.42, 0.15), (4.0, 1.0)])
-def test_sizes_at_the_minimum_are_accepted(w, l):
-    assert prims.mos("nfet_01v8", w, l).devices[0].w == w
+@pytest.mark.parametrize("w, l", [(0.42, 0.15), (4.0, 1.0), (100.0, 0.15), (0.42, 100.0)])
+def test_sizes_at_either_bound_are_accepted(w, l):
+    device = prims.mos("nfet_01v8", w, l).devices[0]
+    assert (device.w, device.l) == (w, l)
+
+
+@pytest.mark.parametrize("call, fingers", [
+    (lambda: prims.mos("nfet_01v8", 0.42, 0.15, fingers=100), 100),
+    (lambda: prims.diff_pair("nfet_01v8", 0.42, 0.15, 50, pattern="AB", dummies=False), 100),
+    (lambda: prims.mirror("pfet_01v8", 0.42, 0.15, ratio=(25, 25), dummies=False), 100),
+    (lambda: prims.mirror("pfet_01v8", 0.42, 0.15, ratio=(1, 49), dummies=False), 100),
+])
+def test_a_row_of_the_most_fingers_is_drawn(call, fingers):
+    assert len(call().devices) == fingers
+
+
+def test_a_ring_goes_round_a_cell_once():
+    ring = prims.guard_ring(prims.mos("nfet_01v8", 1.0, 0.15))
+    assert ring.guard == "psub"
+    assert prims.mos("nfet_01v8", 1.0, 0.15).guard == ""
+
+
+# writing the views
+
+@pytest.fixture
+def small():
+    return prims.mos("nfet_01v8", 0.42, 0.15)
+
+
+@pytest.mark.parametrize("name", ["cell.gds", "cell.GDS", "cell.gds.gz", "deeper/cell.gds"])
+def test_gds_is_written_where_asked(tmp_path, small, name):
+    path = small.write_gds(tmp_path / name)
+    assert path.is_file() and path.stat().st_size > 0
+
+
+@pytest.mark.parametrize("name, words", [
+    ("cell.oas", "does not end in .gds or .gds.gz"),
+    ("cell", "does not end in .gds or .gds.gz"),
+    ("cell.gds.txt", "does not end in .gds or .gds.gz"),
+    ("made.gds", "is a folder"),
+    ("plain/cell.gds", "plain is a file, not a folder"),
+])
+def test_gds_to_a_place_it_cannot_be_written_is_refused(tmp_path, small, name, words):
+    (tmp_path / "made.gds").mkdir()
+    (tmp_path / "plain").write_text("")
+    with pytest.raises(LayoutError, match=words) as error:
+        small.write_gds(tmp_path / name)
+    assert str(tmp_path / name) in str(error.value)
+
+
+def test_gds_where_the_system_refuses_is_refused(small):
+    # /proc takes no new files, even for root
+    with pytest.raises(LayoutError, match="cannot write /proc/cell.gds"):
+        small.write_gds("/proc/cell.gds")
+    with pytest.raises(LayoutError, match="cannot write /proc/nokit/cell.gds"):
+        small.write_gds("/proc/nokit/cell.gds")
+
+
+@pytest.mark.parametrize("path", [None, 3, b"cell.gds"])
+def test_gds_to_something_that_is_no_path_is_refused(small, path):
+    with pytest.raises(LayoutError, match="must be a path"):
+        small.write_gds(path)
+
+
+def test_spice_to_a_folder_is_refused(tmp_path, small):
+    with pytest.raises(LayoutError, match="is a folder"):
+        small.write_spice(tmp_path)
+    with pytest.raises(LayoutError, match="cannot write /proc/cell.spice"):
+        small.write_spice("/proc/cell.spice")
 
 
 def test_input_pair_width_matches_hand_sum():

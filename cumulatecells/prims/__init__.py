@@ -16,12 +16,20 @@ def _device(kind):
     return tech.DEVICES[kind]
 
 
+# a primitive is one row; longer rows are split by the caller
+ROW_FINGERS = 100
+
+
 def _size(device, w, l):
-    for name, value, least in (("w", w, device.w_min), ("l", l, device.l_min)):
+    bounds = (("w", w, device.w_min, device.w_max), ("l", l, device.l_min, device.l_max))
+    for name, value, least, most in bounds:
         if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
             raise LayoutError(f"{name} must be a number in um, not {value!r}")
         if value < least - 1e-9:
             raise LayoutError(f"{name} = {value} um is below the minimum of {least} um for {device.kind}")
+        if value > most + 1e-9:
+            raise LayoutError(f"{name} = {value} um is above the maximum of {most} um that the kit's "
+                              f"models of {device.kind} cover")
         if abs(value / tech.GRID - round(value / tech.GRID)) > 1e-6:
             raise LayoutError(f"{name} = {value} um is off the {tech.GRID} um grid")
     return round(float(w), 6), round(float(l), 6)
@@ -31,6 +39,12 @@ def _count(name, value, least=1):
     if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < least:
         raise LayoutError(f"{name} must be a whole number of at least {least}, not {value!r}")
     return int(value)
+
+
+def _row_fingers(name, value, fingers):
+    if fingers > ROW_FINGERS:
+        raise LayoutError(f"{name} = {value!r} draws {fingers} fingers in one row, more than the "
+                          f"{ROW_FINGERS} that a primitive draws")
 
 
 def _name(base, kind, w, l, *rest):
@@ -50,6 +64,7 @@ def mos(kind, w, l, fingers=1, dummies=False, name=None):
     device = _device(kind)
     w, l = _size(device, w, l)
     fingers = _count("fingers", fingers)
+    _row_fingers("fingers", fingers, fingers)
     cell = Cell(name or _name("mos", kind, w, l, f"f{fingers}", "d" if dummies else "n"), ["D", "G", "S", "B"])
     row = [Finger("G", False, f"M{index + 1}") for index in range(fingers)]
     strips = ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)]
@@ -63,6 +78,7 @@ def diff_pair(kind, w, l, fingers, pattern="ABBA", dummies=True, name=None):
     device = _device(kind)
     w, l = _size(device, w, l)
     fingers = _count("fingers", fingers)
+    _row_fingers("fingers", fingers, 2 * fingers)
     if not isinstance(pattern, str) or not pattern or set(pattern) - {"A", "B"}:
         raise LayoutError(f"pattern must be made of the letters A and B, not {pattern!r}")
     if pattern.count("A") != pattern.count("B"):
@@ -110,6 +126,7 @@ def mirror(kind, w, l, ratio=(1, 1), dummies=True, name=None):
             or any(isinstance(r, bool) or not isinstance(r, numbers.Integral) or r < 1 for r in ratio)):
         raise LayoutError(f"ratio must be two positive whole numbers, not {ratio!r}")
     ratio = (int(ratio[0]), int(ratio[1]))
+    _row_fingers("ratio", ratio, 2 * sum(ratio))
     row = []
     strips = ["S"]
     count = {"R": 0, "O": 0}

@@ -1,3 +1,4 @@
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -54,6 +55,8 @@ class Cell:
     ports: list
     devices: list = field(default_factory=list)
     terminals: dict = field(default_factory=dict)
+    # the tap of a guard ring drawn round the whole cell, "" where there is none
+    guard: str = ""
 
     def __post_init__(self):
         self.layout = kdb.Layout()
@@ -101,13 +104,38 @@ class Cell:
         return "\n".join(lines) + "\n"
 
     def write_gds(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        path = _target(path, GDS_SUFFIXES)
+        try:
+            self.layout.write(str(path))
+        except RuntimeError as error:
+            raise LayoutError(f"cannot write {path}: {error}") from error
         return path
 
     def write_spice(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(f"* {self.name}, written by cumulatecells from its device list\n" + self.netlist())
+        path = _target(path)
+        try:
+            path.write_text(f"* {self.name}, written by cumulatecells from its device list\n" + self.netlist())
+        except OSError as error:
+            raise LayoutError(f"cannot write {path}: {error.strerror}") from error
         return path
+
+
+# KLayout picks the format by the suffix, so anything else would not be GDS
+GDS_SUFFIXES = (".gds", ".gds.gz")
+
+
+def _target(path, suffixes=None):
+    if not isinstance(path, (str, os.PathLike)):
+        raise LayoutError(f"a file to write must be a path, not {path!r}")
+    path = Path(path)
+    if suffixes and not path.name.lower().endswith(suffixes):
+        raise LayoutError(f"{path} does not end in {' or '.join(suffixes)}")
+    if path.is_dir():
+        raise LayoutError(f"{path} is a folder, not a file to write")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+    except FileExistsError as error:
+        raise LayoutError(f"cannot write {path}: {path.parent} is a file, not a folder") from error
+    except OSError as error:
+        raise LayoutError(f"cannot write {path}: {error.strerror}") from error
+    return path

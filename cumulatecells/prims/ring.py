@@ -24,12 +24,14 @@ def guard_ring(cell, tap="psub", net="B", name=None):
         raise LayoutError(f"unknown tap {tap!r}; known taps: {', '.join(TAPS)}")
     if not isinstance(cell, Cell):
         raise LayoutError("guard_ring takes a cell made by cumulatecells.prims")
+    if cell.guard:
+        raise LayoutError(f"{cell.name} has a {cell.guard} guard ring round it already")
     if tap == "nwell" and not all(IN_WELL[device.model] for device in cell.devices):
         raise LayoutError("an nwell ring would put the NMOS devices of this cell in the well")
     if tap == "psub" and any(IN_WELL[device.model] for device in cell.devices):
         raise LayoutError("a psub ring would leave the n-well of the PMOS devices of this cell floating")
 
-    ring = Cell(name or f"{cell.name}_{tap}_ring", list(cell.ports))
+    ring = Cell(name or f"{cell.name}_{tap}_ring", list(cell.ports), guard=tap)
     ring.devices = list(cell.devices)
     ring.place(cell)
     for terminal in cell.terminals.values():

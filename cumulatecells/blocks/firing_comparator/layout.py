@@ -447,13 +447,15 @@ def _place(rows):
         r[key].dy = y_dec
     lv["low"] = tech.snap(y_dec + low_rel)
     # the links above the decision stage clear every strip's met1 there, and either overlap each
-    # top bar's contact pad or clear it too, so that no notch is left between them
+    # top bar's contact pad or clear it too, so that no notch is left between them; a pad just
+    # above the links (a wide cross pair's Y bar) lifts them over it
     link = tech.snap_up(max([out.strap_y("Y")] + [r[key].stub()[1] + WIRE / 2 + R("m1.2") for key in NMOS]))
-    pads = [r[key].strap_y(net) + MPAD / 2 for key in NMOS for net, bar in r[key].info["bars"].items()
-            if bar["side"] == "top"]
-    for top in sorted(pads):
-        if 0 < link - WIRE / 2 - top < R("m1.2"):
-            link = tech.snap_up(top + R("m1.2") + WIRE / 2)
+    pads = [r[key].strap_y(net) for key in NMOS for net, bar in r[key].info["bars"].items() if bar["side"] == "top"]
+    for pad in sorted(pads):
+        below = link - WIRE / 2 - (pad + MPAD / 2)
+        above = pad - MPAD / 2 - (link + WIRE / 2)
+        if 0 < below < R("m1.2") or 0 < above < R("m1.2"):
+            link = tech.snap_up(pad + MPAD / 2 + R("m1.2") + WIRE / 2)
     lv["link"] = link
     # the ring's tap keeps poly contacts licon.14 away, which also keeps li apart
     well_low = max(max(tech.snap(y_dec + r[key].w) for key in NMOS) + WELL_CLEAR,
@@ -528,6 +530,7 @@ def _route(block, rows, lv):
     inside = (min(x for x, _ in edge) - VPAD / 2, min(y for _, y in edge) - VPAD / 2, x_enbr + VPAD / 2,
               max(content[3], lv["en_top"] + VPAD / 2))
     outer = draw_ring(block, inside, "psub", pitch=RING_PITCH)
+    block.guard = "psub"
     vss_bottom = _ring_mid(outer["bottom"])
     vss_left = _ring_mid(outer["left"], vertical=True)
     # the right side's position comes from the box, not from the side drawn
@@ -565,8 +568,16 @@ def _route(block, rows, lv):
     y_x = dec_x.strap_y("X")
     x_c = cross.col("X")
     li(block, (dec_x.strap("X")[2] - LI / 2, y_x), (x_c, y_x))
-    mcon(block, x_c, y_x)
-    met1(block, (x_c, cross.strap_y("X")), (x_c, y_x))
+    # a cross pair wide enough that its X strip's contacts reach the link's level takes the link
+    # on its own li, since a contact of the link's own would crowd the strip's
+    li_top = tech.snap(cross.dy + cross.info["li"][1])
+    cut_top = tech.snap(cross.stub()[1] - R("m1.5"))
+    if y_x - LI / 2 - li_top >= R("li.3") and y_x - MCON / 2 - cut_top >= R("ct.2"):
+        mcon(block, x_c, y_x)
+        met1(block, (x_c, cross.strap_y("X")), (x_c, y_x))
+    else:
+        li(block, (x_c, min(li_top, y_x)), (x_c, y_x))
+        met1(block, (x_c, cross.strap_y("X")), (x_c, cross.stub()[0]))
     start = cross.strap("X")[2] - LI / 2
     end = out.access("X")[0]
     li(block, (start, cross.strap_y("X")), (start, low), (end, low), (end, out.strap_y("X")))
@@ -575,7 +586,8 @@ def _route(block, rows, lv):
     ys = [loads_y.col("Y"), dec_y.col("Y"), cross.col("Y"), out.access("Y")[0]]
     met1(block, (ys[0], loads_y.stub()[1]), (ys[0], link))
     met1(block, (ys[1], dec_y.stub()[0]), (ys[1], link))
-    met1(block, (ys[2], cross.stub()[0]), (ys[2], link))
+    # a wide cross pair's Y bar can sit above the link, so its strip runs on to the bar
+    met1(block, (ys[2], cross.stub()[0]), (ys[2], max(link, cross.strap_y("Y"))))
     met1(block, (min(ys), link), (max(ys), link))
     met1(block, (ys[3], out.strap_y("Y")), (ys[3], link))
 

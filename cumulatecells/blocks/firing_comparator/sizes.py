@@ -8,6 +8,7 @@ from pathlib import Path
 
 GRID = 0.005
 W_LEAST = 0.42
+# the kit bins its models finely up to 20 um and in one bin from 20 to 100 um
 L_MODELLED = 20.0
 
 IBIAS_NOMINAL = 10e-6
@@ -66,12 +67,22 @@ POINTS = {
 DEFAULT_POINT = "e1"
 
 
+# cross-pair ratios over which the layout's decision stage is drawn and checked; below 1 the
+# cross pair cannot regenerate
+ALPHA_RANGE = (1.0, 4.0)
+
+
 def point_named(point):
-    if isinstance(point, Point):
-        return point
-    if point not in POINTS:
-        raise SizingError(f"no sizing point {point!r}; the points are {', '.join(POINTS)}")
-    return POINTS[point]
+    if not isinstance(point, Point):
+        if point not in POINTS:
+            raise SizingError(f"no sizing point {point!r}; the points are {', '.join(POINTS)}")
+        point = POINTS[point]
+    alpha = point.alpha
+    least, most = ALPHA_RANGE
+    if (isinstance(alpha, bool) or not isinstance(alpha, numbers.Real) or not math.isfinite(alpha)
+            or not least <= alpha <= most):
+        raise SizingError(f"point {point.name}: alpha = {alpha!r} is outside {least:g} to {most:g}")
+    return point
 
 
 def _nominal(point):
@@ -167,9 +178,15 @@ def derive(ibias=IBIAS_NOMINAL, point=DEFAULT_POINT):
         if l > L_MODELLED:
             raise SizingError(
                 f"ibias = {ibias!r} needs {device.name} at L = {l:g} um, past the "
-                f"{L_MODELLED:g} um that the kit's models cover")
+                f"{L_MODELLED:g} um to which the sizing stretches a length")
         sizes[device.name] = replace(device, w=w, l=l)
+    # a clamp or pull-up drawn in one diffusion with a scaled device takes that device's width
+    for name, beside in SHARED_DIFFUSION.items():
+        sizes[name] = replace(sizes[name], w=max(sizes[name].w, sizes[beside].w))
     return sizes
+
+
+SHARED_DIFFUSION = {"MCLX": "MDX", "MCLY": "MDY", "MUPM": "MPM"}
 
 
 # schematic attributes
