@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of the firing comparator went through one design review before any design work began. The review worked from the requirements and *cumulatecells architecture* alone, by reading and hand calculation, and its findings are R1 to R10 of *Design review of the firing comparator plan*. Findings R11 to R17 came later, from schematic sketches of the comparator run at the ten corners and with 40 mismatch samples at tt_cold and tt_hot, and from a second look at the changed architecture (section "Found after the review"). Findings R18 to R21 came from a review of the second floorplan, which ran ngspice on the first drawing's extracted netlist (section "Second floorplan"). Each finding was fixed in the architecture, and no requirement was eased. Findings N1 to N5 of the same document belong to the blocks of the next release and are not listed here.
+The architecture of the firing comparator went through one design review before any design work began. The review worked from the requirements and *cumulatecells architecture* alone, by reading and hand calculation, and its findings are R1 to R10 of *Design review of the firing comparator plan*. Findings R11 to R17 came later, from schematic sketches of the comparator run at the ten corners and with 40 mismatch samples at tt_cold and tt_hot, and from a second look at the changed architecture (section "Found after the review"). Findings R18 to R21 came from a review of the second floorplan, which ran ngspice on the first drawing's extracted netlist (section "Second floorplan"), and R22 from a fourth review (section "Found at the fourth review"). Each finding was fixed in the architecture, and no requirement was eased. Findings N1 to N5 of the same document belong to the blocks of the next release and are not listed here.
 
 The fixes are described in *cumulatecells architecture*, sections Firing comparator, Sizing, Starting point, Views and flow, Own checks, Faults and CI. The table below gives each fix as the project now carries it, which is not always the first fix written against the finding, because later findings changed the sizing.
 
@@ -124,6 +124,11 @@ The last column names the bench row, check or run in the project that covers eac
      - low
      - The output stage and the driver at the right end, beside the Y half. Y reaches MOY on met1, and X crosses the Y half once, on li, to MOX.
      - delay_fall after extraction in every signoff run (8.62 ns at ss_hot at e1, commit add435f), and ``test_the_x_half_sits_under_the_copies_and_the_output_stage_beside_y`` in tests/test_block_layout.py.
+   * - R22
+     - The doubled_cross_ratio copy draws MKX and MKY 1.175 um wide. Its X strip then reached the X link's level, so the link's contact lay on the strip's own contacts (ct.1_b, ct.2), and the links above the decision stage ran 0.045 um under the Y bar's contact pad (m1.2), which left MKX's gate off Y. signoff's lvs named both X and Y unmatched, but the layout held Y in two pieces. The hysteresis row failed at 0.04 mV for that reason, not for the one the fault names. On the schematic the doubled ratio gives 92.5 mV against 22.5 mV at tt and 27 C.
+     - high
+     - A cross pair whose X strip comes within the contact or li spacing of the X link takes the link on li into the strip. The links either overlap a top bar's contact pad or clear it by the met1 spacing above as well as below, and the cross pair's Y strip runs on to its own bar where the bar lies above the links. alpha is held to 1 to 4, so the widest cross pair that the sizes admit is 1.765 um (alpha 4 at ibias = 10.5 uA). The block at its default point is unchanged (XOR of the GDS of every named point and of the 5 uA block).
+     - ``test_every_strip_and_gate_of_a_fault_copy_is_on_its_net`` in tests/test_block_layout.py, which applies each spec fault's patch that redraws the block (half_width_input, doubled_cross_ratio, enable_left_on) to a copy of the package, draws the block from the patched sizes and net table, checks that every strip and gate is on its net and runs the layout check; ``test_the_cross_pair_is_on_its_nets_over_the_ratios_admitted``; ``pv_block_wide_cross`` and ``pv_block_top`` in ``make sweep`` in CI. At commit fe14a56, ``make cross-widths`` drew MKX and MKY at every width from 0.42 to 4.0 um in 5 nm steps, and all 717 cells passed signoff's drc and lvs. The fault's copy at that commit (the patch, ``make layout netlist``, the netlist copied into netlist/) passed ``signoff run signoff/firing_comparator.toml --only drc,lvs``, and ``signoff sim signoff/firing_comparator.toml ramp --samples 0`` on it gave 76.1 mV (sf_cold) to 115.2 mV (ss_hot) of hysteresis after extraction, so the fault fails the row by its larger hysteresis.
 
 Found in the sizing trade
 -------------------------
@@ -174,4 +179,9 @@ These were found by drawing and extracting the block (doc/layout.rst) and are no
      - high
      - One unit moved from the output tail to the preamp tail (e1), the decision stage under the copies, the fast nodes kept off neighbouring tracks and the tracks packed by the side their stubs come from, which brought the delay to 9.84 ns at the worst corner. Then the second floorplan of *cumulatecells architecture* (section Block floorplan), mirror-symmetric with local routing: 1.1 to 5.6 fF on those nodes and 8.62 ns at the worst corner (commit add435f).
      - The delay rows after extraction in every signoff run, and ``make wiring`` in .ci/run, which prints the wiring of each node from the netlist that signoff simulated, beside its aim.
+   * - L3
+     - Above ibias = 10 uA the decision devices and the output mirror grow past 0.42 um while the clamps MCLX and MCLY and the pull-up MUPM, which share their diffusion, stay at 0.42 um. The generator then refused the block (row out_mirror mixes devices of other widths) for every ibias from 10 to 10.53 uA that the sizes admit at e1.
+     - medium
+     - A clamp or pull-up drawn in one diffusion with a scaled device takes that device's width (``sizes.SHARED_DIFFUSION``). Below 10 uA nothing changes, because the scaled devices keep 0.42 um there and grow in length.
+     - ``test_the_cross_pair_is_on_its_nets_over_the_ratios_admitted`` (the block at 10.5 uA), ``test_scaled_groups_keep_their_ratios``, and ``pv_block_top`` (10.5 uA, alpha 4) in ``make sweep`` in CI.
 

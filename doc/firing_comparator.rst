@@ -125,7 +125,7 @@ Sizes
 
 The sizing trade sets neither the input pair's length nor the bias unit. The pair is 1 um long, and the bias unit is 1 um by 2 um, long for mirror accuracy.
 
-Every device that carries bias current scales with ibias. The groups that must match (the bias units; the pair; the loads and copies; the decision devices; the output pair; the output mirror) scale together. A group scales in width while every finger stays at least 0.42 um wide, and below that it keeps the least width and grows in length, so each current density and each ratio stays as drawn. The enable devices and the inverters do not scale. ``blocks.firing_comparator(ibias)`` refuses, naming the value, an ibias that is not a positive finite number (a string or a bool is not a number, even where it would convert), one whose budget exceeds the 25 uA active-current row (above 10.53 uA for the 19 units of e1, above 11.76 uA for the 17 units of w2, above 10 uA for the 20 units of u3), and one that would need a length past the 20 um that the kit's models cover (below 0.625 uA).
+Every device that carries bias current scales with ibias. The groups that must match (the bias units; the pair; the loads and copies; the decision devices; the output pair; the output mirror) scale together. A group scales in width while every finger stays at least 0.42 um wide, and below that it keeps the least width and grows in length, so each current density and each ratio stays as drawn. The enable devices and the inverters do not scale, except that a clamp or pull-up drawn in one diffusion with a scaled device takes that device's width when it grows past 0.42 um (MCLX with MDX, MCLY with MDY, MUPM with MPM), which happens only above ibias = 10 uA. ``blocks.firing_comparator(ibias)`` refuses, naming the value, an ibias that is not a positive finite number (a string or a bool is not a number, even where it would convert), one whose budget exceeds the 25 uA active-current row (above 10.53 uA for the 19 units of e1, above 11.76 uA for the 17 units of w2, above 10 uA for the 20 units of u3), and one that would need a length past 20 um (below 0.625 uA). The kit's models reach 100 um, but they bin lengths finely only up to 20 um and put 20 to 100 um in one bin, so the sizing stretches no length further. A point given as a ``sizes.Point`` must have alpha from 1 to 4 (``sizes.ALPHA_RANGE``): below 1 the cross pair cannot regenerate, and the layout's decision stage is drawn and checked over that range (finding R22 of doc/design_review.rst).
 
 Schematic and netlist
 ---------------------

@@ -52,7 +52,11 @@ The first drawing (commits 1f894bb to aa79023) placed three tiers of device rows
 Checks
 ------
 
-signoff's drc (the kit's KLayout deck and Magic's full rules), lvs (31 devices and 7 ports) and pex pass for the block. ``make sweep`` also draws the block at ibias = 5 uA (``pv_block_5u``), whose unit devices are 0.5 um wide and whose decision devices are 2.5 um long, and runs it through drc, lvs and pex with the primitive variants. That block moves the loads out to meet the longer X half, bridges NB over the reference switch and raises the links above the decision stage, and it showed four faults of placement that the default sizes did not: P1's contact beside the loads' bar, the OUT pin's via 0.135 um under OUT's jog, ZB's link across MI2N's source and NB's strap across the switch's IBIAS strip. The raised links then left notches of 0.075 um above the decision rows' contact pads, so a link now either overlaps each pad or clears it by the met1 spacing. The layout check passes on the block's input pair (closed p+ ring, eight fingers between dummies shorted to the common source). The faults of the block are in ``signoff/firing_comparator.toml``:
+signoff's drc (the kit's KLayout deck and Magic's full rules), lvs (31 devices and 7 ports) and pex pass for the block. ``make sweep`` also draws the block at ibias = 5 uA (``pv_block_5u``), whose unit devices are 0.5 um wide and whose decision devices are 2.5 um long, and runs it through drc, lvs and pex with the primitive variants. That block moves the loads out to meet the longer X half, bridges NB over the reference switch and raises the links above the decision stage, and it showed four faults of placement that the default sizes did not: P1's contact beside the loads' bar, the OUT pin's via 0.135 um under OUT's jog, ZB's link across MI2N's source and NB's strap across the switch's IBIAS strip. The raised links then left notches of 0.075 um above the decision rows' contact pads, so a link now either overlaps each pad or clears it by the met1 spacing.
+
+A wide cross pair reaches higher than the X half beside it. At 1.175 um, the width that the doubled_cross_ratio fault draws, the X strip's contacts met the X link's contact and the Y bar's pad lay just above the links (finding R22 of doc/design_review.rst). The generator now joins the X link to such a strip on li, keeps the links the met1 spacing clear of a pad above them as well as below, and runs the cross pair's Y strip on to its bar. ``make sweep`` draws that cross pair (``pv_block_wide_cross``, alpha 2.8) and the widest block that the sizes admit (``pv_block_top``: ibias = 10.5 uA and alpha 4, a cross pair of 1.765 um, the clamps and MUPM as wide as the devices beside them). ``make cross-widths`` draws the block with MKX and MKY at every width from 0.42 to 4.0 um in 5 nm steps and runs all 717 cells through drc and lvs. At commit fe14a56 every cell passed both, and the block at its default point was unchanged (XOR of the GDS).
+
+The layout check passes on the block's input pair (closed p+ ring, eight fingers between dummies shorted to the common source). The faults of the block are in ``signoff/firing_comparator.toml``:
 
 .. list-table::
    :header-rows: 1
@@ -67,8 +71,8 @@ signoff's drc (the kit's KLayout deck and Magic's full rules), lvs (31 devices a
      - MINP at 4 um in two fingers, in the sizes, so schematic and layout both change; the pair row becomes BAB
      - spec:offset
    * - doubled_cross_ratio
-     - MKX and MKY at twice their width, in the sizes
-     - spec:hysteresis
+     - MKX and MKY at twice their width (1.175 um), in the sizes; the copy is clean in drc and lvs
+     - spec:hysteresis, with 76 to 115 mV after extraction
    * - enable_left_on
      - MSWR's gate on VDD in the schematic and in ``NETS``; the generator then takes VDD from the n-well ring down the left edge and along the bottom edge to the switch's gate
      - spec:disabled_current

@@ -31,7 +31,31 @@ Calls
 ``prims.guard_ring(cell, tap="psub", net="B", name=None)``
    A closed tap ring 0.3 um outside the cell's bounding box, 0.34 um wide and strapped on li1 and met1, labelled ``net`` on met1. ``tap="psub"`` draws p+ tap, for NMOS cells only. ``tap="nwell"`` draws n+ tap in an n-well that covers the ring and the whole cell, for PMOS cells. The cell is placed as a subcell, and its terminals are drawn again and labelled in the ring's top cell, where signoff looks for them.
 
-The kinds are ``nfet_01v8`` and ``pfet_01v8``, written in netlists as ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``. The least w is 0.42 um and the least l 0.15 um for both. A cell has these members:
+The kinds are ``nfet_01v8`` and ``pfet_01v8``, written in netlists as ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``. Both take the same bounds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Argument
+     - Least
+     - Greatest
+     - Reason for the greatest
+   * - ``w`` (one finger)
+     - 0.42 um
+     - 100 um
+     - the kit's binned models end at W = 100 um
+   * - ``l``
+     - 0.15 um
+     - 100 um
+     - the kit's binned models end at L = 100 um; ngspice finds no model at 100.5 um
+   * - fingers in the row
+     - 1
+     - 100
+     - one row of a primitive, dummies aside: ``fingers`` of ``mos``, twice ``fingers`` of ``diff_pair``, twice the sum of ``ratio`` of ``mirror``
+
+A row of 100 fingers at the greatest w and l is about 10 mm long and draws in under a second. A longer device is built from several rows by the caller.
+
+A cell has these members:
 
 .. list-table::
    :header-rows: 1
@@ -47,9 +71,13 @@ The kinds are ``nfet_01v8`` and ``pfet_01v8``, written in netlists as ``sky130_f
    * - ``devices``
      - the transistors drawn, dummies flagged
    * - ``write_gds(path)``, ``write_spice(path)``, ``netlist()``
-     - the views
+     - the views; the parent folders are made, and ``write_gds`` takes a path ending in .gds or .gds.gz
+   * - ``guard``
+     - the tap of the guard ring drawn round the whole cell (``"psub"`` or ``"nwell"``), or ``""``
 
-Bad input raises ``cumulatecells.prims.LayoutError`` before anything is written: an unknown kind, a w or l below the kit's minimum or off the grid, a pattern that is not made of A and B in equal numbers, a finger count that the pattern cannot tile, a ratio that is not two positive whole numbers, an unknown tap, an n-well ring around NMOS devices, or a p+ ring around PMOS devices, whose n-well it would leave floating.
+Bad input raises ``cumulatecells.prims.LayoutError`` before anything is written: an unknown kind, a w or l outside its bounds or off the grid, more fingers in the row than 100, a pattern that is not made of A and B in equal numbers, a finger count that the pattern cannot tile, a ratio that is not two positive whole numbers, an unknown tap, an n-well ring around NMOS devices, a p+ ring around PMOS devices, whose n-well it would leave floating, or a ring around a cell that has one already. The message names the argument and its value. A second ring of the same tap adds nothing, and an n-well ring around a p+ ring would put the NMOS devices in the well. The block draws its own rings with the ring drawer, so the input pair inside the block lies within the pair's ring and the outer ring, and the layout check's tests build that nesting the same way.
+
+``write_gds`` and ``write_spice`` raise ``LayoutError`` naming the path for anything that is not a path, a folder, a parent that is a file, or a place where the system refuses the file (``/proc``, a read-only mount). ``write_gds`` also refuses a name without the .gds or .gds.gz suffix, because KLayout picks the format from the suffix.
 
 Signed-off cells
 ----------------

@@ -4,7 +4,7 @@ cumulatecells is a Python library of SKY130 analog layout primitives, drawn with
 
 ## Set-up and the two commands
 
-On a fresh machine with the tools below, each command does its own set-up (it installs the package and its Python dependencies with pip where they are missing):
+On a fresh machine with the tools below, each command does its own set-up: `make setup`, which both call, installs this tree with pip (editable, with its Python dependencies) where python, run outside the tree, imports cumulatecells from another tree or misses a dependency. The build targets run this tree's code through PYTHONPATH and install only where a dependency is missing, so a copy of the tree, such as the one signoff plants a fault in, leaves the installed package alone.
 
 | Command | What it does |
 | --- | --- |
@@ -42,7 +42,7 @@ print(cell.bbox, sorted(cell.terminals))
 | `prims.mirror(kind, w, l, ratio, dummies)` | a diode-connected reference and its output, interleaved in units |
 | `prims.guard_ring(cell, tap)` | a closed p+ (`tap="psub"`) or n+ in n-well (`tap="nwell"`) ring around a cell |
 
-`kind` is `nfet_01v8` or `pfet_01v8`, `w` is the width of one finger and `l` its length, both in um. The reference manual is doc/primitives.rst.
+`kind` is `nfet_01v8` or `pfet_01v8`, `w` is the width of one finger and `l` its length, both in um, from 0.42 and 0.15 um up to 100 um, where the kit's models end. A row holds at most 100 fingers. A value past a bound, a ring around a cell that has one, and a GDS path that is a folder, lacks the .gds suffix or cannot be written raise `prims.LayoutError`, which names the argument or the path. The reference manual is doc/primitives.rst.
 
 ## Firing comparator
 
@@ -55,7 +55,7 @@ block.write_schematic("build/fc/firing_comparator.sch")
 block.write_gds("build/fc/firing_comparator.gds")
 ```
 
-The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`, shipped with the package, the testbenches are in `benches/`, and doc/firing_comparator.rst and doc/benches.rst describe the block and its benches. The layout is drawn from the same sizes and from the net table of `cumulatecells/blocks/firing_comparator/layout.py`; doc/layout.rst gives its floorplan (the second, mirror-symmetric one), the wiring of both drawings and the extracted figures. A bad ibias or an unknown point raises `blocks.SizingError` before anything is written. The named points are in `sizes.POINTS`: doc/sizing.rst gives the trade's figures and why it chose w2, and doc/layout.rst why the default became e1 once the block was drawn and why e1 stayed the default when e1, w2, e2 and e3 were drawn and extracted again in the second floorplan.
+The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`, shipped with the package, the testbenches are in `benches/`, and doc/firing_comparator.rst and doc/benches.rst describe the block and its benches. The layout is drawn from the same sizes and from the net table of `cumulatecells/blocks/firing_comparator/layout.py`; doc/layout.rst gives its floorplan (the second, mirror-symmetric one), the wiring of both drawings and the extracted figures. A bad ibias, an unknown point or a point whose alpha lies outside 1 to 4 raises `blocks.SizingError` before anything is written. The named points are in `sizes.POINTS`: doc/sizing.rst gives the trade's figures and why it chose w2, and doc/layout.rst why the default became e1 once the block was drawn and why e1 stayed the default when e1, w2, e2 and e3 were drawn and extracted again in the second floorplan.
 
 ## Make targets
 
@@ -73,4 +73,5 @@ The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`,
 | `make crossing` | the crossing finder's differences from .meas for every delay and ramp run of the last signoff run, with the largest of each kind (doc/benches.rst, section Crossing finder); the finder itself runs as the post script of both benches |
 | `make sizing` | the sizing model's delay, hysteresis, offset sigma, sigma of the hysteresis and active current beside the figures of the last signoff run (doc/sizing.rst, section Sizing model); a prediction outside its tolerance must have its `miss:sizing` row in signoff/pending |
 | `make trade` | the sizing trade of doc/sizing.rst, outside CI: each named point netlisted and run through the benches with `signoff sim`, its figures printed; `POINTS`, `DRAWN` and `J` (cores) may be set |
-| `make sweep` | builds the primitive variants of `cumulatecells.library.VARIANTS` (least sizes, odd fingers, other patterns and ratios) and the block at ibias = 5 uA into build/sweep/ and runs them through signoff's drc, lvs and pex only |
+| `make sweep` | builds the primitive variants of `cumulatecells.library.VARIANTS` (least sizes, odd fingers, other patterns and ratios), the block at ibias = 5 uA, the block with the doubled_cross_ratio fault's cross pair and the widest block the sizes admit into build/sweep/ and runs them through signoff's drc, lvs and pex only |
+| `make cross-widths` | outside CI: the block with MKX and MKY at every width from 0.42 to 4.0 um in 5 nm steps, through signoff's drc and lvs (doc/layout.rst) |
