@@ -3,7 +3,7 @@ PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := cc_input_pair cc_load_mirror firing_comparator
 
-.PHONY: all setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths clean
+.PHONY: all setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths sim mc clean
 
 all: layout netlist
 
@@ -59,6 +59,25 @@ signoff: setup layout netlist
 NODES ?= P1=3.5 P2=3.5 X=2.0 Y=2.0 M=2.0 Z=2.0 ZB=2.0 OUT NB=7.0
 wiring:
 	$(PY) -m cumulatecells.checks.wiring build/signoff/firing_comparator/netlists/firing_comparator.spice $(NODES)
+
+# every bench at both temperatures of each process in CORNERS, one signoff sim a worker, JOBS
+# workers; on the extracted netlist, or on the schematic with SCHEMATIC=1
+CORNERS ?= tt ss ff sf fs
+JOBS ?= $(shell nproc)
+SCHEMATIC ?=
+CHARACTERISE := $(PY) -m cumulatecells.blocks.firing_comparator.characterise
+sim: deps
+	@$(CHARACTERISE) check --corners "$(CORNERS)"
+	@$(MAKE) --no-print-directory layout netlist
+	$(CHARACTERISE) sim --corners "$(CORNERS)" -j $(JOBS) $(if $(SCHEMATIC),--schematic) \
+		--out build/sim/$(if $(SCHEMATIC),schematic,layout)
+
+# the ramp bench with N mismatch samples at tt_cold and tt_hot, on the extracted netlist
+N ?= 40
+mc: deps
+	@$(CHARACTERISE) check --samples "$(N)"
+	@$(MAKE) --no-print-directory layout netlist
+	$(CHARACTERISE) mc --samples "$(N)" -j $(JOBS) --out build/mc/n$(N)
 
 # the crossing finder's differences over every delay and ramp run of the last signoff run
 crossing: deps
