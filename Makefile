@@ -3,7 +3,7 @@ PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := cc_input_pair cc_load_mirror firing_comparator
 
-.PHONY: all setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths sim mc clean
+.PHONY: all setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths sim mc datasheet clean
 
 all: layout netlist
 
@@ -12,14 +12,14 @@ INSTALL := $(PYTHON) -m pip install --quiet --disable-pip-version-check -e "$(CU
 # installs this tree where python, run outside it, imports cumulatecells from another tree or
 # misses a dependency
 setup:
-	@cd / && $(PYTHON) -c "import sys, pathlib, klayout.db, numpy, pytest, cumulatecells; \
+	@cd / && $(PYTHON) -c "import sys, pathlib, klayout.db, numpy, matplotlib, pytest, cumulatecells; \
 		sys.exit(pathlib.Path(cumulatecells.__file__).resolve().parent != pathlib.Path(sys.argv[1]).resolve())" \
 		"$(CURDIR)/cumulatecells" 2>/dev/null || $(INSTALL)
 
 # the targets below run this tree's code through PYTHONPATH and need only the dependencies, so a
 # copy of the tree, such as a planted fault's, leaves the installed package alone
 deps:
-	@$(PY) -c "import klayout.db, numpy" 2>/dev/null || $(INSTALL)
+	@$(PY) -c "import klayout.db, numpy, matplotlib" 2>/dev/null || $(INSTALL)
 
 # POINT selects a sizing point of sizes.POINTS for the block; empty, the default point
 POINT ?=
@@ -78,6 +78,12 @@ mc: deps
 	@$(CHARACTERISE) check --samples "$(N)"
 	@$(MAKE) --no-print-directory layout netlist
 	$(CHARACTERISE) mc --samples "$(N)" -j $(JOBS) --out build/mc/n$(N)
+
+# doc/datasheet.rst and its plots from the last make sim of both netlists, the make mc runs in MC
+# and the last signoff run, which must have judged the layout and netlists built now
+MC ?= build/mc/n40
+datasheet: deps
+	$(PY) -m cumulatecells.blocks.firing_comparator.datasheet --mc $(MC)
 
 # the crossing finder's differences over every delay and ramp run of the last signoff run
 crossing: deps

@@ -105,8 +105,12 @@ class Cell:
 
     def write_gds(self, path):
         path = _target(path, GDS_SUFFIXES)
+        # no timestamps, so the same cell writes the same bytes
+        options = kdb.SaveLayoutOptions()
+        options.set_format_from_filename(str(path))
+        options.gds2_write_timestamps = False
         try:
-            self.layout.write(str(path))
+            self.layout.write(str(path), options)
         except RuntimeError as error:
             raise LayoutError(f"cannot write {path}: {error}") from error
         return path

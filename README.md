@@ -66,6 +66,9 @@ The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`,
 | `make drc`, `make lvs` | `signoff run` with `--only drc` or `--only lvs` |
 | `make pex` | `signoff extract` of each cell into build/extracted/ |
 | `make check-layout` | the layout check of the input pair, in its own cell and inside the block (guard ring closed, rows ending on the common source with shorted dummies) |
+| `make sim` | `signoff sim` of every bench at both temperatures of each process in `CORNERS` (default `tt ss ff sf fs`; another name is refused before any run), one run folder for each of `JOBS` workers (default the core count), on the extracted netlist or, with `SCHEMATIC=1`, on the schematic; prints a line for each finished run with the count done and left, and leaves each run's spec/values.csv and spec/table.md in build/sim/layout/ or build/sim/schematic/ with the commit and command in run.json |
+| `make mc N=40` | the ramp bench with N mismatch samples at tt_cold and tt_hot through `signoff sim` (its fixed seeds) on the extracted netlist, into build/mc/nN/; prints the mean, sigma with its 95% interval, least and greatest of offset and hysteresis, abs(mean) + 3 sigma of the offset (checked against signoff's offset row) and every sample that misses a row. N must be a positive whole number |
+| `make datasheet` | doc/datasheet.rst and its plots in doc/images/ from the last `make sim` of both netlists, the `make mc` runs named in `MC` (default build/mc/n40) and the last signoff run, whose report must have judged the layout and netlists built now |
 | `make wiring` | the wiring capacitance of each node of the signal path and of NB in the netlist that the last signoff run extracted, each beside the floorplan's aim; a node over its aim is reported, not failed |
 | `make test` | pytest |
 | `make signoff` | the whole `signoff run` |
