@@ -53,8 +53,18 @@ def read_values(folder, rows, corners):
                 if not math.isfinite(value):
                     raise DatasheetError(f"{path}: row {line['row']} at {line['where']} is {line['value']}")
                 found[line["row"]][line["where"]].append(value)
+    # a run whose measure found nothing (no output edge) is named so in its log, and reads as None
+    benches = {row["name"]: row["figure"].split(".")[0] for row in rows}
     for name, by_corner in found.items():
-        missing = [corner for corner, values in by_corner.items() if not values]
+        missing = []
+        for corner, values in by_corner.items():
+            if values:
+                continue
+            log = Path(folder) / f"{benches[name]}_{corner}.log"
+            if log.is_file() and f"row {name}, not measured:" in log.read_text(errors="replace"):
+                values.append(None)
+            else:
+                missing.append(corner)
         if missing:
             raise DatasheetError(f"{folder}: row {name} has no value at {', '.join(missing)}")
     return found
@@ -93,6 +103,8 @@ def read_report(path, root):
 
 def worst(values, row):
     # the value of a corner that lies nearest a bound or furthest past it
+    if None in values:
+        return None
     if "max" in row and "min" not in row:
         return max(values)
     if "min" in row and "max" not in row:
@@ -118,14 +130,27 @@ def limit_text(row):
 
 
 def _g(value):
-    return f"{value:.4g}"
+    return "none" if value is None else f"{value:.4g}"
 
 
 def summary(by_corner, row, typical):
-    every = [value for values in by_corner.values() for value in values]
-    tt = [worst(by_corner[corner], row) for corner in typical]
-    return {"least": min(every), "greatest": max(every), "typical": tt, "margin": margin(every, row),
-            "worst_corner": min(by_corner, key=lambda corner: margin(by_corner[corner], row))}
+    every = [value for values in by_corner.values() for value in values if value is not None]
+    blank = [corner for corner, values in by_corner.items() if None in values]
+    found = {"least": min(every, default=None), "greatest": max(every, default=None),
+             "typical": [worst(by_corner[corner], row) for corner in typical]}
+    if blank:
+        found.update(margin=None, worst_corner=blank[0])
+    else:
+        found.update(margin=margin(every, row),
+                     worst_corner=min(by_corner, key=lambda corner: margin(by_corner[corner], row)))
+    return found
+
+
+def margin_text(found, unit=""):
+    if found["margin"] is None:
+        return f"no value at {found['worst_corner']}, fails"
+    return (f"{_g(found['margin'])}{' ' + unit if unit else ''} at {found['worst_corner']}, "
+            f"{'met' if found['margin'] >= 0 else 'fails'}")
 
 
 # the document
@@ -145,15 +170,24 @@ def _run_text(run):
     return f"commit {run['commit']}, ``{run['command']}``"
 
 
+def _made_by(runs):
+    return f"Schematic: {_run_text(runs['schematic'])}. Extracted: {_run_text(runs['layout'])}."
+
+
+def bench_rows(spec):
+    # the rows that a bench reads at each corner; the area comes from the sign-off report
+    return [row for row in spec["rows"] if not row.get("samples") and row["figure"].split(".")[0] in spec["benches"]]
+
+
 def document(spec, values, runs, mismatch, report, images, commit):
-    rows = [row for row in spec["rows"] if not row.get("samples")]
+    rows = bench_rows(spec)
     corners = runs["layout"]["corners"]
     typical = [corner["name"] for corner in spec["corners"] if corner["process"] == "tt"]
     lines = [HEADER, "", "Firing comparator datasheet", "===========================", ""]
     lines.append("The firing comparator of an integrate-and-fire neuron on sky130 1.8 V devices, at its default point "
                  f"(e1, ibias = 10 uA). Supply 1.8 V, 50 fF on OUT, INN at 0.9 V, 50 mV overdrive, IBIAS 1.25 uA. "
-                 f"The sign-off run of this layout gave SIGNOFF {report['verdict']}, and the block is "
-                 f"{report['figures']['firing_comparator.area_um2']:.1f} um2. The document was written at commit {commit}.")
+                 f"The sign-off run of this layout gave SIGNOFF {report['verdict']}. The document was written at "
+                 f"commit {commit}.")
     lines += ["", "Ports", "-----", ""]
     lines += _table(["Port", "Direction", "Description"], [[port, *PORT_TABLE[port]] for port in PORTS])
 
@@ -170,7 +204,8 @@ def document(spec, values, runs, mismatch, report, images, commit):
                  "extraction. Typical is the value at the tt corners (-40 and 85 C). Where a bench prints two values "
                  "at a corner (both edges, both output states), each column takes the one nearest the limit. The "
                  "margin is the distance of the extracted values from the nearer bound, negative where a row fails. "
-                 "Stretch rows gate nothing.")
+                 "None is a run whose measure found nothing, such as an output edge that never came, and fails its "
+                 "row. Stretch rows gate nothing. " + _made_by(runs))
     lines.append("")
     table = []
     for row in rows:
@@ -178,17 +213,28 @@ def document(spec, values, runs, mismatch, report, images, commit):
                  f"{limit_text(row)} {row.get('unit', '')}".strip()]
         for kind in ("schematic", "layout"):
             found = summary(values[kind][row["name"]], row, typical)
-            cells.append(f"{_g(found['least'])} / {' , '.join(_g(v) for v in found['typical'])} / {_g(found['greatest'])}")
-        found = summary(values["layout"][row["name"]], row, typical)
-        state = "met" if found["margin"] >= 0 else "fails"
-        cells.append(f"{_g(found['margin'])} at {found['worst_corner']}, {state}")
+            cells.append(f"{_g(found['least'])} / {', '.join(_g(v) for v in found['typical'])} / {_g(found['greatest'])}")
+        cells.append(margin_text(summary(values["layout"][row["name"]], row, typical), row.get("unit", "")))
         table.append(cells)
     lines += _table(["Row", "Condition", "Limit", "Schematic least / typical / greatest",
                      "Extracted least / typical / greatest", "Margin"], table, widths=[10, 30, 10, 17, 17, 16])
 
+    for row in spec["rows"]:
+        if row in rows or row.get("samples"):
+            continue
+        cell, name = row["figure"].split(".")
+        if row["figure"] not in report["figures"]:
+            raise DatasheetError(f"the sign-off report has no {row['figure']} for row {row['name']}")
+        value = report["figures"][row["figure"]]
+        gap = margin([value], row)
+        lines.append(f"{row['name']}{' (stretch)' if row.get('stretch') else ''}: {_g(value)} {row.get('unit', '')} "
+                     f"from the sign-off run's {name} of {cell}, {limit_text(row)}, margin {_g(gap)}, "
+                     f"{'met' if gap >= 0 else 'fails'}.")
+        lines.append("")
+
     lines += ["Every corner", "------------", ""]
     lines.append("The value of each row nearest its limit at each corner, on the schematic (S) and after "
-                 "extraction (E).")
+                 "extraction (E). " + _made_by(runs))
     lines.append("")
     table = []
     for row in rows:
@@ -217,6 +263,7 @@ def document(spec, values, runs, mismatch, report, images, commit):
         table.append([str(entry["samples"]), "both", "samples missing a row", str(len(misses)), "", "", ""])
     lines += _table(["Samples", "Corner", "Figure (mV)", "Mean", "Sigma (95%)", "Least to greatest",
                      "abs(mean) + 3 sigma"], table)
+    lines += [f"{entry['samples']} samples: {_run_text(entry)}." for entry in mismatch] + [""]
 
     lines += ["Plots", "-----", ""]
     for name, caption in images:
@@ -256,7 +303,7 @@ def plots(values, runs, mismatch, sim_root, images):
     figure, axis = plt.subplots(figsize=(8, 4))
     width = 0.2
     for offset, (kind, row) in enumerate([(k, r) for k in ("schematic", "layout") for r in ("delay_rise", "delay_fall")]):
-        heights = [max(values[kind][row][corner]) for corner in corners]
+        heights = [_height(values[kind][row][corner]) for corner in corners]
         axis.bar([index + (offset - 1.5) * width for index in range(len(corners))], heights, width,
                  label=f"{row.split('_')[1]}, {NETLISTS[kind]}")
     axis.axhline(10, color="red", linestyle="--", label="limit")
@@ -271,12 +318,14 @@ def plots(values, runs, mismatch, sim_root, images):
     figure, axes = plt.subplots(1, 2, figsize=(10, 4))
     for axis, row, limit, unit in ((axes[0], "active_current", 25, "uA"), (axes[1], "disabled_current", 50, "nA")):
         for offset, kind in enumerate(("schematic", "layout")):
-            heights = [max(values[kind][row][corner]) for corner in corners]
+            heights = [_height(values[kind][row][corner]) for corner in corners]
             axis.bar([index + (offset - 0.5) * 0.4 for index in range(len(corners))], heights, 0.4,
                      label=NETLISTS[kind])
         axis.axhline(limit, color="red", linestyle="--", label="limit")
         axis.set_xticks(range(len(corners)), corners, rotation=45)
         axis.set_ylabel(f"{row.replace('_', ' ')} ({unit})")
+        if row == "disabled_current":
+            axis.set_yscale("log")
         axis.legend(fontsize=8)
     figure.tight_layout()
     made.append(_save(figure, images, "fc_supply.png",
@@ -298,6 +347,10 @@ def plots(values, runs, mismatch, sim_root, images):
     return made
 
 
+def _height(values):
+    return math.nan if None in values else max(values)
+
+
 def _save(figure, images, name, caption):
     import matplotlib.pyplot as plt
     Path(images).mkdir(parents=True, exist_ok=True)
@@ -308,7 +361,7 @@ def _save(figure, images, name, caption):
 
 def write(sim_root, mc_folders, report_path, out, images, root=ROOT):
     spec = specification(root)
-    rows = [row for row in spec["rows"] if not row.get("samples")]
+    rows = bench_rows(spec)
     runs, values = {}, {}
     for kind in NETLISTS:
         runs[kind] = read_run(Path(sim_root) / kind)
