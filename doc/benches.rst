@@ -277,6 +277,63 @@ Over the 40 samples at each temperature (the same run):
 
 The means, sigmas and extremes were computed from the samples' ``offset_mv`` and ``hyst_mv`` in their run logs, with the sample standard deviation. The abs(mean) + 3 sigma figure at tt_cold agrees with the offset row's worst value that signoff printed (11.575 mV), and the extremes of VH with the range of its hysteresis_mismatch row (11.639 to 35.112 mV). A sigma from 40 samples is known only to about -18% and +28% (95%).
 
+Characterisation runs
+---------------------
+
+``make sim`` runs every bench of ``signoff/firing_comparator.toml`` at both temperatures of each process in ``CORNERS``, each as its own ``signoff sim`` with one core and its own run folder, ``JOBS`` at a time. The corners are read from the specification, so ``CORNERS='tt ss'`` gives tt_cold, tt_hot, ss_cold and ss_hot, and a name that is not one of the five processes stops the command before anything is built or run. A run folder keeps the spec/values.csv and spec/table.md that signoff wrote, and a run whose measure found nothing says so in its log (``row icmr_high, not measured``). ``run.json`` beside the folders holds the commit and the command.
+
+``make mc N=...`` runs the ramp bench with N samples at tt_cold and tt_hot in one ``signoff sim``, so the seeds are signoff's own: sample N has seed N at both temperatures. The offset and hysteresis of every sample are read from its run log, and the crossing finder's differences from its post log. The sigmas are sample standard deviations, and each 95% interval comes from the chi-square distribution with N - 1 degrees of freedom. Before it prints, the command checks its mean - 3 sigma and mean + 3 sigma of the offset against the two values of signoff's offset row and fails where they differ by more than 0.01 mV. Every sample is judged against the rows that each sample must hold (hysteresis_mismatch and the crossing finder's mismatch rows), and each one that misses is listed.
+
+The long run is ``make mc N=500 JOBS=6`` on the extracted netlist at commit 3a558f0, which took about 40 minutes on six cores. The 40-sample figures are those of ``make mc N=40 JOBS=6`` at the same commit, which draws the same samples as the offset and hysteresis_mismatch rows of every signoff run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mV)
+     - 40 samples, tt_cold
+     - 500 samples, tt_cold
+     - 40 samples, tt_hot
+     - 500 samples, tt_hot
+   * - offset mean
+     - 0.065
+     - 0.320
+     - 0.099
+     - 0.327
+   * - offset sigma (95% interval)
+     - 4.608 (3.775 to 5.917)
+     - 4.018 (3.783 to 4.283)
+     - 4.565 (3.740 to 5.862)
+     - 3.983 (3.750 to 4.246)
+   * - offset least to greatest
+     - -9.685 to 9.386
+     - -10.698 to 10.511
+     - -9.580 to 9.319
+     - -10.642 to 10.464
+   * - offset abs(mean) + 3 sigma (row 15)
+     - 13.890
+     - 12.373
+     - 13.796
+     - 12.276
+   * - hysteresis mean
+     - 20.624
+     - 19.968
+     - 26.204
+     - 25.596
+   * - hysteresis sigma (95% interval)
+     - 3.447 (2.823 to 4.426)
+     - 3.446 (3.245 to 3.674)
+     - 3.143 (2.575 to 4.036)
+     - 3.149 (2.965 to 3.357)
+   * - hysteresis least to greatest (row 5 to 40)
+     - 13.851 to 28.913
+     - 9.320 to 28.929
+     - 20.120 to 33.758
+     - 15.590 to 33.758
+
+No sample of the 500 misses a row at either temperature, so signoff/pending holds no ``miss:mc_long`` row. The first 40 seeds draw an offset sigma about 15% above that of all 500, within the -18% to +28% that bound a 40-sample sigma at 95%. With 500 samples, abs(mean) + 3 sigma is 12.37 mV at tt_cold, inside the 12.5 mV target of *cumulatecells architecture* (section Sizing), which the 40-sample figure of 13.89 mV had missed. The least hysteresis of the 500 samples is 9.32 mV at tt_cold, and VH less 3.5 sigma_VH there is 19.97 - 12.06 = 7.91 mV, above the 5 mV target that finding S2 of doc/design_review.rst doubted.
+
+``make datasheet`` writes doc/datasheet.rst from these runs and a whole signoff run of the same layout.
+
 Stretch rows
 ------------
 

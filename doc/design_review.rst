@@ -78,7 +78,7 @@ The last column names the bench row, check or run in the project that covers eac
      - The starting point j1, remeasured with fixed seeds, gave an offset of 14.6 mV at -40 C, only 0.4 mV inside the row and over the 12.5 mV target. A sigma from 40 samples may be 28% low, so the offset row can fail in the 500-sample run.
      - high
      - Loads and copies have a long channel (1.1 um at w2, traded against delay and headroom in doc/sizing.rst), because their mismatch referred to the input falls as 1/L, and the decision devices are 1.25 um long with alpha at 1.40. The offset target of 12.5 mV stands until the 500-sample run.
-     - The offset and hysteresis_mismatch rows over 40 samples at each of tt_cold and tt_hot, after extraction, in every signoff run (e1: 13.68 and 13.56 mV, inside the row and over the target). The trade in doc/sizing.rst, with 240 pooled samples of u1 and of the chosen point w2 (commit fb9be33, ``python3 -m cumulatecells.study.trade draws u1 w2 --seeds 2,3,4,5,6 -j 8``), where w2 is 12.78 and 12.87 mV, over the 12.5 mV target and inside the row. Open: the 500-sample run.
+     - The offset and hysteresis_mismatch rows over 40 samples at each of tt_cold and tt_hot, after extraction, in every signoff run (e1 in the second drawing: 13.89 and 13.80 mV at tt_cold and tt_hot, inside the row and over the target, commit add435f). The trade in doc/sizing.rst, with 240 pooled samples of u1 and of the chosen point w2 (commit fb9be33, ``python3 -m cumulatecells.study.trade draws u1 w2 --seeds 2,3,4,5,6 -j 8``), where w2 is 12.78 and 12.87 mV, over the 12.5 mV target and inside the row. The 500-sample run of e1 after extraction (doc/benches.rst, commit 3a558f0, ``make mc N=500``) gives 12.37 and 12.28 mV, inside the target.
    * - R13
      - With the enable devices added, s1m drew 69.7 nA at ff_hot while disabled, over the 50 nA row. 66 nA of it went through the last inverter's PMOS (2 um at 0.15 um), which is off with full VDS while OUT is held low.
      - high
@@ -152,8 +152,8 @@ These were found by the runs of doc/sizing.rst and are not in *Design review of 
    * - S2
      - Over 240 pooled samples sigma_VH is 3.96 to 3.97 mV at tt_cold for u1 and w2, above the 3.7 mV that the hysteresis target assumed, so VH - 3.5 sigma_VH is 4.90 and 4.97 mV, under the 5 mV target. Every sample still lies inside the hysteresis row.
      - medium
-     - None yet. The hysteresis_mismatch row judges every sample, and the 500-sample run will show whether its least sample stays above 5 mV.
-     - The draws of doc/sizing.rst (commit fb9be33). Open: the 500-sample run.
+     - None needed for e1. The hysteresis_mismatch row judges every sample.
+     - The draws of doc/sizing.rst (commit fb9be33). The 500-sample run of e1 after extraction (doc/benches.rst, commit 3a558f0, ``make mc N=500``): sigma_VH 3.45 mV at tt_cold, VH - 3.5 sigma_VH 7.91 mV, and the least of the 500 samples 9.32 mV.
 
 Found in the layout
 -------------------

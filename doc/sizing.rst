@@ -482,4 +482,4 @@ The falling edge is predicted 18% to 21% short at all three corners, while the r
 Not done here
 -------------
 
-The 500-sample run belongs to later work, and the delay after extraction and the node capacitances of the layout are in doc/layout.rst. The trade used 40 samples a point at 1.8 V, and pooled draws for u1 and w2 alone. The low-supply runs have no mismatch. The delay at 1.62 V was not repeated with the wiring allowance.
+The 500-sample run of e1 after extraction is in doc/benches.rst, section Characterisation runs, and the delay after extraction and the node capacitances of the layout are in doc/layout.rst. The trade used 40 samples a point at 1.8 V, and pooled draws for u1 and w2 alone. The low-supply runs have no mismatch. The delay at 1.62 V was not repeated with the wiring allowance.

@@ -55,7 +55,7 @@ block.write_schematic("build/fc/firing_comparator.sch")
 block.write_gds("build/fc/firing_comparator.gds")
 ```
 
-The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`, shipped with the package, the testbenches are in `benches/`, and doc/firing_comparator.rst and doc/benches.rst describe the block and its benches. The layout is drawn from the same sizes and from the net table of `cumulatecells/blocks/firing_comparator/layout.py`; doc/layout.rst gives its floorplan (the second, mirror-symmetric one), the wiring of both drawings and the extracted figures. A bad ibias, an unknown point or a point whose alpha lies outside 1 to 4 raises `blocks.SizingError` before anything is written. The named points are in `sizes.POINTS`: doc/sizing.rst gives the trade's figures and why it chose w2, and doc/layout.rst why the default became e1 once the block was drawn and why e1 stayed the default when e1, w2, e2 and e3 were drawn and extracted again in the second floorplan.
+The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`, shipped with the package, the testbenches are in `benches/`, and doc/firing_comparator.rst and doc/benches.rst describe the block and its benches. doc/datasheet.rst, written by `make datasheet`, gives every row at every corner on the schematic and after extraction, the mismatch statistics of 40 and 500 samples, and plots, each with the run that made it. The layout is drawn from the same sizes and from the net table of `cumulatecells/blocks/firing_comparator/layout.py`; doc/layout.rst gives its floorplan (the second, mirror-symmetric one), the wiring of both drawings and the extracted figures. A bad ibias, an unknown point or a point whose alpha lies outside 1 to 4 raises `blocks.SizingError` before anything is written. The named points are in `sizes.POINTS`: doc/sizing.rst gives the trade's figures and why it chose w2, and doc/layout.rst why the default became e1 once the block was drawn and why e1 stayed the default when e1, w2, e2 and e3 were drawn and extracted again in the second floorplan.
 
 ## Make targets
 
