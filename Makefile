@@ -3,7 +3,7 @@ PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := cc_input_pair cc_load_mirror firing_comparator
 
-.PHONY: all setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths sim mc datasheet clean
+.PHONY: all setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths sim mc datasheet views compare-model clean
 
 all: layout netlist
 
@@ -59,6 +59,25 @@ signoff: setup layout netlist
 NODES ?= P1=3.5 P2=3.5 X=2.0 Y=2.0 M=2.0 Z=2.0 ZB=2.0 OUT NB=7.0
 wiring:
 	$(PY) -m cumulatecells.checks.wiring build/signoff/firing_comparator/netlists/firing_comparator.spice $(NODES)
+
+# the views a user places the block with, into build/views: the symbol from the schematic's pins,
+# held to the layout's pin labels; the LEF abstract that Magic writes from the GDS; the behavioural
+# model compiled by iverilog and linted by verilator
+VIEWS := $(PY) -m cumulatecells.blocks.firing_comparator.views
+views: layout
+	@mkdir -p build/views
+	$(VIEWS) symbol build/views/firing_comparator.sym
+	$(VIEWS) check build/firing_comparator.gds --symbol build/views/firing_comparator.sym
+	cd build/views && GDS=../firing_comparator.gds CELL=firing_comparator PINS="$$($(VIEWS) lef-pins)" \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		$(CURDIR)/views/lef.tcl > lef.log 2>&1 || { tail -20 lef.log; exit 1; }
+	@test -s build/views/firing_comparator.lef || { echo "magic wrote no LEF"; exit 1; }
+	iverilog -g2012 -o build/views/firing_comparator_tb.vvp views/firing_comparator.sv views/firing_comparator_tb.sv
+	verilator --lint-only -Wall views/firing_comparator.sv
+
+# the behavioural model beside the extracted block on the stimulus of benches/model.sp at tt_cold
+compare-model: layout
+	$(PY) -m cumulatecells.blocks.firing_comparator.model
 
 # every bench at both temperatures of each process in CORNERS, one signoff sim a worker, JOBS
 # workers; on the extracted netlist, or on the schematic with SCHEMATIC=1

@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+generated="make views, from the schematic's pins"
 }
 V {}
 S {}

@@ -17,11 +17,12 @@ The tools that the project needs are on the PATH of the machine, with the proces
 | --- | --- |
 | `signoff` | the project's sign-off: DRC (KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, the specification rows, the faults and the lock. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. |
 | KLayout (Python module `klayout`) | all geometry, the layout check and the cell pictures |
-| Magic, netgen, ngspice | run by `signoff` |
+| Magic, netgen, ngspice | run by `signoff`; Magic also writes the LEF abstract |
 | xschem | netlists the comparator's schematic with the kit's xschemrc (`$HOME/.xschem` must exist) |
+| iverilog, vvp, verilator | the behavioural model: its simulation and its lint |
 | python3 with pip | the package and its tests |
 
-`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts and the netlist, runs `make test`, the whole `signoff run`, `make wiring`, `make crossing`, `make sizing` and `make sweep`, prints `signoff/pending` and its own wall time, and fails when signoff or any of these fails.
+`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts, the netlist and the views, runs `make test`, the whole `signoff run`, `make wiring`, `make crossing`, `make sizing`, `make compare-model` and `make sweep`, prints `signoff/pending` and its own wall time, and fails when signoff or any of these fails.
 
 ## Primitives
 
@@ -69,6 +70,8 @@ The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`,
 | `make sim` | `signoff sim` of every bench at both temperatures of each process in `CORNERS` (default `tt ss ff sf fs`; another name is refused before any run), one run folder for each of `JOBS` workers (default the core count), on the extracted netlist or, with `SCHEMATIC=1`, on the schematic; prints a line for each finished run with the count done and left, and leaves each run's spec/values.csv and spec/table.md in build/sim/layout/ or build/sim/schematic/ with the commit and command in run.json |
 | `make mc N=40` | the ramp bench with N mismatch samples at tt_cold and tt_hot through `signoff sim` (its fixed seeds) on the extracted netlist, into build/mc/nN/; prints the mean, sigma with its 95% interval, least and greatest of offset and hysteresis, abs(mean) + 3 sigma of the offset (checked against signoff's offset row) and every sample that misses a row. N must be a positive whole number |
 | `make datasheet` | doc/datasheet.rst and its plots in doc/images/ from the last `make sim` of both netlists, the `make mc` runs named in `MC` (default build/mc/n40) and the last signoff run, whose report must have judged the layout and netlists built now |
+| `make views` | the views a user places the block with, in build/views/: the xschem symbol written from the schematic's pins and held to the layout's pin labels, the LEF abstract that Magic writes from the GDS (views/lef.tcl), and the behavioural model (views/firing_comparator.sv) compiled by iverilog -g2012 and linted by verilator; the committed symbol and views/firing_comparator.lef must equal the built ones (doc/views.rst) |
+| `make compare-model` | the behavioural model and the extracted block driven by one stimulus (benches/model.sp) at tt_cold; fails where a trip point differs by more than 1 mV or a delay by more than 10%, or where the edges differ |
 | `make wiring` | the wiring capacitance of each node of the signal path and of NB in the netlist that the last signoff run extracted, each beside the floorplan's aim; a node over its aim is reported, not failed |
 | `make test` | pytest |
 | `make signoff` | the whole `signoff run` |
