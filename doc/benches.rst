@@ -280,7 +280,7 @@ The means, sigmas and extremes were computed from the samples' ``offset_mv`` and
 Characterisation runs
 ---------------------
 
-``make sim`` runs every bench of ``signoff/firing_comparator.toml`` at both temperatures of each process in ``CORNERS``, each as its own ``signoff sim`` with one core and its own run folder, ``JOBS`` at a time. The corners are read from the specification, so ``CORNERS='tt ss'`` gives tt_cold, tt_hot, ss_cold and ss_hot, and a name that is not one of the five processes stops the command before anything is built or run. A run folder keeps the spec/values.csv and spec/table.md that signoff wrote, and a run whose measure found nothing says so in its log (``row icmr_high, not measured``). ``run.json`` beside the folders holds the commit and the command.
+``make sim`` runs every bench of ``signoff/firing_comparator.toml`` that a row reads (the model bench of doc/views.rst is left out) at both temperatures of each process in ``CORNERS``, each as its own ``signoff sim`` with one core and its own run folder, ``JOBS`` at a time. The corners are read from the specification, so ``CORNERS='tt ss'`` gives tt_cold, tt_hot, ss_cold and ss_hot, and a name that is not one of the five processes stops the command before anything is built or run. A run folder keeps the spec/values.csv and spec/table.md that signoff wrote, and a run whose measure found nothing says so in its log (``row icmr_high, not measured``). ``run.json`` beside the folders holds the commit and the command.
 
 ``make mc N=...`` runs the ramp bench with N samples at tt_cold and tt_hot in one ``signoff sim``, so the seeds are signoff's own: sample N has seed N at both temperatures. The offset and hysteresis of every sample are read from its run log, and the crossing finder's differences from its post log. The sigmas are sample standard deviations, and each 95% interval comes from the chi-square distribution with N - 1 degrees of freedom. Before it prints, the command checks its mean - 3 sigma and mean + 3 sigma of the offset against the two values of signoff's offset row and fails where they differ by more than 0.01 mV. Every sample is judged against the rows that each sample must hold (hysteresis_mismatch and the crossing finder's mismatch rows), and each one that misses is listed.
 

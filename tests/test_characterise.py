@@ -24,7 +24,7 @@ def test_each_process_takes_both_temperatures_of_the_specification():
     assert len(ch.corners_of(list(ch.PROCESSES), spec)) == 10
 
 
-def test_every_bench_of_the_configuration_is_run():
+def test_every_bench_that_a_row_reads_is_run():
     assert ch.specification()["benches"] == ["delay", "ramp", "supply", "wakeup", "icmr_low", "icmr_high", "step"]
 
 

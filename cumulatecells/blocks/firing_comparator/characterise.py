@@ -29,10 +29,13 @@ class CharacteriseError(Exception):
 
 
 def specification(root=ROOT):
+    # the corners, the rows and the benches that the rows read
     config = tomllib.loads((Path(root) / CONFIG).read_text())
     limits = tomllib.loads((Path(root) / config["include"]).read_text())
-    return {"corners": limits["corner"], "benches": [bench["name"] for bench in config["bench"]],
-            "rows": limits["spec"] + config.get("spec", [])}
+    rows = limits["spec"] + config.get("spec", [])
+    read = {row["figure"].split(".")[0] for row in rows}
+    return {"corners": limits["corner"], "benches": [bench["name"] for bench in config["bench"] if bench["name"] in read],
+            "rows": rows}
 
 
 def processes(text):

@@ -67,7 +67,7 @@ The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`,
 | `make drc`, `make lvs` | `signoff run` with `--only drc` or `--only lvs` |
 | `make pex` | `signoff extract` of each cell into build/extracted/ |
 | `make check-layout` | the layout check of the input pair, in its own cell and inside the block (guard ring closed, rows ending on the common source with shorted dummies) |
-| `make sim` | `signoff sim` of every bench at both temperatures of each process in `CORNERS` (default `tt ss ff sf fs`; another name is refused before any run), one run folder for each of `JOBS` workers (default the core count), on the extracted netlist or, with `SCHEMATIC=1`, on the schematic; prints a line for each finished run with the count done and left, and leaves each run's spec/values.csv and spec/table.md in build/sim/layout/ or build/sim/schematic/ with the commit and command in run.json |
+| `make sim` | `signoff sim` of every bench that a row of the specification reads, at both temperatures of each process in `CORNERS` (default `tt ss ff sf fs`; another name is refused before any run), one run folder for each of `JOBS` workers (default the core count), on the extracted netlist or, with `SCHEMATIC=1`, on the schematic; prints a line for each finished run with the count done and left, and leaves each run's spec/values.csv and spec/table.md in build/sim/layout/ or build/sim/schematic/ with the commit and command in run.json |
 | `make mc N=40` | the ramp bench with N mismatch samples at tt_cold and tt_hot through `signoff sim` (its fixed seeds) on the extracted netlist, into build/mc/nN/; prints the mean, sigma with its 95% interval, least and greatest of offset and hysteresis, abs(mean) + 3 sigma of the offset (checked against signoff's offset row) and every sample that misses a row. N must be a positive whole number |
 | `make datasheet` | doc/datasheet.rst and its plots in doc/images/ from the last `make sim` of both netlists, the `make mc` runs named in `MC` (default build/mc/n40) and the last signoff run, whose report must have judged the layout and netlists built now |
 | `make views` | the views a user places the block with, in build/views/: the xschem symbol written from the schematic's pins and held to the layout's pin labels, the LEF abstract that Magic writes from the GDS (views/lef.tcl), and the behavioural model (views/firing_comparator.sv) compiled by iverilog -g2012 and linted by verilator; the committed symbol and views/firing_comparator.lef must equal the built ones (doc/views.rst) |
