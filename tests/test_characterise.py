@@ -18,10 +18,10 @@ def test_a_process_outside_the_five_is_refused(text):
         ch.processes(text)
 
 
-def test_each_process_takes_both_temperatures_of_the_specification():
+def test_each_process_takes_both_temperatures_of_the_specification_and_tt_the_typical_corner():
     spec = ch.specification()
-    assert ch.corners_of(["sf", "tt"], spec) == ["sf_cold", "sf_hot", "tt_cold", "tt_hot"]
-    assert len(ch.corners_of(list(ch.PROCESSES), spec)) == 10
+    assert ch.corners_of(["sf", "tt"], spec) == ["sf_cold", "sf_hot", "tt_cold", "tt_hot", "typical"]
+    assert len(ch.corners_of(list(ch.PROCESSES), spec)) == 11
 
 
 def test_every_bench_that_a_row_reads_is_run():

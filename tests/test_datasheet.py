@@ -186,6 +186,16 @@ def test_a_missing_waveform_fails_the_plots(tmp_path):
         ds.plots(_all_values(), _runs(), [_mismatch(40)], tmp_path, tmp_path / "images")
 
 
+def test_the_typical_column_reads_the_typical_corner():
+    assert "typical" in CORNERS
+    values = _all_values()
+    values["layout"]["delay_rise"]["typical"] = [7.25]
+    report = {"verdict": "PASS", "figures": {"firing_comparator.area_um2": 639.73}}
+    text = ds.document(SPEC, values, _runs(), [_mismatch(40)], report, [], "abc1234")
+    assert "Typical is the value at typical (tt, 27 C, 1.8 V)." in text
+    assert "     - 5 / 7.25 / 7.25" in text
+
+
 def test_the_area_is_read_from_the_report_and_a_missing_one_fails():
     assert "area" not in [row["name"] for row in ROWS]
     with pytest.raises(DatasheetError, match="no firing_comparator.area_um2"):

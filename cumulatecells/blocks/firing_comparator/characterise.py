@@ -34,8 +34,8 @@ def specification(root=ROOT):
     limits = tomllib.loads((Path(root) / config["include"]).read_text())
     rows = limits["spec"] + config.get("spec", [])
     read = {row["figure"].split(".")[0] for row in rows}
-    return {"corners": limits["corner"], "benches": [bench["name"] for bench in config["bench"] if bench["name"] in read],
-            "rows": rows}
+    return {"corners": limits["corner"] + config.get("corner", []),
+            "benches": [bench["name"] for bench in config["bench"] if bench["name"] in read], "rows": rows}
 
 
 def processes(text):
