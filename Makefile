@@ -3,7 +3,7 @@ PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := cc_input_pair cc_load_mirror firing_comparator
 
-.PHONY: all setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths sim mc datasheet views compare-model clean
+.PHONY: all setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths sim mc datasheet views compare-model crossings clean
 
 all: layout netlist
 
@@ -78,6 +78,10 @@ views: layout
 # the behavioural model beside the extracted block on the stimulus of benches/model.sp at tt_cold
 compare-model: layout
 	$(PY) -m cumulatecells.blocks.firing_comparator.model
+
+# the delay and supply benches at the crossings of the specification's ranges, outside CI
+crossings: layout netlist
+	signoff sim signoff/firing_comparator_crossings.toml delay supply --out build/crossings
 
 # every bench at both temperatures of each process in CORNERS, one signoff sim a worker, JOBS
 # workers; on the extracted netlist, or on the schematic with SCHEMATIC=1
