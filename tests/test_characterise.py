@@ -188,3 +188,32 @@ def test_the_report_lists_each_miss():
     lines = ch.report_lines(report)
     assert "abs(mean) + 3 sigma 3.621 mV" in lines[2]
     assert lines[-1] == "  tt_cold sample 2: hysteresis_mismatch hyst_mv = 41.000 (5.000 to 40.000)"
+
+
+# make sim's runs, with a stand-in for signoff that writes what signoff writes
+
+FAKE = """#!/bin/sh
+bench=$3; corner=$5; shift 5
+while [ "$1" != "--out" ]; do shift; done
+mkdir -p "$2/spec"
+echo "row,where,value,unit,netlist" > "$2/spec/values.csv"
+echo "$bench $corner: x=1"
+case "$bench.$corner" in
+  delay.tt_hot) echo "row delay_rise, missed: 11 ns (at most 10) at tt_hot"; exit 1;;
+  ramp.tt_cold) echo "error: ngspice failed"; exit 2;;
+esac
+"""
+
+
+def test_a_missed_row_is_a_figure_and_a_failed_run_fails(tmp_path, monkeypatch, capsys):
+    tool = tmp_path / "bin" / "signoff"
+    tool.parent.mkdir()
+    tool.write_text(FAKE)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{__import__('os').environ['PATH']}")
+    assert ch.sim(["tt"], False, 2, tmp_path / "sim", "test") is False
+    printed = capsys.readouterr().out
+    assert "delay tt_hot: x=1 (a binding row missed)" in printed
+    assert "ramp tt_cold: failed" in printed
+    assert printed.count(" done, ") == 3 * len(ch.specification()["benches"])
+    assert "20 of 21 runs" in printed

@@ -96,9 +96,11 @@ def sim(chosen, schematic, jobs, out, command, root=ROOT):
         words = ["sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder)]
         result = _signoff(words + (["--schematic"] if schematic else []), root, out / f"{bench}_{corner}.log")
         line = next((text for text in result.stdout.splitlines() if text.startswith(f"{bench} {corner}:")), None)
-        if result.returncode or line is None or not (folder / "spec" / "values.csv").is_file():
+        # signoff sim exits 1 where a binding row misses, which is a figure of the run, not a failure
+        missed = result.returncode == 1 and ", missed:" in result.stdout
+        if (result.returncode and not missed) or line is None or not (folder / "spec" / "values.csv").is_file():
             return False, f"{bench} {corner}: failed, see {out / f'{bench}_{corner}.log'}"
-        return True, line
+        return True, line + (" (a binding row missed)" if missed else "")
 
     failed = 0
     with ThreadPoolExecutor(max_workers=jobs) as pool:
