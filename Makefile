@@ -3,9 +3,34 @@ PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := cc_input_pair cc_load_mirror firing_comparator
 
-.PHONY: all setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths sim mc datasheet views compare-model crossings clean
+.PHONY: all help setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths sim mc datasheet views compare-model crossings clean
 
 all: layout netlist
+
+help:
+	@printf '%s\n' \
+		'make signoff        build every layout and netlist and run the whole signoff' \
+		'make test           the tests, with pytest' \
+		'make layout         GDS and SPICE of each cell in build/ (POINT=name for another sizing point)' \
+		'make netlist        the sized schematic netlisted into build/netlist/' \
+		'make drc, make lvs  signoff with drc or lvs only' \
+		'make pex            signoff extract of each cell' \
+		'make check-layout   the layout check of the input pair, alone and in the block' \
+		'make views          symbol, LEF and behavioural model into build/views/' \
+		'make compare-model  the behavioural model beside the extracted block' \
+		'make sim            every bench at CORNERS (SCHEMATIC=1, JOBS=n)' \
+		'make mc N=40        the ramp bench with N mismatch samples' \
+		'make datasheet      doc/datasheet.rst from make sim, make mc (MC=folders) and the last signoff run' \
+		'make crossings      the crossings study, outside CI' \
+		'make wiring         wiring of each node, from the last signoff run' \
+		'make crossing       the crossing finder over the last signoff run' \
+		'make sizing         the sizing model beside the last signoff run' \
+		'make sweep          the primitive variants and scaled blocks through drc, lvs and pex' \
+		'make cross-widths   every cross-pair width through drc and lvs, outside CI' \
+		'make trade          the sizing trade, outside CI' \
+		'make images         the cell pictures in doc/images/' \
+		'make setup          install this tree with pip where needed' \
+		'make clean          remove build/'
 
 INSTALL := $(PYTHON) -m pip install --quiet --disable-pip-version-check -e "$(CURDIR)[test]"
 

@@ -45,14 +45,14 @@ ABBA puts MINP's drains at the pair's outer drain strips and MINN's beside the a
 
 Only IBIAS, T1, T2, EN, ENB and OUT use met2. A test extracts the block's nets from its GDS and finds no met2 on P1, P2, X, Y, M, Z or ZB. T1 joins the pair's sources on met2 across the middle of the pair and drops to the tail's drains, and T2 drops from the output pair to MTO. EN and ENB run on met2 around the block's outer edge, EN outside ENB: EN from its pin on the left edge to the top (MUP1, MUP2 and MUPM) and to the bottom (MSWR), ENB from the enable inverter at the left to the top and the bottom, with one stub down to each clamp. NB is a short bias row whose bars are strapped by one met1 line with a contact on every finger (finding R19). The pins INP and INN are met1 lines inside the block below the pair's ring, half a micron above the NB strap, and IBIAS and OUT are met2 pads.
 
-The pair's ring carries the decision stage's sources on its top side and joins the outer ring on its left side. The n-well ring is strapped on met1 on its top, left and right sides; its bottom side, which X, Y, P1, P2, M and Z cross, is tap and li only. Rings have their contacts 4 um apart, and the block extracts to 908 resistors. The block is 32.4 um by 19.8 um (639.7 um2), against 853.2 um2 for the first drawing.
+The pair's ring carries the decision stage's sources on its top side and joins the outer ring on its left side. The n-well ring is strapped on met1 on its top, left and right sides; its bottom side, which X, Y, P1, P2, M and Z cross, is tap and li only. Rings have their contacts 4 um apart, and the netlist that signoff extracted in the CI run of commit 8c99806 holds 915 resistors. The block is 32.4 um by 19.8 um (639.7 um2), against 853.2 um2 for the first drawing.
 
 The first drawing (commits 1f894bb to aa79023) placed three tiers of device rows, PMOS, NMOS and bias, with a routing channel of met2 tracks between each pair of tiers, one track for each net. It was clean in drc and lvs and met every binding row after extraction, with 9.24 and 9.84 ns at ss_hot, but the channels put two to five times the planned wiring on every fast node. Its figures stay below beside the second drawing's.
 
 Checks
 ------
 
-signoff's drc (the kit's KLayout deck and Magic's full rules), lvs (31 devices and 7 ports) and pex pass for the block. ``make sweep`` also draws the block at ibias = 5 uA (``pv_block_5u``), whose unit devices are 0.5 um wide and whose decision devices are 2.5 um long, and runs it through drc, lvs and pex with the primitive variants. That block moves the loads out to meet the longer X half, bridges NB over the reference switch and raises the links above the decision stage, and it showed four faults of placement that the default sizes did not: P1's contact beside the loads' bar, the OUT pin's via 0.135 um under OUT's jog, ZB's link across MI2N's source and NB's strap across the switch's IBIAS strip. The raised links then left notches of 0.075 um above the decision rows' contact pads, so a link now either overlaps each pad or clears it by the met1 spacing.
+signoff's drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass for the block; lvs matched 31 devices and 7 ports in the CI run of commit 8c99806. ``make sweep`` also draws the block at ibias = 5 uA (``pv_block_5u``), whose unit devices are 0.5 um wide and whose decision devices are 2.5 um long, and runs it through drc, lvs and pex with the primitive variants. That block moves the loads out to meet the longer X half, bridges NB over the reference switch and raises the links above the decision stage, and it showed four faults of placement that the default sizes did not: P1's contact beside the loads' bar, the OUT pin's via 0.135 um under OUT's jog, ZB's link across MI2N's source and NB's strap across the switch's IBIAS strip. The raised links then left notches of 0.075 um above the decision rows' contact pads, so a link now either overlaps each pad or clears it by the met1 spacing.
 
 A wide cross pair reaches higher than the X half beside it. At 1.175 um, the width that the doubled_cross_ratio fault draws, the X strip's contacts met the X link's contact and the Y bar's pad lay just above the links (finding R22 of doc/design_review.rst). The generator now joins the X link to such a strip on li, keeps the links the met1 spacing clear of a pad above them as well as below, and runs the cross pair's Y strip on to its bar. ``make sweep`` draws that cross pair (``pv_block_wide_cross``, alpha 2.8) and the widest block that the sizes admit (``pv_block_top``: ibias = 10.5 uA and alpha 4, a cross pair of 1.765 um, the clamps and MUPM as wide as the devices beside them). ``make cross-widths`` draws the block with MKX and MKY at every width from 0.42 to 4.0 um in 5 nm steps and runs all 717 cells through drc and lvs. At commit fe14a56 every cell passed both, and the block at its default point was unchanged (XOR of the GDS).
 
@@ -83,7 +83,7 @@ The layout check passes on the block's input pair (closed p+ ring, eight fingers
      - inner strips 0.2 um wide
      - drc of cc_input_pair; the block's generator refuses these gate bars, so the fault builds the pair's cell alone
 
-The simulations use the KLU solver (``options = "klu"`` in the configuration). With the Sparse solver a ramp run on the first drawing's extracted netlist took 19.8 s, 13.3 s of it factoring the matrix of 556 equations; with KLU it took 8.3 s, and offset and hysteresis agreed within 2 uV.
+The simulations use the KLU solver (``options = "klu"`` in the configuration), because the extracted supplies make large resistor meshes, which the Sparse solver factors slowly.
 
 Wiring
 ------

@@ -321,9 +321,9 @@ Over the 240 samples, VH is 18.86 mV with sigma 3.97 mV at tt_cold and 24.99 mV 
 Chosen point
 ------------
 
-w2 is the default. It is the only point that meets every design target of *cumulatecells architecture* (section Sizing) on the draw that CI judges: 7.31 ns at the worst corner, 8.61 ns with 2 fF on each inner node, 20.87 uA at full steering, an offset of 12.03 and 12.10 mV and VH inside the row by 3.5 sigma at both temperatures. u1 and u2 take more than 9 ns with the allowance (9.10 and 9.23 ns), u3 draws 24.43 uA against the 21 uA target and stops switching at sf_cold at 1.62 V, and w1's offset is over 12.5 mV.
+The trade chose w2, and w2 was the default until the block was drawn. Since then the default is e1, a 5-unit preamp tail and a 3-unit output tail with w2's loads, because w2 missed the delay row after extraction in the first floorplan (doc/layout.rst gives the drawn points and the choice of e1). On the schematic, w2 is the only point of the trade that meets every design target of *cumulatecells architecture* (section Sizing) on the draw that CI judges: 7.31 ns at the worst corner, 8.61 ns with 2 fF on each inner node, 20.87 uA at full steering, an offset of 12.03 and 12.10 mV and VH inside the row by 3.5 sigma at both temperatures. u1 and u2 take more than 9 ns with the allowance (9.10 and 9.23 ns), u3 draws 24.43 uA against the 21 uA target and stops switching at sf_cold at 1.62 V, and w1's offset is over 12.5 mV.
 
-Over the 240 pooled samples w2 misses two targets by little. Its offset of 12.78 and 12.87 mV is over the 12.5 mV target by up to 0.37 mV, 2.1 mV inside the 15 mV row, and VH - 3.5 sigma at tt_cold is 4.90 mV against the 5 mV target. u1 keeps the offset target with 240 samples (12.03 mV) but misses the VH target as well (4.97 mV), and it misses the 9 ns target with the allowance by 0.10 ns. The trade is taken for w2 because the extracted delay is the less certain of the two figures: the offset changes little after extraction, while the allowance of 2 fF is an estimate, and at 3 fF u1 is at 9.75 ns against w2's 9.25 ns. w2 also keeps 20 mV more supply headroom (below). The hysteresis target is not met by any point over 240 samples, because sigma_VH is near 3.96 mV rather than the 3.7 mV that the target assumed. Both are design targets, not rows. The offset and hysteresis_mismatch rows hold in the 40-sample run of CI, and the 500-sample run, which is not built yet, will judge them with a sigma known to a few percent.
+Over the 240 pooled samples w2 misses two targets by little. Its offset of 12.78 and 12.87 mV is over the 12.5 mV target by up to 0.37 mV, 2.1 mV inside the 15 mV row, and VH - 3.5 sigma at tt_cold is 4.90 mV against the 5 mV target. u1 keeps the offset target with 240 samples (12.03 mV) but misses the VH target as well (4.97 mV), and it misses the 9 ns target with the allowance by 0.10 ns. The trade is taken for w2 because the extracted delay is the less certain of the two figures: the offset changes little after extraction, while the allowance of 2 fF is an estimate, and at 3 fF u1 is at 9.75 ns against w2's 9.25 ns. w2 also keeps 20 mV more supply headroom (below). The hysteresis target is not met by any point over 240 samples, because sigma_VH is near 3.96 mV rather than the 3.7 mV that the target assumed. Both are design targets, not rows. The offset and hysteresis_mismatch rows hold in the 40-sample run of CI. The 500-sample run of e1 after extraction is in doc/benches.rst: 12.37 and 12.28 mV of offset, inside the 12.5 mV target, and VH - 3.5 sigma_VH of 7.91 mV at tt_cold.
 
 Low supply
 ----------
@@ -429,7 +429,7 @@ Each node's capacitance is summed, over the devices that the block's net table (
    * - Active current
      - the budget, 19 units of ibias / 8 at e1
 
-The threshold sigma of each device is the kit's own: the constants sw_mm_vth0 of nfet_01v8 and pfet_01v8 in the kit's models_global.spice (3.356 and 5.856 mV um) over the square root of W L mult, and for nfet_01v8 the length, width and area terms of its delvto line, which the script reads from the kit. With all three terms MDX has 8.27 mV, 1.79 times what its area alone gives, most of it from the width term (1.55) of a 0.42 um device.
+The threshold sigma of each device is the kit's own: the constants sw_mm_vth0 of nfet_01v8 and pfet_01v8 in the kit's models_global.spice (3.356 and 5.856 mV um) over the square root of W L mult, and for nfet_01v8 the length, width and area terms of its delvto line, which the script reads from the kit. With all three terms MDX has 8.28 mV, 1.79 times what its area alone gives (the hand calculation of ``test_kit_threshold_sigma_by_hand`` in tests/test_sizing.py), most of it from the width term (1.55) of a 0.42 um device.
 
 The comparison claims 25% on a delay, 3 mV on the hysteresis, 5% on the active current and 30% on either sigma, because a sigma from 40 samples is known only to -18% and +28% (95%).
 

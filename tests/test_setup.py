@@ -38,3 +38,11 @@ def test_setup_leaves_this_tree_installed(tmp_path):
 
 def test_builds_in_a_copy_leave_the_installed_package_alone(tmp_path):
     assert _make(tmp_path, "deps", _other_tree(tmp_path)) == ""
+
+
+def test_make_help_names_every_target():
+    import re
+    phony = re.search(r"^\.PHONY: (.*)$", (ROOT / "Makefile").read_text(), re.M)[1].split()
+    shown = subprocess.run(["make", "-s", "-C", str(ROOT), "help"], capture_output=True, text=True, check=True).stdout
+    missing = [name for name in phony if name not in ("all", "deps", "help") and f"make {name}" not in shown]
+    assert missing == []

@@ -1,6 +1,6 @@
 # cumulatecells
 
-cumulatecells is a Python library of SKY130 analog layout primitives, drawn with klayout.db, and of the blocks built from them for duty-cycled spiking front ends. The first block is the firing comparator of an integrate-and-fire neuron on sky130_fd_pr 1.8 V devices. Its central cells, the input pair `cc_input_pair` and the load mirror `cc_load_mirror`, and the whole block are drawn, checked and extracted, and signoff holds every row of the comparator's specification to the netlist extracted from its layout. Every item still open is listed in `signoff/pending`.
+cumulatecells is a Python library of SKY130 analog layout primitives, drawn with klayout.db, and of the blocks built from them for duty-cycled spiking front ends. The first block is the firing comparator of an integrate-and-fire neuron on sky130_fd_pr 1.8 V devices. Two example cells of the primitives, a guarded NMOS pair `cc_input_pair` (four fingers of 4 um by 1 um each side) and a guarded PMOS mirror `cc_load_mirror` (2 um by 2 um), use the library's example sizes rather than the block's. They and the whole block are drawn, checked and extracted, and signoff holds every row of the comparator's specification to the netlist extracted from its layout. Every item still open is listed in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -62,6 +62,7 @@ The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`,
 
 | Target | Result |
 | --- | --- |
+| `make help` | lists the targets below, each with one line |
 | `make layout` | GDS and SPICE of each cell in build/; `POINT=w2` draws another point of `sizes.POINTS` |
 | `make netlist` | writes the sizes into the comparator's schematic and netlists it into build/netlist/; `POINT` as for `make layout` |
 | `make drc`, `make lvs` | `signoff run` with `--only drc` or `--only lvs` |
@@ -72,12 +73,12 @@ The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`,
 | `make datasheet` | doc/datasheet.rst and its plots in doc/images/ from the last `make sim` of both netlists, the `make mc` runs named in `MC` (default build/mc/n40) and the last signoff run, whose report must have judged the layout and netlists built now |
 | `make views` | the views a user places the block with, in build/views/: the xschem symbol written from the schematic's pins and held to the layout's pin labels, the LEF abstract that Magic writes from the GDS (views/lef.tcl), and the behavioural model (views/firing_comparator.sv) compiled by iverilog -g2012 and linted by verilator; the committed symbol and views/firing_comparator.lef must equal the built ones (doc/views.rst) |
 | `make compare-model` | the behavioural model and the extracted block driven by one stimulus (benches/model.sp) at tt_cold; fails where a trip point differs by more than 1 mV or a delay by more than 10%, or where the edges differ |
-| `make wiring` | the wiring capacitance of each node of the signal path and of NB in the netlist that the last signoff run extracted, each beside the floorplan's aim; a node over its aim is reported, not failed |
+| `make wiring` | the wiring capacitance of each node of the signal path and of NB in the netlist that the last signoff run extracted, each beside the floorplan's aim; a node over its aim is reported, not failed; it reads build/signoff/firing_comparator/ of the last signoff run, so `make signoff` (or `bash .ci/run`) comes first |
 | `make test` | pytest |
 | `make signoff` | the whole `signoff run` |
 | `make images` | the cell pictures in doc/images/ |
-| `make crossing` | the crossing finder's differences from .meas for every delay and ramp run of the last signoff run, with the largest of each kind (doc/benches.rst, section Crossing finder); the finder itself runs as the post script of both benches |
-| `make sizing` | the sizing model's delay, hysteresis, offset sigma, sigma of the hysteresis and active current beside the figures of the last signoff run (doc/sizing.rst, section Sizing model); a prediction outside its tolerance must have its `miss:sizing` row in signoff/pending |
+| `make crossing` | the crossing finder's differences from .meas for every delay and ramp run of the last signoff run, with the largest of each kind (doc/benches.rst, section Crossing finder); the finder itself runs as the post script of both benches; it reads build/signoff/firing_comparator/ of the last signoff run, so `make signoff` (or `bash .ci/run`) comes first |
+| `make sizing` | the sizing model's delay, hysteresis, offset sigma, sigma of the hysteresis and active current beside the figures of the last signoff run (doc/sizing.rst, section Sizing model); a prediction outside its tolerance must have its `miss:sizing` row in signoff/pending; it reads build/signoff/firing_comparator/ of the last signoff run, so `make signoff` (or `bash .ci/run`) comes first |
 | `make trade` | the sizing trade of doc/sizing.rst, outside CI: each named point netlisted and run through the benches with `signoff sim`, its figures printed; `POINTS`, `DRAWN` and `J` (cores) may be set |
 | `make sweep` | builds the primitive variants of `cumulatecells.library.VARIANTS` (least sizes, odd fingers, other patterns and ratios), the block at ibias = 5 uA, the block with the doubled_cross_ratio fault's cross pair and the widest block the sizes admit into build/sweep/ and runs them through signoff's drc, lvs and pex only |
 | `make cross-widths` | outside CI: the block with MKX and MKY at every width from 0.42 to 4.0 um in 5 nm steps, through signoff's drc and lvs (doc/layout.rst) |
