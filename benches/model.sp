@@ -4,7 +4,7 @@
 .param vinn=0.9
 .include fixture.inc
 
-* the ramp as in ramp.sp from 1 us to 257 us; INP at INN - 50 mV from 258 us, stepping up and down
+* a ramp from 1 us to 257 us at the ramp bench's slope, 0.02 mV a step; INP at INN - 50 mV from 258 us, stepping up and down
 * 200 ns apart as in delay.sp, and up again at 259 us; EN low from 260 us to 262 us
 vinn inn 0 {vinn}
 vinp inp 0 pwl(0 {vinn-0.08} 1u {vinn-0.08} {1e-6+0.16/slope} {vinn+0.08} {1e-6+0.32/slope} {vinn-0.08}
@@ -30,7 +30,8 @@ cl out 0 50f
 .meas tran vtrip_up find v(inp) when v(out)='vdd/2' rise=1
 .meas tran vtrip_dn find v(inp) when v(out)='vdd/2' fall=1
 
-* quit ends the run after the write, as in ramp.sp
+* quit ends the run after the write, because ngspice in batch mode would run the transient again
+* for the .meas lines
 .control
 run
 write model.raw v(inp) v(inn) v(en) v(out) v(vdd)
