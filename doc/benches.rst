@@ -105,6 +105,26 @@ Run at commit 774d5aa, with mismatch off, as ``signoff sim signoff/firing_compar
 
 2500 V/s is the fastest slope that meets 0.2 mV at both corners. The deck runs at 1250 V/s, which halves the change at no cost in run time and leaves margin for the extracted netlist. At 1250 V/s the hysteresis still reads about 0.2 mV above the 312.5 V/s figure.
 
+The ramp is the longest bench of a signoff run: 91 runs of the specification and about 90 more in the faults that read the offset and hysteresis rows. Every trip point of the block lies within 40 mV of INN (over the 500 samples of section Characterisation runs below, the farthest is 25.6 mV from INN), so the ramp keeps 1250 V/s only there and runs ten times as fast between 40 and 80 mV, where only a faulty copy trips, and its largest time step moves the slow part 0.08 mV. That takes about a fifth of the points. Against the bench before the change (0.02 mV a step at 1250 V/s over the whole span), every trip point moved by 0.080 mV at most at tt_cold, at ff_hot and over 10 mismatch samples at each, on the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Command
+     - CPU time on two cores
+   * - bench before the change
+     - 7c9029a
+     - ``signoff sim signoff/firing_comparator.toml ramp --corner tt_cold,ff_hot --samples 10 -j 2``
+     - 254 s
+   * - bench as it is
+     - 22cf008
+     - the same
+     - 52 s
+
+The largest moves were -0.080 mV on the upper trip point of tt_cold sample 2 and of ff_hot sample 5, and +0.060 mV on the lower trip point of ff_hot sample 2. The crossing finder's differences from the deck stayed under 0.0001 mV. A step of 0.04 mV moved no trip point by more than 0.043 mV and took 93 s of CPU in the same comparison.
+
 Mismatch samples
 ----------------
 
