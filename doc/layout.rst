@@ -178,13 +178,106 @@ The attempts on the second drawing, each at e1, with the extracted delay from ``
      - 8.32, 8.62
      - 5.55, 4.50, 3.77, 3.31, 10.02
 
-Delay and the attempts
-----------------------
+Schematic and extracted figures
+-------------------------------
+
+Both columns are at the default point e1. The schematic column is from ``signoff sim signoff/firing_comparator.toml BENCH --schematic`` for each bench at commit 9fbb42c, whose sizes are those of e1 now, and doc/benches.rst repeats it at commit 6d61d89. The extracted column is from the signoff run of e1 in the second floorplan at commit add435f above. Each figure is the worst over the ten corners, or over the 40 mismatch samples of the rows with samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted, first drawing
+     - Extracted, second drawing
+   * - delay_rise (ns)
+     - at most 10
+     - 6.52 (ss_hot)
+     - 9.24 (ss_hot)
+     - 8.32 (ss_hot)
+   * - delay_fall (ns)
+     - at most 10
+     - 6.57 (ss_hot)
+     - 9.84 (ss_hot)
+     - 8.62 (ss_hot)
+   * - offset at tt_cold (mV, abs(mean) + 3 sigma)
+     - 15
+     - 11.58
+     - 13.68
+     - 13.89
+   * - offset at tt_hot (mV)
+     - 15
+     - 11.48
+     - 13.56
+     - 13.80
+   * - hysteresis (mV)
+     - 5 to 40
+     - 17.56 to 28.89
+     - 17.41 to 28.72
+     - 17.31 to 28.58
+   * - hysteresis_mismatch at tt_cold (mV)
+     - 5 to 40
+     - 11.64 to 30.47
+     - 12.07 to 27.65
+     - 13.85 to 28.90
+   * - hysteresis_mismatch at tt_hot (mV)
+     - 5 to 40
+     - 17.88 to 35.11
+     - 18.22 to 32.57
+     - 20.13 to 33.74
+   * - active_current (uA)
+     - at most 25
+     - 23.27 (ff_hot)
+     - 23.28 (ff_hot)
+     - 23.29 (ff_hot)
+   * - disabled_current (nA)
+     - at most 50
+     - 5.26 (fs_hot)
+     - 5.28 (fs_hot)
+     - 5.28 (fs_hot)
+   * - wakeup (ns)
+     - at most 200
+     - 45.13 (fs_cold)
+     - 66.75 (ss_cold)
+     - 58.32 (fs_cold)
+   * - wakeup_quiet (mV)
+     - at most 200
+     - 0.04 (ff_cold)
+     - 2.66 (ff_cold)
+     - 2.70 (ss_hot)
+   * - delay_1v_step, stretch (ns)
+     - at most 10
+     - 7.17 (sf_cold)
+     - 9.56 (sf_cold)
+     - 8.22 (sf_cold)
+   * - icmr_high, stretch (ns)
+     - at most 10
+     - 38.74 (ss_cold); no edge at sf_cold and sf_hot
+     - 46.28 (ss_cold); no edge at sf_cold and sf_hot
+     - 46.79 (ss_cold); no edge at sf_cold and sf_hot
+   * - icmr_low, stretch (ns)
+     - at most 10
+     - 8043 (fs_cold)
+     - 5414 (tt_cold); no falling edge at ss_cold and fs_cold
+     - 8332 (ss_cold); no falling edge at fs_cold
+   * - area, stretch (um2)
+     - at most 2500
+     -
+     - 853.2
+     - 639.7
+
+Every binding row holds after extraction at every corner and over the samples. The first drawing's column is from the CI run of a clean clone of commit 7adeaea (``bash .ci/run``, two cores, an empty HOME). The same command on a clean clone of commit 809a8ef, whose drawing of e1 differs from add435f only in the OUT pin's via, ended in SIGNOFF PASS with all six faults caught. It gave every figure of the second drawing's column again within 0.03 mV and 0.001 ns, except wakeup_quiet (2.96 mV), and ``make wiring`` gave the wiring table's figures again, with OUT at 1.52 fF. The offset moves by a few tenths of a millivolt between the two drawings although the sizes are the same. Each finger of the extracted netlist draws its own mismatch, and the two drawings list their fingers in another order, so the same seeds give another draw. The wake-up at ss_cold falls from 66.75 to 57.80 ns with NB's wiring, inside the 60 ns target, and the worst wake-up is now 58.32 ns at fs_cold. e1 costs headroom at a high input common mode: its 5-unit tail takes more VSG from the loads, and with INN at 1.2 V the rising delay at tt_cold is 39.47 ns after extraction. icmr_high and icmr_low are stretch rows, and their misses are listed in ``signoff/pending`` with the second drawing's figures. The delay misses the 8 ns target on the schematic's allowance and meets the 9 ns after extraction, and the offset misses its 12.5 mV target, with the margins above to its row. The offset is estimated from 40 samples, whose sigma has a 95% interval of about 0.82 to 1.28 times the estimate, so the 500-sample run may still find the row missed.
 
 The second drawing gives e1 8.32 and 8.62 ns at ss_hot after extraction, against 9.24 and 9.84 ns for the first drawing: 1.22 ns of the falling edge's delay came back, and 0.38 ns of margin to the 9 ns target. *cumulatecells architecture* expected 7.68 and 8.13 ns with every fast node at its aim, and the goal set for the second floorplan was 8.2 ns or less at e1, a margin of 18% on the row. The drawing misses that goal by 0.42 ns on the falling edge, because X, Y, P1 and P2 stay over their aims. The energy of one decision at the worst corner, VDD times the worst active current times the worst delay, falls from 1.8 V x 23.28 uA x 9.84 ns = 0.41 pJ to 1.8 V x 23.29 uA x 8.62 ns = 0.36 pJ, short of the goal of 0.34 pJ or less.
 
-First drawing
-~~~~~~~~~~~~~
+Attempts
+--------
+
+The block reached its present drawing in two floorplans and four drawn points, and an output buffer was tried on the schematic and left out. The figures of each attempt are those of its own commit.
+
+First floorplan
+~~~~~~~~~~~~~~~
 
 The delay rows are the ones that wiring moves. The figures below are the worst delay, at ss_hot in every case, from ``make layout netlist`` and ``signoff sim signoff/firing_comparator.toml delay --corner ss_hot`` in a clean clone of each commit, with the wiring of the nodes summed from the netlist that run extracted. The row "e1 on A3" was run on a working state between commits 6db06aa and 9fbb42c. States A1 to A3 are at the trade's point w2, which gave 7.14 ns rise and 7.31 ns fall on the schematic.
 
@@ -222,7 +315,7 @@ Tried and not kept: tracks packed from the top only with no rows kept apart (w2:
 
 
 The point chosen again after extraction
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 e1 and w2 were drawn and extracted in the second floorplan, and so were two points that spend e1's regained delay margin on longer loads and copies: e2 (1.2 um by 1.15 um) and e3 (1.2 um by 1.2 um), with e1's tails. Each ran at commit add435f in a copy of the tree of its own on two cores, as ``make layout netlist POINT=NAME``, then ``signoff run signoff/firing_comparator.toml -D netlist=build/netlist --only drc,lvs,pex,spec``, then ``make wiring``, then ``signoff sim signoff/firing_comparator.toml delay -D netlist=build/netlist --corner sf_cold --at vdd=1.62``. drc, lvs and pex passed for every point. The offset and hysteresis figures come from the run logs of the 40 samples at each of tt_cold and tt_hot. The active current is at full steering, the worst of the supply bench's cases, at ff_hot.
 
@@ -331,7 +424,7 @@ The longer loads add up to 0.11 fF on P1 and P2, and the wiring of the other nod
 The longer loads did not lower the offset in these runs. The change that they should bring is a few tenths of a millivolt (0.15 um shorter loads raised the pooled offset of 240 samples by 0.84 to 0.87 mV in doc/sizing.rst), while each point's 40 samples are one draw, and a sigma from 40 samples is known only to about -18% and +28% (95%). The 500-sample run will tell the points apart better. The longer loads also take headroom: at 1.62 V and sf_cold e1's rising edge takes 25.55 ns, e2's 67.33 ns, and e3 gives no edge within the bench's window. That supply is outside the specification's corners and is listed as a ``miss:`` row for the crossings study.
 
 Output buffer fallback
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 Because the extracted delay is over 9 ns, the fallback that finding R2 of *Design review of the firing comparator plan* names was started on the schematic. ``python -m cumulatecells.study.fallback build/fallback`` writes three netlists in which the complementary self-biased differential amplifier of *High speed comparator circuit for broadband transmitter architecture* (section 3.2.1, figure 3.8(b)) replaces the output stage (MOX, MOY, MTO, MPM, MPZ, MUPM). Its NMOS and PMOS pairs take X and Y, the branch on Y drives Z, and the other branch is the self-bias node of both tails. That node keeps the name M, so the wiring capacitors of the benches still find it. A PMOS switch on ENB in series with the PMOS tail and an NMOS clamp of the bias node turn it off while EN is low. All its devices are 0.15 um long. Each variant ran through ``signoff sim signoff/firing_comparator.toml BENCH --schematic -D netlist=build/fallback/NAME``, the delay bench with the wiring measured on the drawn block added as capacitors (``--at cwirep=8f --at cwirexy=5.5f --at cwirez=3.8f --at cwirem=3.7f``), at commit 4c73d47.
 
@@ -365,97 +458,6 @@ Because the extracted delay is over 9 ns, the fallback that finding R2 of *Desig
      - 1.82 (ff_cold)
 
 The buffer gains 1.0 to 1.4 ns but fails two rows, so it is not taken into the block. X and Y swing only between about 0.09 and 1.07 V (tt_hot), because their loads are NMOS diodes, and at 1.07 V the PMOS device on the high side still conducts: with INP at INN + 50 mV c3 draws 28.95 uA at ff_hot, 5.7 uA more than e1 (c2: 37.85 uA). When EN rises again X and Y both start at VSS, which turns the whole PMOS pair on, so Z and OUT go high at once and the block fires with its input below the threshold (1.82 V against the 0.2 V of wakeup_quiet). Offset and hysteresis are unchanged (c2: 11.58 mV, least VH sample 11.30 mV at tt_cold). A buffer of this kind needs inputs that swing nearly rail to rail and a defined output when both inputs sit together, which the decision stage does not provide.
-
-Schematic and extracted figures
--------------------------------
-
-Both columns are at the default point e1. The schematic column is from ``signoff sim signoff/firing_comparator.toml BENCH --schematic`` for each bench at commit 9fbb42c, whose sizes are those of e1 now, and doc/benches.rst repeats it at commit 6d61d89. The extracted column is from the signoff run of e1 in the second floorplan at commit add435f above. Each figure is the worst over the ten corners, or over the 40 mismatch samples of the rows with samples.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Schematic
-     - Extracted, first drawing
-     - Extracted, second drawing
-   * - delay_rise (ns)
-     - at most 10
-     - 6.52 (ss_hot)
-     - 9.24 (ss_hot)
-     - 8.32 (ss_hot)
-   * - delay_fall (ns)
-     - at most 10
-     - 6.57 (ss_hot)
-     - 9.84 (ss_hot)
-     - 8.62 (ss_hot)
-   * - offset at tt_cold (mV, abs(mean) + 3 sigma)
-     - 15
-     - 11.58
-     - 13.68
-     - 13.89
-   * - offset at tt_hot (mV)
-     - 15
-     - 11.48
-     - 13.56
-     - 13.80
-   * - hysteresis (mV)
-     - 5 to 40
-     - 17.56 to 28.89
-     - 17.41 to 28.72
-     - 17.31 to 28.58
-   * - hysteresis_mismatch at tt_cold (mV)
-     - 5 to 40
-     - 11.64 to 30.47
-     - 12.07 to 27.65
-     - 13.85 to 28.90
-   * - hysteresis_mismatch at tt_hot (mV)
-     - 5 to 40
-     - 17.88 to 35.11
-     - 18.22 to 32.57
-     - 20.13 to 33.74
-   * - active_current (uA)
-     - at most 25
-     - 23.27 (ff_hot)
-     - 23.28 (ff_hot)
-     - 23.29 (ff_hot)
-   * - disabled_current (nA)
-     - at most 50
-     - 5.26 (fs_hot)
-     - 5.28 (fs_hot)
-     - 5.28 (fs_hot)
-   * - wakeup (ns)
-     - at most 200
-     - 45.13 (fs_cold)
-     - 66.75 (ss_cold)
-     - 58.32 (fs_cold)
-   * - wakeup_quiet (mV)
-     - at most 200
-     - 0.04 (ff_cold)
-     - 2.66 (ff_cold)
-     - 2.70 (ss_hot)
-   * - delay_1v_step, stretch (ns)
-     - at most 10
-     - 7.17 (sf_cold)
-     - 9.56 (sf_cold)
-     - 8.22 (sf_cold)
-   * - icmr_high, stretch (ns)
-     - at most 10
-     - 38.74 (ss_cold); no edge at sf_cold and sf_hot
-     - 46.28 (ss_cold); no edge at sf_cold and sf_hot
-     - 46.79 (ss_cold); no edge at sf_cold and sf_hot
-   * - icmr_low, stretch (ns)
-     - at most 10
-     - 8043 (fs_cold)
-     - 5414 (tt_cold); no falling edge at ss_cold and fs_cold
-     - 8332 (ss_cold); no falling edge at fs_cold
-   * - area, stretch (um2)
-     - at most 2500
-     -
-     - 853.2
-     - 639.7
-
-Every binding row holds after extraction at every corner and over the samples. The first drawing's column is from the CI run of a clean clone of commit 7adeaea (``bash .ci/run``, two cores, an empty HOME). The same command on a clean clone of commit 809a8ef, whose drawing of e1 differs from add435f only in the OUT pin's via, ended in SIGNOFF PASS with all six faults caught. It gave every figure of the second drawing's column again within 0.03 mV and 0.001 ns, except wakeup_quiet (2.96 mV), and ``make wiring`` gave the wiring table's figures again, with OUT at 1.52 fF. The offset moves by a few tenths of a millivolt between the two drawings although the sizes are the same. Each finger of the extracted netlist draws its own mismatch, and the two drawings list their fingers in another order, so the same seeds give another draw. The wake-up at ss_cold falls from 66.75 to 57.80 ns with NB's wiring, inside the 60 ns target, and the worst wake-up is now 58.32 ns at fs_cold. e1 costs headroom at a high input common mode: its 5-unit tail takes more VSG from the loads, and with INN at 1.2 V the rising delay at tt_cold is 39.47 ns after extraction. icmr_high and icmr_low are stretch rows, and their misses are listed in ``signoff/pending`` with the second drawing's figures. The delay misses the 8 ns target on the schematic's allowance and meets the 9 ns after extraction, and the offset misses its 12.5 mV target, with the margins above to its row. The offset is estimated from 40 samples, whose sigma has a 95% interval of about 0.82 to 1.28 times the estimate, so the 500-sample run may still find the row missed.
 
 Not done
 --------

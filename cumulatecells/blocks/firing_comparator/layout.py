@@ -9,7 +9,7 @@ from cumulatecells.prims.row import BAR_GAP, END_REACH, MCON, STUB, VIA, Finger,
 
 R = tech.rule
 
-# device: (drain, gate, source, bulk), as in firing_comparator.sch
+# drain, gate, source, bulk of each device
 NETS = {
     "MREF": ("NB", "NB", "VSS", "VSS"),
     "MSWR": ("IBIAS", "EN", "NB", "VSS"),
@@ -53,9 +53,9 @@ VPAD = tech.snap_up(VIA + 2 * R("via.5a"))      # met1 and met2 at a via
 PITCH2 = tech.snap_up(VPAD + R("m2.2"))         # met2 lines side by side, via to via
 DIFF_GAP = 0.3                                  # diffusions side by side (difftap.3 is 0.27)
 STRAP = BAR_GAP + R("licon.8a") + MCON / 2      # a row's diffusion edge to the centre of its bar straps
-# the n-well ring's outer edge above the highest NMOS li and n-diffusion
+# n-well ring above the NMOS tier
 WELL_CLEAR = R("diff/tap.9") + R("diff/tap.10")
-# air between a long fast wire and a ring side that runs beside it
+# air between a fast wire and a ring
 AIR = 0.5
 # ring contacts 4 um apart: a dense row of cuts gives the extracted supplies a thousand resistors
 RING_PITCH = 4.0
@@ -63,8 +63,7 @@ RING_PITCH = 4.0
 
 @dataclass(frozen=True)
 class Spec:
-    # fingers run from the row's left end as built; a mirrored row is built the same way and
-    # flipped about its own placement, so each half of the block is the other's mirror image
+    # a mirrored row is built like the others and flipped about its own placement
     name: str
     fingers: tuple
     start: str
@@ -187,7 +186,7 @@ class Row:
         self.dx = self.dy = 0.0
 
     def at(self, left=None, right=None):
-        # place by the diffusion's left or right edge; the tiers set dy
+        # placement in x
         if left is not None:
             self.dx = tech.snap(left + self.length) if self.mirror else tech.snap(left)
         else:
@@ -234,7 +233,7 @@ class Row:
         return sorted(self.x(x) for x in self.info["bars"][net]["access"])
 
     def licons(self, net):
-        # centres of the poly contacts of the net's bar, one on each finger
+        # poly contacts of a bar
         return sorted(self.x((g0 + g1) / 2) for (g0, g1), gate in zip(self.info["gates"], self.info["gate_nets"])
                       if gate == net)
 
@@ -300,7 +299,7 @@ def column(block, row, x):
 
 
 def bar_pads(block, row, net):
-    # met1 over the contacts that build_row put on a bar's strap
+    # met1 over a bar's contacts
     pad = MPAD / 2
     y = row.strap_y(net)
     for x in row.access(net):
@@ -349,7 +348,7 @@ CLEAR = WIRE + R("m1.2")             # two met1 wires side by side, centre to ce
 
 
 def _top_li(row):
-    # the highest li of a row: its top bars' straps, else its strips
+    # highest li of a row
     tops = [row.strap(net)[3] for net, bar in row.info["bars"].items() if bar["side"] == "top"]
     return max(tops + [tech.snap(row.dy + row.info["li"][1])])
 
@@ -357,12 +356,12 @@ def _top_li(row):
 def _place(rows):
     """Place every row and return the levels that the routing runs at."""
     r = rows
-    # x, PMOS and the decision stage: the pull-ups, the cross pair and the input pair centred on the axis
+    # x: rows centred on the axis
     r["pull"].at(left=tech.snap(-r["pull"].length / 2))
     r["cross"].at(left=tech.snap(-r["cross"].length / 2))
     pair = r["pair"].at(left=tech.snap(-r["pair"].length / 2))
-    # P1 rises over the pair through the rightmost gap between two strips that lies left of P2's
-    # join and clear of the cross pair's X strip; the gaps come from the pair's own strip list
+    # P1's riser takes the rightmost gap of the pair's own strips left of P2's join and clear of X,
+    # so any finger pattern builds
     cols = sorted(x for net in set(pair.info["nets"]) for x in pair.cols(net))
     limit = min(pair.cols("P2")) - CLEAR
     gaps = [tech.snap((a + b) / 2) for a, b in zip(cols, cols[1:])]
@@ -370,8 +369,7 @@ def _place(rows):
     if not gaps:
         raise LayoutError("no gap in the pair's strips lets P1 rise left of P2's join")
     x_r1 = max(gaps)
-    # the X half left of the cross pair and clear of P1's riser, its X strip under the copies' X strip:
-    # where the copies' strip lies further right, the loads move out to meet it
+    # X half under the copies' X strip; where that strip lies further right the loads move out
     loads, dec = r["loads_x"], r["decision_x"]
     loads.at(right=r["pull"].left - DIFF_GAP)
     dec.at(right=r["cross"].left - DIFF_GAP)
@@ -384,13 +382,13 @@ def _place(rows):
     r["loads_y"].at(left=-loads.right)
     r["menp"].at(right=loads.left - DIFF_GAP)
     r["menn"].at(left=r["menp"].left)
-    # output stage at the right end: mirror above the output pair, their M strips in line
+    # output stage at the right end
     mirror, out = r["out_mirror"], r["out_pair"]
     mirror.at(left=r["loads_y"].right + DIFF_GAP)
     out.at(left=0.0)
     out_m = out.col("M") - out.left
     mirror_m = mirror.col("M") - mirror.left
-    # the output pair's bars run out left of its M strip; keep them clear of the Y half's clamp bar
+    # the output pair's bars run out to the left, clear of the Y half's clamp bar
     least = r["decision_y"].access("ENB")[-1] + MCON / 2 + R("li.3") + END_REACH + MCON / 2 - out_m
     shift = max(0.0, least - (mirror.left + mirror_m - out_m))
     mirror.at(left=mirror.left + shift)
@@ -405,7 +403,7 @@ def _place(rows):
     inv2_n.at(left=max(inv1_n.right, inv1_p.right) + DIFF_GAP)
     inv2_p.at(left=0.0)
     inv2_p.at(left=inv2_n.col("VSS") - (inv2_p.col("VDD") - inv2_p.left))
-    # bias: the reference's NB strip on the axis, the clamp and the output tail to its right
+    # bias row, NB on the axis
     bias = r["bias"].at(left=0.0)
     bias.at(left=bias.left - bias.col("NB"))
     r["switch"].at(left=bias.right + DIFF_GAP)
@@ -422,13 +420,13 @@ def _place(rows):
     lv["en"] = tech.snap(lv["enb"] - PITCH2)
     lv["vdd_low"] = tech.snap(lv["en"] - PITCH2)
     lv["nb"] = bias.strap_y("NB")
-    # NB bridges over the switch and the clamp where their strips reach higher than the bars
+    # NB bridge over the switch and clamp
     lv["nb_bridge"] = tech.snap_up(max([lv["nb"], r["bias_out"].strap_y("NB")] +
                                        [r[key].stub()[1] + WIRE / 2 + R("m1.2") for key in ("switch", "clamp_b")]))
-    # the input pins' lines keep half a micron of air above the NB strap
+    # input pin lines, 0.5 um above NB
     lv["inp"] = tech.snap(lv["nb_bridge"] + MPAD / 2 + 0.5 + WIRE / 2)
     lv["inn"] = tech.snap(lv["inp"] + PITCH2)
-    # the pair: P1's join below its bars, INP's li under the join, the ring below that
+    # input pair and its joins
     lv["p1_riser"] = x_r1
     lv["p1_join"] = tech.snap(-STRAP - MPAD / 2 - R("m1.2") - WIRE / 2)
     lv["inp_cut"] = tech.snap(lv["p1_join"] - WIRE / 2 - R("m1.2") - MPAD / 2)
@@ -440,15 +438,14 @@ def _place(rows):
     box = pair.box()
     lv["pair_ring"] = (box[0], tech.snap(ring_low + RING + MARGIN), box[2], box[3])
     ring_top = box[3] + MARGIN + RING
-    # the decision stage: X's li below the bar straps, clear of the pair ring's li
+    # decision stage
     low_rel = -STRAP - LI - R("li.3")
     y_dec = tech.snap_up(ring_top + AIR + LI / 2 - low_rel)
     for key in NMOS:
         r[key].dy = y_dec
     lv["low"] = tech.snap(y_dec + low_rel)
-    # the links above the decision stage clear every strip's met1 there, and either overlap each
-    # top bar's contact pad or clear it too, so that no notch is left between them; a pad just
-    # above the links (a wide cross pair's Y bar) lifts them over it
+    # the links clear every strip's met1 and overlap or clear each top bar's pad, so no notch is
+    # left; a pad just above them (a wide cross pair's Y bar) lifts them over it
     link = tech.snap_up(max([out.strap_y("Y")] + [r[key].stub()[1] + WIRE / 2 + R("m1.2") for key in NMOS]))
     pads = [r[key].strap_y(net) for key in NMOS for net, bar in r[key].info["bars"].items() if bar["side"] == "top"]
     for pad in sorted(pads):
@@ -493,7 +490,7 @@ def _route(block, rows, lv):
     bias, switch, clamp, bias_out = r["bias"], r["switch"], r["clamp_b"], r["bias_out"]
     link, low = lv["link"], lv["low"]
 
-    # met1 over every strip's contacts and over every contact that build_row put on a bar
+    # met1 over strips and bar contacts
     for row in rows.values():
         for net in set(row.info["nets"]):
             for x in row.cols(net):
@@ -501,14 +498,14 @@ def _route(block, rows, lv):
         for net in row.info["bars"]:
             bar_pads(block, row, net)
 
-    # one implant over each tier's rows, so that no two rows leave a gap under nsdm.1 or psdm.1
+    # one implant a tier, so no gap between rows breaks nsdm.1 or psdm.1
     grow = R("nsd.5a")
     for keys, implant in ((PMOS, "psdm"), (NMOS, "nsdm"), (BIAS, "nsdm")):
         tier = [r[key] for key in keys]
         block.box(implant, min(row.left for row in tier) - grow, min(row.dy for row in tier) - grow,
                   max(row.right for row in tier) + grow, max(row.top for row in tier) + grow)
 
-    # rings: the pair's own, the n-well's, and the outer one round the whole block
+    # rings
     pair_ring = draw_ring(block, lv["pair_ring"], "psub", strapped=("left",), pitch=RING_PITCH)
     well_ring = draw_ring(block, lv["well_ring"], "nwell", strapped=("top", "left", "right"), pitch=RING_PITCH)
     nwell_box = _grown(_bounds(list(well_ring.values())), R("diff/tap.10"))
@@ -518,8 +515,7 @@ def _route(block, rows, lv):
     x_en = tech.snap(x_enb - PITCH2)
     x_vdd = tech.snap(x_en - PITCH2)
     x_enbr = tech.snap(content[2] + 0.5)
-    # the bias tier's gates take the line of their net along the bottom edge; VDD, which the
-    # block needs there only when the net table says so, has a line of its own up the left edge
+    # bias gates to their net's line on the bottom edge; VDD has a line there only if NETS asks
     bottom = {"EN": (x_en, lv["en"]), "ENB": (x_enb, lv["enb"]), "VDD": (x_vdd, lv["vdd_low"])}
     gates = [(row, net) for row in (switch, clamp) for net in row.info["bars"]]
     for row, net in gates:
@@ -551,7 +547,7 @@ def _route(block, rows, lv):
             met1(block, (x, row.stub()[0]), (x, vss_bottom))
     x = menn.col("VSS")
     met1(block, (x, menn.dy + menn.w / 2), (vss_left, menn.dy + menn.w / 2))
-    # the pair's ring carries the decision stage's sources; its left side joins the outer ring
+    # pair ring carries the decision sources
     y = tech.snap(pair.dy + pair.w / 2)
     met1(block, (_ring_mid(pair_ring["left"], vertical=True), y), (vss_left, y))
     rail = tech.snap(inv1_n.strap_y("ENB") - MPAD / 2 - R("m1.2") - WIRE / 2)
@@ -560,7 +556,7 @@ def _route(block, rows, lv):
         met1(block, (x, row.stub()[0]), (x, rail))
     met1(block, (inv1_n.col("VSS"), rail), (vss_right, rail))
 
-    # X: copies down to the X half, li over to the cross pair, li under the Y half to MOX
+    # X, mostly on li
     x_x = loads_x.col("X")
     if abs(x_x - dec_x.col("X")) > 1e-6:
         raise LayoutError("the X half of the decision stage is not under the copies' X strip")
@@ -582,7 +578,7 @@ def _route(block, rows, lv):
     end = out.access("X")[0]
     li(block, (start, cross.strap_y("X")), (start, low), (end, low), (end, out.strap_y("X")))
 
-    # Y: the same on the right, and on met1 to MOY's bar, which runs out past M
+    # Y, on met1
     ys = [loads_y.col("Y"), dec_y.col("Y"), cross.col("Y"), out.access("Y")[0]]
     met1(block, (ys[0], loads_y.stub()[1]), (ys[0], link))
     met1(block, (ys[1], dec_y.stub()[0]), (ys[1], link))
@@ -591,7 +587,7 @@ def _route(block, rows, lv):
     met1(block, (min(ys), link), (max(ys), link))
     met1(block, (ys[3], out.strap_y("Y")), (ys[3], link))
 
-    # P1: drains joined below the pair, up through the chosen gap to the loads' bar
+    # P1
     p1 = pair.cols("P1")
     x_r1 = lv["p1_riser"]
     for x in p1:
@@ -610,7 +606,7 @@ def _route(block, rows, lv):
         met1(block, (x, row.stub()[0]), (x, y_bar))
     met1(block, (min(heads), y_bar), (max(heads), y_bar))
 
-    # P2: drains joined above the pair, up between the cross pair's VSS and Y strips
+    # P2
     x_r2 = tech.snap((cross.col("VSS") + cross.col("Y")) / 2)
     y_join = pair.strap_y("INN")
     p2 = pair.cols("P2")
@@ -624,7 +620,7 @@ def _route(block, rows, lv):
         met1(block, (x, row.stub()[0]), (x, y_bar))
     met1(block, (min(heads), y_bar), (max(heads), y_bar))
 
-    # T1: the pair's sources joined on met2, and down to the tail's drains
+    # T1 on met2
     y_pair = tech.snap(pair.dy + pair.w / 2)
     y_bias = tech.snap(bias.dy + bias.w / 2)
     t_pair, t_bias = pair.cols("T1"), bias.cols("T1")
@@ -637,7 +633,7 @@ def _route(block, rows, lv):
     met2(block, (min(t_bias + [x_t1]), y_bias), (max(t_bias + [x_t1]), y_bias))
     met2(block, (x_t1, y_bias), (x_t1, y_pair))
 
-    # T2: the output pair's source down to the output tail
+    # T2 on met2
     x_t2 = out.col("T2")
     y_out = tech.snap(out.dy + out.w / 2)
     t_out = bias_out.cols("T2")
@@ -647,7 +643,7 @@ def _route(block, rows, lv):
     met2(block, (min(t_out + [x_t2]), y_bias), (max(t_out + [x_t2]), y_bias))
     met2(block, (x_t2, y_bias), (x_t2, y_out))
 
-    # NB: one met1 strap over both bias rows' gate bars, with a contact on every finger
+    # NB strap, a contact a finger
     y_nb, y_out, y_bridge = lv["nb"], bias_out.strap_y("NB"), lv["nb_bridge"]
     left, right = bias.licons("NB"), bias_out.licons("NB")
     for x in left:
@@ -662,13 +658,13 @@ def _route(block, rows, lv):
         x = row.col("NB")
         met1(block, (x, row.stub()[0]), (x, y_bridge))
 
-    # M: the output pair's drain straight up to the mirror
+    # M
     x_m = out.col("M")
     if abs(x_m - mirror.col("M")) > 1e-6:
         raise LayoutError("the output pair's M strip is not under the mirror's")
     met1(block, (x_m, out.stub()[0]), (x_m, mirror.stub()[1]))
 
-    # Z: the output pair, the mirror, the output clamp and both gates of the first inverter
+    # Z
     zs = [mirror.col("Z"), out.col("Z"), inv1_n.col("Z"), inv1_n.access("Z")[0], inv1_p.access("Z")[0]]
     met1(block, (zs[0], mirror.stub()[0]), (zs[0], link))
     met1(block, (zs[1], out.stub()[1]), (zs[1], link))
@@ -690,7 +686,7 @@ def _route(block, rows, lv):
     via(block, x_on, y_o)
     block.label("OUT", "met2", block.box("met2", x_on - VPAD / 2, y_o - VPAD / 2, x_on + 0.8, y_o + VPAD / 2))
 
-    # EN: along the left edge, the top and the bottom
+    # EN
     y_en_n = menn.strap_y("EN")
     x_inv = menn.access("EN")[0]
     if abs(x_inv - menp.access("EN")[0]) > 1e-6:
@@ -709,7 +705,7 @@ def _route(block, rows, lv):
         heads.append(x)
     met2(block, (x_en, lv["en_top"]), (max(heads), lv["en_top"]))
 
-    # ENB: from the inverter to the top, down to each clamp by the shortest stub
+    # ENB
     x_b = menn.col("ENB")
     if abs(x_b - menp.col("ENB")) > 1e-6:
         raise LayoutError("the enable inverter's drains are not in line")
@@ -726,7 +722,7 @@ def _route(block, rows, lv):
     via(block, x, y)
     met2(block, (x_enbr, lv["enb_top"]), (x_enbr, y), (x, y))
 
-    # the switch's and the clamp's gates
+    # switch and clamp gates
     for row, net in gates:
         x_edge, y = bottom[net]
         x = row.access(net)[0]
@@ -739,7 +735,7 @@ def _route(block, rows, lv):
         met2(block, (x_vdd, lv["vdd_low"]), (x_vdd, y))
         met1(block, (x_vdd, y), (_ring_mid(well_ring["left"], vertical=True), y))
 
-    # IBIAS, INP and INN: pins inside the block, IBIAS on met2, the inputs on met1
+    # pins IBIAS, INP and INN
     x = switch.col("IBIAS")
     via(block, x, y_bias)
     block.label("IBIAS", "met2", block.box("met2", x - WIRE / 2, y_bias, x + WIRE / 2, lv["inn"]))

@@ -415,13 +415,13 @@ def delay(records, wiring, corner, edge):
     ratio = fold_ratio(records)
     stages = {}
 
-    # preamp: the loads' node settles with C / gm, the decision trips at the fold's ratio
+    # preamp lag, C / gm
     tau = capacitance("balanced", names["p"]) / op["balanced"][names["load"]]["gm"]
     fraction = {s: op[s][names["load"]]["id"] / (op[s][names["load"]]["id"] + op[s][names["other"]]["id"])
                 for s in (low, high)}
     stages["preamp"] = preamp_lag(tau, fraction[low], fraction[high], ratio / (1 + ratio))
 
-    # decision: slew to the latch's balance point as the preamp settles, then regeneration
+    # decision slew and regeneration
     copies = abs(op[high][names["copy"]]["id"]) + abs(op[high][names["copy_other"]]["id"])
     trip_copy = copies * ratio / (1 + ratio)
     diode = Transistor.at(op[high]["MDX" if edge == "rise" else "MDY"], ut)
@@ -434,7 +434,7 @@ def delay(records, wiring, corner, edge):
     swing = node[high][names["rising"]] - node[low][names["rising"]]
     stages["regeneration"] = regeneration(c_x, ratio, diode.gm(balance_current), swing, net)
 
-    # output stage: M and Z move on the output tail's current
+    # output stage on its tail
     tail = abs(op["high"]["MTO"]["id"])
     c_m, c_z = capacitance("balanced", "m"), capacitance("balanced", "z")
     if edge == "rise":
@@ -443,7 +443,7 @@ def delay(records, wiring, corner, edge):
         stages["output_m"] = c_m / Transistor.at(op["high"]["MPM"], ut).gm(tail)
     stages["output_z"] = slew(c_z, corner.vdd / 2, tail)
 
-    # driver: I = C dV / t for each inverter at full drive
+    # driver, I = C dV / t
     c_zb = capacitance("balanced", "zb")
     c_out = capacitance("balanced", "out") + LOAD
     first, last = ("MI1N", "MI2P") if edge == "rise" else ("MI1P", "MI2N")
