@@ -72,28 +72,25 @@ def read_values(folder, rows, corners):
     return found
 
 
-def read_run(folder):
-    path = Path(folder) / "run.json"
+def _read_json(path, keys):
+    path = Path(path)
     try:
-        run = json.loads(path.read_text())
+        found = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise DatasheetError(f"{path}: {error}") from None
-    for key in ("commit", "command", "netlist", "corners"):
-        if key not in run:
-            raise DatasheetError(f"{path}: no {key}")
-    return run
+    missing = [key for key in keys if not isinstance(found, dict) or key not in found]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def read_run(folder):
+    return _read_json(Path(folder) / "run.json", ("commit", "command", "netlist", "corners"))
 
 
 def read_report(path, root):
     # the sign-off report, held to the GDS and netlists that this tree has now
-    path = Path(path)
-    try:
-        report = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    for key in ("verdict", "figures", "checks", "inputs"):
-        if key not in report:
-            raise DatasheetError(f"{path}: no {key}")
+    report = _read_json(path, ("verdict", "figures", "checks", "inputs"))
     for name, digest in report["inputs"].items():
         built = Path(root) / name
         if not built.is_file() or hashlib.sha256(built.read_bytes()).hexdigest() != digest:
@@ -377,13 +374,8 @@ def write(sim_root, mc_folders, report_path, out, images, root=ROOT):
         if runs[kind]["netlist"] != kind:
             raise DatasheetError(f"{Path(sim_root) / kind}: the run is of the {runs[kind]['netlist']}, not the {kind}")
         values[kind] = read_values(Path(sim_root) / kind, rows, runs[kind]["corners"])
-    mismatch = []
-    for folder in mc_folders:
-        path = Path(folder) / "mc.json"
-        try:
-            mismatch.append(json.loads(path.read_text()))
-        except (OSError, ValueError) as error:
-            raise DatasheetError(f"{path}: {error}") from None
+    mismatch = [_read_json(Path(folder) / "mc.json", ("samples", "commit", "command", "corners", "misses"))
+                for folder in mc_folders]
     if not mismatch:
         raise DatasheetError("no mismatch run given")
     report = read_report(report_path, root)
