@@ -22,7 +22,7 @@ The tools that the project needs are on the PATH of the machine, with the proces
 | iverilog, vvp, verilator | the behavioural model: its simulation and its lint |
 | python3 with pip | the package and its tests |
 
-`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts, the netlist and the views, runs `make test`, the whole `signoff run`, `make wiring`, `make crossing`, `make sizing`, `make compare-model` and `make sweep`, prints `signoff/pending` and its own wall time, and fails when signoff or any of these fails.
+`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts, the netlist and the views, runs `make test`, the whole `signoff run`, `make wiring`, `make crossing`, `make sizing`, `make compare-model` and `make sweep`, prints `signoff/pending`, the wall time of each step and its own, and fails when signoff or any of these fails.
 
 ## Primitives
 
