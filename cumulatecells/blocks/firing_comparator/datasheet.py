@@ -379,8 +379,9 @@ def write(sim_root, mc_folders, report_path, out, images, root=ROOT):
     if not mismatch:
         raise DatasheetError("no mismatch run given")
     report = read_report(report_path, root)
-    made = plots(values, runs, mismatch, sim_root, images)
+    # the commit before the plots change the tree
     commit = provenance(root, "")["commit"]
+    made = plots(values, runs, mismatch, sim_root, images)
     Path(out).write_text(document(spec, values, runs, mismatch, report, made, commit))
     return out
 
