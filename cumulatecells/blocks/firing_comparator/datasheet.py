@@ -192,8 +192,8 @@ def document(spec, values, runs, mismatch, report, images, commit):
     lines = [HEADER, "", "Firing comparator datasheet", "===========================", ""]
     lines.append("The firing comparator of an integrate-and-fire neuron on sky130 1.8 V devices, at its default point "
                  f"(e1, ibias = 10 uA). Supply 1.8 V, 50 fF on OUT, INN at 0.9 V, 50 mV overdrive, IBIAS 1.25 uA. "
-                 f"The sign-off run of this layout gave SIGNOFF {report['verdict']}. The document was written at "
-                 f"commit {commit}.")
+                 f"The document was written at commit {commit}, and the signoff run whose report judged the GDS and "
+                 f"netlists that this commit builds gave SIGNOFF {report['verdict']}.")
     lines += ["", "Ports", "-----", ""]
     lines += _table(["Port", "Direction", "Description"], [[port, *PORT_TABLE[port]] for port in PORTS])
 
