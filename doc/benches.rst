@@ -354,6 +354,39 @@ No sample of the 500 misses a row at either temperature, so signoff/pending hold
 
 ``make datasheet`` writes doc/datasheet.rst from these runs and a whole signoff run of the same layout.
 
+CI time
+-------
+
+``bash .ci/run`` prints the wall time of each step. In a clean clone of commit f1a43ad with an empty HOME, held to two cores with ``taskset -c 0,1``, it took 606 s and ended in SIGNOFF PASS with nine faults of nine caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall time (s)
+   * - install (pip)
+     - 5
+   * - ``make layout``, ``make netlist``, ``make views``
+     - 3
+   * - ``make test`` (473 tests)
+     - 15
+   * - ``signoff run``: spec
+     - 308
+   * - ``signoff run``: faults
+     - 214
+   * - ``signoff run``: the other checks
+     - 1
+   * - ``make sizing``
+     - 15
+   * - ``make compare-model``
+     - 34
+   * - ``make wiring``, ``make crossing``
+     - 1
+   * - ``make sweep``
+     - 10
+
+The comparator's whole share is therefore about 10 minutes of the 60 that CI may take on two cores, against the 20 minutes that *cumulatecells architecture* (section CI time) allows it. The ramp bench's two slopes (section Ramp slope) brought the spec check from 689 s (commit 892763c) to 308 s and the faults from 856 s to 214 s, with the typical corner and two faults of the behavioural model added.
+
 Stretch rows
 ------------
 

@@ -67,8 +67,8 @@ The last column names the bench row, check or run in the project that covers eac
    * - R10
      - About 330 ngspice runs (the corner benches, 40 samples at three typical corners and the offset fault repeating them) fit in 60 minutes on 2 cores only if a ramp run takes 8 s or less.
      - medium
-     - The typical corner at 27 C is left out of the lock, because the specification names -40 and 85 C only, so mismatch runs at tt_cold and tt_hot. A ramp run is kept near 10 s, and the 27 C column comes from a study outside CI.
-     - .ci/run prints its wall time. A clean clone of commit 774d5aa with an empty HOME, held to two cores with taskset, took 153 s, with every row on the schematic. With the block drawn and every row on the extracted netlist, a clean clone of commit 83dd93e took 1064 s on two cores, of which signoff's spec check took 634 s and its faults 411 s. At commit 7adeaea, where the locked offset and hysteresis_mismatch rows draw their samples at tt_cold and tt_hot, a clean clone took 1374 s on two cores (spec 597 s, faults 756 s, of which the half_width_input fault alone runs 81 ramps, 40 samples at each of the two corners). With the second floorplan and the block at 5 uA in the sweep, a clean clone of commit 809a8ef took 1322 s (spec 570 s, faults 727 s). A ramp run on the extracted netlist takes about 8 s with the KLU solver (doc/layout.rst).
+     - The typical corner at 27 C is left out of the lock, because the specification names -40 and 85 C only, so mismatch runs at tt_cold and tt_hot. The project adds it as a corner of its own configuration, where every row holds at it. The ramp keeps its slope only within 40 mV of INN and takes about a fifth of the points it took (doc/benches.rst, section Ramp slope).
+     - .ci/run prints its wall time. A clean clone of commit 774d5aa with an empty HOME, held to two cores with taskset, took 153 s, with every row on the schematic. With the block drawn and every row on the extracted netlist, a clean clone of commit 83dd93e took 1064 s on two cores, of which signoff's spec check took 634 s and its faults 411 s. At commit 7adeaea, where the locked offset and hysteresis_mismatch rows draw their samples at tt_cold and tt_hot, a clean clone took 1374 s on two cores (spec 597 s, faults 756 s, of which the half_width_input fault alone runs 81 ramps, 40 samples at each of the two corners). With the second floorplan and the block at 5 uA in the sweep, a clean clone of commit 809a8ef took 1322 s (spec 570 s, faults 727 s). A ramp run on the extracted netlist takes about 8 s with the KLU solver (doc/layout.rst). With the typical corner, the two-slope ramp, the views and the model's faults, a clean clone of commit f1a43ad took 606 s on two cores (spec 308 s, faults 214 s; doc/benches.rst, section CI time).
    * - R11
      - The first point (a 10 uA tail, 1:1 copies, loads of 2 um by 2 um) gave 14.6 ns, 26.3 uA and sigma_VH of 6.9 and 8.0 mV, so delay_rise, active_current and hysteresis_mismatch fail. No point met sigma_VH of 2.5 mV with 6 ns at tt, because matching area on the decision devices loads X and Y.
      - high
