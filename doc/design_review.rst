@@ -23,7 +23,7 @@ The last column names the bench row, check or run in the project that covers eac
      - An ABBA pattern tiled on a common source ends each row on a drain of A, so no dummy can be shorted and LVS fails on the pair, the mirrors and the block. Drain A also sees more strips than drain B.
      - high
      - Each pattern letter and each mirror unit is two fingers on a shared drain, so every row begins and ends on a source strip. The dummies are tied to that source net.
-     - signoff's lvs of the example cells cc_input_pair and cc_load_mirror and of the block (31 devices, the dummies of the pair, the loads and the bias rows shorted and dropped), and the row-end test of the layout check (cumulatecells/checks/layout.py, ``make check-layout``) on the pair's own cell and on the pair inside the block.
+     - signoff's lvs of the example cells cc_input_pair and cc_load_mirror and of the block (31 devices in the CI run of commit 8c99806, the dummies of the pair, the loads and the bias rows shorted and dropped), and the row-end test of the layout check (cumulatecells/checks/layout.py, ``make check-layout``) on the pair's own cell and on the pair inside the block.
    * - R2
      - At 50 mV overdrive the chain is slew limited and the hysteresis takes part of the overdrive current, so with a 4 uA tail the hand estimate at tt_hot after extraction is 11 to 16 ns. The latch formula alone predicts 2 to 3 ns, so the sizing comparison would fail as well.
      - high
