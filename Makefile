@@ -78,6 +78,7 @@ test: setup
 
 signoff: setup layout netlist
 	signoff run $(CONFIG)
+	signoff run signoff/lif_neuron.toml
 
 # wiring capacitance of the signal path's nodes in the netlist that the last signoff run simulated,
 # each beside the aim of the block floorplan in fF where it has one

@@ -8,7 +8,7 @@ On a fresh machine with the tools below, each command does its own set-up: `make
 
 | Command | What it does |
 | --- | --- |
-| `make signoff` | the main job: builds every layout and netlist from source and runs `signoff run signoff/firing_comparator.toml` |
+| `make signoff` | the main job: builds every layout and netlist from source and runs `signoff run signoff/firing_comparator.toml`, then `signoff run signoff/lif_neuron.toml`, whose rows are all open in signoff/pending until the neuron is built (SIGNOFF OPEN) |
 | `make test` | runs the tests of the primitives, the comparator's sizes and layout, the layout check, the wiring sum, the crossing finder, the sizing model and the trade study's summary with pytest, and installs a copy of the package with `pip install --target` into a temporary folder to call it from outside the checkout (pip fetches setuptools for the build, as it does for the set-up) |
 
 The tools that the project needs are on the PATH of the machine, with the process kit in `$PDK_ROOT` (sky130A):
@@ -22,7 +22,7 @@ The tools that the project needs are on the PATH of the machine, with the proces
 | iverilog, vvp, verilator | the behavioural model: its simulation and its lint |
 | python3 with pip | the package and its tests |
 
-`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts, the netlist and the views, runs `make test`, the whole `signoff run`, `make wiring`, `make crossing`, `make sizing`, `make compare-model` and `make sweep`, prints `signoff/pending`, the wall time of each step and its own, and fails when signoff or any of these fails.
+`bash .ci/run` is what CI runs: it installs the above where it can, builds the layouts, the netlist and the views, runs `make test`, the whole `signoff run` of the comparator and of the neuron, `make wiring`, `make crossing`, `make sizing`, `make compare-model` and `make sweep`, prints `signoff/pending`, the wall time of each step and its own, and fails when signoff or any of these fails.
 
 ## Primitives
 
