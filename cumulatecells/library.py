@@ -48,6 +48,10 @@ def _ringed(name, make, tap):
 
 
 VARIANTS = {name: _ringed(name, make, tap) for name, make, tap in _VARIANTS}
+# the MIM capacitor at its least size, square and as the longest oblong that the kit admits
+VARIANTS["pv_mim_least"] = lambda: prims.mim_cap(2.0, 2.0, name="pv_mim_least")
+VARIANTS["pv_mim_square"] = lambda: prims.mim_cap(10.0, 10.0, name="pv_mim_square")
+VARIANTS["pv_mim_oblong"] = lambda: prims.mim_cap(2.0, 30.0, name="pv_mim_oblong")
 # the block at half the bias current, whose unit devices and decision devices stretch
 VARIANTS["pv_block_5u"] = lambda: blocks.firing_comparator(ibias=5e-6).layout("pv_block_5u")
 # the cross pair at 1.175 um, as the doubled_cross_ratio fault draws it

@@ -28,6 +28,12 @@ Calls
 ``prims.mirror(kind, w, l, ratio=(1, 1), dummies=True, name=None)``
    A reference of ``ratio[0]`` units, diode-connected at DIN, and an output of ``ratio[1]`` units at DOUT, with a common source S. Half of each device's units are spread evenly over the left half of the row and mirrored into the right half, with an odd unit in the middle, so the two devices share a centroid unless both counts are odd. Ratio (1, 1) is drawn as reference then output, and (2, 2) as R O O R. Ports: DIN DOUT S B.
 
+``prims.mim_cap(w, l, name=None)``
+   One sky130_fd_pr__cap_mim_m3_1 capacitor: capm of ``w`` by ``l`` um (x by y) over a met3 bottom plate that encloses it by 0.14 um. The top plate takes via3 cuts of 0.2 um on a 0.4 um pitch, 0.14 um inside the capm, under met4 over the whole capm, labelled TOP. The bottom plate extends left of the capm to a column of via3 under a met4 strip, labelled BOT, which keeps 0.4 um from the top plate's met4 because that met4 is wider than 3 um from a side of 3 um on. ``w`` and ``l`` run from 2 to 30 um, the range of the kit's own device generator for this capacitor (the capm width rule alone allows 1 um). The netlist writes the top plate first, as the kit's subcircuit has it. Ports: TOP BOT.
+
+``prims.mim.capacitance(w, l)``
+   The capacitance in F at the typical corner as the kit's model computes it: camimc (2.00 fF/um2) times the area plus cpmimc (0.19 fF/um) times the perimeter, each side shortened by m3_dw (0.025 um) and tol_m3 (0 at typical). The parameters are read from the kit's ngspice files under ``$PDK_ROOT``. 10 um by 10 um gives 206.58 fF, and about 22.17 um square gives 1 pF.
+
 ``prims.guard_ring(cell, tap="psub", net="B", name=None)``
    A closed tap ring 0.3 um outside the cell's bounding box, 0.34 um wide and strapped on li1 and met1, labelled ``net`` on met1. ``tap="psub"`` draws p+ tap, for NMOS cells only. ``tap="nwell"`` draws n+ tap in an n-well that covers the ring and the whole cell, for PMOS cells. The cell is placed as a subcell, and its terminals are drawn again and labelled in the ring's top cell, where signoff looks for them.
 
@@ -75,7 +81,7 @@ A cell has these members:
    * - ``guard``
      - the tap of the guard ring drawn round the whole cell (``"psub"`` or ``"nwell"``), or ``""``
 
-Bad input raises ``cumulatecells.prims.LayoutError`` before anything is written: an unknown kind, a w or l outside its bounds or off the grid, more fingers in the row than 100, a pattern that is not made of A and B in equal numbers, a finger count that the pattern cannot tile, a ratio that is not two positive whole numbers, an unknown tap, an n-well ring around NMOS devices, a p+ ring around PMOS devices, whose n-well it would leave floating, or a ring around a cell that has one already. The message names the argument and its value. A second ring of the same tap adds nothing, and an n-well ring around a p+ ring would put the NMOS devices in the well. The block draws its own rings with the ring drawer, so the input pair inside the block lies within the pair's ring and the outer ring, and the layout check's tests build that nesting the same way.
+Bad input raises ``cumulatecells.prims.LayoutError`` before anything is written: an unknown kind, a w or l outside its bounds or off the grid, more fingers in the row than 100, a pattern that is not made of A and B in equal numbers, a finger count that the pattern cannot tile, a ratio that is not two positive whole numbers, an unknown tap, an n-well ring around NMOS devices, a p+ ring around PMOS devices, whose n-well it would leave floating, a ring around a cell that has one already, or a ring around anything but transistors. The message names the argument and its value. A second ring of the same tap adds nothing, and an n-well ring around a p+ ring would put the NMOS devices in the well. The block draws its own rings with the ring drawer, so the input pair inside the block lies within the pair's ring and the outer ring, and the layout check's tests build that nesting the same way.
 
 ``write_gds`` and ``write_spice`` raise ``LayoutError`` naming the path for anything that is not a path, a folder, a parent that is a file, or a place where the system refuses the file (``/proc``, a read-only mount). ``write_gds`` also refuses a name without the .gds or .gds.gz suffix, because KLayout picks the format from the suffix.
 

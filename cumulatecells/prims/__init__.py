@@ -4,9 +4,11 @@ import numbers
 from cumulatecells import tech
 from cumulatecells.prims.cell import Cell, LayoutError, Terminal, Transistor, _key
 from cumulatecells.prims.row import Finger, build_row
+from cumulatecells.prims.mim import Capacitor, mim_cap
 from cumulatecells.prims.ring import guard_ring
 
-__all__ = ["mos", "diff_pair", "mirror", "guard_ring", "Cell", "LayoutError", "Terminal", "Transistor"]
+__all__ = ["mos", "diff_pair", "mirror", "mim_cap", "guard_ring", "Capacitor", "Cell", "LayoutError", "Terminal",
+           "Transistor"]
 
 
 def _device(kind):

@@ -26,6 +26,8 @@ def guard_ring(cell, tap="psub", net="B", name=None):
         raise LayoutError("guard_ring takes a cell made by cumulatecells.prims")
     if cell.guard:
         raise LayoutError(f"{cell.name} has a {cell.guard} guard ring round it already")
+    if any(device.model not in IN_WELL for device in cell.devices):
+        raise LayoutError("guard_ring goes round transistors only")
     if tap == "nwell" and not all(IN_WELL[device.model] for device in cell.devices):
         raise LayoutError("an nwell ring would put the NMOS devices of this cell in the well")
     if tap == "psub" and any(IN_WELL[device.model] for device in cell.devices):

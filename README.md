@@ -41,6 +41,7 @@ print(cell.bbox, sorted(cell.terminals))
 | `prims.mos(kind, w, l, fingers, dummies)` | one transistor with shared source and drain strips |
 | `prims.diff_pair(kind, w, l, fingers, pattern, dummies)` | devices A and B in one row, interleaved by pattern, with a common source |
 | `prims.mirror(kind, w, l, ratio, dummies)` | a diode-connected reference and its output, interleaved in units |
+| `prims.mim_cap(w, l)` | one cap_mim_m3_1 capacitor of 2 to 30 um a side, both plates on met4 (TOP, BOT); `prims.mim.capacitance(w, l)` gives its typical value from the kit's model |
 | `prims.guard_ring(cell, tap)` | a closed p+ (`tap="psub"`) or n+ in n-well (`tap="nwell"`) ring around a cell |
 
 `kind` is `nfet_01v8` or `pfet_01v8`, `w` is the width of one finger and `l` its length, both in um, from 0.42 and 0.15 um up to 100 um, where the kit's models end. A row holds at most 100 fingers. A value past a bound, a ring around a cell that has one, and a GDS path that is a folder, lacks the .gds suffix or cannot be written raise `prims.LayoutError`, which names the argument or the path. The reference manual is doc/primitives.rst.
@@ -80,5 +81,5 @@ The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`,
 | `make crossing` | the crossing finder's differences from .meas for every delay and ramp run of the last signoff run, with the largest of each kind (doc/benches.rst, section Crossing finder); the finder itself runs as the post script of both benches; it reads build/signoff/firing_comparator/ of the last signoff run, so `make signoff` (or `bash .ci/run`) comes first |
 | `make sizing` | the sizing model's delay, hysteresis, offset sigma, sigma of the hysteresis and active current beside the figures of the last signoff run (doc/sizing.rst, section Sizing model); a prediction outside its tolerance must have its `miss:sizing` row in signoff/pending; it reads build/signoff/firing_comparator/ of the last signoff run, so `make signoff` (or `bash .ci/run`) comes first |
 | `make trade` | the sizing trade of doc/sizing.rst, outside CI: each named point netlisted and run through the benches with `signoff sim`, its figures printed; `POINTS`, `DRAWN` and `J` (cores) may be set |
-| `make sweep` | builds the primitive variants of `cumulatecells.library.VARIANTS` (least sizes, odd fingers, other patterns and ratios), the block at ibias = 5 uA, the block with the doubled_cross_ratio fault's cross pair and the widest block the sizes admit into build/sweep/ and runs them through signoff's drc, lvs and pex only |
+| `make sweep` | builds the primitive variants of `cumulatecells.library.VARIANTS` (least sizes, odd fingers, other patterns and ratios), the MIM capacitor at its least size, square and as a 2 um by 30 um oblong, the block at ibias = 5 uA, the block with the doubled_cross_ratio fault's cross pair and the widest block the sizes admit into build/sweep/ and runs them through signoff's drc, lvs and pex only |
 | `make cross-widths` | outside CI: the block with MKX and MKY at every width from 0.42 to 4.0 um in 5 nm steps, through signoff's drc and lvs (doc/layout.rst) |
