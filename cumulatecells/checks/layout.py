@@ -28,7 +28,7 @@ def _layer(layout, name):
     return layout.layer(number, datatype)
 
 
-def _read(path):
+def read_layout(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such file")
@@ -42,7 +42,7 @@ def _read(path):
     return layout
 
 
-def _top(layout, name):
+def top_cell(layout, name):
     if name:
         cell = layout.cell(name)
         if cell is None:
@@ -189,8 +189,8 @@ def _common_source(gate_nets, strip_nets):
 
 
 def check(path, cell=None, prefix="diff_pair"):
-    layout = _read(path)
-    top = _top(layout, cell)
+    layout = read_layout(path)
+    top = top_cell(layout, cell)
     report = Report(top.name)
     pairs = _pairs(layout, top, prefix)
     if not pairs:

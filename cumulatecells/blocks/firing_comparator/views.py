@@ -3,9 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-import klayout.db as kdb
-
 from cumulatecells.blocks.firing_comparator.sizes import SCHEMATIC
+from cumulatecells.checks.layout import CheckError, read_layout, top_cell
 
 SYMBOL = SCHEMATIC.with_suffix(".sym")
 DIRECTIONS = {"ipin": "in", "opin": "out", "iopin": "inout"}
@@ -41,17 +40,11 @@ def symbol_pins(text):
 
 
 def layout_pins(path, cell=None):
-    path = Path(path)
-    if not path.is_file():
-        raise ViewError(f"{path}: no such file")
-    layout = kdb.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ViewError(f"{path}: {error}") from None
-    top = layout.cell(cell) if cell else layout.top_cell()
-    if top is None:
-        raise ViewError(f"{path}: no cell {cell}")
+        layout = read_layout(path)
+        top = top_cell(layout, cell)
+    except CheckError as error:
+        raise ViewError(str(error)) from None
     names = set()
     for index in layout.layer_indexes():
         if layout.get_info(index).datatype != 5:
