@@ -1,9 +1,11 @@
 CONFIG := signoff/firing_comparator.toml
 PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
-CELLS := cc_input_pair cc_load_mirror firing_comparator
+COMPARATOR_CELLS := cc_input_pair cc_load_mirror firing_comparator
+NEURON_CELLS := cc_membrane cc_one_shot
+CELLS := $(COMPARATOR_CELLS) $(NEURON_CELLS)
 
-.PHONY: all help setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths sim mc datasheet views compare-model crossings clean
+.PHONY: all help setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths sim mc datasheet views compare-model crossings clean neuron-cells
 
 all: layout netlist
 
@@ -26,6 +28,7 @@ help:
 		'make crossing       the crossing finder over the last signoff run' \
 		'make sizing         the sizing model beside the last signoff run' \
 		'make sweep          the primitive variants and scaled blocks through drc, lvs and pex' \
+		'make neuron-cells   the neuron cell benches at every corner (SCHEMATIC=1 on the schematic)' \
 		'make cross-widths   every cross-pair width through drc and lvs, outside CI' \
 		'make trade          the sizing trade, outside CI' \
 		'make images         the cell pictures in doc/images/' \
@@ -59,12 +62,15 @@ netlist: deps
 
 drc: layout
 	signoff run $(CONFIG) --only drc
+	signoff run signoff/lif_neuron.toml --only drc
 
-lvs: layout
+lvs: layout netlist
 	signoff run $(CONFIG) --only lvs
+	signoff run signoff/lif_neuron.toml --only lvs
 
 pex: layout
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(COMPARATOR_CELLS)
+	signoff extract signoff/lif_neuron.toml $(NEURON_CELLS)
 
 # the input pair's own cell and the pair inside the block; both run before the verdict
 check-layout: layout
@@ -167,3 +173,10 @@ clean:
 sweep: deps
 	$(PY) -m cumulatecells.build --variants --out build/sweep
 	signoff run signoff/primitive_sweep.toml --only drc,lvs,pex
+
+# the neuron's cell benches at every corner of the neuron's specification, on the schematic with
+# SCHEMATIC=1, outside CI
+NEURON_BENCHES ?= membrane one_shot power_up
+neuron-cells: layout netlist
+	signoff sim signoff/lif_cells.toml $(NEURON_BENCHES) $(if $(SCHEMATIC),--schematic) \
+		--out build/neuron_cells/$(if $(SCHEMATIC),schematic,layout)

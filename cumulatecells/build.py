@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from cumulatecells.blocks import lif_neuron
 from cumulatecells.blocks.firing_comparator import run_xschem, sizes
 from cumulatecells.library import CELLS, VARIANTS, firing_comparator
 
@@ -13,8 +14,9 @@ def netlists(out, point=sizes.DEFAULT_POINT):
     if sized != text:
         schematic.write_text(sized)
         print(f"{schematic.name}: sizes written")
-    netlist = run_xschem(schematic, out)
-    print(f"{netlist}: {sum(line.startswith('X') for line in netlist.read_text().splitlines())} devices")
+    for source in [schematic, *lif_neuron.SCHEMATICS.values()]:
+        netlist = run_xschem(source, out)
+        print(f"{netlist}: {sum(line.startswith('X') for line in netlist.read_text().splitlines())} devices")
     return 0
 
 

@@ -1,6 +1,7 @@
 from dataclasses import replace
 
 from cumulatecells import blocks, prims
+from cumulatecells.blocks.lif_neuron import cc_membrane, cc_one_shot
 from cumulatecells.blocks.firing_comparator.sizes import ALPHA_RANGE, DEFAULT_POINT, POINTS
 
 
@@ -22,6 +23,8 @@ CELLS = {
     "cc_input_pair": cc_input_pair,
     "cc_load_mirror": cc_load_mirror,
     "firing_comparator": firing_comparator,
+    "cc_membrane": cc_membrane,
+    "cc_one_shot": cc_one_shot,
 }
 
 

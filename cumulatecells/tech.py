@@ -29,6 +29,8 @@ LAYERS = {
     "met1_pin": (68, 16),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
     "met4_label": (71, 5),
     "met4_pin": (71, 16),
 }
@@ -77,7 +79,15 @@ _RULES = [
     Rule("m2.4", 0.055, "klayout", "met2 enclosure of via"),
     Rule("m2.5", 0.085, "klayout", "met2 enclosure of via on two adjacent edges"),
     Rule("m2.6", 0.0676, "klayout", "met2 area"),
+    Rule("via2.1a_a", 0.2, "klayout", "via2 size"),
+    Rule("via2.2", 0.2, "klayout", "via2 spacing"),
+    Rule("via2.4", 0.04, "klayout", "met2 enclosure of via2"),
+    Rule("via2.5", 0.085, "klayout", "met2 enclosure of via2 on two adjacent edges"),
     Rule("m3.1", 0.3, "klayout", "met3 width"),
+    Rule("m3.2", 0.3, "klayout", "met3 spacing"),
+    Rule("m3.3cd", 0.4, "klayout", "met3 spacing to a met3 wider than 3 um"),
+    Rule("m3.4", 0.065, "klayout", "met3 enclosure of via2"),
+    Rule("m3.6", 0.24, "klayout", "met3 area"),
     Rule("via3.1_a", 0.2, "klayout", "via3 size"),
     Rule("via3.2", 0.2, "klayout", "via3 spacing"),
     Rule("via3.4", 0.06, "klayout", "met3 enclosure of via3"),
@@ -87,6 +97,8 @@ _RULES = [
     Rule("m4.3", 0.065, "klayout", "met4 enclosure of via3"),
     Rule("m4.5ab", 0.4, "klayout", "met4 spacing to a met4 wider than 3 um"),
     Rule("capm.1", 1.0, "klayout", "capm width"),
+    Rule("capm.2a", 0.84, "klayout", "capm spacing"),
+    Rule("capm.2b", 1.2, "klayout", "spacing between met3 bottom plates, each capm grown by capm.3"),
     Rule("capm.3", 0.14, "klayout", "met3 enclosure of capm"),
     Rule("capm.4", 0.14, "klayout", "capm enclosure of via3"),
     Rule("capm.5", 0.14, "klayout", "capm spacing to via3"),
@@ -110,6 +122,7 @@ _RULES = [
     Rule("diff/tap.11", 0.13, "magic", "p tap spacing to nwell"),
     Rule("nsd.5a", 0.125, "magic", "implant overlap of diffusion across a butted junction"),
     Rule("npc.grow", 0.1, "magic", "npc grown around a poly contact by Magic's GDS output"),
+    Rule("capm.11", 1.34, "magic", "capm spacing to met3 that is not its own bottom plate"),
 ]
 
 RULES = {rule.name: rule for rule in _RULES}

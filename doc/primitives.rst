@@ -37,6 +37,9 @@ Calls
 ``prims.guard_ring(cell, tap="psub", net="B", name=None)``
    A closed tap ring 0.3 um outside the cell's bounding box, 0.34 um wide and strapped on li1 and met1, labelled ``net`` on met1. ``tap="psub"`` draws p+ tap, for NMOS cells only. ``tap="nwell"`` draws n+ tap in an n-well that covers the ring and the whole cell, for PMOS cells. The cell is placed as a subcell, and its terminals are drawn again and labelled in the ring's top cell, where signoff looks for them.
 
+``prims.stack.stack(name, ports, devices, groups, caps=())``
+   A small cell drawn from a transistor table: ``Device(name, kind, w, l, drain, gate, source, bulk, fingers=1)`` with ``w`` the width of one finger, rows ``Row(name, fingers, start, dummies="")`` that list one device name for each finger from the strip of net ``start``, groups ``Group(tap, net, rows)`` each inside a tap ring of ``net``, and capacitors ``Cap(name, w, l, top, bot)`` drawn by ``mim_cap``. The neuron's membrane cell and one-shot are drawn with it (doc/lif_neuron.rst). An entry of ``rows`` may be a tuple of rows, which are then placed side by side over one channel.
+
 The kinds are ``nfet_01v8`` and ``pfet_01v8``, written in netlists as ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``. Both take the same bounds:
 
 .. list-table::
@@ -84,6 +87,19 @@ A cell has these members:
 Bad input raises ``cumulatecells.prims.LayoutError`` before anything is written: an unknown kind, a w or l outside its bounds or off the grid, more fingers in the row than 100, a pattern that is not made of A and B in equal numbers, a finger count that the pattern cannot tile, a ratio that is not two positive whole numbers, an unknown tap, an n-well ring around NMOS devices, a p+ ring around PMOS devices, whose n-well it would leave floating, a ring around a cell that has one already, or a ring around anything but transistors. The message names the argument and its value. A second ring of the same tap adds nothing, and an n-well ring around a p+ ring would put the NMOS devices in the well. The block draws its own rings with the ring drawer, so the input pair inside the block lies within the pair's ring and the outer ring, and the layout check's tests build that nesting the same way.
 
 ``write_gds`` and ``write_spice`` raise ``LayoutError`` naming the path for anything that is not a path, a folder, a parent that is a file, or a place where the system refuses the file (``/proc``, a read-only mount). ``write_gds`` also refuses a name without the .gds or .gds.gz suffix, because KLayout picks the format from the suffix.
+
+Stacked cells
+-------------
+
+A stacked cell is the layout of a small analog cell taken straight from its device table. Each row is drawn by the row builder with ``local=False``. For every net of a row the generator chooses a side, above or below the row, and it takes the choice that adds the fewest tracks to the shared channels and keeps gate bars on one side where it can. Rows of one tier share a met2 channel above and one below, and each net that needs a track gets one there. Nets local to a row share a track position where their spans do not overlap. A net with a single pin gets only met1 over its contacts.
+
+Groups are stacked from the bottom up, each inside a closed tap ring of its own net, and every ring is as wide as the widest. PMOS groups take their n-well from the ring. Between two rings there is 0.63 um for two p+ rings, 1.27 um outside the wells for two n-well rings, and 0.4 um otherwise.
+
+A column of met3 risers (0.33 um wide on a 0.63 um pitch) stands against the right edge of the rings. A net gets a riser when it is used by more than one row, when it is a port, when it is on a capacitor, or when it is a ring's net. Its tracks run out to the riser and land on it with a via2. Each ring is tied from its lower right corner to its own riser. Capacitors are mirrored and placed just left of the risers over the rings, clear of them by capm.11 (1.34 um) and m3.3cd. The bottom plate faces the risers, and the top plate is brought out above it on met4 with via3. The bottom plate is then the plate over the rows and tracks, so it must be a quiet net. In both neuron cells it is VSS.
+
+Ports are labelled on their risers in the top cell, and no subcell carries a label. A label on a piece that is not wired would let Magic join the pieces by name and hide an open.
+
+``stack`` refuses, with a ``LayoutError`` that names the culprit, a device in no row or in two rows, a finger count that differs from the device's, neighbouring fingers that share no strip, a row mixing kinds or widths, a group whose tap does not fit its devices or whose devices' bulk is not its net, a port that no device or capacitor uses, a capacitor on an unknown net, and a row with more than 12 nets. The row builder cannot keep gate bars apart when one gate net's fingers enclose fingers of other gates, or when a gate reaches a strip of its own net across other fingers. Such a row is refused with a hint to put the fingers of each gate net next to each other.
 
 Signed-off cells
 ----------------

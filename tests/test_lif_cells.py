@@ -1,0 +1,56 @@
+import re
+
+import pytest
+
+from cumulatecells import library
+from cumulatecells.blocks import lif_neuron
+from cumulatecells.blocks.lif_neuron import cells
+from cumulatecells.prims import mim
+
+
+@pytest.fixture(scope="module", params=["cc_membrane", "cc_one_shot"])
+def cell(request):
+    return library.CELLS[request.param]()
+
+
+def test_each_cell_labels_exactly_its_ports(cell):
+    ports = cells.MEMBRANE_PORTS if cell.name == "cc_membrane" else cells.ONE_SHOT_PORTS
+    assert list(cell.ports) == list(ports)
+    assert sorted(cell.terminals) == sorted(ports)
+
+
+def test_the_cells_fit_the_neuron_beside_the_comparator(cell):
+    # the neuron's area row allows 3500 um2, and the comparator takes about 640 um2
+    x0, y0, x1, y1 = cell.bbox
+    assert (x1 - x0) * (y1 - y0) < 1000
+
+
+def test_the_membrane_is_one_picofarad_by_hand():
+    # 2.00 fF/um2 x 22.175^2 + 0.19 fF/um x 4 x 22.175 = 983.46 + 16.85 = 1000.31 fF
+    assert mim.capacitance(cells.MEMBRANE_CAP.w, cells.MEMBRANE_CAP.l) == pytest.approx(1000.31e-15, rel=1e-4)
+
+
+def test_the_delay_capacitor_sets_the_spike_by_hand():
+    # D falls from VDD to about VDD / 2 on one bias copy of 1.25 uA: 53.28 fF x 0.9 V / 1.25 uA = 38.4 ns,
+    # inside the 20 to 100 ns of spike_width with room for the inverter threshold's spread
+    delay = mim.capacitance(cells.DELAY_CAP.w, cells.DELAY_CAP.l) * 0.9 / 1.25e-6
+    assert delay == pytest.approx(38.4e-9, rel=0.01)
+
+
+def _schematic_devices(path):
+    found = {}
+    for match in re.finditer(r"\{sky130_fd_pr/(\w+)\.sym\} \S+ \S+ \d \d \{name=(\w+)(.*?)\}", path.read_text(), re.S):
+        symbol, name, body = match.groups()
+        found[name] = symbol
+    return found
+
+
+@pytest.mark.parametrize("name, table, caps", [
+    ("cc_membrane", cells.MEMBRANE, [cells.MEMBRANE_CAP]),
+    ("cc_one_shot", cells.ONE_SHOT, [cells.DELAY_CAP]),
+])
+def test_schematic_and_layout_name_the_same_devices(name, table, caps):
+    # sizes and nets are held to each other by lvs; the names keep the two readable side by side
+    drawn = {device.name: device.kind for device in table}
+    drawn.update({cap.name: "cap_mim_m3_1" for cap in caps})
+    assert _schematic_devices(lif_neuron.SCHEMATICS[name]) == drawn
