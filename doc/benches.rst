@@ -393,3 +393,8 @@ Stretch rows
 delay_1v_step is met at every corner. icmr_low misses at every corner (26.4 ns rising at sf_hot to 8043 ns falling at fs_cold, same run), because the NMOS pair carries almost no current with INN at 0.4 V. A complementary input stage would be needed. icmr_high misses at five corners on the schematic: 38.74 ns at ss_cold, 24.06 ns at tt_cold and 14.49 ns at ff_cold on the rising edge, and at sf_cold and sf_hot no edge comes at all. With the slow PMOS, and at -40 C, the loads take so much VSG that P1 and P2 fall to the level of the tail node and the input pair is in triode. The pair's gain falls, and the hysteresis referred to the input grows with it.
 
 The ramp bench with INN at 1.2 V shows this (commit 6d61d89, ``signoff sim signoff/firing_comparator.toml ramp --schematic --samples 0 --at vinn=1.2 -j 2``). At tt_hot, ss_hot, ff_hot, fs_cold and fs_hot the hysteresis is 25.8 to 36.0 mV with the nominal offset under 1 mV. At ff_cold, tt_cold, ss_cold and sf_hot it is 56.1, 65.1, 69.1 and 79.8 mV, above the 40 mV of the hysteresis row, and the two trip points are no longer symmetric: the upper one sits 35.2 to 50.7 mV above INN, the lower one 21.0 to 29.0 mV below, so the nominal netlist reads an offset of 7.1 to 10.9 mV. At sf_cold no trip comes within 80 mV of INN. The hysteresis row is specified at INN 0.9 V, so none of this breaks a binding row, but the block's threshold and hysteresis hold only near the middle of the supply; ``miss:ramp_inn_1v2:hysteresis`` in ``signoff/pending`` lists the case. w2, with its 4-unit tail, read 33.7 mV at tt_cold and 34.9 mV at ss_cold in the same bench (commit 615c421). Each stretch miss has a ``miss:`` row in ``signoff/pending`` with the figures of e1 after extraction. ``miss:ramp_inn_1v2:hysteresis`` is a case of the hysteresis row outside its specified INN, and its figures are of the schematic.
+
+Neuron cells
+------------
+
+The benches of the neuron's cells (``benches/membrane.sp``, ``benches/one_shot.sp`` and ``benches/power_up.sp``) run through ``signoff/lif_cells.toml`` and outside CI. doc/lif_neuron.rst describes their stimuli, their figures at every corner and the wall time of one run of each.

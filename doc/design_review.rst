@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of the firing comparator went through one design review before any design work began. The review worked from the requirements and *cumulatecells architecture* alone, by reading and hand calculation, and its findings are R1 to R10 of *Design review of the firing comparator plan*. Findings R11 to R17 came later, from schematic sketches of the comparator run at the ten corners and with 40 mismatch samples at tt_cold and tt_hot, and from a second look at the changed architecture (section "Found after the review"). Findings R18 to R21 came from a review of the second floorplan, which ran ngspice on the first drawing's extracted netlist (section "Second floorplan"), and R22 from a fourth review (section "Found at the fourth review"). Each finding was fixed in the architecture, and no requirement was eased. Findings N1 to N5 of the same document belong to the blocks of the next release and are not listed here.
+The architecture of the firing comparator went through one design review before any design work began. The review worked from the requirements and *cumulatecells architecture* alone, by reading and hand calculation, and its findings are R1 to R10 of *Design review of the firing comparator plan*. Findings R11 to R17 came later, from schematic sketches of the comparator run at the ten corners and with 40 mismatch samples at tt_cold and tt_hot, and from a second look at the changed architecture (section "Found after the review"). Findings R18 to R21 came from a review of the second floorplan, which ran ngspice on the first drawing's extracted netlist (section "Second floorplan"), and R22 from a fourth review (section "Found at the fourth review"). Each finding was fixed in the architecture, and no requirement was eased. Findings N1 to N11 of the same document belong to the blocks of the next release. Those of the neuron and its tile (N2 onwards) are in section Neuron below, and N1 belongs to the synapse.
 
 The fixes are described in *cumulatecells architecture*, sections Firing comparator, Sizing, Starting point, Views and flow, Own checks, Faults and CI. The table below gives each fix as the project now carries it, which is not always the first fix written against the finding, because later findings changed the sizing.
 
@@ -185,3 +185,68 @@ These were found by drawing and extracting the block (doc/layout.rst) and are no
      - A clamp or pull-up drawn in one diffusion with a scaled device takes that device's width (``sizes.SHARED_DIFFUSION``). Below 10 uA nothing changes, because the scaled devices keep 0.42 um there and grow in length.
      - ``test_the_cross_pair_is_on_its_nets_over_the_ratios_admitted`` (the block at 10.5 uA), ``test_scaled_groups_keep_their_ratios``, and ``pv_block_top`` (10.5 uA, alpha 4) in ``make sweep`` in CI.
 
+
+Neuron
+------
+
+These findings of *Design review of the firing comparator plan* concern the leaky integrate-and-fire neuron and its tile (doc/lif_neuron.rst). The neuron's schematic, benches and layout do not exist yet, so a row named below as covering a finding is written in signoff/lif_neuron.limits.toml and listed open in signoff/pending until its bench exists. The cell figures are those of doc/lif_neuron.rst, from commit a8533d4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 27 8 31 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N2
+     - A power-on reset released at 1.3 V brings the first spike at ss_cold near 56 us instead of 9 us, because the input stage needs about 1.28 to 1.40 V to work.
+     - high
+     - The tile's release is designed into 1.45 to 1.60 V.
+     - Open: the tile's por_release and first_spike rows, with the tile's own issue.
+   * - N3
+     - EN falls during a spike, the one-shot's delay node stops at mid-supply and draws microamps, and the reset opens with VMEM anywhere between 0.9 V and 50 mV.
+     - high
+     - The internal enable ENI is EN or one-shot busy, so a started spike finishes. The delay node is held at VDD and the NMOS and PMOS bias gates at their rails while ENI is low.
+     - The one_shot cell bench: a spike that EN cuts 10 ns in keeps its full width (38.4 to 54.1 ns) at every corner, and both cells draw at most 6.2 nA about 1 us later. Open: the neuron's enable_in_spike, enable_in_spike_width and enable_in_spike_current rows.
+   * - N4
+     - At power-up with every node at 0 V, a one-shot whose state comes up set lets SPIKE follow VDD or fires a pulse after release.
+     - medium
+     - The delay node idles at VDD, so at power-up the delay capacitor holds the latch's reset active until VDD is up. The tile's power-on reset also clears the one-shot.
+     - The power_up cell bench: on ramps of 1 us and 100 us SPIKE stays below 20 mV on the schematic and 0.105 V after extraction at every corner, and the state ends at 0 V. A first design that idled the delay node at VSS came up set (doc/lif_neuron.rst). Open: the tile's startup_quiet row.
+   * - N5
+     - hold_droop allows 0.2 nA on VMEM. Long channels buy no leakage, and a reset of 1 um by 4 um leaves 0.23 V after 40 ns, so reset_level fails.
+     - medium
+     - Budget of 0.2 nA. The reset is 1 um by 0.15 um, sized for 1 uA of input and the shortest spike at 85 C.
+     - The membrane cell bench: 1.6 to 19.4 pA out of VMEM at 0.8 V with everything off, and 0.05 to 0.75 mV on VMEM after a 20 ns reset with 1 uA in, at every corner. Open: the neuron's hold_droop and reset_level rows.
+   * - N6
+     - The mismatch rows read the long decks, so the neuron's, synapse's and tile's shares alone filled the hour of CI.
+     - high
+     - The mismatch rows read short benches of their own (rate100 and leak50 for the neuron), and the CI time is budgeted from measured runs.
+     - The wall time of one run of each cell bench (doc/lif_neuron.rst, section Cell benches and their run times). Open: one run of each neuron bench on the schematic and then on the extracted netlist, and the neuron's share of CI.
+   * - N7
+     - Three spec faults did not surely fail their row, because a broken neuron gave no figure or a leak source that was off while disabled.
+     - medium
+     - Every neuron bench prints a finite figure for a broken circuit, and hold_droop runs with ILEAK from a source that stays on.
+     - Open: the neuron's benches and faults. The membrane cell bench already measures the leakage with a 50 nA source that stays on.
+   * - N8
+     - enable_in_spike could not fail, because the reset empties 1 pF in about 5 ns and nothing read the cut spike's width or the current after it.
+     - medium
+     - Rows enable_in_spike_width and enable_in_spike_current.
+     - Open: those rows, on the neuron's hold bench. The one_shot cell bench measures both on the cells.
+   * - N9
+     - A tap on the comparator's bias line for the one-shot fails LVS of the signed-off cell, and a new pin changes it.
+     - medium
+     - The neuron splits its own IBIAS: an NMOS diode, a PMOS copy into the comparator's IBIAS pin and an NMOS copy for the delay, gated by ENI, adding about 2.5 uA.
+     - The one_shot cell bench: the copy is within 1.3% of the pin's current at every corner, and the one-shot draws 3.71 to 3.75 uA with its copy. Its lvs in ``signoff run signoff/lif_neuron.toml``. Open: the neuron's active_current, disabled_current and spike_width rows.
+   * - N10
+     - A power-on reset built on transistor thresholds cannot release within 1.45 to 1.60 V over the corners.
+     - high for the tile
+     - The tile's specification is locked only with the tile's issue.
+     - Open: the tile's own review.
+   * - N11
+     - An energy of 100 pJ a spike is out of reach, because the comparator alone draws 18.2 to 19.0 uA with OUT low.
+     - low
+     - The stretch bound is 300 pJ.
+     - Open: the energy_per_spike stretch row on the neuron's rate100 bench.
