@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from cumulatecells.blocks import lif_neuron
+from cumulatecells.blocks.lif_neuron import SCHEMATICS as NEURON_SCHEMATICS
 from cumulatecells.blocks.firing_comparator import run_xschem, sizes
 from cumulatecells.library import CELLS, VARIANTS, firing_comparator
 
@@ -14,7 +14,7 @@ def netlists(out, point=sizes.DEFAULT_POINT):
     if sized != text:
         schematic.write_text(sized)
         print(f"{schematic.name}: sizes written")
-    for source in [schematic, *lif_neuron.SCHEMATICS.values()]:
+    for source in [schematic, *NEURON_SCHEMATICS.values()]:
         netlist = run_xschem(source, out)
         print(f"{netlist}: {sum(line.startswith('X') for line in netlist.read_text().splitlines())} devices")
     return 0

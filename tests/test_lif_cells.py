@@ -3,7 +3,7 @@ import re
 import pytest
 
 from cumulatecells import library
-from cumulatecells.blocks import lif_neuron
+from cumulatecells.blocks.lif_neuron import SCHEMATICS
 from cumulatecells.blocks.lif_neuron import cells
 from cumulatecells.prims import mim
 
@@ -53,4 +53,28 @@ def test_schematic_and_layout_name_the_same_devices(name, table, caps):
     # sizes and nets are held to each other by lvs; the names keep the two readable side by side
     drawn = {device.name: device.kind for device in table}
     drawn.update({cap.name: "cap_mim_m3_1" for cap in caps})
-    assert _schematic_devices(lif_neuron.SCHEMATICS[name]) == drawn
+    assert _schematic_devices(SCHEMATICS[name]) == drawn
+
+
+@pytest.mark.parametrize("bad", [-1e-6, 0.0, float("nan"), "10u", None])
+def test_the_neuron_refuses_a_bias_that_the_comparator_refuses(bad):
+    from cumulatecells import blocks
+    with pytest.raises(blocks.SizingError, match=re.escape(repr(bad))):
+        blocks.lif_neuron(ibias=bad)
+
+
+def test_the_neuron_refuses_an_unknown_point():
+    from cumulatecells import blocks
+    with pytest.raises(blocks.SizingError, match="no sizing point 'u9'"):
+        blocks.lif_neuron(point="u9")
+
+
+def test_the_neuron_netlist_is_the_committed_one():
+    from pathlib import Path
+    from cumulatecells import blocks
+    text = blocks.lif_neuron().netlist()
+    assert text == (Path(__file__).resolve().parents[1] / "netlist" / "lif_neuron.spice").read_text()
+    top = text.split(".ends")[0]
+    assert "xfc VMEM VTH ENI CBIAS FIRE VDD VSS firing_comparator" in top
+    assert "xm VMEM ILEAK RST ENI ENIB VSS cc_membrane" in top
+    assert "xo FIRE EN IBIAS CBIAS ENI ENIB SPIKE RST VDD VSS cc_one_shot" in top

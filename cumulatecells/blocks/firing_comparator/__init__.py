@@ -67,10 +67,13 @@ def run_xschem(schematic, out_dir):
     netlist = out_dir / f"{schematic.stem}.spice"
     if result.returncode != 0 or not netlist.is_file():
         raise RuntimeError(f"xschem did not netlist {schematic}: {result.stderr.strip()}")
-    # the first line names the schematic's absolute path; keep it relative so builds compare
+    # path comments name absolute paths; keep them relative to the schematic so builds compare
     lines = netlist.read_text().splitlines(keepends=True)
-    if lines and lines[0].startswith("** sch_path:"):
-        lines[0] = f"** sch_path: {schematic.name}\n"
+    for index, line in enumerate(lines):
+        if line.startswith(("** sch_path:", "** sym_path:")):
+            key, path = line.split(":", 1)
+            path = Path(path.strip())
+            lines[index] = f"{key}: {os.path.relpath(path, schematic.parent) if path.is_absolute() else path}\n"
     netlist.write_text("".join(lines))
     return netlist
 

@@ -92,7 +92,7 @@ nf=1 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 -700 0 0 {name=l29 sig_type=std_logic lab=QBN}
+C {devices/lab_pin.sym} 780 -700 0 0 {name=l29 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 820 -730 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 -670 0 1 {name=l31 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 820 -700 0 1 {name=l32 sig_type=std_logic lab=VDD}
@@ -114,7 +114,7 @@ nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 -500 0 0 {name=l37 sig_type=std_logic lab=QBN}
+C {devices/lab_pin.sym} 980 -500 0 0 {name=l37 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1020 -530 0 1 {name=l38 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1020 -470 0 1 {name=l39 sig_type=std_logic lab=DSN}
 C {devices/lab_pin.sym} 1020 -500 0 1 {name=l40 sig_type=std_logic lab=VSS}
@@ -132,28 +132,6 @@ C {devices/lab_pin.sym} 1020 -360 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -500 0 0 {name=CD model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -530 0 1 {name=l45 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1200 -470 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -700 0 0 {name=MQIP
-W=0.42
-L=0.35
-nf=1 mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 -700 0 0 {name=l47 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 1420 -730 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 -670 0 1 {name=l49 sig_type=std_logic lab=QBN}
-C {devices/lab_pin.sym} 1420 -700 0 1 {name=l50 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -500 0 0 {name=MQIN
-W=0.42
-L=0.15
-nf=1 mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 -500 0 0 {name=l51 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 1420 -530 0 1 {name=l52 sig_type=std_logic lab=QBN}
-C {devices/lab_pin.sym} 1420 -470 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 -500 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=MIRP
 W=0.42
 L=0.35

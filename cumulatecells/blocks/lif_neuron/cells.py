@@ -37,20 +37,18 @@ ONE_SHOT = [
     Device("MPD", P, 1.0, 2.0, "PBN", "PBN", "VDD", "VDD", fingers=2),
     Device("MPU", P, 0.42, 0.35, "PBN", "ENI", "VDD", "VDD"),
     Device("MPC", P, 1.0, 2.0, "CBIAS", "PBN", "VDD", "VDD", fingers=2),
-    # delay: D idles at VDD and a copy of the bias discharges it during a spike
+    # delay: D idles at VDD and a copy of the bias discharges it while Q is high
     Device("MNT", N, 1.0, 4.0, "DSN", "NBN", "VSS", "VSS"),
-    Device("MNS", N, 1.0, 0.15, "D", "QBN", "DSN", "VSS"),
-    Device("MPP", P, 0.42, 0.35, "D", "QBN", "VDD", "VDD"),
+    Device("MNS", N, 1.0, 0.15, "D", "Q", "DSN", "VSS"),
+    Device("MPP", P, 0.42, 0.35, "D", "Q", "VDD", "VDD"),
     Device("MPCL", P, 0.42, 0.35, "D", "ENI", "VDD", "VDD"),
     Device("MIRP", P, 0.42, 0.35, "R", "D", "VDD", "VDD"),
     Device("MIRN", N, 0.42, 0.15, "R", "D", "VSS", "VSS"),
-    # QB = nor(FIRE, Q), QBN = not QB
+    # QB = nor(FIRE, Q)
     Device("MQBP1", P, 0.84, 0.35, "N1", "FIRE", "VDD", "VDD"),
     Device("MQBP2", P, 0.84, 0.35, "QB", "Q", "N1", "VDD"),
     Device("MQBN1", N, 0.42, 0.15, "QB", "FIRE", "VSS", "VSS"),
     Device("MQBN2", N, 0.42, 0.15, "QB", "Q", "VSS", "VSS"),
-    Device("MQIP", P, 0.42, 0.35, "QBN", "QB", "VDD", "VDD"),
-    Device("MQIN", N, 0.42, 0.15, "QBN", "QB", "VSS", "VSS"),
     # Q = nor(R, QB, ENIB)
     Device("MQP1", P, 0.84, 0.35, "N2", "ENIB", "VDD", "VDD"),
     Device("MQP2", P, 0.84, 0.35, "N3", "R", "N2", "VDD"),
@@ -81,12 +79,12 @@ def one_shot_groups():
          Row("n_switch", ("MBSW",), "IBIAS"), Row("n_spike", ("MSN",), "SPIKE"), Row("n_reset", ("MRN",), "RST")),
         (Row("n_enable_nor", ("MQNN", "MEN2", "MEN1"), "QN"), Row("n_q", ("MQN3", "MQN1", "MQN2"), "VSS"),
          Row("n_qb", ("MQBN1", "MQBN2"), "QB"), Row("n_enable", ("MEIN", "MBCL"), "ENI"),
-         Row("n_invert", ("MQIN", "MIRN"), "QBN")),
+         Row("n_invert", ("MIRN",), "R")),
     ])
     pmos = Group("nwell", "VDD", [
         (Row("p_enable", ("MEIP", "MQNP"), "ENI"), Row("p_enable_nor", ("MEP1", "MEP2"), "VDD"),
          Row("p_q", ("MQP1", "MQP2", "MQP3"), "VDD"), Row("p_qb", ("MQBP1", "MQBP2"), "VDD"),
-         Row("p_delay", ("MPP", "MPCL"), "VDD"), Row("p_invert", ("MQIP",), "QBN"), Row("p_reset_in", ("MIRP",), "R"), Row("p_spike", ("MSP",), "SPIKE"),
+         Row("p_delay", ("MPP", "MPCL"), "VDD"), Row("p_reset_in", ("MIRP",), "R"), Row("p_spike", ("MSP",), "SPIKE"),
          Row("p_reset", ("MRP",), "RST"), Row("p_pull", ("MPU",), "PBN")),
         # the copy into the comparator round the diode
         Row("p_mirror", ("MPC", "MPD", "MPD", "MPC"), "CBIAS", dummies="both"),

@@ -1,0 +1,40 @@
+* supplies, meters and references shared by the neuron's benches
+* the current rows count the VDD pin (vmeas) and what flows into IBIAS (vib) and ILEAK (vil). the
+* input current into VMEM comes from VDD through vin, so the energy counts it too. the reference
+* mirrors run from a supply of their own, so no figure counts their diode branches
+.param vth=0.9
+* gear integration, and a 0.2 GHz tone on a bench node of its own while VMEM is within 15 mV of
+* VTH or SPIKE is up. the tone holds the time step under 0.5 ns through every firing; with steps of
+* 5 ns the one-shot's latch was left set or fired twice in some mismatch samples, and the
+* trapezoidal rule rang on its nodes. the neuron never sees the tone
+.option method=gear
+btone tone 0 v = (v(vmem) > {vth - 0.015} || v(spike) > 0.05) ? sin(1.2566e9 * time) : 0
+rtone tone tone_c 1k
+ctone tone_c 0 1p
+
+vdd vdd 0 {vdd}
+vmeas vdd vddb 0
+vib ibias_m ibias 0
+vil ileak_m ileak 0
+vin vdd vin_s 0
+vref vref 0 {vdd}
+vvth vth 0 {vth}
+
+* bias reference, 1.25 uA. both reference mirrors are large, so that their own mismatch adds
+* little to that of the neuron in the mismatch samples
+XBD nb nb vref vref sky130_fd_pr__pfet_01v8 L=4 W=20
+ibref nb 0 1.25u
+XBO ibias_m nb vref vref sky130_fd_pr__pfet_01v8 L=4 W=20
+
+* leak reference, on whatever EN does
+XLD nl nl vref vref sky130_fd_pr__pfet_01v8 L=4 W=20
+ilref nl 0 {ileak}
+XLO ileak_m nl vref vref sky130_fd_pr__pfet_01v8 L=4 W=20
+
+* input current; the diode keeps VMEM below VDD + 0.6 V when a broken neuron never resets
+iin vin_s vmem dc {iin}
+dclamp vmem vdd dclamp
+.model dclamp d(is=1e-18)
+
+xdut vmem vth ileak ibias en spike vddb 0 lif_neuron
+cspike spike 0 50f

@@ -1,0 +1,26 @@
+* neuron at IIN 10 nA, 100 nA and 1 uA, ILEAK 0: rates, their ratios, and VMEM at the end of every
+* spike of the 1 uA run
+.param iin=100n ileak=0
+.include fixture.inc
+* the operating point is taken with EN low, where the one-shot has one state, and EN rises at 0.3 us
+ven en 0 pwl(0 0 0.3u 0 0.3002u {vdd})
+* VMEM starts below the lowest lower trip point
+.ic v(vmem)=0.85
+
+.control
+* a neuron whose reset is broken drives VMEM up to VDD; the runs stop there, with the figures finite
+stop when v(vmem) > 1.3
+alter iin dc = 10n
+tran 1n 115u 0 100n
+let isupply = i(vmeas) + i(vib) + i(vil) + i(vin)
+write rate_10n.raw v(spike) v(vmem) v(en) v(vdd) isupply
+alter iin dc = 100n
+tran 1n 15u 0 50n
+let isupply = i(vmeas) + i(vib) + i(vil) + i(vin)
+write rate_100n.raw v(spike) v(vmem) v(en) v(vdd) isupply
+alter iin dc = 1u
+tran 0.1n 6u 0 20n
+let isupply = i(vmeas) + i(vib) + i(vil) + i(vin)
+write rate_1u.raw v(spike) v(vmem) v(en) v(vdd) isupply
+.endc
+.end
