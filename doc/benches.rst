@@ -394,6 +394,63 @@ delay_1v_step is met at every corner. icmr_low misses at every corner (26.4 ns r
 
 The ramp bench with INN at 1.2 V shows this (commit 6d61d89, ``signoff sim signoff/firing_comparator.toml ramp --schematic --samples 0 --at vinn=1.2 -j 2``). At tt_hot, ss_hot, ff_hot, fs_cold and fs_hot the hysteresis is 25.8 to 36.0 mV with the nominal offset under 1 mV. At ff_cold, tt_cold, ss_cold and sf_hot it is 56.1, 65.1, 69.1 and 79.8 mV, above the 40 mV of the hysteresis row, and the two trip points are no longer symmetric: the upper one sits 35.2 to 50.7 mV above INN, the lower one 21.0 to 29.0 mV below, so the nominal netlist reads an offset of 7.1 to 10.9 mV. At sf_cold no trip comes within 80 mV of INN. The hysteresis row is specified at INN 0.9 V, so none of this breaks a binding row, but the block's threshold and hysteresis hold only near the middle of the supply; ``miss:ramp_inn_1v2:hysteresis`` in ``signoff/pending`` lists the case. w2, with its 4-unit tail, read 33.7 mV at tt_cold and 34.9 mV at ss_cold in the same bench (commit 615c421). Each stretch miss has a ``miss:`` row in ``signoff/pending`` with the figures of e1 after extraction. ``miss:ramp_inn_1v2:hysteresis`` is a case of the hysteresis row outside its specified INN, and its figures are of the schematic.
 
+Neuron
+------
+
+The neuron's benches are plain ngspice decks in ``benches/neuron/``, run through ``signoff/lif_neuron.toml`` on ``lif_neuron`` (netlist/lif_neuron.spice until the neuron's layout exists). Each includes ``benches/neuron/fixture.inc``, which holds VDD, VTH at 0.9 V, meters on the VDD, IBIAS and ILEAK pins, the input current into VMEM drawn from VDD through a meter of its own, and 50 fF on SPIKE. IBIAS and ILEAK come from PMOS mirrors of 20 um by 4 um on a supply of their own, so a source stays on while the neuron is disabled, and so the mirrors' own mismatch adds little to the neuron's in the mismatch samples. With mirrors of 2 um by 2 um, leak_mismatch read 43.5 to 68.6 kHz over the 80 samples, against 50.5 to 60.3 kHz with the large ones. A diode from VMEM to VDD keeps a neuron whose reset is broken from driving VMEM to an unbounded voltage.
+
+Every deck that fires writes its waveforms (``v(spike)``, ``v(vmem)``, ``v(en)``, ``v(vdd)`` and the summed supply current) to a raw file, and the spike finder (``python3 -m cumulatecells.checks.spikes BENCH``) reads every figure from it as the bench's ``post`` script. It counts rising edges of SPIKE through half of VDD at the end of the run. A rate is (n - 1) over the time from the first to the last edge, and 0 when fewer than two fall in the window, so a rate is read over the spikes after the first. ``--guard 2e-7`` leaves out an edge in the last 200 ns, so a spike that the run's end cuts is not read. A ratio over a rate of 0 prints ``failed``. The reset level is read at the falling edge of each spike, and with no spike the deck's last VMEM stands in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Figures
+     - Simulated
+     - One run (s)
+   * - rate100
+     - IIN 100 nA, ILEAK 0, VMEM from 0.85 V
+     - ``f_khz``, ``spike_ns`` for every spike, ``energy_pj`` from the first to the last edge
+     - 15 us
+     - 2.1
+   * - leak50
+     - IIN 100 nA, ILEAK 50 nA, VMEM from 0.85 V
+     - ``f_khz``
+     - 26 us
+     - 2.3
+   * - rate
+     - IIN 10 nA, 100 nA and 1 uA in turn, ILEAK 0, VMEM from 0.85 V
+     - ``rate_10n_khz``, ``rate_100n_khz``, ``rate_1u_khz``, ``ratio_1u``, ``ratio_10n``, ``vreset_mv`` for every spike of the 1 uA run
+     - 115 us, 15 us and 6 us
+     - 8.1
+   * - leak
+     - IIN 25 nA, ILEAK 50 nA, VMEM from 0.8 V
+     - ``spikes_below``
+     - 200 us
+     - 2.0
+   * - supply
+     - EN high with VMEM held at 0.5 V and ILEAK 50 nA; then EN low with VMEM at 0.2 V and 0.8 V
+     - ``iactive_ua`` averaged from 1.5 to 2 us, ``idisabled_na`` at two operating points
+     - 2 us and two operating points
+     - 1.0
+   * - hold
+     - EN low, ILEAK 50 nA, VMEM set to 0.8 V; then IIN 200 nA, ILEAK 50 nA, and EN falling 10 ns after SPIKE rises
+     - ``droop_mv``; ``cut_spike_vreset_mv``, ``cut_spike_ns``, ``cut_idle_na`` averaged from 0.9 to 1.1 us after that spike
+     - 100 us and 2.5 us
+     - 2.2
+   * - wakeup
+     - EN rises at 1 us from a settled disabled state with VMEM at VTH + 50 mV
+     - ``twake_ns``, EN through VDD/2 to SPIKE through VDD/2
+     - 2 us
+     - 2.4
+
+The run times are one run of each at tt_hot on the schematic, held to one core (``taskset -c 6 signoff sim signoff/lif_neuron.toml BENCH --corner tt_hot --schematic --samples 0``, commit 7e7c379).
+
+Three choices keep the figures true to the circuit. The decks integrate with the gear method, because the trapezoidal rule rang on the one-shot's logic nodes. A 0.2 GHz tone on a bench node of its own (a B source through 1 kOhm into 1 pF) runs while VMEM is within 15 mV of VTH or SPIKE is up. It holds the time step under about 0.5 ns through every firing, and the largest step elsewhere can then be 50 ns. Without it, steps of 5 ns left the one-shot's latch set or fired it twice in some mismatch samples, and steps of 20 ns read the first spike 4 ns wide and the rate 3% low at tt_hot. With a 0.5 GHz tone, rates at largest steps of 5 ns and 100 ns agreed within 0.002% and spike widths within 0.1 ns in a mismatch sample at tt_cold, and the 0.2 GHz tone read the same rate within 0.02% and widths within 0.1 ns of the 0.5 GHz one on a netlist of extracted cells at tt_hot, in 6.2 s against 12.9 s. Last, every operating point is taken with EN low, and EN rises 0.3 us into the run. With EN high the operating point could settle the one-shot's latch at its metastable point (Q and QB both near 0.7 V), and with VMEM inside the comparator's hysteresis it could start with OUT high. VMEM therefore starts at 0.85 V, below the lowest lower trip point.
+
+The mismatch rows read rate100 and leak50 only. A whole ``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic`` held to two cores took 3 min 46 s at commit 7e7c379, of which the 160 mismatch runs take about three quarters. A rate100 run on a netlist of the neuron built from the extracted cells took about four times as long as on the schematic, which puts the neuron's spec after extraction near 15 minutes on two cores before its faults, against the 18 minutes that *cumulatecells architecture* (section CI time) gives the whole neuron. That estimate is not a measurement of the neuron's layout, which does not exist yet.
+
 Neuron cells
 ------------
 

@@ -189,7 +189,7 @@ These were found by drawing and extracting the block (doc/layout.rst) and are no
 Neuron
 ------
 
-These findings of *Design review of the firing comparator plan* concern the leaky integrate-and-fire neuron and its tile (doc/lif_neuron.rst). The neuron's schematic, benches and layout do not exist yet, so a row named below as covering a finding is written in signoff/lif_neuron.limits.toml and listed open in signoff/pending until its bench exists. The cell figures are those of doc/lif_neuron.rst, from commit a8533d4.
+These findings of *Design review of the firing comparator plan* concern the leaky integrate-and-fire neuron and its tile (doc/lif_neuron.rst). The neuron's rows are judged on its schematic, where every binding row is met at commit 7e7c379, and they stay listed in signoff/pending until the neuron's layout exists. The cell figures are those of doc/lif_neuron.rst, from the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -209,37 +209,37 @@ These findings of *Design review of the firing comparator plan* concern the leak
      - EN falls during a spike, the one-shot's delay node stops at mid-supply and draws microamps, and the reset opens with VMEM anywhere between 0.9 V and 50 mV.
      - high
      - The internal enable ENI is EN or one-shot busy, so a started spike finishes. The delay node is held at VDD and the NMOS and PMOS bias gates at their rails while ENI is low.
-     - The one_shot cell bench: a spike that EN cuts 10 ns in keeps its full width (38.4 to 54.1 ns) at every corner, and both cells draw at most 6.2 nA about 1 us later. Open: the neuron's enable_in_spike, enable_in_spike_width and enable_in_spike_current rows.
+     - The neuron's enable_in_spike, enable_in_spike_width and enable_in_spike_current rows on the schematic: -2.3 to -1.3 mV, 38.6 to 54.3 ns and at most 5.8 nA (fs_hot). The one_shot cell bench shows the same on the cells. Open: the rows after extraction.
    * - N4
      - At power-up with every node at 0 V, a one-shot whose state comes up set lets SPIKE follow VDD or fires a pulse after release.
      - medium
      - The delay node idles at VDD, so at power-up the delay capacitor holds the latch's reset active until VDD is up. The tile's power-on reset also clears the one-shot.
-     - The power_up cell bench: on ramps of 1 us and 100 us SPIKE stays below 20 mV on the schematic and 0.105 V after extraction at every corner, and the state ends at 0 V. A first design that idled the delay node at VSS came up set (doc/lif_neuron.rst). Open: the tile's startup_quiet row.
+     - The power_up cell bench: on ramps of 1 us and 100 us SPIKE stays below 20 mV on the schematic and 0.102 V after extraction at every corner, and the state ends at 0 V. A first design that idled the delay node at VSS came up set (doc/lif_neuron.rst). Open: the tile's startup_quiet row.
    * - N5
      - hold_droop allows 0.2 nA on VMEM. Long channels buy no leakage, and a reset of 1 um by 4 um leaves 0.23 V after 40 ns, so reset_level fails.
      - medium
      - Budget of 0.2 nA. The reset is 1 um by 0.15 um, sized for 1 uA of input and the shortest spike at 85 C.
-     - The membrane cell bench: 1.6 to 19.4 pA out of VMEM at 0.8 V with everything off, and 0.05 to 0.75 mV on VMEM after a 20 ns reset with 1 uA in, at every corner. Open: the neuron's hold_droop and reset_level rows.
+     - The membrane cell bench: 1.6 to 19.4 pA out of VMEM at 0.8 V with everything off, and 0.05 to 0.75 mV on VMEM after a 20 ns reset with 1 uA in, at every corner. The neuron's hold_droop (at most 2.05 mV, ff_hot) and reset_level (at most 0.73 mV, ss_hot) rows on the schematic. Open: both rows after extraction.
    * - N6
      - The mismatch rows read the long decks, so the neuron's, synapse's and tile's shares alone filled the hour of CI.
      - high
      - The mismatch rows read short benches of their own (rate100 and leak50 for the neuron), and the CI time is budgeted from measured runs.
-     - The wall time of one run of each cell bench (doc/lif_neuron.rst, section Cell benches and their run times). Open: one run of each neuron bench on the schematic and then on the extracted netlist, and the neuron's share of CI.
+     - rate100 and leak50 run 15 us and 26 us for the mismatch rows. One run of each neuron bench on the schematic, and the neuron's whole spec on two cores (3 min 46 s), are in doc/benches.rst, section Neuron. Open: the same on the extracted netlist, which a rate100 run on a netlist of extracted cells puts at about four times the schematic's.
    * - N7
      - Three spec faults did not surely fail their row, because a broken neuron gave no figure or a leak source that was off while disabled.
      - medium
      - Every neuron bench prints a finite figure for a broken circuit, and hold_droop runs with ILEAK from a source that stays on.
-     - Open: the neuron's benches and faults. The membrane cell bench already measures the leakage with a 50 nA source that stays on.
+     - The spike finder (``cumulatecells.checks.spikes``, tests/test_spikes.py) prints 0 for a rate below two spikes, reads each spike's reset level on its own and prints ``failed`` for a ratio over 0. The four spec faults on the schematic each give a finite figure that fails its row (doc/lif_neuron.rst, section Spec faults on the schematic). Open: the faults in CI, with the layout.
    * - N8
      - enable_in_spike could not fail, because the reset empties 1 pF in about 5 ns and nothing read the cut spike's width or the current after it.
      - medium
      - Rows enable_in_spike_width and enable_in_spike_current.
-     - Open: those rows, on the neuron's hold bench. The one_shot cell bench measures both on the cells.
+     - Both rows on the neuron's hold bench, met on the schematic at every corner. Open: after extraction.
    * - N9
      - A tap on the comparator's bias line for the one-shot fails LVS of the signed-off cell, and a new pin changes it.
      - medium
      - The neuron splits its own IBIAS: an NMOS diode, a PMOS copy into the comparator's IBIAS pin and an NMOS copy for the delay, gated by ENI, adding about 2.5 uA.
-     - The one_shot cell bench: the copy is within 1.3% of the pin's current at every corner, and the one-shot draws 3.71 to 3.75 uA with its copy. Its lvs in ``signoff run signoff/lif_neuron.toml``. Open: the neuron's active_current, disabled_current and spike_width rows.
+     - The one_shot cell bench: the copy is within 1.3% of the pin's current at every corner, and the one-shot draws 3.71 to 3.75 uA with its copy. Its lvs in ``signoff run signoff/lif_neuron.toml``. The neuron's active_current (at most 21.58 uA), disabled_current (at most 5.3 nA) and spike_width (38.5 to 54.3 ns) rows on the schematic. Open: after extraction.
    * - N10
      - A power-on reset built on transistor thresholds cannot release within 1.45 to 1.60 V over the corners.
      - high for the tile
@@ -249,4 +249,4 @@ These findings of *Design review of the firing comparator plan* concern the leak
      - An energy of 100 pJ a spike is out of reach, because the comparator alone draws 18.2 to 19.0 uA with OUT low.
      - low
      - The stretch bound is 300 pJ.
-     - Open: the energy_per_spike stretch row on the neuron's rate100 bench.
+     - The energy_per_spike stretch row reads 314.7 to 405.0 pJ on the schematic and misses at every corner, listed in signoff/pending.
