@@ -243,7 +243,7 @@ The neuron's benches (doc/benches.rst, section Neuron) read every row of the spe
 
 rate_mismatch reads 104.78 to 107.34 kHz over the 80 samples and leak_mismatch 50.52 to 60.26 kHz. reset_level and enable_in_spike read a few tenths of a millivolt to 2.3 mV below VSS at some corners, because the reset's gate pulls VMEM down through its gate-drain capacitance as RST falls. Their benches list those figures in ``as_printed``, so that signoff judges the negative values as they are.
 
-The energy stretch row misses at every corner, by 5% (ff_cold) to 35% (ss_hot). Nearly all of it is the static current of the comparator and the bias split over the period: at tt_hot, 21.3 uA at 1.8 V over 9.43 us is 361.8 pJ, and the membrane's charge is 1.7 pJ (finding N11 of doc/design_review.rst). ``miss:energy_per_spike:every_corner`` in signoff/pending lists it.
+The area stretch row reads the neuron's layout, which is not drawn yet, so it has no figure. The energy stretch row misses at every corner, by 5% (ff_cold) to 35% (ss_hot). Nearly all of it is the static current of the comparator and the bias split over the period: at tt_hot, 21.3 uA at 1.8 V over 9.43 us is 361.8 pJ, and the membrane's charge is 1.7 pJ (finding N11 of doc/design_review.rst). ``miss:energy_per_spike:every_corner`` in signoff/pending lists it.
 
 These figures are from commit 7e7c379, ``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic --out build/neuron_sim/schematic`` held to two cores (``taskset -c 2,3``), which took 3 min 46 s.
 

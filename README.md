@@ -8,8 +8,8 @@ On a fresh machine with the tools below, each command does its own set-up: `make
 
 | Command | What it does |
 | --- | --- |
-| `make signoff` | the main job: builds every layout and netlist from source and runs `signoff run signoff/firing_comparator.toml`, then `signoff run signoff/lif_neuron.toml`, whose rows are all open in signoff/pending until the neuron is built (SIGNOFF OPEN) |
-| `make test` | runs the tests of the primitives, the comparator's sizes and layout, the layout check, the wiring sum, the crossing finder, the sizing model and the trade study's summary with pytest, and installs a copy of the package with `pip install --target` into a temporary folder to call it from outside the checkout (pip fetches setuptools for the build, as it does for the set-up) |
+| `make signoff` | the main job: builds every layout and netlist from source and runs `signoff run signoff/firing_comparator.toml`, then `signoff run signoff/lif_neuron.toml`, which holds the neuron's cells to drc, lvs and pex and its rows to its schematic, each listed in signoff/pending until the neuron's layout exists (SIGNOFF OPEN) |
+| `make test` | runs the tests of the primitives, the stacked cells, the comparator's sizes and layout, the neuron's cells and netlist, the layout check, the wiring sum, the crossing finder, the spike finder, the sizing model, the neuron's hand model and the trade study's summary with pytest, and installs a copy of the package with `pip install --target` into a temporary folder to call it from outside the checkout (pip fetches setuptools for the build, as it does for the set-up) |
 
 The tools that the project needs are on the PATH of the machine, with the process kit in `$PDK_ROOT` (sky130A):
 
@@ -18,7 +18,7 @@ The tools that the project needs are on the PATH of the machine, with the proces
 | `signoff` | the project's sign-off: DRC (KLayout deck and Magic's full rules), LVS with Magic and netgen, extraction, the specification rows, the faults and the lock. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. |
 | KLayout (Python module `klayout`) | all geometry, the layout check and the cell pictures |
 | Magic, netgen, ngspice | run by `signoff`; Magic also writes the LEF abstract |
-| xschem | netlists the comparator's schematic with the kit's xschemrc (`$HOME/.xschem` must exist) |
+| xschem | netlists the comparator's and the neuron's schematics with the kit's xschemrc (`$HOME/.xschem` must exist) |
 | iverilog, vvp, verilator | the behavioural model: its simulation and its lint |
 | python3 with pip | the package and its tests |
 
@@ -83,3 +83,16 @@ The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`,
 | `make trade` | the sizing trade of doc/sizing.rst, outside CI: each named point netlisted and run through the benches with `signoff sim`, its figures printed; `POINTS`, `DRAWN` and `J` (cores) may be set |
 | `make sweep` | builds the primitive variants of `cumulatecells.library.VARIANTS` (least sizes, odd fingers, other patterns and ratios), the MIM capacitor at its least size, square and as a 2 um by 30 um oblong, the block at ibias = 5 uA, the block with the doubled_cross_ratio fault's cross pair and the widest block the sizes admit into build/sweep/ and runs them through signoff's drc, lvs and pex only |
 | `make cross-widths` | outside CI: the block with MKX and MKY at every width from 0.42 to 4.0 um in 5 nm steps, through signoff's drc and lvs (doc/layout.rst) |
+
+## Leaky integrate-and-fire neuron
+
+```python
+from cumulatecells import blocks
+from cumulatecells.blocks.lif_neuron import cc_membrane, cc_one_shot
+
+neuron = blocks.lif_neuron()          # the comparator at ibias = 10 uA and point e1
+print(neuron.netlist().splitlines()[1])
+cc_membrane().write_gds("build/cc_membrane.gds")
+```
+
+The neuron is the firing comparator, a membrane cell (1 pF MIM, gated leak mirror, reset) and a one-shot with the neuron's own bias split. Its schematic is `cumulatecells/blocks/lif_neuron/lif_neuron.sch`; the two cells are drawn by `prims.stack` from their device tables and held by LVS to their own schematics. `make neuron-cells` runs the cells' benches, and the neuron's benches are in `benches/neuron/`. doc/lif_neuron.rst gives the design, every row at every corner on the schematic and the cells' figures; the neuron's layout is not drawn yet.
