@@ -80,4 +80,4 @@ def test_a_missing_kit_fails(tmp_path):
 
 @pytest.mark.parametrize("text, value", [("-0.025u", -0.025e-6), ("2.00e-15", 2e-15), ("0.0", 0.0), ("0.19f", 0.19e-15)])
 def test_spice_numbers_take_their_scale(text, value):
-    assert mim._spice_number(text) == pytest.approx(value)
+    assert mim.spice_number(text) == pytest.approx(value)

@@ -97,6 +97,14 @@ def test_a_spike_that_the_run_cuts_is_left_out_by_the_guard(tmp_path, capsys):
     assert dropped["f_khz"] == [pytest.approx(100.0, rel=1e-9)]
 
 
+@pytest.mark.parametrize("bench, option", [("hold", "--guard=1e-7"), ("wakeup", "--guard=1e-7"),
+                                           ("wakeup", "--skip=1e-6")])
+def test_an_option_that_a_bench_does_not_read_is_refused(tmp_path, capsys, bench, option):
+    assert spikes.main([bench, "--folder", str(tmp_path), option]) == 1
+    captured = capsys.readouterr()
+    assert "means nothing" in captured.err and captured.out == ""
+
+
 @pytest.mark.parametrize("guard", ["-1e-9", "nan", "inf"])
 def test_a_guard_that_is_no_duration_is_refused(tmp_path, guard):
     run(tmp_path, "rate100.raw", 60e-6, pulses(TRAIN))

@@ -141,7 +141,13 @@ def leak(folder, skip, guard=0.0):
     return [("spikes_below", len(rising_edges(load(folder, "leak.raw"), skip, guard)))]
 
 
-def hold(folder, skip):
+def _unread(bench, guard):
+    if guard:
+        raise CrossingError(f"{bench} counts no spike train, so --guard means nothing to it")
+
+
+def hold(folder, skip, guard=0.0):
+    _unread("hold", guard)
     droop = load(folder, "hold_droop.raw")
     after = np.flatnonzero(droop["time"] >= skip)
     if not len(after):
@@ -161,7 +167,10 @@ def hold(folder, skip):
     return figures
 
 
-def wakeup(folder, skip):
+def wakeup(folder, skip, guard=0.0):
+    _unread("wakeup", guard)
+    if skip:
+        raise CrossingError("wakeup times the first spike after EN rises, so --skip means nothing to it")
     waves = load(folder, "wakeup.raw")
     enable = first_crossing(waves["time"], waves["en"], half(waves), "rise")
     if enable is None:
@@ -180,9 +189,6 @@ def shown(value):
         return str(value)
     # adding 0.0 keeps a rounded -0.0 from printing as -0
     return f"{value + 0.0:.7g}"
-
-
-GUARDED = ("rate100", "leak50", "rate", "leak")
 
 
 def main(argv=None):
@@ -204,8 +210,7 @@ def main(argv=None):
         folder = args.folder or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise CrossingError("no --folder given and SIGNOFF_DIR is not set")
-        figures = (BENCHES[args.bench](folder, args.skip, args.guard) if args.bench in GUARDED
-                   else BENCHES[args.bench](folder, args.skip))
+        figures = BENCHES[args.bench](folder, args.skip, args.guard)
         for name, value in figures:
             if value is not None and not math.isfinite(value):
                 raise CrossingError(f"{name} came out as {value}")

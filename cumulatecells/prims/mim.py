@@ -85,7 +85,7 @@ _NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$", re.I)
 _SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-def _spice_number(text):
+def spice_number(text):
     match = _NUMBER.match(text.strip())
     if not match or match[2].lower() not in _SCALE:
         raise LayoutError(f"{text!r} is not a SPICE number")
@@ -101,7 +101,7 @@ def kit_parameter(path, name):
     found = re.findall(rf"(?<![\w.]){re.escape(name)}\s*=\s*([^\s;]+)", text)
     if len(found) != 1:
         raise LayoutError(f"{path}: {name} is given {len(found)} times, not once")
-    return _spice_number(found[0])
+    return spice_number(found[0])
 
 
 def capacitance(w, l, root=None):

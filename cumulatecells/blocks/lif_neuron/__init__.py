@@ -19,11 +19,6 @@ class LifNeuron:
     def __init__(self, ibias=_comparator_sizes.IBIAS_NOMINAL, point=_comparator_sizes.DEFAULT_POINT):
         self.comparator = FiringComparator(ibias, point)
 
-    def cells(self):
-        """The neuron's cells, the comparator drawn at this neuron's bias and point."""
-        return {"firing_comparator": self.comparator.layout(), "cc_membrane": cc_membrane(),
-                "cc_one_shot": cc_one_shot()}
-
     def netlist(self):
         # the neuron's schematic finds the comparator's symbol beside its own folder
         with tempfile.TemporaryDirectory() as work:

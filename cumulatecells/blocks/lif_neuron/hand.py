@@ -20,7 +20,7 @@ def _piece(name, net):
 
 def _value(text, line):
     try:
-        value = mim._spice_number(text)
+        value = mim.spice_number(text)
     except mim.LayoutError:
         raise HandError(f"cannot read the value {text!r} in: {line}") from None
     if not math.isfinite(value) or value < 0:
