@@ -2,7 +2,7 @@ CONFIG := signoff/firing_comparator.toml
 PYTHON ?= python3
 PY := PYTHONPATH=$(CURDIR) $(PYTHON)
 COMPARATOR_CELLS := cc_input_pair cc_load_mirror firing_comparator
-NEURON_CELLS := cc_membrane cc_one_shot
+NEURON_CELLS := cc_membrane cc_one_shot lif_neuron
 CELLS := $(COMPARATOR_CELLS) $(NEURON_CELLS)
 
 .PHONY: all help setup deps layout netlist drc lvs pex check-layout test signoff wiring crossing sizing images sweep trade cross-widths sim mc datasheet views compare-model crossings clean neuron-cells
@@ -89,8 +89,11 @@ signoff: setup layout netlist
 # wiring capacitance of the signal path's nodes in the netlist that the last signoff run simulated,
 # each beside the aim of the block floorplan in fF where it has one
 NODES ?= P1=3.5 P2=3.5 X=2.0 Y=2.0 M=2.0 Z=2.0 ZB=2.0 OUT NB=7.0
+# and the neuron's membrane, its coupling to the spike and the one-shot's delay node, and its largest
+NEURON_NODES ?= VMEM VMEM~SPIKE VMEM~XO_D 'VMEM~*' SPIKE XO_D
 wiring:
 	$(PY) -m cumulatecells.checks.wiring build/signoff/firing_comparator/netlists/firing_comparator.spice $(NODES)
+	$(PY) -m cumulatecells.checks.wiring build/signoff/lif_neuron/netlists/lif_neuron.spice $(NEURON_NODES)
 
 # the views a user places the block with, into build/views: the symbol from the schematic's pins,
 # held to the layout's pin labels; the LEF abstract that Magic writes from the GDS; the behavioural

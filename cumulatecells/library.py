@@ -25,6 +25,7 @@ CELLS = {
     "firing_comparator": firing_comparator,
     "cc_membrane": cc_membrane,
     "cc_one_shot": cc_one_shot,
+    "lif_neuron": lambda: blocks.lif_neuron().layout(),
 }
 
 

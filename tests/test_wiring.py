@@ -72,3 +72,37 @@ def test_aims_are_printed_beside_their_nodes(capsys):
 def test_garbled_aims_fail(text, capsys):
     assert wiring.main([str(CASES / "wiring_hand.spice"), text]) == 1
     assert "FAIL wiring" in capsys.readouterr().out
+
+
+def test_couplings_by_hand():
+    # X to Y 0.5 fF and X to VSS 1 fF; X's own pieces (0.2 fF) couple nothing; A to B 0.3 fF
+    pairs = wiring.couplings(CASES / "wiring_hand.spice")
+    assert pairs[frozenset(("X", "Y"))] == pytest.approx(0.5e-15)
+    assert pairs[frozenset(("X", "VSS"))] == pytest.approx(1e-15)
+    assert pairs[frozenset(("A", "B"))] == pytest.approx(0.3e-15)
+    assert frozenset(("X",)) not in pairs
+
+
+@pytest.mark.parametrize("pair", ["X~Y", "Y~X", "x~y"])
+def test_a_coupling_is_the_same_either_way_round(pair, capsys):
+    assert wiring.main([str(CASES / "wiring_hand.spice"), pair]) == 0
+    assert capsys.readouterr().out.split() == [pair, "0.500", "fF"]
+
+
+def test_a_pair_that_never_couples_reads_zero(capsys):
+    assert wiring.main([str(CASES / "wiring_hand.spice"), "A~VSS"]) == 0
+    assert capsys.readouterr().out.split() == ["A~VSS", "0.000", "fF"]
+
+
+def test_the_largest_couplings_come_first(capsys):
+    # X couples 1 fF to VSS and 0.5 fF to Y; Y 2 fF to VSS and 0.5 fF to X: both orders
+    assert wiring.main([str(CASES / "wiring_hand.spice"), "X~*", "Y~*"]) == 0
+    lines = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert lines == [["X~VSS", "1.000", "fF"], ["X~Y", "0.500", "fF"],
+                     ["Y~VSS", "2.000", "fF"], ["Y~X", "0.500", "fF"]]
+
+
+@pytest.mark.parametrize("pair", ["X~Z", "Z~*", "X~"])
+def test_a_pair_with_a_missing_node_fails(pair, capsys):
+    assert wiring.main([str(CASES / "wiring_hand.spice"), pair]) == 1
+    assert "FAIL wiring" in capsys.readouterr().out

@@ -3,14 +3,20 @@
 * input current into VMEM comes from VDD through vin, so the energy counts it too. the reference
 * mirrors run from a supply of their own, so no figure counts their diode branches
 .param vth=0.9
-* gear integration, and a 0.2 GHz tone on a bench node of its own while VMEM is within 15 mV of
-* VTH or SPIKE is up. the tone holds the time step under 0.5 ns through every firing; with steps of
+* gear integration, and a 0.1 GHz tone on a bench node of its own while VMEM is within 10 mV of
+* VTH or SPIKE is up. the tone holds the time step near 1 ns through every firing; with steps of
 * 5 ns the one-shot's latch was left set or fired twice in some mismatch samples, and the
 * trapezoidal rule rang on its nodes. the neuron never sees the tone
 .option method=gear
-btone tone 0 v = (v(vmem) > {vth - 0.015} || v(spike) > 0.05) ? sin(1.2566e9 * time) : 0
+btone tone 0 v = (v(vmem) > {vth - 0.010} || v(spike) > 0.05) ? sin(6.2832e8 * time) : 0
 rtone tone tone_c 1k
 ctone tone_c 0 1p
+
+* time that SPIKE has spent above VDD / 2 since the run began, in us as volts on a bench node of its
+* own, for the decks' stop conditions: a neuron that fires again every spike runs it up fast
+bhigh 0 high i = v(spike) > {vdd / 2} ? 1u : 0
+chigh high 0 1p
+rhigh high 0 1T
 
 vdd vdd 0 {vdd}
 vmeas vdd vddb 0

@@ -8,16 +8,23 @@ ven en 0 pwl(0 0 0.3u 0 0.3002u {vdd})
 .ic v(vmem)=0.85
 
 .control
-* a neuron whose reset is broken drives VMEM up to VDD; the runs stop there, with the figures finite
-stop when v(vmem) > 1.3
+* a neuron whose reset is broken drives VMEM up to VDD and fires again every spike, with steps of
+* a fraction of a nanosecond. the 10 nA and 100 nA runs stop once SPIKE has been high for 0.5 us in
+* all, which three spikes of the widest that spike_width admits do not reach, or when VMEM passes
+* 1.0 V, well above any trip point. the 1 uA run stops at 1.3 V, as VMEM climbs to about 1.2 V there
+* before EN rises. the figures stay finite
+stop when v(high) > 0.5
+stop when v(vmem) > 1.0
 alter iin dc = 10n
-tran 1n 115u 0 100n
+tran 1n 130u 0 100n
 let isupply = i(vmeas) + i(vib) + i(vil) + i(vin)
 write rate_10n.raw v(spike) v(vmem) v(en) v(vdd) isupply
 alter iin dc = 100n
 tran 1n 15u 0 50n
 let isupply = i(vmeas) + i(vib) + i(vil) + i(vin)
 write rate_100n.raw v(spike) v(vmem) v(en) v(vdd) isupply
+delete all
+stop when v(vmem) > 1.3
 alter iin dc = 1u
 tran 0.1n 6u 0 20n
 let isupply = i(vmeas) + i(vib) + i(vil) + i(vin)

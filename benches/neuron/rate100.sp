@@ -7,7 +7,7 @@ ven en 0 pwl(0 0 0.3u 0 0.3002u {vdd})
 .ic v(vmem)=0.85
 
 .control
-tran 1n 15u 0 50n
+tran 1n 15u 0 100n
 let isupply = i(vmeas) + i(vib) + i(vil) + i(vin)
 write rate100.raw v(spike) v(vmem) v(en) v(vdd) isupply
 .endc

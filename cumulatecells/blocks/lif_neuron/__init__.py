@@ -4,6 +4,7 @@ from pathlib import Path
 
 from cumulatecells.blocks.firing_comparator import FiringComparator, run_xschem
 from cumulatecells.blocks.firing_comparator import sizes as _comparator_sizes
+from cumulatecells.blocks.lif_neuron import layout as _layout
 from cumulatecells.blocks.lif_neuron.cells import cc_membrane, cc_one_shot
 
 HERE = Path(__file__).resolve().parent
@@ -18,6 +19,13 @@ class LifNeuron:
 
     def __init__(self, ibias=_comparator_sizes.IBIAS_NOMINAL, point=_comparator_sizes.DEFAULT_POINT):
         self.comparator = FiringComparator(ibias, point)
+
+    def layout(self, name=None):
+        """The neuron's cell: the comparator's own cell, the membrane and the one-shot, routed."""
+        return _layout.draw(self.comparator.layout(), cc_membrane(), cc_one_shot(), name or self.name)
+
+    def write_gds(self, path):
+        return self.layout().write_gds(path)
 
     def netlist(self):
         # the neuron's schematic finds the comparator's symbol beside its own folder
