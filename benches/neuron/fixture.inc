@@ -14,7 +14,7 @@ ctone tone_c 0 1p
 
 * time that SPIKE has spent above VDD / 2 since the run began, in us as volts on a bench node of its
 * own, for the decks' stop conditions: a neuron that fires again every spike runs it up fast
-bhigh 0 high i = v(spike) > {vdd / 2} ? 1u : 0
+bhigh 0 high i = time > 0 && v(spike) > {vdd / 2} ? 1u : 0
 chigh high 0 1p
 rhigh high 0 1T
 
@@ -43,4 +43,9 @@ dclamp vmem vdd dclamp
 .model dclamp d(is=1e-18)
 
 xdut vmem vth ileak ibias en spike vddb 0 lif_neuron
+* the one-shot's delay node and state start their operating point at idle. Its loop through D, R
+* and Q has an unstable point at mid-supply, which the operating point found at sf_hot and in a
+* mismatch sample at tt_hot; the transient then fired a spike at 0 s and reset VMEM. the names are
+* those of the schematic and of the extracted netlist, and ngspice warns of the one it lacks
+.nodeset v(xdut.xo.d)=1.8 v(xdut.xo.q)=0 v(xdut.xo_d)=1.8 v(xdut.xo_q)=0
 cspike spike 0 50f

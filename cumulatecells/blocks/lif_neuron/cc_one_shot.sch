@@ -6,6 +6,7 @@ S {}
 E {}
 T {bias split} -40 -860 0 0 0.5 0.5 {}
 T {delay} 960 -860 0 0 0.5 0.5 {}
+T {R = not D, with hysteresis: MIRNF lifts RN while R is high} 1560 -860 0 0 0.3 0.3 {}
 T {state and internal enable} -40 -260 0 0 0.5 0.5 {}
 T {drivers} 1560 -260 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=MBSW
@@ -143,7 +144,7 @@ C {devices/lab_pin.sym} 1580 -700 0 0 {name=l55 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1620 -670 0 1 {name=l56 sig_type=std_logic lab=R}
 C {devices/lab_pin.sym} 1620 -730 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 -700 0 1 {name=l58 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -500 0 0 {name=MIRN
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -500 0 0 {name=MIRN2
 W=0.42
 L=0.15
 nf=1 mult=1
@@ -152,8 +153,30 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1580 -500 0 0 {name=l59 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1620 -530 0 1 {name=l60 sig_type=std_logic lab=R}
-C {devices/lab_pin.sym} 1620 -470 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 -470 0 1 {name=l61 sig_type=std_logic lab=RN}
 C {devices/lab_pin.sym} 1620 -500 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -500 0 0 {name=MIRN1
+W=0.42
+L=0.15
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 -500 0 0 {name=l151 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 1820 -530 0 1 {name=l152 sig_type=std_logic lab=RN}
+C {devices/lab_pin.sym} 1820 -470 0 1 {name=l153 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 -500 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -500 0 0 {name=MIRNF
+W=0.42
+L=0.35
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 -500 0 0 {name=l155 sig_type=std_logic lab=R}
+C {devices/lab_pin.sym} 2020 -530 0 1 {name=l156 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 -470 0 1 {name=l157 sig_type=std_logic lab=RN}
+C {devices/lab_pin.sym} 2020 -500 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MQBP1
 W=0.84
 L=0.35

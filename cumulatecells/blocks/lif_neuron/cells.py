@@ -42,8 +42,13 @@ ONE_SHOT = [
     Device("MNS", N, 1.0, 0.15, "D", "Q", "DSN", "VSS"),
     Device("MPP", P, 0.42, 0.35, "D", "Q", "VDD", "VDD"),
     Device("MPCL", P, 0.42, 0.35, "D", "ENI", "VDD", "VDD"),
+    # R = not D with hysteresis: while R is high MIRNF lifts the NMOS stack's middle, so R snaps fully
+    # high as D falls through the threshold and stays high until D is well up again. A plain inverter
+    # here let D, R and Q settle at mid-supply with the latch half set
     Device("MIRP", P, 0.42, 0.35, "R", "D", "VDD", "VDD"),
-    Device("MIRN", N, 0.42, 0.15, "R", "D", "VSS", "VSS"),
+    Device("MIRN2", N, 0.42, 0.15, "R", "D", "RN", "VSS"),
+    Device("MIRN1", N, 0.42, 0.15, "RN", "D", "VSS", "VSS"),
+    Device("MIRNF", N, 0.42, 0.35, "VDD", "R", "RN", "VSS"),
     # QB = nor(FIRE, Q)
     Device("MQBP1", P, 0.84, 0.35, "N1", "FIRE", "VDD", "VDD"),
     Device("MQBP2", P, 0.84, 0.35, "QB", "Q", "N1", "VDD"),
@@ -79,7 +84,7 @@ def one_shot_groups():
          Row("n_switch", ("MBSW",), "IBIAS"), Row("n_spike", ("MSN",), "SPIKE"), Row("n_reset", ("MRN",), "RST")),
         (Row("n_enable_nor", ("MQNN", "MEN2", "MEN1"), "QN"), Row("n_q", ("MQN3", "MQN1", "MQN2"), "VSS"),
          Row("n_qb", ("MQBN1", "MQBN2"), "QB"), Row("n_enable", ("MEIN", "MBCL"), "ENI"),
-         Row("n_invert", ("MIRN",), "R")),
+         Row("n_invert", ("MIRN2", "MIRN1"), "R"), Row("n_lift", ("MIRNF",), "VDD")),
     ])
     pmos = Group("nwell", "VDD", [
         (Row("p_enable", ("MEIP", "MQNP"), "ENI"), Row("p_enable_nor", ("MEP1", "MEP2"), "VDD"),
