@@ -66,8 +66,10 @@ def span(values):
 
 def limit(row):
     if "min" in row and "max" in row:
-        return f"{fmt(row['min'])} to {fmt(row['max'])}"
-    return f"{fmt(row['max'])} or less" if "max" in row else f"{fmt(row['min'])} or more"
+        return f"{row['min']:g} to {row['max']:g}"
+    if "max" in row:
+        return "0" if row["max"] == 0 else f"{row['max']:g} or less"
+    return f"{row['min']:g} or more"
 
 
 def main(argv):

@@ -84,3 +84,22 @@ def test_the_energy_by_hand_at_tt_hot():
     assert joules == pytest.approx(ENERGY, rel=0.02)
     assert hand.energy(MEMBRANE, VTRIP, VRESET, 1.8, 2 * STATIC, 1 / RATE_100N) != pytest.approx(ENERGY, rel=0.02)
     assert hand.energy(MEMBRANE, VTRIP, VRESET, 1.8, STATIC, 2 / RATE_100N) != pytest.approx(ENERGY, rel=0.02)
+
+
+# the neuron after extraction at tt_hot (signoff run signoff/lif_neuron.toml at commit e03b7c0): VMEM
+# carries 70.1 fF of wiring beside the 1000.3 fF capacitor (python -m cumulatecells.blocks.lif_neuron.hand
+# on the extracted neuron), both spikes of rate100 are 62.8 ns wide, and the rates are rate100's and
+# leak50's. The formula leaves out the comparator's input and the drains on VMEM, which the run has,
+# so the hand rate reads 3% (100 nA) and 1% (100 nA less a 50 nA leak) over the run's
+EXTRACTED = {"capacitance": 1070.414e-15, "spike": 62.76e-9, "rate": 98.58075e3, "leak": 50.41889e3}
+
+
+def test_the_rate_by_hand_beside_the_extracted_neuron():
+    c, spike = EXTRACTED["capacitance"], EXTRACTED["spike"]
+    plain = 1 / hand.period(c, VTRIP, 0.0, 100e-9, 0.0, spike, TPD)
+    leaky = 1 / hand.period(c, VTRIP, 0.0, 100e-9, 50e-9, spike, TPD)
+    assert plain == pytest.approx(EXTRACTED["rate"], rel=TOLERANCE) and plain > EXTRACTED["rate"]
+    assert leaky == pytest.approx(EXTRACTED["leak"], rel=TOLERANCE) and leaky > EXTRACTED["leak"]
+    # half the membrane, or the leak's 50 nA taken as the input, is far off
+    assert 1 / hand.period(c / 2, VTRIP, 0.0, 100e-9, 0.0, spike, TPD) != pytest.approx(EXTRACTED["rate"], rel=TOLERANCE)
+    assert 1 / hand.period(c, VTRIP, 0.0, 50e-9, 0.0, spike, TPD) != pytest.approx(EXTRACTED["rate"], rel=TOLERANCE)

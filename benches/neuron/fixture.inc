@@ -3,12 +3,19 @@
 * input current into VMEM comes from VDD through vin, so the energy counts it too. the reference
 * mirrors run from a supply of their own, so no figure counts their diode branches
 .param vth=0.9
-* gear integration, and a 0.1 GHz tone on a bench node of its own while VMEM is within 10 mV of
-* VTH or SPIKE is up. the tone holds the time step near 1 ns through every firing; with steps of
-* 5 ns the one-shot's latch was left set or fired twice in some mismatch samples, and the
-* trapezoidal rule rang on its nodes. the neuron never sees the tone
+* gear integration, and a 0.1 GHz tone on a bench node of its own while VMEM is within window (10 mV)
+* of VTH, while SPIKE is up, and for about 90 ns after EN changes, while the comparator and the bias
+* split wake or stop. the tone holds the time step near 1 ns there; with steps of 5 ns the one-shot's
+* latch was left set or fired twice in some mismatch samples, the trapezoidal rule rang on its nodes,
+* and large steps across EN's rise read a runt on FIRE that left the latch half set. the neuron never
+* sees the tone
 .option method=gear
-btone tone 0 v = (v(vmem) > {vth - 0.010} || v(spike) > 0.05) ? sin(6.2832e8 * time) : 0
+.param window=0.010
+btone tone 0 v = (v(vmem) > {vth - window} || v(spike) > 0.05 || abs(v(en) - v(en_lag)) > 0.1) ? sin(6.2832e8 * time) : 0
+* EN through 30 ns
+ben_lag en_lag_s 0 v = v(en)
+ren_lag en_lag_s en_lag 30k
+cen_lag en_lag 0 1p
 rtone tone tone_c 1k
 ctone tone_c 0 1p
 

@@ -3,11 +3,13 @@
 .include fixture.inc
 * the operating point is taken with EN low, where the one-shot has one state, and EN rises at 0.3 us
 ven en 0 pwl(0 0 0.3u 0 0.3002u {vdd})
-* VMEM starts below the lowest lower trip point
-.ic v(vmem)=0.85
+* VMEM starts 0.1 V below VTH, so that 100 nA leaves it about 70 mV below VTH when EN rises. from
+* 0.85 V it was 20 mV below VTH there, at a mismatch sample's trip point, and the comparator's first
+* output was a runt that left the one-shot's latch half set
+.ic v(vmem)=0.8
 
 .control
-tran 1n 26u 0 100n
+tran 1n 26u 0 200n
 let isupply = i(vmeas) + i(vib) + i(vil) + i(vin)
 write leak50.raw v(spike) v(vmem) v(en) v(vdd) isupply
 .endc
