@@ -106,3 +106,24 @@ def _draw(nets):
 def test_a_wrong_net_table_is_refused(change, words):
     with pytest.raises(LayoutError, match=words):
         _draw(dict(layout.NETS, **change))
+
+
+def test_a_wire_down_through_the_vmem_link_is_refused():
+    # the membrane's VSS riser lies between the link's ends, so it may not leave downwards
+    nets = dict(layout.NETS)
+    saved = dict(layout.CROSSED)
+    layout.CROSSED.clear()
+    try:
+        with pytest.raises(LayoutError, match="cross VMEM's link"):
+            _draw(nets)
+    finally:
+        layout.CROSSED.update(saved)
+
+
+def test_two_wires_of_a_channel_closer_than_the_met3_spacing_are_refused(monkeypatch):
+    # VDD's via stack looked for beside OUT's: both wires rise to the upper channel. The one-shot's
+    # risers, 0.63 um apart, are exactly at the least pitch and pass in every other drawing
+    out = FiringComparator().layout().terminals["OUT"].box
+    monkeypatch.setitem(layout.GOALS, "VDD", lambda x0, y0, x1, y1: ((out[0] + out[2]) / 2 + 0.3, (y0 + y1) / 2))
+    with pytest.raises(LayoutError, match="um apart"):
+        _draw(dict(layout.NETS))

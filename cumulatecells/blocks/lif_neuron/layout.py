@@ -3,12 +3,13 @@ channels of met2 tracks above and below them and met3 wires from each pin, all f
 
 import math
 from dataclasses import replace
+from itertools import combinations
 
 import klayout.db as kdb
 
 from cumulatecells import tech
 from cumulatecells.prims.cell import Cell, LayoutError
-from cumulatecells.prims.ring import MARGIN, WIDTH as RING, draw_ring
+from cumulatecells.prims.ring import draw_ring
 from cumulatecells.prims.stack import CUT2, LANDING, LEVEL, RISER
 
 R = tech.rule
@@ -68,11 +69,10 @@ def _drop_texts(layout, cell_index, layers):
 class _Access:
     """Places via stacks on the comparator's pins clear of its own met2."""
 
-    def __init__(self, comparator, dx, dy):
-        layout = comparator.layout
+    def __init__(self, comparator):
+        # the comparator is placed where it was drawn, so its own coordinates are the neuron's
         self.met2 = kdb.Region(comparator.top.begin_shapes_rec(comparator.layer("met2")))
-        self.met2.move(kdb.Vector(round(dx / layout.dbu), round(dy / layout.dbu)))
-        self.dbu = layout.dbu
+        self.dbu = comparator.layout.dbu
 
     def _clear(self, pad, pin_box):
         scale = 1 / self.dbu
@@ -210,7 +210,7 @@ def draw(comparator, membrane, one_shot, name="lif_neuron", nets=None):
     bottom_base = tech.snap(min(box[1] for box in boxes) - CLEAR)
 
     # each pin's met3 wire: (net, channel, x, y where the wire starts, pin)
-    access = _Access(comparator, 0.0, 0.0)
+    access = _Access(comparator)
     drops = []
     for net, (route, pins) in nets.items():
         for pin in pins:
@@ -237,6 +237,14 @@ def draw(comparator, membrane, one_shot, name="lif_neuron", nets=None):
     vmem_pin = (tech.snap(start[2] + RISER), tech.snap(y - RISER / 2), tech.snap(end[2] - RISER),
                 tech.snap(y + RISER / 2))
     drops = [d for d in drops if d[1] in ("top", "bottom")]
+
+    # two wires of a channel side that would touch, or a wire down through the VMEM link, are refused
+    for a, b in combinations(drops, 2):
+        if a[0] != b[0] and a[1] == b[1] and abs(a[2] - b[2]) < RISER + M3_SPACE - 1e-6:
+            raise LayoutError(f"the met3 wires of {a[4]} and {b[4]} are {abs(a[2] - b[2]):.3f} um apart")
+    for net, side, x, y0, pin in drops:
+        if side == "bottom" and y0 > y and start[2] - RISER - M3_SPACE < x < end[2] + RISER + M3_SPACE:
+            raise LayoutError(f"the met3 wire of {pin} would cross VMEM's link")
 
     # channels: a net with two or more drops on a side gets a track there; VSS counts the ring's tie
     ys, counts = {}, {}
