@@ -397,7 +397,7 @@ The ramp bench with INN at 1.2 V shows this (commit 6d61d89, ``signoff sim signo
 Neuron
 ------
 
-The neuron's benches are plain ngspice decks in ``benches/neuron/``, run through ``signoff/lif_neuron.toml`` on ``lif_neuron`` (netlist/lif_neuron.spice until the neuron's layout exists). Each includes ``benches/neuron/fixture.inc``, which holds VDD, VTH at 0.9 V, meters on the VDD, IBIAS and ILEAK pins, the input current into VMEM drawn from VDD through a meter of its own, and 50 fF on SPIKE. IBIAS and ILEAK come from PMOS mirrors of 20 um by 4 um on a supply of their own, so a source stays on while the neuron is disabled, and so the mirrors' own mismatch adds little to the neuron's in the mismatch samples. With mirrors of 2 um by 2 um, leak_mismatch read 43.5 to 68.6 kHz over the 80 samples, against 50.5 to 60.3 kHz with the large ones. A diode from VMEM to VDD keeps a neuron whose reset is broken from driving VMEM to an unbounded voltage.
+The neuron's benches are plain ngspice decks in ``benches/neuron/``, run through ``signoff/lif_neuron.toml`` on the netlist that signoff extracts from the neuron's layout, with the wiring's resistance and capacitance. Each includes ``benches/neuron/fixture.inc``, which holds VDD, VTH at 0.9 V, meters on the VDD, IBIAS and ILEAK pins, the input current into VMEM drawn from VDD through a meter of its own, and 50 fF on SPIKE. IBIAS and ILEAK come from PMOS mirrors of 20 um by 4 um on a supply of their own, so a source stays on while the neuron is disabled, and so the mirrors' own mismatch adds little to the neuron's in the mismatch samples. With mirrors of 2 um by 2 um, leak_mismatch read 43.5 to 68.6 kHz over the 80 samples, against 50.5 to 60.3 kHz with the large ones. A diode from VMEM to VDD keeps a neuron whose reset is broken from driving VMEM to an unbounded voltage. A bench node of its own integrates the time that SPIKE spends above VDD / 2, 1 V for each microsecond, for the rate deck's stops.
 
 Every deck that fires writes its waveforms (``v(spike)``, ``v(vmem)``, ``v(en)``, ``v(vdd)`` and the summed supply current) to a raw file, and the spike finder (``python3 -m cumulatecells.checks.spikes BENCH``) reads every figure from it as the bench's ``post`` script. It counts rising edges of SPIKE through half of VDD at the end of the run. A rate is (n - 1) over the time from the first to the last edge, and 0 when fewer than two fall in the window, so a rate is read over the spikes after the first. ``--guard 2e-7`` leaves out an edge in the last 200 ns, so a spike that the run's end cuts is not read. A ratio over a rate of 0 prints ``failed``. The reset level is read at the falling edge of each spike, and with no spike the deck's last VMEM stands in.
 
@@ -410,46 +410,52 @@ Every deck that fires writes its waveforms (``v(spike)``, ``v(vmem)``, ``v(en)``
      - Simulated
      - One run (s)
    * - rate100
-     - IIN 100 nA, ILEAK 0, VMEM from 0.85 V
+     - IIN 100 nA, ILEAK 0, VMEM from 0.8 V
      - ``f_khz``, ``spike_ns`` for every spike, ``energy_pj`` from the first to the last edge
      - 15 us
-     - 2.1
+     - 5.3
    * - leak50
-     - IIN 100 nA, ILEAK 50 nA, VMEM from 0.85 V
+     - IIN 100 nA, ILEAK 50 nA, VMEM from 0.8 V
      - ``f_khz``
      - 26 us
-     - 2.3
+     - 7.0
    * - rate
-     - IIN 10 nA, 100 nA and 1 uA in turn, ILEAK 0, VMEM from 0.85 V
+     - IIN 10 nA, 100 nA and 1 uA in turn, ILEAK 0, VMEM from 0.8 V
      - ``rate_10n_khz``, ``rate_100n_khz``, ``rate_1u_khz``, ``ratio_1u``, ``ratio_10n``, ``vreset_mv`` for every spike of the 1 uA run
-     - 115 us, 15 us and 6 us
-     - 8.1
+     - 130 us, 15 us and 6 us
+     - 24.4
    * - leak
      - IIN 25 nA, ILEAK 50 nA, VMEM from 0.8 V
      - ``spikes_below``
      - 200 us
-     - 2.0
+     - 7.1
    * - supply
      - EN high with VMEM held at 0.5 V and ILEAK 50 nA; then EN low with VMEM at 0.2 V and 0.8 V
      - ``iactive_ua`` averaged from 1.5 to 2 us, ``idisabled_na`` at two operating points
      - 2 us and two operating points
-     - 1.0
+     - 1.9
    * - hold
      - EN low, ILEAK 50 nA, VMEM set to 0.8 V; then IIN 200 nA, ILEAK 50 nA, and EN falling 10 ns after SPIKE rises
      - ``droop_mv``; ``cut_spike_vreset_mv``, ``cut_spike_ns``, ``cut_idle_na`` averaged from 0.9 to 1.1 us after that spike
      - 100 us and 2.5 us
-     - 2.2
+     - 7.5
    * - wakeup
      - EN rises at 1 us from a settled disabled state with VMEM at VTH + 50 mV
      - ``twake_ns``, EN through VDD/2 to SPIKE through VDD/2
      - 2 us
-     - 2.4
+     - 6.4
 
-The run times are one run of each at tt_hot on the schematic, held to one core (``taskset -c 6 signoff sim signoff/lif_neuron.toml BENCH --corner tt_hot --schematic --samples 0``, commit 7e7c379).
+The run times are one run of each at tt_hot on the netlist extracted from the neuron's layout, held to one core while the others ran other work (``taskset -c 7 signoff sim signoff/lif_neuron.toml BENCH --corner tt_hot --samples 0 -j 1``, commit b156a64). In a rate100 run whose use ngspice printed (``rusage all``), 1.6 s of 5.4 s went to reading the kit's models and the netlist before the analysis. On the schematic the benches of commit 7e7c379 took 1.0 to 8.1 s a run.
 
-Three choices keep the figures true to the circuit. The decks integrate with the gear method, because the trapezoidal rule rang on the one-shot's logic nodes. A 0.2 GHz tone on a bench node of its own (a B source through 1 kOhm into 1 pF) runs while VMEM is within 15 mV of VTH or SPIKE is up. It holds the time step under about 0.5 ns through every firing, and the largest step elsewhere can then be 50 ns. Without it, steps of 5 ns left the one-shot's latch set or fired it twice in some mismatch samples, and steps of 20 ns read the first spike 4 ns wide and the rate 3% low at tt_hot. With a 0.5 GHz tone, rates at largest steps of 5 ns and 100 ns agreed within 0.002% and spike widths within 0.1 ns in a mismatch sample at tt_cold, and the 0.2 GHz tone read the same rate within 0.02% and widths within 0.1 ns of the 0.5 GHz one on a netlist of extracted cells at tt_hot, in 6.2 s against 12.9 s. Last, every operating point is taken with EN low, and EN rises 0.3 us into the run. With EN high the operating point could settle the one-shot's latch at its metastable point (Q and QB both near 0.7 V), and with VMEM inside the comparator's hysteresis it could start with OUT high. VMEM therefore starts at 0.85 V, below the lowest lower trip point.
+These choices keep the figures true to the circuit. The decks integrate with the gear method, because the trapezoidal rule rang on the one-shot's logic nodes. A 0.1 GHz tone on a bench node of its own (a B source through 1 kOhm into 1 pF) runs while VMEM is within 10 mV of VTH, while SPIKE is up, and for about 90 ns after EN changes (while EN differs by more than 0.1 V from a copy of it through 30 ns, long enough for the comparator's bias to come up and its first decision). It holds the time step near 1 ns through every firing and every wake, and the largest step elsewhere can then be 100 ns in rate100, 200 ns in leak50, where VMEM rises at half the rate, and 50 ns in the rate deck's 100 nA run, so that no step moves VMEM by more than about 10 mV. Without a tone, steps of 5 ns left the one-shot's latch set or fired it twice in some mismatch samples, and on the extracted netlist the spikes read 13% to 34% short at tt_hot and ss_cold. Last, every operating point is taken with EN low, and EN rises 0.3 us into the run. With EN high the operating point could settle the one-shot's latch at its metastable point (Q and QB both near 0.7 V), and with VMEM inside the comparator's hysteresis it could start with OUT high. VMEM starts at 0.8 V, so that at 100 nA it is still about 70 mV below VTH when EN rises. The operating point also starts the one-shot's delay node at VDD and its state Q at VSS (a ``.nodeset`` in the fixture, under the names of both the schematic and the extracted netlist; ngspice warns of the two it does not find). The loop through D, R and Q has an unstable point at mid-supply, and without the nodeset the operating point landed there at sf_hot and in one mismatch sample at tt_hot after extraction: the run fired a spike at 0 s, which reset VMEM, and rate100 read 0 kHz, with one spike in its window (``signoff run signoff/lif_neuron.toml`` on the tree of commit 7c0273e with R's hysteresis added, before the nodeset). The stop counter of the rate deck counts from 0 s on, so an operating point with SPIKE high cannot stop a run before it starts.
 
-The mismatch rows read rate100 and leak50 only. A whole ``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic`` held to two cores took 3 min 46 s at commit 7e7c379, of which the 160 mismatch runs take about three quarters. A rate100 run on a netlist of the neuron built from the extracted cells took about four times as long as on the schematic, which puts the neuron's spec after extraction near 15 minutes on two cores before its faults, against the 18 minutes that *cumulatecells architecture* (section CI time) gives the whole neuron. That estimate is not a measurement of the neuron's layout, which does not exist yet.
+The decks of commit e03b7c0 started VMEM at 0.85 V and ran the tone only near VTH and through spikes. At 100 nA VMEM was then 0.88 V when EN rose, and on the schematic (``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic``) sample 19 of rate100 at tt_hot and sample 22 of leak50 at tt_cold read a rate of 0: in the first the first spike never ended, in the second VMEM was reset with no spike. With VMEM from 0.8 V alone, sample 7 of rate100 at tt_hot stuck in the same way. In that sample, run again with the step held to 0.1 ns, FIRE stayed below 0.3 mV through the wake and the latch stayed idle, so the runt on FIRE that had set the latch halfway was one of the time steps across the comparator's wake, which the tone now covers. With the tone at EN's changes every row was met on the schematic at every corner and in every sample.
+
+The tone was 0.2 GHz from 15 mV below VTH up to commit 1451b71, with largest steps of 50 ns. On the netlist that signoff extracted from the neuron's layout as drawn at commit 7c0273e, copies of the decks of 1451b71 edited by hand were run once each in ngspice: with the 0.1 GHz tone from 10 mV below VTH, rate100 read the rate within 0.02%, the spike widths within 1% and the energy within 0.01% of the 0.2 GHz tone at tt_hot, ss_cold and in a mismatch sample at tt_cold, leak50 the rate within 0.01% at tt_hot and ss_cold, and wakeup 0.1 ns apart at ss_cold, in about half the time. With the largest steps doubled as well the figures moved by no more than that; rate100 keeps 100 ns, as 200 ns steps move VMEM by 19 mV at 100 nA, more than the tone's window. The rate deck's 10 nA run was 115 us long, and after extraction the second spike at ss_cold fell after its end, which read the rate 0 and failed rate_ratio_low; it now runs 130 us.
+
+A neuron whose reset is broken fires again every spike, and the steps then stay a fraction of a nanosecond for as long as the run goes on. The rate deck therefore stops its 10 nA and 100 nA runs once SPIKE has been high for 0.35 us in all, which the three spikes at most that fit the 100 nA run do not reach even at the widest width that spike_width admits, or once VMEM passes 1.0 V, well above any trip point. The 1 uA run stops at 1.3 V, because VMEM climbs to about 1.2 V there in the 0.3 us before EN rises. The 10 nA run starts its tone at VTH rather than 10 mV below it, as VMEM takes 1 us to cross 10 mV there and the deck runs at the corners only, where the upper trip point lies at least half the least hysteresis above VTH. ngspice's ``reset``, which the deck needs to change the tone's window, takes the stops away, so the deck sets them again after each reset; before it did, the copy whose reset's gate is on VSS (the reset_gate_grounded fault) ran for over four minutes at its first corner in CI. With the reset's gate on VSS the rate deck now takes 2 min 22 s of processor time over the ten corners on the fault's extracted netlist (``signoff sim signoff/lif_neuron.toml rate`` in the fault's copy, commit e5f0a16), and reset_level reads 1160.6 to 1300.7 mV, where the runs stop.
+
+The mismatch rows read rate100 and leak50 only. ``bash .ci/run`` on a clean clone at commit e5f0a16, with HOME empty and held to two cores (``taskset -c 0,1``), took 1429 s in all. ``signoff run signoff/lif_neuron.toml`` took 813 s of it, inside the 18 minutes that *cumulatecells architecture* (section CI time) gives the neuron: drc, lvs and pex about 10 s, the spec 618 s and the six faults 194 s. The 160 mismatch runs took 707 s of the spec's 1125 s of runs on the two cores. The comparator's ``signoff run`` took 505 s. At commit 7c0273e, before the one-shot's hysteresis and the benches' later changes, the same run took 610 s for the neuron's spec and 256 s for its faults.
 
 Neuron cells
 ------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of the firing comparator went through one design review before any design work began. The review worked from the requirements and *cumulatecells architecture* alone, by reading and hand calculation, and its findings are R1 to R10 of *Design review of the firing comparator plan*. Findings R11 to R17 came later, from schematic sketches of the comparator run at the ten corners and with 40 mismatch samples at tt_cold and tt_hot, and from a second look at the changed architecture (section "Found after the review"). Findings R18 to R21 came from a review of the second floorplan, which ran ngspice on the first drawing's extracted netlist (section "Second floorplan"), and R22 from a fourth review (section "Found at the fourth review"). Each finding was fixed in the architecture, and no requirement was eased. Findings N1 to N11 of the same document belong to the blocks of the next release. Those of the neuron and its tile (N2 onwards) are in section Neuron below, and N1 belongs to the synapse.
+The architecture of the firing comparator went through one design review before any design work began. The review worked from the requirements and *cumulatecells architecture* alone, by reading and hand calculation, and its findings are R1 to R10 of *Design review of the firing comparator plan*. Findings R11 to R17 came later, from schematic sketches of the comparator run at the ten corners and with 40 mismatch samples at tt_cold and tt_hot, and from a second look at the changed architecture (section "Found after the review"). Findings R18 to R21 came from a review of the second floorplan, which ran ngspice on the first drawing's extracted netlist (section "Second floorplan"), and R22 from a fourth review (section "Found at the fourth review"). Each finding was fixed in the architecture, and no requirement was eased. Findings N1 to N11 of the same document belong to the blocks of the next release. Those of the neuron and its tile (N2 onwards) are in section Neuron below, and N1 belongs to the synapse. NR1 and NR2 came from the neuron's own runs (section Found in the neuron's runs).
 
 The fixes are described in *cumulatecells architecture*, sections Firing comparator, Sizing, Starting point, Views and flow, Own checks, Faults and CI. The table below gives each fix as the project now carries it, which is not always the first fix written against the finding, because later findings changed the sizing.
 
@@ -128,7 +128,7 @@ The last column names the bench row, check or run in the project that covers eac
      - The doubled_cross_ratio copy draws MKX and MKY 1.175 um wide. Its X strip then reached the X link's level, so the link's contact lay on the strip's own contacts (ct.1_b, ct.2), and the links above the decision stage ran 0.045 um under the Y bar's contact pad (m1.2), which left MKX's gate off Y. signoff's lvs named both X and Y unmatched, but the layout held Y in two pieces. The hysteresis row failed at 0.04 mV for that reason, not for the one the fault names. On the schematic the doubled ratio gives 92.5 mV against 22.5 mV at tt and 27 C.
      - high
      - A cross pair whose X strip comes within the contact or li spacing of the X link takes the link on li into the strip. The links either overlap a top bar's contact pad or clear it by the met1 spacing above as well as below, and the cross pair's Y strip runs on to its own bar where the bar lies above the links. alpha is held to 1 to 4, so the widest cross pair that the sizes admit is 1.765 um (alpha 4 at ibias = 10.5 uA). The block at its default point is unchanged (XOR of the GDS of every named point and of the 5 uA block).
-     - ``test_every_strip_and_gate_of_a_fault_copy_is_on_its_net`` in tests/test_block_layout.py, which applies each spec fault's patch that redraws the block (half_width_input, doubled_cross_ratio, enable_left_on) to a copy of the package, draws the block from the patched sizes and net table, checks that every strip and gate is on its net and runs the layout check; ``test_the_cross_pair_is_on_its_nets_over_the_ratios_admitted``; ``pv_block_wide_cross`` and ``pv_block_top`` in ``make sweep`` in CI. At commit fe14a56, ``make cross-widths`` drew MKX and MKY at every width from 0.42 to 4.0 um in 5 nm steps, and all 717 cells passed signoff's drc and lvs. The fault's copy at that commit (the patch, ``make layout netlist``, the netlist copied into netlist/) passed ``signoff run signoff/firing_comparator.toml --only drc,lvs``, and ``signoff sim signoff/firing_comparator.toml ramp --samples 0`` on it gave 76.1 mV (sf_cold) to 115.2 mV (ss_hot) of hysteresis after extraction, so the fault fails the row by its larger hysteresis.
+     - ``test_every_strip_and_gate_of_a_fault_copy_is_on_its_net`` in tests/test_block_layout.py, which applies each spec fault's patch that redraws the block (half_width_input, doubled_cross_ratio, enable_left_on) to a copy of the package, draws the block from the patched sizes and net table, checks that every strip and gate is on its net and runs the layout check; ``test_the_cross_pair_is_on_its_nets_over_the_ratios_admitted``; ``pv_block_wide_cross`` and ``pv_block_top`` in ``make sweep`` in CI. At commit fe14a56, ``make cross-widths`` drew MKX and MKY at every width from 0.42 to 4.0 um in 5 nm steps, and all 717 cells passed signoff's drc and lvs. The fault's copy at that commit (the patch, ``make layout netlist``, the netlist copied into netlist/) passed ``signoff run signoff/firing_comparator.toml --only drc,lvs``, and ``signoff sim signoff/firing_comparator.toml ramp --samples 0`` on it gave 76.1 mV (sf_cold) to 115.2 mV (ss_hot) of hysteresis after extraction, so the fault fails the row by its larger hysteresis. For the neuron, ``test_each_fault_copy_draws_the_neuron`` in tests/test_lif_faults.py applies each of its six fault patches to a copy of the package, draws the neuron and checks that the copy changes what the fault names and nothing else; at commit b156a64 each spec fault's copy (the patch and its build) passed ``signoff run signoff/lif_neuron.toml --only drc,lvs``, open_membrane failed lvs alone and mim_via_spacing drc alone, and in CI each copy fails its own row.
 
 Found in the sizing trade
 -------------------------
@@ -189,7 +189,7 @@ These were found by drawing and extracting the block (doc/layout.rst) and are no
 Neuron
 ------
 
-These findings of *Design review of the firing comparator plan* concern the leaky integrate-and-fire neuron and its tile (doc/lif_neuron.rst). The neuron's rows are judged on its schematic, where every binding row is met at commit 7e7c379, and they stay listed in signoff/pending until the neuron's layout exists. The cell figures are those of doc/lif_neuron.rst, from the same commit.
+These findings of *Design review of the firing comparator plan* concern the leaky integrate-and-fire neuron and its tile (doc/lif_neuron.rst). The neuron's rows are judged on the netlist extracted from its layout, where every binding row is met and the six faults are caught (``signoff run signoff/lif_neuron.toml`` in ``.ci/run`` on a clean clone at commit e5f0a16, SIGNOFF PASS). The schematic figures are from commit 7e7c379 unless a row says otherwise, and the cell figures are those of doc/lif_neuron.rst.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +209,7 @@ These findings of *Design review of the firing comparator plan* concern the leak
      - EN falls during a spike, the one-shot's delay node stops at mid-supply and draws microamps, and the reset opens with VMEM anywhere between 0.9 V and 50 mV.
      - high
      - The internal enable ENI is EN or one-shot busy, so a started spike finishes. The delay node is held at VDD and the NMOS and PMOS bias gates at their rails while ENI is low.
-     - The neuron's enable_in_spike, enable_in_spike_width and enable_in_spike_current rows on the schematic: -2.3 to -1.3 mV, 38.6 to 54.3 ns and at most 5.8 nA (fs_hot). The one_shot cell bench shows the same on the cells. Open: the rows after extraction.
+     - The neuron's enable_in_spike, enable_in_spike_width and enable_in_spike_current rows after extraction: -1.28 to -0.09 mV, 56.6 to 81.3 ns and at most 5.80 nA (fs_hot), at commit e5f0a16. On the schematic at the same commit: -2.51 to -0.98 mV, 35.3 to 54.5 ns and at most 5.76 nA. The one_shot cell bench shows the same on the cells.
    * - N4
      - At power-up with every node at 0 V, a one-shot whose state comes up set lets SPIKE follow VDD or fires a pulse after release.
      - medium
@@ -219,27 +219,27 @@ These findings of *Design review of the firing comparator plan* concern the leak
      - hold_droop allows 0.2 nA on VMEM. Long channels buy no leakage, and a reset of 1 um by 4 um leaves 0.23 V after 40 ns, so reset_level fails.
      - medium
      - Budget of 0.2 nA. The reset is 1 um by 0.15 um, sized for 1 uA of input and the shortest spike at 85 C.
-     - The membrane cell bench: 1.6 to 19.4 pA out of VMEM at 0.8 V with everything off, and 0.05 to 0.75 mV on VMEM after a 20 ns reset with 1 uA in, at every corner. The neuron's hold_droop (at most 2.05 mV, ff_hot) and reset_level (at most 0.73 mV, ss_hot) rows on the schematic. Open: both rows after extraction.
+     - The membrane cell bench: 1.6 to 19.4 pA out of VMEM at 0.8 V with everything off, and 0.05 to 0.75 mV on VMEM after a 20 ns reset with 1 uA in, at every corner. The neuron's hold_droop (at most 1.90 mV, ff_hot) and reset_level (at most 0.43 mV, ss_hot) rows after extraction at commit e5f0a16, and 2.05 mV and 0.80 mV on the schematic.
    * - N6
      - The mismatch rows read the long decks, so the neuron's, synapse's and tile's shares alone filled the hour of CI.
      - high
      - The mismatch rows read short benches of their own (rate100 and leak50 for the neuron), and the CI time is budgeted from measured runs.
-     - rate100 and leak50 run 15 us and 26 us for the mismatch rows. One run of each neuron bench on the schematic, and the neuron's whole spec on two cores (3 min 46 s), are in doc/benches.rst, section Neuron. Open: the same on the extracted netlist, which a rate100 run on a netlist of extracted cells puts at about four times the schematic's.
+     - rate100 and leak50 run 15 us and 26 us for the mismatch rows. The neuron's whole share of ``.ci/run`` on two cores, measured on a clean clone (813 s for ``signoff run signoff/lif_neuron.toml`` at commit e5f0a16, of 1429 s in all), and one run of each bench on the extracted netlist, are in doc/benches.rst, section Neuron, with the changes to the benches' steps and stops that brought the share under the 18 minutes of *cumulatecells architecture* (section CI time).
    * - N7
      - Three spec faults did not surely fail their row, because a broken neuron gave no figure or a leak source that was off while disabled.
      - medium
      - Every neuron bench prints a finite figure for a broken circuit, and hold_droop runs with ILEAK from a source that stays on.
-     - The spike finder (``cumulatecells.checks.spikes``, tests/test_spikes.py) prints 0 for a rate below two spikes, reads each spike's reset level on its own and prints ``failed`` for a ratio over 0. The four spec faults on the schematic each give a finite figure that fails its row (doc/lif_neuron.rst, section Spec faults on the schematic). Open: the faults in CI, with the layout.
+     - The spike finder (``cumulatecells.checks.spikes``, tests/test_spikes.py) prints 0 for a rate below two spikes, reads each spike's reset level on its own and prints ``failed`` for a ratio over 0. The four spec faults of the neuron are planted in CI (tests/faults/, the [[fault]] entries of signoff/lif_neuron.toml) and each copy fails its own row after extraction at every corner with a finite figure: membrane_halved 166.9 to 208.3 kHz (rate_100n), leak_ratio_doubled 0 kHz (leak_rate), reset_gate_grounded 1160.6 to 1300.7 mV (reset_level) and leak_enable_left_on 800.0 mV (hold_droop), in CI at commit e5f0a16. The rate deck stops a run whose SPIKE has been high for 0.35 us in all, so the copy whose reset is broken gives its figure in about 15 s a corner.
    * - N8
      - enable_in_spike could not fail, because the reset empties 1 pF in about 5 ns and nothing read the cut spike's width or the current after it.
      - medium
      - Rows enable_in_spike_width and enable_in_spike_current.
-     - Both rows on the neuron's hold bench, met on the schematic at every corner. Open: after extraction.
+     - Both rows on the neuron's hold bench after extraction at every corner: 56.6 to 81.3 ns and at most 5.80 nA (fs_hot), at commit e5f0a16.
    * - N9
      - A tap on the comparator's bias line for the one-shot fails LVS of the signed-off cell, and a new pin changes it.
      - medium
      - The neuron splits its own IBIAS: an NMOS diode, a PMOS copy into the comparator's IBIAS pin and an NMOS copy for the delay, gated by ENI, adding about 2.5 uA.
-     - The one_shot cell bench: the copy is within 1.3% of the pin's current at every corner, and the one-shot draws 3.71 to 3.75 uA with its copy. Its lvs in ``signoff run signoff/lif_neuron.toml``. The neuron's active_current (at most 21.58 uA), disabled_current (at most 5.3 nA) and spike_width (38.5 to 54.3 ns) rows on the schematic. Open: after extraction.
+     - The one_shot cell bench: the copy is within 1.3% of the pin's current at every corner, and the one-shot draws 3.71 to 3.75 uA with its copy. Its lvs in ``signoff run signoff/lif_neuron.toml``. The neuron's lvs, which extracts the comparator to transistors with the rest of the block and matches 75 devices and 8 ports. The active_current (at most 21.63 uA), disabled_current (at most 5.32 nA) and spike_width (56.8 to 81.3 ns) rows after extraction at commit e5f0a16, against 21.58 uA, 5.31 nA and 36.0 to 55.0 ns on the schematic; the delay node's 17.2 fF of wiring lengthens the spike.
    * - N10
      - A power-on reset built on transistor thresholds cannot release within 1.45 to 1.60 V over the corners.
      - high for the tile
@@ -249,4 +249,29 @@ These findings of *Design review of the firing comparator plan* concern the leak
      - An energy of 100 pJ a spike is out of reach, because the comparator alone draws 18.2 to 19.0 uA with OUT low.
      - low
      - The stretch bound is 300 pJ.
-     - The energy_per_spike stretch row reads 314.7 to 405.0 pJ on the schematic and misses at every corner, listed in signoff/pending.
+     - The energy_per_spike stretch row reads 342.9 to 433.2 pJ after extraction (commit e5f0a16) and 314.7 to 404.9 pJ on the schematic, and misses at every corner, listed in signoff/pending.
+
+Found in the neuron's runs
+--------------------------
+
+These were found by running the neuron's benches on its schematic and after extraction, and are not in *Design review of the firing comparator plan*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 27 8 31 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - NR1
+     - The one-shot's delay node D, the latch's reset R (a plain inverter of D) and its state Q close a loop of three inversions with D's capacitor as its dominant pole, which has a stable point at mid-supply. At tt_hot on the schematic the first spike stopped there, with D at 0.75 V, R at 0.75 V and Q at 0.91 V, and SPIKE stayed high; the run at fs_hot and five mismatch samples did the same (commit 7c0273e with the benches' tone at 0.1 GHz).
+     - high
+     - R is D inverted with hysteresis: MIRNF lifts the middle of R's NMOS stack while R is high, so a high R holds Q at VSS through the latch's NOR wherever D is below the upper threshold (commit e03b7c0).
+     - Every binding row met on the schematic and after extraction at every corner and in every sample (doc/lif_neuron.rst, section Rows after extraction).
+   * - NR2
+     - The benches could start the one-shot at an unstable point: the operating point landed on the loop's mid-supply point at sf_hot and in one mismatch sample after extraction, and large time steps across the comparator's wake, when EN rose, read a runt on FIRE that left the latch half set, which the gear method then held for the rest of the run.
+     - medium
+     - The fixture starts the one-shot's operating point at idle (a nodeset on D and Q), and its tone holds the step near 1 ns for about 90 ns after each change of EN (commit b156a64).
+     - The same rows; doc/benches.rst, section Neuron, has the runs that showed it.

@@ -7,7 +7,7 @@ The comparator's bias, the leak mirror, the one-shot and the bias split run from
 
 The period is T = C (VTRP_hi - V_reset) / (IIN - ILEAK) + t_spike + tpd_rise, about 9.1 us (110 kHz) with 1 pF, VTH at 0.9 V and 100 nA in.
 
-The neuron's schematic (``cumulatecells/blocks/lif_neuron/lif_neuron.sch``) places the three cells, and ``blocks.lif_neuron()`` netlists it with the comparator sized for its bias and point. The membrane cell and the one-shot are drawn, and the neuron's own layout is not yet, so every row of the specification (signoff/lif_neuron.limits.toml) is judged on the schematic only and stays listed in signoff/pending until the layout exists.
+The neuron's schematic (``cumulatecells/blocks/lif_neuron/lif_neuron.sch``) places the three cells, and ``blocks.lif_neuron()`` netlists it with the comparator sized for its bias and point. ``blocks.lif_neuron().layout()``, which ``make layout`` writes to build/lif_neuron.gds, draws the three cells and joins them from one net table. signoff judges every row of the specification (signoff/lif_neuron.limits.toml) on the netlist that it extracts from that layout with its wiring's resistance and capacitance, at the ten corners and, for the two mismatch rows, over 40 samples at each of tt_cold and tt_hot.
 
 Ports
 -----
@@ -40,16 +40,149 @@ Ports
      - supply
      - 1.8 V and ground
 
-Rows on the schematic
+Floorplan
+---------
+
+.. image:: images/lif_neuron.png
+   :alt: the neuron's layout: the one-shot at the left, the comparator in the middle and the membrane at the right, with channels of met2 tracks above and below them
+
+From left to right the block holds the one-shot (cc_one_shot), the comparator and the membrane (cc_membrane). The comparator is the cell that its own generator draws at ibias = 10 uA and point e1, placed where it was drawn with every polygon as drawn. Only its text labels are dropped, like those of the other two cells, because its EN is the neuron's ENI and its IBIAS the neuron's CBIAS. ``test_the_comparator_is_placed_as_its_own_generator_draws_it`` in tests/test_lif_layout.py compares every layer of the placed cell with the cell drawn alone. The one-shot's riser bank faces the comparator's left side. The membrane is mirrored, so that its riser bank faces the comparator's right side, where INP leaves the comparator.
+
+``cumulatecells/blocks/lif_neuron/layout.py`` routes every net from one table, ``NETS``, which names each net's pins as cell.pin and the channel that joins them. ``test_the_net_table_joins_what_the_schematic_joins`` holds the table to the instances of the neuron's schematic netlist. Above and below the cells a channel of met2 tracks carries each net that joins two or more pins, and a met3 wire runs from each pin to its track: the stacked cells' met3 risers carry on straight up or down, and each of the comparator's pins takes a via stack placed on it clear of the comparator's own met2. FIRE, VDD, RST, ENI, ENIB and the membrane's VSS use the upper channel, and CBIAS, VTH and the other VSS pins the lower one. A p+ guard ring on met1 goes round the whole block and ties the two VSS tracks together at two of its corners. Each port is labelled on met3 in the top cell: VTH and VSS leave at the lower edge, ILEAK, IBIAS, EN, SPIKE and VDD at the upper edge, each past the ring. The block is 97.58 um by 35.48 um, 3462.1 um2, inside the 3500 um2 of the area stretch row.
+
+VMEM, the node to keep short and quiet, joins the capacitor's top plate, the leak copy's drain and the reset's drain inside the membrane cell, and the comparator's INP through one met3 wire of about 5 um. That wire starts on a via stack at the right end of INP, runs right below the membrane's riser bank, and meets the membrane's VMEM riser, which comes down to it. VMEM's pin is this wire, which a level above can reach from met4. ``make wiring`` reads VMEM and its coupling from the netlist that signoff simulated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Between VMEM and
+     - Wiring (fF)
+   * - every other node
+     - 70.10
+   * - VSS
+     - 60.96
+   * - RST
+     - 2.03
+   * - ENIB
+     - 1.91
+   * - VTH
+     - 1.32
+   * - the comparator's P1
+     - 1.10
+   * - the leak mirror's gate NL
+     - 0.90
+   * - SPIKE
+     - none extracted
+   * - the one-shot's delay node D
+     - none extracted
+
+Of the 70.1 fF, 61.3 fF is in the membrane cell, mostly the top plate's met4 over the rings and the VMEM riser, and about 9 fF the link and INP inside the comparator. To VSS it only adds to the membrane's 1000.3 fF, and it lowers the rate by about 7% against the schematic. SPIKE and D are in the one-shot, at the far side of the comparator, and Magic extracts no capacitance between them and VMEM. ENIB changes only with the enable. RST couples 2.0 fF into VMEM only at the edges of a spike, while the reset holds VMEM at VSS. VTH lies beside INP in the comparator. The delay node D carries 17.2 fF of wiring beside its 53.3 fF capacitor, so the spikes after extraction are longer than on the schematic (next section). These figures are from ``make wiring`` in ``.ci/run`` on a clean clone at commit e5f0a16.
+
+Rows after extraction
 ---------------------
 
-The neuron's benches (doc/benches.rst, section Neuron) read every row of the specification. signoff judges each row's item ROW/schematic on the neuron's schematic netlist, at the ten corners and, for the two mismatch rows, over 40 samples at each of tt_cold and tt_hot. Every binding row is met at every corner and in every sample. Where a bench prints a figure for each spike, the cell gives the least and the greatest.
+The neuron's benches (doc/benches.rst, section Neuron) read every row of the specification. signoff judges each row on the netlist that it extracts from the neuron's layout with its wiring's resistance and capacitance, at the ten corners and, for the two mismatch rows, over 40 samples at each of tt_cold and tt_hot, and every binding row is met at every corner and in every sample. The schematic column is the same benches on the neuron's schematic. Each cell gives the least and the greatest figure over the corners, or over the samples for the mismatch rows, and over every spike where a bench reads one for each spike.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
+     - Schematic
+     - Extracted
+     - Worst after extraction
+   * - rate_100n (kHz)
+     - 80 to 140
+     - 94.43 to 120.2
+     - 88.48 to 110.8
+     - 88.48 (ss_hot)
+   * - rate_ratio_high
+     - 9 to 10.5
+     - 9.447 to 9.569
+     - 9.244 to 9.399
+     - 9.244 (sf_cold)
+   * - rate_ratio_low
+     - 0.09 to 0.11
+     - 0.1005 to 0.1007
+     - 0.1007 to 0.1010
+     - 0.1010 (sf_cold)
+   * - leak_rate (kHz)
+     - 42 to 70
+     - 48.08 to 61.39
+     - 45.15 to 56.76
+     - 45.15 (ss_hot)
+   * - leak_silence
+     - 0
+     - 0
+     - 0
+     - 0 (ff_cold)
+   * - spike_width (ns)
+     - 20 to 100
+     - 35.98 to 54.98
+     - 56.80 to 81.29
+     - 81.29 (ss_cold)
+   * - reset_level (mV)
+     - 50 or less
+     - -0.2523 to 0.8039
+     - -0.5657 to 0.4293
+     - 0.4293 (ss_hot)
+   * - active_current (uA)
+     - 27 or less
+     - 20.43 to 21.58
+     - 20.45 to 21.63
+     - 21.63 (ff_hot)
+   * - disabled_current (nA)
+     - 60 or less
+     - 0.0553 to 5.308
+     - 0.0731 to 5.323
+     - 5.323 (fs_hot)
+   * - hold_droop (mV)
+     - 20 or less
+     - 0.0526 to 2.049
+     - 0.0496 to 1.900
+     - 1.900 (ff_hot)
+   * - enable_in_spike (mV)
+     - 50 or less
+     - -2.509 to -0.9847
+     - -1.281 to -0.0876
+     - -0.0876 (fs_hot)
+   * - enable_in_spike_width (ns)
+     - 20 to 100
+     - 35.28 to 54.52
+     - 56.64 to 81.30
+     - 81.30 (ss_cold)
+   * - enable_in_spike_current (nA)
+     - 60 or less
+     - 0.1340 to 5.764
+     - -0.1687 to 5.797
+     - 5.797 (fs_hot)
+   * - wakeup (ns)
+     - 300 or less
+     - 60.13 to 68.17
+     - 84.86 to 94.88
+     - 94.88 (ss_cold)
+   * - rate_mismatch (kHz)
+     - 80 to 140
+     - 104.8 to 107.4
+     - 97.63 to 99.77, 80 samples
+     - 97.63 (tt_hot sample 5)
+   * - leak_mismatch (kHz)
+     - 42 to 70
+     - 50.41 to 59.29
+     - 47.15 to 54.83, 80 samples
+     - 47.15 (tt_cold sample 13)
+   * - energy_per_spike (pJ), stretch
+     - 300 or less
+     - 314.7 to 404.9
+     - 342.9 to 433.2
+     - 433.2 (ss_hot)
+
+The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at commit e5f0a16 (SIGNOFF PASS), and those on the schematic from ``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic --out build/neuron_sim/schematic`` at the same commit; ``python doc/neuron_rows.py`` wrote both tables from the two runs' folders. Each corner after extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
      - tt_cold
      - tt_hot
      - ss_cold
@@ -60,55 +193,51 @@ The neuron's benches (doc/benches.rst, section Neuron) read every row of the spe
      - sf_hot
      - fs_cold
      - fs_hot
-   * - rate_100n (kHz)
-     - 80 to 140
-     - 106.4
-     - 106.0
-     - 94.88
-     - 94.43
-     - 120.2
-     - 119.8
-     - 106.3
-     - 106.0
-     - 106.2
-     - 105.8
+   * - rate_100n
+     - 98.93
+     - 98.57
+     - 88.89
+     - 88.48
+     - 110.8
+     - 110.5
+     - 99.04
+     - 98.72
+     - 98.79
+     - 98.43
    * - rate_ratio_high
-     - 9.0 to 10.5
-     - 9.486
-     - 9.509
-     - 9.474
-     - 9.513
-     - 9.491
-     - 9.509
-     - 9.464
-     - 9.481
-     - 9.522
-     - 9.549
+     - 9.283
+     - 9.356
+     - 9.274
+     - 9.361
+     - 9.286
+     - 9.346
+     - 9.244
+     - 9.312
+     - 9.322
+     - 9.399
    * - rate_ratio_low
-     - 0.09 to 0.11
-     - 0.1007
-     - 0.1006
-     - 0.1005
-     - 0.1006
-     - 0.1007
-     - 0.1005
+     - 0.1009
+     - 0.1008
      - 0.1009
      - 0.1007
-     - 0.1006
-     - 0.1004
-   * - leak_rate (kHz)
-     - 42 to 70
-     - 54.57
-     - 54.38
-     - 48.72
-     - 48.48
-     - 61.67
-     - 60.82
-     - 54.47
-     - 53.84
-     - 54.67
-     - 53.87
-   * - leak_silence (spikes)
+     - 0.1009
+     - 0.1007
+     - 0.1010
+     - 0.1008
+     - 0.1009
+     - 0.1007
+   * - leak_rate
+     - 50.77
+     - 50.23
+     - 45.71
+     - 45.15
+     - 56.76
+     - 56.17
+     - 50.74
+     - 50.24
+     - 50.80
+     - 50.20
+   * - leak_silence
      - 0
      - 0
      - 0
@@ -119,169 +248,166 @@ The neuron's benches (doc/benches.rst, section Neuron) read every row of the spe
      - 0
      - 0
      - 0
-     - 0
-   * - spike_width (ns)
-     - 20 to 100
-     - 46.7 to 46.8
-     - 41.2 to 43.8
-     - 52.6 to 54.3
-     - 46.7 to 49.4
-     - 40.3 to 40.4
-     - 38.5
-     - 47.7 to 51.0
-     - 43.2 to 48.5
-     - 42.6
-     - 39.1 to 39.3
-   * - reset_level (mV)
-     - 50 or less
-     - -0.01 to 0.08
-     - 0.33 to 0.52
-     - 0.19 to 0.34
-     - 0.59 to 0.73
-     - -0.25 to -0.01
-     - 0.06 to 0.15
-     - -0.08 to -0.01
-     - 0.25 to 0.33
-     - 0.05 to 0.14
-     - 0.42 to 0.53
-   * - active_current (uA)
-     - 27 or less
-     - 20.71
-     - 21.36
-     - 20.47
-     - 21.10
-     - 20.91
+   * - spike_width
+     - 71.74 to 71.76
+     - 62.79 to 62.86
+     - 81.25 to 81.29
+     - 69.55 to 69.56
+     - 63.35 to 63.49
+     - 56.80 to 56.88
+     - 76.81 to 76.84
+     - 68.52 to 68.60
+     - 66.68 to 66.74
+     - 57.11 to 57.17
+   * - reset_level
+     - -0.2740 to 0.0275
+     - -0.0905 to -0.0101
+     - 0.0692 to 0.2055
+     - 0.2899 to 0.4293
+     - -0.5094 to -0.4865
+     - -0.5186 to -0.4263
+     - -0.5657 to -0.4055
+     - -0.3471 to -0.2759
+     - -0.0657 to 0.1776
+     - 0.1584 to 0.3319
+   * - active_current
+     - 20.76
+     - 21.40
+     - 20.50
+     - 21.13
+     - 20.98
+     - 21.63
+     - 20.98
      - 21.58
-     - 20.91
-     - 21.52
-     - 20.43
-     - 21.14
-   * - disabled_current (nA)
-     - 60 or less
-     - 0.054
-     - 0.585
-     - 0.055
-     - 0.141
-     - 0.054
-     - 3.36
-     - 0.054
-     - 0.294
-     - 0.056
-     - 5.30
-   * - hold_droop (mV)
-     - 20 or less
-     - 0.059
-     - 0.602
-     - 0.053
-     - 0.303
-     - 0.067
-     - 2.05
-     - 0.059
-     - 1.52
-     - 0.059
-     - 0.340
-   * - enable_in_spike (mV)
-     - 50 or less
-     - -1.78
-     - -2.18
-     - -1.30
-     - -1.74
-     - -2.04
-     - -2.21
-     - -1.93
-     - -2.34
-     - -1.65
-     - -1.92
-   * - enable_in_spike_width (ns)
-     - 20 to 100
-     - 46.8
-     - 43.9
-     - 54.3
-     - 49.3
-     - 40.2
-     - 38.6
-     - 51.1
-     - 48.4
-     - 42.6
-     - 39.3
-   * - enable_in_spike_current (nA)
-     - 60 or less
-     - 0.24
-     - 1.01
-     - 0.31
-     - 0.64
-     - 0.13
-     - 3.69
-     - 0.19
-     - 0.65
-     - 0.27
-     - 5.78
-   * - wakeup (ns)
-     - 300 or less
-     - 65.4
-     - 62.8
-     - 68.3
-     - 65.2
-     - 62.6
-     - 60.2
-     - 63.7
-     - 60.7
-     - 67.4
-     - 64.4
-   * - energy_per_spike (pJ), stretch
-     - 300 or less
-     - 352.3
-     - 365.0
-     - 390.5
-     - 405.0
-     - 314.7
-     - 326.2
-     - 355.5
-     - 367.4
-     - 348.2
-     - 362.1
+     - 20.45
+     - 21.16
+   * - disabled_current
+     - 0.0732
+     - 0.6088
+     - 0.0747
+     - 0.1608 to 0.1609
+     - 0.0731
+     - 3.395
+     - 0.0737
+     - 0.3347 to 0.3348
+     - 0.0754
+     - 5.323
+   * - hold_droop
+     - 0.0553
+     - 0.5617
+     - 0.0496
+     - 0.2838
+     - 0.0620
+     - 1.900
+     - 0.0552
+     - 1.418
+     - 0.0552
+     - 0.3166
+   * - enable_in_spike
+     - -0.4658
+     - -0.6653
+     - -0.3246
+     - -0.4091
+     - -1.281
+     - -0.9720
+     - -1.211
+     - -1.088
+     - -0.3721
+     - -0.0876
+   * - enable_in_spike_width
+     - 71.74
+     - 62.72
+     - 81.30
+     - 69.57
+     - 63.37
+     - 56.64
+     - 76.74
+     - 68.55
+     - 66.81
+     - 57.04
+   * - enable_in_spike_current
+     - 0.0244
+     - 1.009
+     - 0.1627
+     - 0.7309
+     - -0.1687
+     - 3.563
+     - -0.0361
+     - 0.6313
+     - 0.0601
+     - 5.797
+   * - wakeup
+     - 89.37
+     - 89.05
+     - 94.88
+     - 87.31
+     - 84.86
+     - 90.87
+     - 85.74
+     - 91.29
+     - 93.62
+     - 88.92
+   * - energy_per_spike
+     - 380.2
+     - 393.6
+     - 417.9
+     - 433.2
+     - 342.9
+     - 355.0
+     - 383.6
+     - 396.2
+     - 375.2
+     - 390.0
 
-rate_mismatch reads 104.78 to 107.34 kHz over the 80 samples and leak_mismatch 50.52 to 60.26 kHz. reset_level and enable_in_spike read a few tenths of a millivolt to 2.3 mV below VSS at some corners, because the reset's gate pulls VMEM down through its gate-drain capacitance as RST falls. Their benches list those figures in ``as_printed``, so that signoff judges the negative values as they are.
+After extraction the rates are 6 to 8% lower than on the schematic, corner by corner. VMEM carries 70.1 fF of wiring, and the delay node D 17.2 fF beside its 53.3 fF capacitor, so the spikes are 46 to 58% (20 to 26 ns) longer, which takes 0.17 to 0.22 from rate_ratio_high and leaves it 0.24 above its lower bound at sf_cold. The widest spike, 81.3 ns at ss_cold, is 18.7 ns inside the upper bound of spike_width. Wakeup takes 22 to 31 ns longer. The energy a spike is 7 to 9% higher, as the period is longer. reset_level and enable_in_spike read a few tenths of a millivolt to 2.5 mV below VSS at some corners, because the reset's gate pulls VMEM down through its gate-drain capacitance as RST falls. Their benches list those figures in ``as_printed``, so that signoff judges the negative values as they are.
 
-The area stretch row reads the neuron's layout, which is not drawn yet, so it has no figure. The energy stretch row misses at every corner, by 5% (ff_cold) to 35% (ss_hot). Nearly all of it is the static current of the comparator and the bias split over the period: at tt_hot, 21.3 uA at 1.8 V over 9.43 us is 361.8 pJ, and the membrane's charge is 1.7 pJ (finding N11 of doc/design_review.rst). ``miss:energy_per_spike:every_corner`` in signoff/pending lists it.
+The area stretch row is met: the block is 3462.1 um2 against 3500 um2. The energy stretch row misses at every corner. Nearly all of it is the static current of the comparator and the bias split over the period: at tt_hot, 21.4 uA at 1.8 V over 10.1 us is 390 pJ, and the membrane's charge is 1.7 pJ (finding N11 of doc/design_review.rst). ``miss:energy_per_spike:every_corner`` in signoff/pending lists it.
 
-These figures are from commit 7e7c379, ``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic --out build/neuron_sim/schematic`` held to two cores (``taskset -c 2,3``), which took 3 min 46 s.
+Faults
+~~~~~~
 
-Spec faults on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Each of the four spec faults of *cumulatecells architecture* (section Neuron cells and faults) was applied to a copy of the neuron's netlist at commit 7e7c379 and its row's bench run at the ten corners on the schematic. Each gives a finite figure that fails its row at every corner.
+The six faults of *cumulatecells architecture* (section Neuron cells and faults) are patches in tests/faults/, each with a [[fault]] entry in signoff/lif_neuron.toml, and CI plants each in a copy of the project on every run. A spec fault redraws the membrane cell and its schematic, and its build copies the faulty netlists into netlist/, so that lvs matches the faulty layout against them and the benches simulate the netlist extracted from it. Each spec fault's copy (the patch and its build) passed ``signoff run signoff/lif_neuron.toml --only drc,lvs`` at commit b156a64, where open_membrane's copy failed lvs alone and mim_via_spacing's drc alone. The figures in the table are the caught items of CI at commit e5f0a16. reset_gate_grounded and leak_enable_left_on take pins from the membrane cell with the gates they free, and their patches take the same pins from the cell's symbol, the net table and the cell's ports in the configuration.
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
-     - Change to the netlist
-     - Row
-     - Figure over the corners
+     - Change
+     - Fails
+     - What the copy gave
    * - membrane_halved
-     - C1 at 15.7 um by 15.7 um, half the area
-     - rate_100n
-     - 181.7 to 231.8 kHz
+     - C1 drawn and netlisted at 15.7 um by 15.7 um, half its area
+     - spec:rate_100n
+     - 208.3214 kHz (at least 80, at most 140) at ff_cold; 10 values from 166.86 to 208.32, 10 outside
    * - leak_ratio_doubled
-     - MLO at twice its width
-     - leak_rate
-     - 0 kHz, no second spike
+     - MLO drawn as two fingers of 2 um, twice the width of MLD
+     - spec:leak_rate
+     - 0 kHz (at least 42, at most 70) at tt_cold; 10 values from 0 to 0, 10 outside
    * - reset_gate_grounded
-     - MRST's gate on VSS
-     - reset_level
-     - 1300 mV, VMEM where the rate bench stops a run
+     - MRST's gate on VSS; the membrane loses its RST pin
+     - spec:reset_level
+     - 1300.724 mV (at most 50) at ff_hot; 10 values from 1160.6 to 1300.7, 10 outside
    * - leak_enable_left_on
-     - MLSW's gate on ILEAK and MLCL's gate on VSS
-     - hold_droop
-     - 800 mV, all of VMEM
+     - MLSW's gate on ILEAK and MLCL's on VSS; the membrane loses ENI and ENIB
+     - spec:hold_droop
+     - 799.9947 mV (at most 20) at tt_cold; 10 values from 799.99 to 799.99, 10 outside
+   * - open_membrane
+     - VMEM's met3 link drawn in two pieces with a 0.3 um gap
+     - lvs:lif_neuron
+     - 39 nets in the layout, 38 in the schematic; in the layout, port VMEM lacks 1 cap_mim_m3_1 top plate, 2 nfet_01v8 source/drain; unmatched nets of the layout: net@(34.63,10.685) (1 cap_mim_m3_1 top plate, 2 nfet_01v8 source/drain)
+   * - mim_via_spacing
+     - the first via3 of each MIM's top plate 0.04 um from the capm's edge
+     - drc:lif_neuron
+     - KLayout: 2 of 'capm.4 : min. capm enclosure of via3 : 0.14um' at (-31.535, -1.77), (20.75, 3.205)
 
-The reset_gate_grounded copy runs the rate bench in 4 min on six cores, against about half a minute for the working neuron, because the one-shot fires again every 45 ns while FIRE stays high. The rate deck stops a run once VMEM passes 1.3 V, which a neuron with a working reset never reaches.
+Each fault fails its own row, for the reason that it names, at every corner. ``tests/test_lif_faults.py`` applies each patch to a copy of the package and draws the neuron from it, and checks that the copy draws what the fault names and nothing else.
 
 Rate and energy by hand
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 ``cumulatecells.blocks.lif_neuron.hand`` gives the period T = C (VTRP_hi - V_reset) / (IIN - ILEAK) + t_spike + tpd_rise and the energy C (VTRP_hi - V_reset) VDD + I T VDD, and reads C from the extracted membrane cell: its MIM by the kit's model (1000.3 fF) and the 61.3 fF of wiring on VMEM that ``signoff extract`` finds, 1061.6 fF in all. At tt_hot, with VTRP_hi = 0.9128 V from the comparator's ramp bench, tpd_rise = 6.05 ns from its delay bench, t_spike = 43.8 ns and V_reset = 0.37 mV, the hand rate is 102.7 kHz at 100 nA and 51.5 kHz at 100 nA less a 50 nA leak, 3.1% and 5.3% under the schematic's 106.0 and 54.4 kHz. The schematic has none of the extracted wiring, and the formula leaves out the comparator's input and the drains on VMEM. The energy by hand is 363.6 pJ, 0.4% under the schematic's 365.0 pJ. ``tests/test_hand.py`` holds both to these runs, within 7% for the rate and 2% for the energy, and fails them for C or IIN off by a factor of 2 and for IIN and ILEAK swapped.
+
+After extraction the same formula reads C from the extracted neuron: 1000.3 fF of MIM and 70.1 fF of wiring on VMEM, 1070.4 fF in all. With t_spike = 62.8 ns, both spikes of rate100 at tt_hot, and the reset level taken as 0 V, it gives 101.6 kHz at 100 nA and 51.0 kHz with the 50 nA leak, 3.1% and 1.2% over the extracted neuron's 98.58 and 50.42 kHz (``signoff run signoff/lif_neuron.toml`` on the tree of commit e03b7c0). The formula still leaves out the comparator's input and the drains on VMEM, which the extracted netlist has. ``test_the_rate_by_hand_beside_the_extracted_neuron`` holds both within 7% and over the run, and fails half the capacitance and 50 nA taken for 100 nA.
 
 Membrane cell
 -------------
@@ -405,11 +531,13 @@ cc_one_shot holds the bias split, the current-starved delay, the state latch, th
 
 The bias split takes the neuron's IBIAS pin through a switch (MBSW) into an NMOS diode (MBN, 1 um by 4 um). MBC copies it into the PMOS diode MPD, and MPC, two fingers of 1 um by 2 um like MPD and placed round it, sources the copy into the comparator's IBIAS pin (CBIAS). MNT, a second copy of MBN, is the delay's current sink. While ENI is low, MBSW is open, MBCL holds the NMOS gates at VSS and MPU holds the PMOS gates at VDD, so neither the pin nor the copies carry current.
 
-The delay node D sits on a 5 um by 5 um MIM capacitor (53.3 fF). It idles at VDD, held by MPP while Q is low and by MPCL while ENI is low. While Q is high, MNS connects it to MNT, which discharges it with one bias copy. When D falls through the threshold of the inverter MIRP and MIRN, R rises and resets the latch, and D is charged again. By hand, t_spike is C (VDD - V_M) / I = 53.3 fF times about 0.9 V over 1.25 uA, or 38 ns, plus the wiring on D and the latch's delay. The wide window of spike_width (20 to 100 ns) takes the spread of the inverter threshold.
+The delay node D sits on a 5 um by 5 um MIM capacitor (53.3 fF). It idles at VDD, held by MPP while Q is low and by MPCL while ENI is low. While Q is high, MNS connects it to MNT, which discharges it with one bias copy. R is D inverted with hysteresis: MIRP pulls R up, the stack of MIRN2 and MIRN1 pulls it down, and MIRNF lifts the stack's middle while R is high. When D falls through the lower threshold, R snaps fully high and resets the latch, and D is charged again; R falls only once D is back above the upper threshold. By hand, t_spike is C (VDD - V_M) / I = 53.3 fF times about 0.9 V over 1.25 uA, or 38 ns, plus the wiring on D and the latch's delay. The wide window of spike_width (20 to 100 ns) takes the spread of the inverter threshold.
 
 The latch is two NOR gates. QB = nor(FIRE, Q) and Q = nor(R, QB, ENIB), so FIRE sets Q and R resets it. If FIRE is still high when a spike ends, D is charged again within a few nanoseconds, R falls, and Q is set again, so the one-shot keeps resetting VMEM for as long as FIRE stays high. A first version held D discharged while FIRE stayed high and fired once for each rising edge of FIRE. In the neuron's benches it stopped for good whenever FIRE was high at the end of a spike, because the reset was open and the input current then held VMEM above the threshold. ENIB = nor(EN, Q) and ENI = not ENIB give the internal enable. Q drives SPIKE and RST through QN and two separate inverters, so the 50 fF on SPIKE does not slow the reset.
 
 D idles high, so the delay capacitor also clears the latch at power-up (finding N4 of doc/design_review.rst). With every node at 0 V, D holds R high while VDD ramps, R holds Q low, and ENIB and QB rise to VDD. D then charges and R falls with the latch idle. A first design that idled D at VSS and charged it from a PMOS copy came up set on the 1 us ramp at tt_hot, and SPIKE followed VDD for about 280 ns. With its NOR gates skewed towards Q low (wider pull-downs on Q, narrower pull-ups, longer devices where Q pulls QB and ENIB down), it still came up set on both ramps at ff_cold and sf_cold.
+
+A first one-shot took R from a plain inverter, MIRP and one NMOS. D, R and Q then close a loop of three inversions with D's capacitor as its dominant pole, and that loop has a stable point at mid-supply. At tt_hot on the schematic the first spike stopped there, with D at 0.75 V, R at 0.75 V and Q at 0.91 V, where MPP's charge through its half-open gate balances the sink, and SPIKE stayed high for the rest of the run. The run at fs_hot and five mismatch samples at tt_hot did the same (commit 7c0273e, ``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic``, after the benches' firing tone was lowered to 0.1 GHz). No run at 7e7c379 on the schematic and none after extraction at 7c0273e landed there, so the point was reached or missed by the time steps alone. With the hysteresis, R is high wherever D is below the upper threshold, and a high R holds Q at VSS through the latch's NOR, so no such point is left. The lower threshold sits a little above the plain inverter's, as the NMOS stack is weaker than one device, so t_spike hardly moves: on the schematic the spikes are 36.0 to 55.0 ns at commit b156a64 against 38.5 to 54.3 ns at 7e7c379, with the benches' other changes between (doc/benches.rst, section Neuron). With the hysteresis every row is met on the schematic and after extraction at every corner and in every sample (section Rows after extraction).
 
 Every PMOS of the logic is 0.35 um long. Several of them are off while the neuron is disabled, and at 0.15 um one pfet_01v8 of 0.84 um leaks 27 nA at 1.8 V and ff_hot, against the neuron's 60 nA disabled budget. At 0.35 um it leaks 2 pA.
 
@@ -452,10 +580,10 @@ Every PMOS of the logic is 0.35 um long. Several of them are off while the neuro
      - D, VSS
      - 5 by 5
      - delay capacitor, cap_mim_m3_1
-   * - MIRP, MIRN
-     - R D
-     - 0.42 / 0.35, 0.42 / 0.15
-     - reset of the latch, R = not D
+   * - MIRP, MIRN2, MIRN1, MIRNF
+     - R = not D with hysteresis
+     - 0.42 / 0.35, 0.42 / 0.15, 0.42 / 0.15, 0.42 / 0.35
+     - reset of the latch
    * - MQBP1, MQBP2, MQBN1, MQBN2
      - QB = nor(FIRE, Q)
      - 0.84 / 0.35, 0.42 / 0.15
@@ -485,7 +613,7 @@ Every PMOS of the logic is 0.35 um long. Several of them are off while the neuro
      - 1 / 0.35, 0.5 / 0.15
      - reset driver
 
-Figures on the schematic, from the one_shot bench (``benches/one_shot.sp``) with the comparator's schematic as the load on CBIAS and ENI. The IBIAS pin is fed 1.25 uA by the same PMOS mirror as the comparator's benches. FIRE pulses for 10 ns at 1 us and at 1.5 us, and EN falls 10 ns into the second spike. t_spike and the reset pulse are measured at VDD/2. The copy ratio is the current into the comparator's IBIAS pin over the current into the neuron's IBIAS pin. The one-shot's current counts its VDD pin (which includes the copy) and its IBIAS pin. The comparator's current counts its VDD pin and the copy. The current after the cut spike is the whole of both cells, averaged from about 1.05 to 1.45 us after that spike ends, with everything disabled.
+The cell figures below are of the one-shot as it was at commit 7e7c379, with R from a plain inverter. Figures on the schematic, from the one_shot bench (``benches/one_shot.sp``) with the comparator's schematic as the load on CBIAS and ENI. The IBIAS pin is fed 1.25 uA by the same PMOS mirror as the comparator's benches. FIRE pulses for 10 ns at 1 us and at 1.5 us, and EN falls 10 ns into the second spike. t_spike and the reset pulse are measured at VDD/2. The copy ratio is the current into the comparator's IBIAS pin over the current into the neuron's IBIAS pin. The one-shot's current counts its VDD pin (which includes the copy) and its IBIAS pin. The comparator's current counts its VDD pin and the copy. The current after the cut spike is the whole of both cells, averaged from about 1.05 to 1.45 us after that spike ends, with everything disabled.
 
 .. list-table::
    :header-rows: 1
@@ -598,8 +726,8 @@ The power_up bench (``benches/power_up.sp``) ramps VDD from 0 to 1.8 V in 1 us a
 
 The cell figures above are from commit 7e7c379. The schematic figures come from ``signoff sim signoff/lif_cells.toml membrane one_shot power_up --schematic --out build/neuron_cells/schematic``, which is ``make neuron-cells SCHEMATIC=1``. The extracted figures come from ``signoff sim signoff/lif_cells.toml membrane power_up --out build/neuron_cells/layout``. The one_shot bench was not run on the extracted cells: with the extracted one-shot driving the comparator's EN, ngspice took steps of about 0.1 ns even while every node stood still, and one run at tt_hot had not reached 1.1 us after five minutes. The neuron's rate100 bench, which integrates with the gear method, ran 21 us at tt_hot in 13 s on a netlist of the neuron built from the extracted cells, before the one-shot's latch was changed to fire again while FIRE stays high.
 
-Layout
-------
+Cell layouts
+------------
 
 Both cells are drawn by ``prims.stack`` from their device tables in ``cumulatecells/blocks/lif_neuron/cells.py`` (doc/primitives.rst, section Stacked cells). Their schematics are drawn apart from the tables in xschem from the kit's symbols (``cc_membrane.sch`` and ``cc_one_shot.sch`` in the same folder), and ``make netlist`` writes their netlists, committed in netlist/. LVS holds each layout to its schematic.
 
@@ -615,9 +743,9 @@ Both cells are drawn by ``prims.stack`` from their device tables in ``cumulatece
      - 647.6
      - 5 transistors and the capacitor
    * - cc_one_shot
-     - 32.04 by 27.32
-     - 875.0
-     - 35 transistors in 37 fingers, two dummies and the capacitor
+     - 32.67 by 28.16
+     - 919.7
+     - 37 transistors in 39 fingers, two dummies and the capacitor
 
 In the membrane cell the leak pair shares one VSS strip, and the capacitor lies over the NMOS ring with its VSS plate facing the rows. In the one-shot the PMOS mirror is one row of MPC, MPD, MPD and MPC between two dummies, and the NMOS group carries the delay capacitor over its rows.
 

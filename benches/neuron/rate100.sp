@@ -1,11 +1,11 @@
 * neuron at IIN 100 nA, ILEAK 0: rate, spike width and energy a spike
 .param iin=100n ileak=0
 .include fixture.inc
-* the operating point is taken with EN low, where the one-shot has one state, and EN rises at 0.3 us
+* the operating point is taken with EN low and the one-shot started at idle (the fixture's
+* nodeset), and EN rises at 0.3 us
 ven en 0 pwl(0 0 0.3u 0 0.3002u {vdd})
-* VMEM starts 0.1 V below VTH, so that 100 nA leaves it about 70 mV below VTH when EN rises. from
-* 0.85 V it was 20 mV below VTH there, at a mismatch sample's trip point, and the comparator's first
-* output was a runt that left the one-shot's latch half set
+* VMEM starts 0.1 V below VTH, so that 100 nA leaves it about 70 mV below VTH when EN rises, clear
+* of every trip point while the comparator wakes
 .ic v(vmem)=0.8
 
 .control

@@ -2,7 +2,8 @@
 * 0.2 V and at 0.8 V; the VDD, IBIAS and ILEAK pins
 .param iin=0 ileak=50n
 .include fixture.inc
-* the operating point is taken with EN low, where the one-shot has one state, and EN rises at 0.3 us
+* the operating point is taken with EN low and the one-shot started at idle (the fixture's
+* nodeset), and EN rises at 0.3 us
 ven en 0 pwl(0 0 0.3u 0 0.3002u {vdd})
 vhold vmem_h 0 0.5
 rhold vmem_h vmem 1

@@ -8,7 +8,7 @@ On a fresh machine with the tools below, each command does its own set-up: `make
 
 | Command | What it does |
 | --- | --- |
-| `make signoff` | the main job: builds every layout and netlist from source and runs `signoff run signoff/firing_comparator.toml`, then `signoff run signoff/lif_neuron.toml`, which holds the neuron's cells to drc, lvs and pex and its rows to its schematic, each listed in signoff/pending until the neuron's layout exists (SIGNOFF OPEN) |
+| `make signoff` | the main job: builds every layout and netlist from source and runs `signoff run signoff/firing_comparator.toml`, then `signoff run signoff/lif_neuron.toml`, which holds the neuron, its membrane cell and its one-shot to drc, lvs and pex, every row of the neuron's specification to the netlist extracted from its layout, and plants its six faults |
 | `make test` | runs the tests of the primitives, the stacked cells, the comparator's sizes and layout, the neuron's cells and netlist, the layout check, the wiring sum, the crossing finder, the spike finder, the sizing model, the neuron's hand model and the trade study's summary with pytest, and installs a copy of the package with `pip install --target` into a temporary folder to call it from outside the checkout (pip fetches setuptools for the build, as it does for the set-up) |
 
 The tools that the project needs are on the PATH of the machine, with the process kit in `$PDK_ROOT` (sky130A):
@@ -74,7 +74,7 @@ The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`,
 | `make datasheet` | doc/datasheet.rst and its plots in doc/images/ from the last `make sim` of both netlists, the `make mc` runs named in `MC` (default build/mc/n40) and the last signoff run, whose report must have judged the layout and netlists built now |
 | `make views` | the views a user places the block with, in build/views/: the xschem symbol written from the schematic's pins and held to the layout's pin labels, the LEF abstract that Magic writes from the GDS (views/lef.tcl), and the behavioural model (views/firing_comparator.sv) compiled by iverilog -g2012 and linted by verilator; the committed symbol and views/firing_comparator.lef must equal the built ones (doc/views.rst) |
 | `make compare-model` | the behavioural model and the extracted block driven by one stimulus (benches/model.sp) at tt_cold; fails where a trip point differs by more than 1 mV or a delay by more than 10%, or where the edges differ |
-| `make wiring` | the wiring capacitance of each node of the signal path and of NB in the netlist that the last signoff run extracted, each beside the floorplan's aim; a node over its aim is reported, not failed; it reads build/signoff/firing_comparator/ of the last signoff run, so `make signoff` (or `bash .ci/run`) comes first |
+| `make wiring` | the wiring capacitance of each node of the comparator's signal path and of NB in the netlist that the last signoff run extracted, each beside the floorplan's aim, then the neuron's VMEM, its coupling to SPIKE and to the one-shot's delay node, its six largest couplings, and the wiring on SPIKE and the delay node; a node over its aim is reported, not failed; it reads build/signoff/firing_comparator/ and build/signoff/lif_neuron/ of the last signoff runs, so `make signoff` (or `bash .ci/run`) comes first |
 | `make test` | pytest |
 | `make signoff` | the whole `signoff run` |
 | `make images` | the cell pictures in doc/images/ |
@@ -92,7 +92,8 @@ from cumulatecells.blocks.lif_neuron import cc_membrane, cc_one_shot
 
 neuron = blocks.lif_neuron()          # the comparator at ibias = 10 uA and point e1
 print(neuron.netlist().splitlines()[1])
+neuron.write_gds("build/lif_neuron.gds")
 cc_membrane().write_gds("build/cc_membrane.gds")
 ```
 
-The neuron is the firing comparator, a membrane cell (1 pF MIM, gated leak mirror, reset) and a one-shot with the neuron's own bias split. Its schematic is `cumulatecells/blocks/lif_neuron/lif_neuron.sch`; the two cells are drawn by `prims.stack` from their device tables and held by LVS to their own schematics. `make neuron-cells` runs the cells' benches, and the neuron's benches are in `benches/neuron/`. doc/lif_neuron.rst gives the design, every row at every corner on the schematic and the cells' figures; the neuron's layout is not drawn yet.
+The neuron is the firing comparator, a membrane cell (1 pF MIM, gated leak mirror, reset) and a one-shot with the neuron's own bias split. Its schematic is `cumulatecells/blocks/lif_neuron/lif_neuron.sch`; the two cells are drawn by `prims.stack` from their device tables and held by LVS to their own schematics. The neuron's layout places the comparator's own cell unchanged between the one-shot and the mirrored membrane and routes every net from one table (`cumulatecells/blocks/lif_neuron/layout.py`); `make layout` writes build/lif_neuron.gds. `make neuron-cells` runs the cells' benches, and the neuron's benches are in `benches/neuron/`. doc/lif_neuron.rst gives the design, the floorplan and VMEM's wiring, every row on the schematic and after extraction, the faults and the cells' figures.
