@@ -89,7 +89,8 @@ signoff: setup layout netlist
 # wiring capacitance of the signal path's nodes in the netlist that the last signoff run simulated,
 # each beside the aim of the block floorplan in fF where it has one
 NODES ?= P1=3.5 P2=3.5 X=2.0 Y=2.0 M=2.0 Z=2.0 ZB=2.0 OUT NB=7.0
-# and the neuron's membrane, its coupling to the spike and the one-shot's delay node, and its largest
+# and the neuron's membrane, its coupling to the spike and to the one-shot's delay node, its six
+# largest couplings, and the wiring on the spike and the delay node
 NEURON_NODES ?= VMEM VMEM~SPIKE VMEM~XO_D 'VMEM~*' SPIKE XO_D
 wiring:
 	$(PY) -m cumulatecells.checks.wiring build/signoff/firing_comparator/netlists/firing_comparator.spice $(NODES)

@@ -9,7 +9,7 @@ On a fresh machine with the tools below, each command does its own set-up: `make
 | Command | What it does |
 | --- | --- |
 | `make signoff` | the main job: builds every layout and netlist from source and runs `signoff run signoff/firing_comparator.toml`, then `signoff run signoff/lif_neuron.toml`, which holds the neuron, its membrane cell and its one-shot to drc, lvs and pex, every row of the neuron's specification to the netlist extracted from its layout, and plants its six faults |
-| `make test` | runs the tests of the primitives, the stacked cells, the comparator's sizes and layout, the neuron's cells and netlist, the layout check, the wiring sum, the crossing finder, the spike finder, the sizing model, the neuron's hand model and the trade study's summary with pytest, and installs a copy of the package with `pip install --target` into a temporary folder to call it from outside the checkout (pip fetches setuptools for the build, as it does for the set-up) |
+| `make test` | runs the tests of the primitives, the stacked cells, the comparator's sizes and layout, the neuron's cells, netlist, layout and fault copies, the layout check, the wiring sum and couplings, the crossing finder, the spike finder, the sizing model, the neuron's hand model and the trade study's summary with pytest, and installs a copy of the package with `pip install --target` into a temporary folder to call it from outside the checkout (pip fetches setuptools for the build, as it does for the set-up) |
 
 The tools that the project needs are on the PATH of the machine, with the process kit in `$PDK_ROOT` (sky130A):
 
