@@ -115,7 +115,7 @@ The neuron's benches (doc/benches.rst, section Neuron) read every row of the spe
      - 0
      - 0
      - 0
-     - 0 (ff_cold)
+     - 0 (tt_cold)
    * - spike_width (ns)
      - 20 to 100
      - 35.98 to 54.98
@@ -177,7 +177,7 @@ The neuron's benches (doc/benches.rst, section Neuron) read every row of the spe
      - 342.9 to 433.2
      - 433.2 (ss_hot)
 
-The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at commit e5f0a16 (SIGNOFF PASS), and those on the schematic from ``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic --out build/neuron_sim/schematic`` at the same commit; ``python doc/neuron_rows.py`` wrote both tables from the two runs' folders. Each corner after extraction:
+The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at commit e5f0a16 (SIGNOFF PASS), and those on the schematic from ``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic --out build/neuron_sim/schematic`` at the same commit; ``python doc/neuron_rows.py`` wrote both tables from the values.csv that signoff wrote in each run's folder. Each corner after extraction:
 
 .. list-table::
    :header-rows: 1

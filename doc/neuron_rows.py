@@ -3,12 +3,12 @@
 usage: python doc/neuron_rows.py SCHEMATIC_SPEC EXTRACTED_SPEC
 
 Each folder is a spec folder that signoff wrote (build/signoff/lif_neuron/spec, or the spec folder
-of ``signoff sim ... --out``), with a folder for each bench and in it one for each corner or sample.
-The first table gives each row's range over the corners on both netlists side by side, and the
-second each corner's figure after extraction. A figure missing from a run stops the script.
+of ``signoff sim ... --out``); the script reads signoff's own figures from its values.csv. The first
+table gives each row's range over the corners on both netlists side by side, and the second each
+corner's figure after extraction. A row of the specification missing from a run stops the script.
 """
 
-import re
+import csv
 import sys
 import tomllib
 from pathlib import Path
@@ -16,39 +16,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "lif_neuron.limits.toml"
 CORNERS = ["tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
-LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-def figures(folder):
-    """name to a list of values, from post.log, or from run.log where the bench has no post."""
-    found = {}
-    for name in ("post.log", "run.log"):
-        path = folder / name
-        if not path.is_file():
-            continue
-        for line in path.read_text().splitlines():
-            match = LINE.match(line)
-            if match:
-                found.setdefault(match[1], []).append(float(match[2]))
-        if found:
-            return found
-    return found
 
 
 def read(spec, rows):
-    """row to {corner or sample: [values]}."""
+    """row to {corner or sample: [values]}, from the values.csv that signoff wrote in spec."""
+    path = spec / "values.csv"
+    if not path.is_file():
+        sys.exit(f"{path}: no such file")
     table = {}
-    for row in rows:
-        bench, figure = row["figure"].split(".")
-        runs = sorted(path for path in (spec / bench).iterdir() if path.is_dir())
-        for run in runs:
-            sample = "_sample_" in run.name
-            if sample != bool(row.get("samples")):
-                continue
-            values = figures(run).get(figure)
-            if not values:
-                sys.exit(f"{run}: no {figure}")
-            table.setdefault(row["name"], {})[run.name] = values
+    with open(path, newline="") as handle:
+        for line in csv.DictReader(handle):
+            table.setdefault(line["row"], {}).setdefault(line["where"], []).append(float(line["value"]))
+    missing = [row["name"] for row in rows if row["name"] not in table]
+    if missing:
+        sys.exit(f"{path}: no figure of {', '.join(missing)}")
     return table
 
 
@@ -62,6 +43,14 @@ def fmt(value):
 def span(values):
     low, high = min(values), max(values)
     return fmt(low) if fmt(low) == fmt(high) else f"{fmt(low)} to {fmt(high)}"
+
+
+def worst(row, values):
+    """The figure nearest its row's bound: the least margin to either bound."""
+    def margin(value):
+        return min(value - row["min"] if "min" in row else float("inf"),
+                   row["max"] - value if "max" in row else float("inf"))
+    return min(values, key=margin)
 
 
 def limit(row):
@@ -86,17 +75,14 @@ def main(argv):
         ext = extracted[name]
         every = [value for values in ext.values() for value in values]
         sch = [value for values in schematic[name].values() for value in values]
-        worst_value = max(every) if "max" in row and "min" not in row else None
-        if worst_value is None:
-            middle = (row["min"] + row["max"]) / 2 if "min" in row and "max" in row else row.get("min", 0)
-            worst_value = max(every, key=lambda v: abs(v - middle))
-        worst = next(run for run, values in ext.items() if worst_value in values)
+        worst_value = worst(row, every)
+        where = next(where for where, values in ext.items() if worst_value in values)
         label = f"{name} ({row.get('unit', '')})" if row.get("unit") else name
         if row.get("stretch"):
             label += ", stretch"
         count = f", {len(ext)} samples" if row.get("samples") else ""
         print(f"   * - {label}\n     - {limit(row)}\n     - {span(sch)}\n     - {span(every)}{count}\n"
-              f"     - {fmt(worst_value)} ({worst.replace('_sample_', ' sample ')})")
+              f"     - {fmt(worst_value)} ({where})")
     print()
     print(".. list-table::\n   :header-rows: 1\n")
     print("   * - Row\n" + "".join(f"     - {corner}\n" for corner in CORNERS), end="")
@@ -104,6 +90,9 @@ def main(argv):
         if row.get("samples"):
             continue
         ext = extracted[row["name"]]
+        missing = [corner for corner in CORNERS if corner not in ext]
+        if missing:
+            sys.exit(f"{argv[1]}: no figure of {row['name']} at {', '.join(missing)}")
         print(f"   * - {row['name']}")
         for corner in CORNERS:
             print(f"     - {span(ext[corner])}")

@@ -396,7 +396,8 @@ def _via1(cell, x, y):
     cell.box("via", x - half, y - half, x + half, y + half)
 
 
-def _landing(cell, x, y):
+def landing(cell, x, y):
+    """A via2 at x, y on a met2 pad that takes it, for a met3 wire above."""
     half = CUT2 / 2
     cell.box("via2", x - half, y - half, x + half, y + half)
     cell.box("met2", x - LANDING[0] / 2, y - LANDING[1] / 2, x + LANDING[0] / 2, y + LANDING[1] / 2)
@@ -489,7 +490,7 @@ def stack(name, ports, devices, groups, caps=()):
     for net, start, y in runs:
         x = column[net]
         cell.box("met2", start, y - TRACK / 2, x + LANDING[0] / 2, y + TRACK / 2)
-        _landing(cell, x, y)
+        landing(cell, x, y)
 
     # Caps sit over the rings just left of the risers, from the bottom up, so a cap's bottom plate should
     # be a quiet net such as a supply. Each is mirrored to turn its bottom plate's strip to the risers,

@@ -10,7 +10,7 @@ import klayout.db as kdb
 from cumulatecells import tech
 from cumulatecells.prims.cell import Cell, LayoutError
 from cumulatecells.prims.ring import draw_ring
-from cumulatecells.prims.stack import CUT2, LANDING, LEVEL, RISER
+from cumulatecells.prims.stack import CUT2, LANDING, LEVEL, RISER, landing
 
 R = tech.rule
 
@@ -132,11 +132,6 @@ def _stack(cell, x, y, pad, on_met1):
     cell.box("met2", *pad)
     cell.box("via2", x - CUT2 / 2, y - CUT2 / 2, x + CUT2 / 2, y + CUT2 / 2)
     cell.box("met3", x - RISER / 2, y - RISER / 2, x + RISER / 2, y + RISER / 2)
-
-
-def _landing(cell, x, y):
-    cell.box("via2", x - CUT2 / 2, y - CUT2 / 2, x + CUT2 / 2, y + CUT2 / 2)
-    cell.box("met2", x - LANDING[0] / 2, y - LANDING[1] / 2, x + LANDING[0] / 2, y + LANDING[1] / 2)
 
 
 def _ring_tie(cell, x, y):
@@ -283,7 +278,7 @@ def draw(comparator, membrane, one_shot, name="lif_neuron", nets=None):
         outer = edge[side] if PORTS["VSS"] == side else y + sign * RISER / 2
         low, high = sorted((track - sign * RISER / 2, outer))
         box = cell.box("met3", x - RISER / 2, low, x + RISER / 2, high)
-        _landing(cell, x, track)
+        landing(cell, x, track)
         if PORTS["VSS"] == side:
             port("VSS", side, box[0], box[2])
 
@@ -298,7 +293,7 @@ def draw(comparator, membrane, one_shot, name="lif_neuron", nets=None):
             first = min(d[2] for d in drops if d[0] == net and d[1] == side)
             leaves = PORTS.get(net) == side and x == first and not (net == "VSS" and ties)
             if net in ys[side]:
-                _landing(cell, x, ys[side][net])
+                landing(cell, x, ys[side][net])
                 end = ys[side][net] + sign * RISER / 2
             elif not leaves:
                 raise LayoutError(f"net {net}: one pin and no port on the {side} channel")
