@@ -23,7 +23,7 @@ help:
 		'make sim            every bench at CORNERS (SCHEMATIC=1, JOBS=n)' \
 		'make mc N=40        the ramp bench with N mismatch samples' \
 		'make datasheet      doc/datasheet.rst from make sim, make mc (MC=folders) and the last signoff run' \
-		'make crossings      the crossings study, outside CI' \
+		'make crossings      the crossings study of the comparator and the neuron, outside CI' \
 		'make wiring         wiring of each node, from the last signoff run' \
 		'make crossing       the crossing finder over the last signoff run' \
 		'make sizing         the sizing model beside the last signoff run' \
@@ -115,9 +115,14 @@ views: layout
 compare-model: layout
 	$(PY) -m cumulatecells.blocks.firing_comparator.model
 
-# the delay and supply benches at the crossings of the specification's ranges, outside CI
+# the crossings of the specification's ranges, outside CI: the comparator's delay, ramp and supply
+# benches, and every bench of the neuron. Both runs are made, and the target fails when either
+# misses a row
 crossings: layout netlist
-	signoff sim signoff/firing_comparator_crossings.toml delay supply --out build/crossings
+	status=0; \
+	signoff sim signoff/firing_comparator_crossings.toml delay ramp supply --out build/crossings || status=1; \
+	signoff sim signoff/lif_neuron_crossings.toml rate100 leak50 rate leak supply hold wakeup --out build/crossings_neuron || status=1; \
+	exit $$status
 
 # every bench at both temperatures of each process in CORNERS, one signoff sim a worker, JOBS
 # workers; on the extracted netlist, or on the schematic with SCHEMATIC=1

@@ -78,3 +78,23 @@ def test_the_neuron_netlist_is_the_committed_one():
     assert "xfc VMEM VTH ENI CBIAS FIRE VDD VSS firing_comparator" in top
     assert "xm VMEM ILEAK RST ENI ENIB VSS cc_membrane" in top
     assert "xo FIRE EN IBIAS CBIAS ENI ENIB SPIKE RST VDD VSS cc_one_shot" in top
+
+
+def test_each_branch_of_the_bias_split_has_its_own_source_switch():
+    # the pin is the diode's drain and gate, so it needs only the diode's VGS; every device on the
+    # bias line reaches VSS through an ENI switch of one size at its source, so the branches match
+    table = {device.name: device for device in cells.ONE_SHOT}
+    on_line = [device for device in cells.ONE_SHOT if device.gate == "IBIAS"]
+    assert sorted(device.name for device in on_line) == ["MBC", "MBN", "MNT"]
+    assert (table["MBN"].drain, table["MBN"].gate) == ("IBIAS", "IBIAS")
+    switches = []
+    for device in on_line:
+        below = [other for other in cells.ONE_SHOT if other.drain == device.source and other.name != device.name]
+        assert len(below) == 1, device.name
+        switch = below[0]
+        assert (switch.gate, switch.source, switch.kind) == ("ENI", "VSS", cells.N), switch.name
+        assert sum(device.source in other.nets[:3] for other in cells.ONE_SHOT) == 2, device.source
+        switches.append((switch.w, switch.l, switch.fingers))
+    assert len(set(switches)) == 1
+    # nothing else touches the pin: no switch in series with it and no clamp on it
+    assert [device.name for device in cells.ONE_SHOT if "IBIAS" in (device.drain, device.source)] == ["MBN"]

@@ -5,52 +5,53 @@ V {}
 S {}
 E {}
 T {bias split} -40 -860 0 0 0.5 0.5 {}
+T {each branch reaches VSS through a switch at its source, gated by ENI} -40 -800 0 0 0.3 0.3 {}
 T {delay} 960 -860 0 0 0.5 0.5 {}
 T {R = not D, with hysteresis: MIRNF lifts RN while R is high} 1560 -860 0 0 0.3 0.3 {}
 T {state and internal enable} -40 -260 0 0 0.5 0.5 {}
 T {drivers} 1560 -260 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=MBSW
-W=1
-L=0.15
-nf=1 mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 -500 0 0 {name=l1 sig_type=std_logic lab=ENI}
-C {devices/lab_pin.sym} 20 -530 0 1 {name=l2 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 20 -470 0 1 {name=l3 sig_type=std_logic lab=NBN}
-C {devices/lab_pin.sym} 20 -500 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -360 0 0 {name=MBN
+C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=MBN
 W=1
 L=4
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 -360 0 0 {name=l5 sig_type=std_logic lab=NBN}
-C {devices/lab_pin.sym} 20 -390 0 1 {name=l6 sig_type=std_logic lab=NBN}
+C {devices/lab_pin.sym} -20 -500 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 20 -530 0 1 {name=l2 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 20 -470 0 1 {name=l3 sig_type=std_logic lab=SBN}
+C {devices/lab_pin.sym} 20 -500 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -360 0 0 {name=MBSW
+W=1
+L=0.15
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -360 0 0 {name=l5 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 20 -390 0 1 {name=l6 sig_type=std_logic lab=SBN}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -360 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -360 0 0 {name=MBCL
-W=0.42
-L=0.15
-nf=1 mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 180 -360 0 0 {name=l9 sig_type=std_logic lab=ENIB}
-C {devices/lab_pin.sym} 220 -390 0 1 {name=l10 sig_type=std_logic lab=NBN}
-C {devices/lab_pin.sym} 220 -330 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 -360 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -360 0 0 {name=MBC
+C {sky130_fd_pr/nfet_01v8.sym} 400 -500 0 0 {name=MBC
 W=1
 L=4
 nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -360 0 0 {name=l13 sig_type=std_logic lab=NBN}
-C {devices/lab_pin.sym} 420 -390 0 1 {name=l14 sig_type=std_logic lab=PBN}
+C {devices/lab_pin.sym} 380 -500 0 0 {name=l9 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 420 -530 0 1 {name=l10 sig_type=std_logic lab=PBN}
+C {devices/lab_pin.sym} 420 -470 0 1 {name=l11 sig_type=std_logic lab=SBC}
+C {devices/lab_pin.sym} 420 -500 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -360 0 0 {name=MBCS
+W=1
+L=0.15
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 -360 0 0 {name=l13 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 420 -390 0 1 {name=l14 sig_type=std_logic lab=SBC}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -360 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MPD
@@ -126,10 +127,21 @@ nf=1 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 -360 0 0 {name=l41 sig_type=std_logic lab=NBN}
+C {devices/lab_pin.sym} 980 -360 0 0 {name=l41 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1020 -390 0 1 {name=l42 sig_type=std_logic lab=DSN}
-C {devices/lab_pin.sym} 1020 -330 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 -330 0 1 {name=l43 sig_type=std_logic lab=STN}
 C {devices/lab_pin.sym} 1020 -360 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -360 0 0 {name=MNTS
+W=1
+L=0.15
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -360 0 0 {name=l159 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 1220 -390 0 1 {name=l160 sig_type=std_logic lab=STN}
+C {devices/lab_pin.sym} 1220 -330 0 1 {name=l161 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 -360 0 1 {name=l162 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -500 0 0 {name=CD model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -530 0 1 {name=l45 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1200 -470 0 1 {name=l46 sig_type=std_logic lab=VSS}

@@ -29,16 +29,21 @@ def membrane_groups():
 # enable and drivers
 DELAY_CAP = Cap("CD", 5.0, 5.0, "D", "VSS")
 ONE_SHOT = [
-    # bias split
-    Device("MBSW", N, 1.0, 0.15, "IBIAS", "ENI", "NBN", "VSS"),
-    Device("MBN", N, 1.0, 4.0, "NBN", "NBN", "VSS", "VSS"),
-    Device("MBCL", N, 0.42, 0.15, "NBN", "ENIB", "VSS", "VSS"),
-    Device("MBC", N, 1.0, 4.0, "PBN", "NBN", "VSS", "VSS"),
+    # bias split: the IBIAS pin is the diode's drain and gate, and the bias line. Each branch of the
+    # mirror, the diode's too, reaches VSS through a switch of its own at its source, gated by ENI
+    # with the full VDD and no body effect, so the pin needs only the diode's VGS. While ENI is low
+    # the three sources are open, the pin takes no current and an external source that stays on
+    # rises to its rail
+    Device("MBN", N, 1.0, 4.0, "IBIAS", "IBIAS", "SBN", "VSS"),
+    Device("MBSW", N, 1.0, 0.15, "SBN", "ENI", "VSS", "VSS"),
+    Device("MBC", N, 1.0, 4.0, "PBN", "IBIAS", "SBC", "VSS"),
+    Device("MBCS", N, 1.0, 0.15, "SBC", "ENI", "VSS", "VSS"),
     Device("MPD", P, 1.0, 2.0, "PBN", "PBN", "VDD", "VDD", fingers=2),
     Device("MPU", P, 0.42, 0.35, "PBN", "ENI", "VDD", "VDD"),
     Device("MPC", P, 1.0, 2.0, "CBIAS", "PBN", "VDD", "VDD", fingers=2),
     # delay: D idles at VDD and a copy of the bias discharges it while Q is high
-    Device("MNT", N, 1.0, 4.0, "DSN", "NBN", "VSS", "VSS"),
+    Device("MNT", N, 1.0, 4.0, "DSN", "IBIAS", "STN", "VSS"),
+    Device("MNTS", N, 1.0, 0.15, "STN", "ENI", "VSS", "VSS"),
     Device("MNS", N, 1.0, 0.15, "D", "Q", "DSN", "VSS"),
     Device("MPP", P, 0.42, 0.35, "D", "Q", "VDD", "VDD"),
     Device("MPCL", P, 0.42, 0.35, "D", "ENI", "VDD", "VDD"),
@@ -80,10 +85,10 @@ ONE_SHOT = [
 
 def one_shot_groups():
     nmos = Group("psub", "VSS", [
-        (Row("n_mirror", ("MBC", "MBN"), "PBN"), Row("n_sink", ("MNT", "MNS"), "VSS"),
-         Row("n_switch", ("MBSW",), "IBIAS"), Row("n_spike", ("MSN",), "SPIKE"), Row("n_reset", ("MRN",), "RST")),
+        (Row("n_mirror", ("MBC", "MBCS", "MBSW", "MBN"), "PBN"), Row("n_sink", ("MNTS", "MNT", "MNS"), "VSS"),
+         Row("n_spike", ("MSN",), "SPIKE"), Row("n_reset", ("MRN",), "RST")),
         (Row("n_enable_nor", ("MQNN", "MEN2", "MEN1"), "QN"), Row("n_q", ("MQN3", "MQN1", "MQN2"), "VSS"),
-         Row("n_qb", ("MQBN1", "MQBN2"), "QB"), Row("n_enable", ("MEIN", "MBCL"), "ENI"),
+         Row("n_qb", ("MQBN1", "MQBN2"), "QB"), Row("n_enable", ("MEIN",), "ENI"),
          Row("n_invert", ("MIRN2", "MIRN1"), "R"), Row("n_lift", ("MIRNF",), "VDD")),
     ])
     pmos = Group("nwell", "VDD", [
