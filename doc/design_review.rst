@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of the firing comparator went through one design review before any design work began. The review worked from the requirements and *cumulatecells architecture* alone, by reading and hand calculation, and its findings are R1 to R10 of *Design review of the firing comparator plan*. Findings R11 to R17 came later, from schematic sketches of the comparator run at the ten corners and with 40 mismatch samples at tt_cold and tt_hot, and from a second look at the changed architecture (section "Found after the review"). Findings R18 to R21 came from a review of the second floorplan, which ran ngspice on the first drawing's extracted netlist (section "Second floorplan"), and R22 from a fourth review (section "Found at the fourth review"). Each finding was fixed in the architecture, and no requirement was eased. Findings N1 to N11 of the same document belong to the blocks of the next release. Those of the neuron and its tile (N2 onwards) are in section Neuron below, and N1 belongs to the synapse. NR1 and NR2 came from the neuron's own runs (section Found in the neuron's runs).
+The architecture of the firing comparator went through one design review before any design work began. The review worked from the requirements and *cumulatecells architecture* alone, by reading and hand calculation, and its findings are R1 to R10 of *Design review of the firing comparator plan*. Findings R11 to R17 came later, from schematic sketches of the comparator run at the ten corners and with 40 mismatch samples at tt_cold and tt_hot, and from a second look at the changed architecture (section "Found after the review"). Findings R18 to R21 came from a review of the second floorplan, which ran ngspice on the first drawing's extracted netlist (section "Second floorplan"), and R22 from a fourth review (section "Found at the fourth review"). Each finding was fixed in the architecture, and no requirement was eased. Findings N1 to N11 of the same document belong to the blocks of the next release. Those of the neuron and its tile (N2 onwards) are in section Neuron below, and N1 belongs to the synapse. NR1 to NR3 came from the neuron's own runs (section Found in the neuron's runs).
 
 The fixes are described in *cumulatecells architecture*, sections Firing comparator, Sizing, Starting point, Views and flow, Own checks, Faults and CI. The table below gives each fix as the project now carries it, which is not always the first fix written against the finding, because later findings changed the sizing.
 
@@ -147,8 +147,8 @@ These were found by the runs of doc/sizing.rst and are not in *Design review of 
    * - S1
      - Below about 1.7 V the reference path stops taking the full IBIAS current at the slow-NMOS cold corners. At 1.62 V the block sinks 0.909 uA at fs_cold and 1.078 uA at ss_cold, and 0.978 and 1.148 uA with the bias source held at 1.8 V, with the IBIAS pin at 1.70 and 1.65 V. The enable switch MSWR, an NMOS with its gate at EN, passes a node near 0.8 V and loses its gate drive with body effect.
      - medium for this release, high for the next
-     - None yet. A switch in the diode's source (a full VGS of gate drive, with a matching series device in each mirror branch) or a complementary switch would keep the current down to the lowest switching supply. No 1.8 V row is affected.
-     - The held run of doc/sizing.rst prints ``ibias_ua`` and ``vibias_v`` at every supply. Open: a fix, and a row or study that holds the reference current at 1.62 V.
+     - In the comparator, none yet. A switch in the diode's source (a full VGS of gate drive, with a matching series device in each mirror branch) or a complementary switch would keep the current down to the lowest switching supply. No 1.8 V row is affected. The neuron's bias split has the first of these fixes (NR3).
+     - The held run of doc/sizing.rst prints ``ibias_ua`` and ``vibias_v`` at every supply, and ``make crossings`` prints the comparator's IBIAS current at each crossing (doc/crossings.rst). Open: a fix in the comparator.
    * - S2
      - Over 240 pooled samples sigma_VH is 3.96 to 3.97 mV at tt_cold for u1 and w2, above the 3.7 mV that the hysteresis target assumed, so VH - 3.5 sigma_VH is 4.90 and 4.97 mV, under the 5 mV target. Every sample still lies inside the hysteresis row.
      - medium
@@ -189,7 +189,7 @@ These were found by drawing and extracting the block (doc/layout.rst) and are no
 Neuron
 ------
 
-These findings of *Design review of the firing comparator plan* concern the leaky integrate-and-fire neuron and its tile (doc/lif_neuron.rst). The neuron's rows are judged on the netlist extracted from its layout, where every binding row is met and the six faults are caught (``signoff run signoff/lif_neuron.toml`` in ``.ci/run`` on a clean clone at commit e5f0a16, SIGNOFF PASS). The schematic figures are from commit 7e7c379 unless a row says otherwise, and the cell figures are those of doc/lif_neuron.rst.
+These findings of *Design review of the firing comparator plan* concern the leaky integrate-and-fire neuron and its tile (doc/lif_neuron.rst). The neuron's rows are judged on the netlist extracted from its layout, where every binding row is met and the six faults are caught (``signoff run signoff/lif_neuron.toml`` at commit 8510396, SIGNOFF PASS). The schematic figures are from commit 7e7c379 unless a row says otherwise, and the cell figures are those of doc/lif_neuron.rst.
 
 .. list-table::
    :header-rows: 1
@@ -209,12 +209,12 @@ These findings of *Design review of the firing comparator plan* concern the leak
      - EN falls during a spike, the one-shot's delay node stops at mid-supply and draws microamps, and the reset opens with VMEM anywhere between 0.9 V and 50 mV.
      - high
      - The internal enable ENI is EN or one-shot busy, so a started spike finishes. The delay node is held at VDD and the NMOS and PMOS bias gates at their rails while ENI is low.
-     - The neuron's enable_in_spike, enable_in_spike_width and enable_in_spike_current rows after extraction: -1.28 to -0.09 mV, 56.6 to 81.3 ns and at most 5.80 nA (fs_hot), at commit e5f0a16. On the schematic at the same commit: -2.51 to -0.98 mV, 35.3 to 54.5 ns and at most 5.76 nA. The one_shot cell bench shows the same on the cells.
+     - The neuron's enable_in_spike, enable_in_spike_width and enable_in_spike_current rows after extraction: -1.13 to -0.16 mV, 55.6 to 79.9 ns and at most 5.83 nA (fs_hot), at commit 8510396. On the schematic at the same commit: -2.79 to -1.40 mV, 36.5 to 54.6 ns and at most 5.85 nA. The one_shot cell bench shows the same on the cells.
    * - N4
      - At power-up with every node at 0 V, a one-shot whose state comes up set lets SPIKE follow VDD or fires a pulse after release.
      - medium
      - The delay node idles at VDD, so at power-up the delay capacitor holds the latch's reset active until VDD is up. The tile's power-on reset also clears the one-shot.
-     - The power_up cell bench: on ramps of 1 us and 100 us SPIKE stays below 20 mV on the schematic and 0.102 V after extraction at every corner, and the state ends at 0 V. A first design that idled the delay node at VSS came up set (doc/lif_neuron.rst). Open: the tile's startup_quiet row.
+     - The power_up cell bench: on ramps of 1 us and 100 us SPIKE stays below 20 mV on the schematic and 0.092 V after extraction at every corner, and the state ends at 0 V (commit 8510396). A first design that idled the delay node at VSS came up set (doc/lif_neuron.rst). Open: the tile's startup_quiet row.
    * - N5
      - hold_droop allows 0.2 nA on VMEM. Long channels buy no leakage, and a reset of 1 um by 4 um leaves 0.23 V after 40 ns, so reset_level fails.
      - medium
@@ -229,17 +229,17 @@ These findings of *Design review of the firing comparator plan* concern the leak
      - Three spec faults did not surely fail their row, because a broken neuron gave no figure or a leak source that was off while disabled.
      - medium
      - Every neuron bench prints a finite figure for a broken circuit, and hold_droop runs with ILEAK from a source that stays on.
-     - The spike finder (``cumulatecells.checks.spikes``, tests/test_spikes.py) prints 0 for a rate below two spikes, reads each spike's reset level on its own and prints ``failed`` for a ratio over 0. The four spec faults of the neuron are planted in CI (tests/faults/, the [[fault]] entries of signoff/lif_neuron.toml) and each copy fails its own row after extraction at every corner with a finite figure: membrane_halved 166.9 to 208.3 kHz (rate_100n), leak_ratio_doubled 0 kHz (leak_rate), reset_gate_grounded 1160.6 to 1300.7 mV (reset_level) and leak_enable_left_on 800.0 mV (hold_droop), in CI at commit e5f0a16. The rate deck stops a run whose SPIKE has been high for 0.35 us in all, so the copy whose reset is broken gives its figure in about 15 s a corner.
+     - The spike finder (``cumulatecells.checks.spikes``, tests/test_spikes.py) prints 0 for a rate below two spikes, reads each spike's reset level on its own and prints ``failed`` for a ratio over 0. The four spec faults of the neuron are planted in CI (tests/faults/, the [[fault]] entries of signoff/lif_neuron.toml) and each copy fails its own row after extraction at every corner with a finite figure: membrane_halved 166.9 to 208.4 kHz (rate_100n), leak_ratio_doubled 0 kHz (leak_rate), reset_gate_grounded 1117.2 to 1300.6 mV (reset_level) and leak_enable_left_on 800.0 mV (hold_droop), at commit 8510396. The rate deck stops a run whose SPIKE has been high for 0.35 us in all, so the copy whose reset is broken gives its figure in about 15 s a corner.
    * - N8
      - enable_in_spike could not fail, because the reset empties 1 pF in about 5 ns and nothing read the cut spike's width or the current after it.
      - medium
      - Rows enable_in_spike_width and enable_in_spike_current.
-     - Both rows on the neuron's hold bench after extraction at every corner: 56.6 to 81.3 ns and at most 5.80 nA (fs_hot), at commit e5f0a16.
+     - Both rows on the neuron's hold bench after extraction at every corner: 55.6 to 79.9 ns and at most 5.83 nA (fs_hot), at commit 8510396.
    * - N9
      - A tap on the comparator's bias line for the one-shot fails LVS of the signed-off cell, and a new pin changes it.
      - medium
      - The neuron splits its own IBIAS: an NMOS diode, a PMOS copy into the comparator's IBIAS pin and an NMOS copy for the delay, gated by ENI, adding about 2.5 uA.
-     - The one_shot cell bench: the copy is within 1.3% of the pin's current at every corner, and the one-shot draws 3.71 to 3.75 uA with its copy. Its lvs in ``signoff run signoff/lif_neuron.toml``. The neuron's lvs, which extracts the comparator to transistors with the rest of the block and matches 75 devices and 8 ports. The active_current (at most 21.63 uA), disabled_current (at most 5.32 nA) and spike_width (56.8 to 81.3 ns) rows after extraction at commit e5f0a16, against 21.58 uA, 5.31 nA and 36.0 to 55.0 ns on the schematic; the delay node's 17.2 fF of wiring lengthens the spike.
+     - The one_shot cell bench: the copy is within 1.3% of the pin's current at every corner, and the one-shot draws 3.71 to 3.75 uA with its copy. Its lvs in ``signoff run signoff/lif_neuron.toml``. The neuron's lvs, which extracts the comparator to transistors with the rest of the block and matches 76 devices and 8 ports. The active_current (at most 21.63 uA), disabled_current (at most 5.33 nA) and spike_width (55.6 to 80.0 ns) rows after extraction at commit 8510396, against 21.57 uA, 5.32 nA and 35.7 to 54.7 ns on the schematic; the delay node's 16.8 fF of wiring lengthens the spike.
    * - N10
      - A power-on reset built on transistor thresholds cannot release within 1.45 to 1.60 V over the corners.
      - high for the tile
@@ -249,12 +249,12 @@ These findings of *Design review of the firing comparator plan* concern the leak
      - An energy of 100 pJ a spike is out of reach, because the comparator alone draws 18.2 to 19.0 uA with OUT low.
      - low
      - The stretch bound is 300 pJ.
-     - The energy_per_spike stretch row reads 342.9 to 433.2 pJ after extraction (commit e5f0a16) and 314.7 to 404.9 pJ on the schematic, and misses at every corner, listed in signoff/pending.
+     - The energy_per_spike stretch row reads 342.9 to 433.2 pJ after extraction (commit 8510396) and 314.8 to 405.0 pJ on the schematic, and misses at every corner, listed in signoff/pending.
 
 Found in the neuron's runs
 --------------------------
 
-These were found by running the neuron's benches on its schematic and after extraction, and are not in *Design review of the firing comparator plan*.
+These were found by running the neuron's benches on its schematic, after extraction and at the crossings of doc/crossings.rst, and are not in *Design review of the firing comparator plan*.
 
 .. list-table::
    :header-rows: 1
@@ -275,3 +275,8 @@ These were found by running the neuron's benches on its schematic and after extr
      - medium
      - The fixture starts the one-shot's operating point at idle (a nodeset on D and Q), and its tone holds the step near 1 ns for about 90 ns after each change of EN (commit b156a64).
      - The same rows; doc/benches.rst, section Neuron, has the runs that showed it.
+   * - NR3
+     - At 1.62 V, -40 C and slow NMOS, the bias split's series switch starved IBIAS to 0.80 uA; spikes reached 120 ns.
+     - medium
+     - Each mirror branch is switched at its source (commit 8510396).
+     - ``make crossings``

@@ -48,7 +48,7 @@ Floorplan
 
 From left to right the block holds the one-shot (cc_one_shot), the comparator and the membrane (cc_membrane). The comparator is the cell that its own generator draws at ibias = 10 uA and point e1, placed where it was drawn with every polygon as drawn. Only its text labels are dropped, like those of the other two cells, because its EN is the neuron's ENI and its IBIAS the neuron's CBIAS. ``test_the_comparator_is_placed_as_its_own_generator_draws_it`` in tests/test_lif_layout.py compares every layer of the placed cell with the cell drawn alone. The one-shot's riser bank faces the comparator's left side. The membrane is mirrored, so that its riser bank faces the comparator's right side, where INP leaves the comparator.
 
-``cumulatecells/blocks/lif_neuron/layout.py`` routes every net from one table, ``NETS``, which names each net's pins as cell.pin and the channel that joins them. ``test_the_net_table_joins_what_the_schematic_joins`` holds the table to the instances of the neuron's schematic netlist. Above and below the cells a channel of met2 tracks carries each net that joins two or more pins, and a met3 wire runs from each pin to its track: the stacked cells' met3 risers carry on straight up or down, and each of the comparator's pins takes a via stack placed on it clear of the comparator's own met2. FIRE, VDD, RST, ENI, ENIB and the membrane's VSS use the upper channel, and CBIAS, VTH and the other VSS pins the lower one. A p+ guard ring on met1 goes round the whole block and ties the two VSS tracks together at two of its corners. Each port is labelled on met3 in the top cell: VTH and VSS leave at the lower edge, ILEAK, IBIAS, EN, SPIKE and VDD at the upper edge, each past the ring. The block is 97.58 um by 35.48 um, 3462.1 um2, inside the 3500 um2 of the area stretch row.
+``cumulatecells/blocks/lif_neuron/layout.py`` routes every net from one table, ``NETS``, which names each net's pins as cell.pin and the channel that joins them. ``test_the_net_table_joins_what_the_schematic_joins`` holds the table to the instances of the neuron's schematic netlist. Above and below the cells a channel of met2 tracks carries each net that joins two or more pins, and a met3 wire runs from each pin to its track: the stacked cells' met3 risers carry on straight up or down, and each of the comparator's pins takes a via stack placed on it clear of the comparator's own met2. FIRE, VDD, RST, ENI, ENIB and the membrane's VSS use the upper channel, and CBIAS, VTH and the other VSS pins the lower one. A p+ guard ring on met1 goes round the whole block and ties the two VSS tracks together at two of its corners. Each port is labelled on met3 in the top cell: VTH and VSS leave at the lower edge, ILEAK, IBIAS, EN, SPIKE and VDD at the upper edge, each past the ring. The block is 96.95 um by 35.48 um, 3439.8 um2, inside the 3500 um2 of the area stretch row.
 
 VMEM, the node to keep short and quiet, joins the capacitor's top plate, the leak copy's drain and the reset's drain inside the membrane cell, and the comparator's INP through one met3 wire of about 5 um. That wire starts on a via stack at the right end of INP, runs right below the membrane's riser bank, and meets the membrane's VMEM riser, which comes down to it. VMEM's pin is this wire, which a level above can reach from met4. ``make wiring`` reads VMEM and its coupling from the netlist that signoff simulated:
 
@@ -76,7 +76,7 @@ VMEM, the node to keep short and quiet, joins the capacitor's top plate, the lea
    * - the one-shot's delay node D
      - none extracted
 
-Of the 70.1 fF, 61.3 fF is in the membrane cell, mostly the top plate's met4 over the rings and the VMEM riser, and about 9 fF the link and INP inside the comparator. To VSS it only adds to the membrane's 1000.3 fF, and it lowers the rate by about 7% against the schematic. SPIKE and D are in the one-shot, at the far side of the comparator, and Magic extracts no capacitance between them and VMEM. ENIB changes only with the enable. RST couples 2.0 fF into VMEM only at the edges of a spike, while the reset holds VMEM at VSS. VTH lies beside INP in the comparator. The delay node D carries 17.2 fF of wiring beside its 53.3 fF capacitor, so the spikes after extraction are longer than on the schematic (next section). These figures are from ``make wiring`` in ``.ci/run`` on a clean clone at commit e5f0a16.
+Of the 70.1 fF, 61.3 fF is in the membrane cell, mostly the top plate's met4 over the rings and the VMEM riser, and about 9 fF the link and INP inside the comparator. To VSS it only adds to the membrane's 1000.3 fF, and it lowers the rate by about 7% against the schematic. SPIKE and D are in the one-shot, at the far side of the comparator, and Magic extracts no capacitance between them and VMEM. ENIB changes only with the enable. RST couples 2.0 fF into VMEM only at the edges of a spike, while the reset holds VMEM at VSS. VTH lies beside INP in the comparator. The delay node D carries 16.8 fF of wiring beside its 53.3 fF capacitor, so the spikes after extraction are longer than on the schematic (next section). These figures are from the neuron's line of ``make wiring`` on the netlist of ``signoff run signoff/lif_neuron.toml`` at commit 8510396; VMEM's were the same at e5f0a16, before the bias split's switches moved.
 
 Rows after extraction
 ---------------------
@@ -93,14 +93,14 @@ The neuron's benches (doc/benches.rst, section Neuron) read every row of the spe
      - Worst after extraction
    * - rate_100n (kHz)
      - 80 to 140
-     - 94.43 to 120.2
-     - 88.48 to 110.8
+     - 94.42 to 120.2
+     - 88.48 to 110.9
      - 88.48 (ss_hot)
    * - rate_ratio_high
      - 9 to 10.5
-     - 9.447 to 9.569
-     - 9.244 to 9.399
-     - 9.244 (sf_cold)
+     - 9.463 to 9.578
+     - 9.264 to 9.413
+     - 9.264 (sf_cold)
    * - rate_ratio_low
      - 0.09 to 0.11
      - 0.1005 to 0.1007
@@ -109,7 +109,7 @@ The neuron's benches (doc/benches.rst, section Neuron) read every row of the spe
    * - leak_rate (kHz)
      - 42 to 70
      - 48.08 to 61.39
-     - 45.15 to 56.76
+     - 45.15 to 56.77
      - 45.15 (ss_hot)
    * - leak_silence
      - 0
@@ -118,24 +118,24 @@ The neuron's benches (doc/benches.rst, section Neuron) read every row of the spe
      - 0 (tt_cold)
    * - spike_width (ns)
      - 20 to 100
-     - 35.98 to 54.98
-     - 56.80 to 81.29
-     - 81.29 (ss_cold)
+     - 35.72 to 54.65
+     - 55.56 to 80.01
+     - 80.01 (ss_cold)
    * - reset_level (mV)
      - 50 or less
-     - -0.2523 to 0.8039
-     - -0.5657 to 0.4293
-     - 0.4293 (ss_hot)
+     - -0.2526 to 0.7439
+     - -0.5720 to 0.4690
+     - 0.4690 (ss_hot)
    * - active_current (uA)
      - 27 or less
-     - 20.43 to 21.58
+     - 20.43 to 21.57
      - 20.45 to 21.63
      - 21.63 (ff_hot)
    * - disabled_current (nA)
      - 60 or less
-     - 0.0553 to 5.308
-     - 0.0731 to 5.323
-     - 5.323 (fs_hot)
+     - 0.0604 to 5.316
+     - 0.0782 to 5.330
+     - 5.330 (fs_hot)
    * - hold_droop (mV)
      - 20 or less
      - 0.0526 to 2.049
@@ -143,41 +143,41 @@ The neuron's benches (doc/benches.rst, section Neuron) read every row of the spe
      - 1.900 (ff_hot)
    * - enable_in_spike (mV)
      - 50 or less
-     - -2.509 to -0.9847
-     - -1.281 to -0.0876
-     - -0.0876 (fs_hot)
+     - -2.792 to -1.405
+     - -1.128 to -0.1592
+     - -0.1592 (fs_hot)
    * - enable_in_spike_width (ns)
      - 20 to 100
-     - 35.28 to 54.52
-     - 56.64 to 81.30
-     - 81.30 (ss_cold)
+     - 36.50 to 54.56
+     - 55.62 to 79.94
+     - 79.94 (ss_cold)
    * - enable_in_spike_current (nA)
      - 60 or less
-     - 0.1340 to 5.764
-     - -0.1687 to 5.797
-     - 5.797 (fs_hot)
+     - 0.1128 to 5.846
+     - -0.1828 to 5.827
+     - 5.827 (fs_hot)
    * - wakeup (ns)
      - 300 or less
-     - 60.13 to 68.17
-     - 84.86 to 94.88
-     - 94.88 (ss_cold)
+     - 23.89 to 28.08
+     - 34.30 to 43.27
+     - 43.27 (ss_cold)
    * - rate_mismatch (kHz)
      - 80 to 140
-     - 104.8 to 107.4
-     - 97.63 to 99.77, 80 samples
-     - 97.63 (tt_hot sample 5)
+     - 104.8 to 107.3
+     - 97.76 to 99.99, 80 samples
+     - 97.76 (tt_hot sample 2)
    * - leak_mismatch (kHz)
      - 42 to 70
-     - 50.41 to 59.29
-     - 47.15 to 54.83, 80 samples
-     - 47.15 (tt_cold sample 13)
+     - 50.42 to 59.28
+     - 47.68 to 54.91, 80 samples
+     - 47.68 (tt_cold sample 40)
    * - energy_per_spike (pJ), stretch
      - 300 or less
-     - 314.7 to 404.9
+     - 314.8 to 405.0
      - 342.9 to 433.2
      - 433.2 (ss_hot)
 
-The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at commit e5f0a16 (SIGNOFF PASS), and those on the schematic from ``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic --out build/neuron_sim/schematic`` at the same commit; ``python doc/neuron_rows.py`` wrote both tables from the values.csv that signoff wrote in each run's folder. Each corner after extraction:
+The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at commit 8510396, and those on the schematic from ``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic --out build/neuron_sim/schematic`` at the same commit; ``python doc/neuron_rows.py`` wrote both tables from the values.csv that signoff wrote in each run's folder. Each corner after extraction:
 
 .. list-table::
    :header-rows: 1
@@ -194,32 +194,32 @@ The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at
      - fs_cold
      - fs_hot
    * - rate_100n
-     - 98.93
-     - 98.57
+     - 98.95
+     - 98.59
      - 88.89
      - 88.48
-     - 110.8
+     - 110.9
      - 110.5
-     - 99.04
-     - 98.72
-     - 98.79
-     - 98.43
+     - 99.06
+     - 98.74
+     - 98.80
+     - 98.44
    * - rate_ratio_high
-     - 9.283
-     - 9.356
-     - 9.274
-     - 9.361
-     - 9.286
-     - 9.346
-     - 9.244
-     - 9.312
-     - 9.322
-     - 9.399
+     - 9.301
+     - 9.372
+     - 9.292
+     - 9.378
+     - 9.307
+     - 9.364
+     - 9.264
+     - 9.329
+     - 9.337
+     - 9.413
    * - rate_ratio_low
      - 0.1009
-     - 0.1008
-     - 0.1009
      - 0.1007
+     - 0.1009
+     - 0.1008
      - 0.1009
      - 0.1007
      - 0.1010
@@ -227,12 +227,12 @@ The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at
      - 0.1009
      - 0.1007
    * - leak_rate
-     - 50.77
+     - 50.78
      - 50.23
-     - 45.71
+     - 45.72
      - 45.15
-     - 56.76
-     - 56.17
+     - 56.77
+     - 56.18
      - 50.74
      - 50.24
      - 50.80
@@ -249,29 +249,29 @@ The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at
      - 0
      - 0
    * - spike_width
-     - 71.74 to 71.76
-     - 62.79 to 62.86
-     - 81.25 to 81.29
-     - 69.55 to 69.56
-     - 63.35 to 63.49
-     - 56.80 to 56.88
-     - 76.81 to 76.84
-     - 68.52 to 68.60
-     - 66.68 to 66.74
-     - 57.11 to 57.17
+     - 70.34 to 70.38
+     - 61.76 to 61.81
+     - 79.91 to 80.01
+     - 68.50 to 68.64
+     - 62.13 to 62.16
+     - 55.56 to 55.63
+     - 75.23 to 75.28
+     - 67.24 to 67.30
+     - 65.59 to 65.62
+     - 56.29 to 56.40
    * - reset_level
-     - -0.2740 to 0.0275
-     - -0.0905 to -0.0101
-     - 0.0692 to 0.2055
-     - 0.2899 to 0.4293
-     - -0.5094 to -0.4865
-     - -0.5186 to -0.4263
-     - -0.5657 to -0.4055
-     - -0.3471 to -0.2759
-     - -0.0657 to 0.1776
-     - 0.1584 to 0.3319
+     - -0.2034 to -0.0679
+     - -0.0536 to 0.0539
+     - 0.1117 to 0.2495
+     - 0.2864 to 0.4690
+     - -0.5720 to -0.4528
+     - -0.4796 to -0.3929
+     - -0.4588 to -0.3756
+     - -0.3387 to -0.2157
+     - 0.0564 to 0.2209
+     - 0.2003 to 0.3880
    * - active_current
-     - 20.76
+     - 20.77
      - 21.40
      - 20.50
      - 21.13
@@ -282,18 +282,18 @@ The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at
      - 20.45
      - 21.16
    * - disabled_current
-     - 0.0732
-     - 0.6088
-     - 0.0747
-     - 0.1608 to 0.1609
-     - 0.0731
-     - 3.395
-     - 0.0737
-     - 0.3347 to 0.3348
-     - 0.0754
-     - 5.323
+     - 0.0782
+     - 0.6169 to 0.6170
+     - 0.0796
+     - 0.1668 to 0.1669
+     - 0.0782
+     - 3.416
+     - 0.0788
+     - 0.3515 to 0.3516
+     - 0.0803
+     - 5.329 to 5.330
    * - hold_droop
-     - 0.0553
+     - 0.0550
      - 0.5617
      - 0.0496
      - 0.2838
@@ -304,69 +304,69 @@ The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at
      - 0.0552
      - 0.3166
    * - enable_in_spike
-     - -0.4658
-     - -0.6653
-     - -0.3246
-     - -0.4091
-     - -1.281
-     - -0.9720
-     - -1.211
-     - -1.088
-     - -0.3721
-     - -0.0876
+     - -0.7472
+     - -0.4219
+     - -0.3042
+     - -0.1664
+     - -1.064
+     - -0.9342
+     - -1.128
+     - -0.8668
+     - -0.3662
+     - -0.1592
    * - enable_in_spike_width
-     - 71.74
-     - 62.72
-     - 81.30
-     - 69.57
-     - 63.37
-     - 56.64
-     - 76.74
-     - 68.55
-     - 66.81
-     - 57.04
+     - 70.36
+     - 61.79
+     - 79.94
+     - 68.59
+     - 62.07
+     - 55.62
+     - 75.36
+     - 67.31
+     - 65.63
+     - 56.32
    * - enable_in_spike_current
-     - 0.0244
-     - 1.009
-     - 0.1627
-     - 0.7309
-     - -0.1687
-     - 3.563
-     - -0.0361
-     - 0.6313
-     - 0.0601
-     - 5.797
+     - 0.0276
+     - 1.024
+     - 0.2085
+     - 0.7787
+     - -0.1828
+     - 3.585
+     - -0.0382
+     - 0.6577
+     - 0.0932
+     - 5.827
    * - wakeup
-     - 89.37
-     - 89.05
-     - 94.88
-     - 87.31
-     - 84.86
-     - 90.87
-     - 85.74
-     - 91.29
-     - 93.62
-     - 88.92
+     - 38.45
+     - 40.13
+     - 43.27
+     - 40.57
+     - 34.30
+     - 40.54
+     - 36.43
+     - 42.19
+     - 40.66
+     - 39.15
    * - energy_per_spike
      - 380.2
      - 393.6
-     - 417.9
+     - 418.0
      - 433.2
      - 342.9
      - 355.0
      - 383.6
-     - 396.2
+     - 396.1
      - 375.2
      - 390.0
 
-After extraction the rates are 6 to 8% lower than on the schematic, corner by corner. VMEM carries 70.1 fF of wiring, and the delay node D 17.2 fF beside its 53.3 fF capacitor, so the spikes are 46 to 58% (20 to 26 ns) longer, which takes 0.17 to 0.22 from rate_ratio_high and leaves it 0.24 above its lower bound at sf_cold. The widest spike, 81.3 ns at ss_cold, is 18.7 ns inside the upper bound of spike_width. Wakeup takes 22 to 31 ns longer. The energy a spike is 7 to 9% higher, as the period is longer. reset_level and enable_in_spike read a few tenths of a millivolt to 2.5 mV below VSS at some corners, because the reset's gate pulls VMEM down through its gate-drain capacitance as RST falls. Their benches list those figures in ``as_printed``, so that signoff judges the negative values as they are.
+After extraction the rates are 6 to 8% lower than on the schematic, corner by corner. VMEM carries 70.1 fF of wiring, and the delay node D 16.8 fF beside its 53.3 fF capacitor, so the spikes are 44 to 55% (17 to 25 ns) longer, which takes 0.16 to 0.20 from rate_ratio_high and leaves it 0.26 above its lower bound at sf_cold. The widest spike, 80.0 ns at ss_cold, is 20.0 ns inside the upper bound of spike_width. Wakeup takes 10 to 17 ns longer. The energy a spike is 7 to 9% higher, as the period is longer. reset_level and enable_in_spike read a few tenths of a millivolt to 2.8 mV below VSS at some corners, because the reset's gate pulls VMEM down through its gate-drain capacitance as RST falls. Their benches list those figures in ``as_printed``, so that signoff judges the negative values as they are.
 
-The area stretch row is met: the block is 3462.1 um2 against 3500 um2. The energy stretch row misses at every corner. Nearly all of it is the static current of the comparator and the bias split over the period: at tt_hot, 21.4 uA at 1.8 V over 10.1 us is 390 pJ, and the membrane's charge is 1.7 pJ (finding N11 of doc/design_review.rst). ``miss:energy_per_spike:every_corner`` in signoff/pending lists it.
+The area stretch row is met: the block is 3439.8 um2 against 3500 um2. The energy stretch row misses at every corner. Nearly all of it is the static current of the comparator and the bias split over the period: at tt_hot, 21.4 uA at 1.8 V over 10.1 us is 390 pJ, and the membrane's charge is 1.7 pJ (finding N11 of doc/design_review.rst). ``miss:energy_per_spike:every_corner`` in signoff/pending lists it.
 
 Faults
 ~~~~~~
 
-The six faults of *cumulatecells architecture* (section Neuron cells and faults) are patches in tests/faults/, each with a [[fault]] entry in signoff/lif_neuron.toml, and CI plants each in a copy of the project on every run. A spec fault redraws the membrane cell and its schematic, and its build copies the faulty netlists into netlist/, so that lvs matches the faulty layout against them and the benches simulate the netlist extracted from it. Each spec fault's copy (the patch and its build) passed ``signoff run signoff/lif_neuron.toml --only drc,lvs`` at commit b156a64, where open_membrane's copy failed lvs alone and mim_via_spacing's drc alone. The figures in the table are the caught items of CI at commit e5f0a16. reset_gate_grounded and leak_enable_left_on take pins from the membrane cell with the gates they free, and their patches take the same pins from the cell's symbol, the net table and the cell's ports in the configuration.
+The six faults of *cumulatecells architecture* (section Neuron cells and faults) are patches in tests/faults/, each with a [[fault]] entry in signoff/lif_neuron.toml, and CI plants each in a copy of the project on every run. A spec fault redraws the membrane cell and its schematic, and its build copies the faulty netlists into netlist/, so that lvs matches the faulty layout against them and the benches simulate the netlist extracted from it. Each spec fault's copy (the patch and its build) passed ``signoff run signoff/lif_neuron.toml --only drc,lvs`` at commit b156a64, where open_membrane's copy failed lvs alone and mim_via_spacing's drc alone. The figures in the table are the caught items of ``signoff run signoff/lif_neuron.toml`` at commit 8510396. reset_gate_grounded and leak_enable_left_on take pins from the membrane cell with the gates they free, and their patches take the same pins from the cell's symbol, the net table and the cell's ports in the configuration.
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +378,7 @@ The six faults of *cumulatecells architecture* (section Neuron cells and faults)
    * - membrane_halved
      - C1 drawn and netlisted at 15.7 um by 15.7 um, half its area
      - spec:rate_100n
-     - 208.3214 kHz (at least 80, at most 140) at ff_cold; 10 values from 166.86 to 208.32, 10 outside
+     - 208.3986 kHz (at least 80, at most 140) at ff_cold; 10 values from 166.87 to 208.4, 10 outside
    * - leak_ratio_doubled
      - MLO drawn as two fingers of 2 um, twice the width of MLD
      - spec:leak_rate
@@ -386,7 +386,7 @@ The six faults of *cumulatecells architecture* (section Neuron cells and faults)
    * - reset_gate_grounded
      - MRST's gate on VSS; the membrane loses its RST pin
      - spec:reset_level
-     - 1300.724 mV (at most 50) at ff_hot; 10 values from 1160.6 to 1300.7, 10 outside
+     - 1300.648 mV (at most 50) at ff_hot; 12 values from 1117.2 to 1300.6, 12 outside
    * - leak_enable_left_on
      - MLSW's gate on ILEAK and MLCL's on VSS; the membrane loses ENI and ENIB
      - spec:hold_droop
@@ -394,20 +394,20 @@ The six faults of *cumulatecells architecture* (section Neuron cells and faults)
    * - open_membrane
      - VMEM's met3 link drawn in two pieces with a 0.3 um gap
      - lvs:lif_neuron
-     - 39 nets in the layout, 38 in the schematic; in the layout, port VMEM lacks 1 cap_mim_m3_1 top plate, 2 nfet_01v8 source/drain; unmatched nets of the layout: net@(34.63,10.685) (1 cap_mim_m3_1 top plate, 2 nfet_01v8 source/drain)
+     - 41 nets in the layout, 40 in the schematic; in the layout, port VMEM lacks 1 cap_mim_m3_1 top plate, 2 nfet_01v8 source/drain; unmatched nets of the layout: net@(34.63,10.685) (1 cap_mim_m3_1 top plate, 2 nfet_01v8 source/drain)
    * - mim_via_spacing
      - the first via3 of each MIM's top plate 0.04 um from the capm's edge
      - drc:lif_neuron
-     - KLayout: 2 of 'capm.4 : min. capm enclosure of via3 : 0.14um' at (-31.535, -1.77), (20.75, 3.205)
+     - KLayout: 2 of 'capm.4 : min. capm enclosure of via3 : 0.14um' at (-30.905, -1.77), (20.75, 3.205)
 
 Each fault fails its own row, for the reason that it names, at every corner. ``tests/test_lif_faults.py`` applies each patch to a copy of the package and draws the neuron from it, and checks that the copy draws what the fault names and nothing else.
 
 Rate and energy by hand
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``cumulatecells.blocks.lif_neuron.hand`` gives the period T = C (VTRP_hi - V_reset) / (IIN - ILEAK) + t_spike + tpd_rise and the energy C (VTRP_hi - V_reset) VDD + I T VDD, and reads C from the extracted membrane cell: its MIM by the kit's model (1000.3 fF) and the 61.3 fF of wiring on VMEM that ``signoff extract`` finds, 1061.6 fF in all. At tt_hot, with VTRP_hi = 0.9128 V from the comparator's ramp bench, tpd_rise = 6.05 ns from its delay bench, t_spike = 43.8 ns and V_reset = 0.37 mV, the hand rate is 102.7 kHz at 100 nA and 51.5 kHz at 100 nA less a 50 nA leak, 3.1% and 5.3% under the schematic's 106.0 and 54.4 kHz. The schematic has none of the extracted wiring, and the formula leaves out the comparator's input and the drains on VMEM. The energy by hand is 363.6 pJ, 0.4% under the schematic's 365.0 pJ. ``tests/test_hand.py`` holds both to these runs, within 7% for the rate and 2% for the energy, and fails them for C or IIN off by a factor of 2 and for IIN and ILEAK swapped.
+``cumulatecells.blocks.lif_neuron.hand`` gives the period T = C (VTRP_hi - V_reset) / (IIN - ILEAK) + t_spike + tpd_rise and the energy C (VTRP_hi - V_reset) VDD + I T VDD, and reads C from the extracted membrane cell: its MIM by the kit's model (1000.3 fF) and the 61.3 fF of wiring on VMEM that ``signoff extract`` finds, 1061.6 fF in all. At tt_hot, with VTRP_hi = 0.9128 V from the comparator's ramp bench, tpd_rise = 6.05 ns from its delay bench, t_spike = 42.1 ns and V_reset = 0.58 mV from the neuron's benches on its schematic (commit 8510396, section Rows after extraction), the hand rate is 102.7 kHz at 100 nA and 51.5 kHz at 100 nA less a 50 nA leak, 3.1% and 4.4% under the schematic's 106.0 and 53.9 kHz. The schematic has none of the extracted wiring, and the formula leaves out the comparator's input and the drains on VMEM. The energy by hand is 363.6 pJ, 0.4% under the schematic's 364.9 pJ. ``tests/test_hand.py`` holds both to these runs, within 7% for the rate and 2% for the energy, and fails them for C or IIN off by a factor of 2 and for IIN and ILEAK swapped.
 
-After extraction the same formula reads C from the extracted neuron: 1000.3 fF of MIM and 70.1 fF of wiring on VMEM, 1070.4 fF in all. With t_spike = 62.8 ns, both spikes of rate100 at tt_hot, and the reset level taken as 0 V, it gives 101.6 kHz at 100 nA and 51.0 kHz with the 50 nA leak, 3.1% and 1.2% over the extracted neuron's 98.58 and 50.42 kHz (``signoff run signoff/lif_neuron.toml`` on the tree of commit e03b7c0). The formula still leaves out the comparator's input and the drains on VMEM, which the extracted netlist has. ``test_the_rate_by_hand_beside_the_extracted_neuron`` holds both within 7% and over the run, and fails half the capacitance and 50 nA taken for 100 nA.
+After extraction the same formula reads C from the extracted neuron: 1000.3 fF of MIM and 70.1 fF of wiring on VMEM, 1070.4 fF in all. With t_spike = 61.8 ns, both spikes of rate100 at tt_hot, and the reset level taken as 0 V, it gives 101.6 kHz at 100 nA and 51.0 kHz with the 50 nA leak, 3.1% and 1.5% over the extracted neuron's 98.59 and 50.23 kHz (``signoff run signoff/lif_neuron.toml`` at commit 8510396). The formula still leaves out the comparator's input and the drains on VMEM, which the extracted netlist has. ``test_the_rate_by_hand_beside_the_extracted_neuron`` holds both within 7% and over the run, and fails half the capacitance and 50 nA taken for 100 nA.
 
 Membrane cell
 -------------
@@ -529,7 +529,7 @@ One-shot and bias split
 
 cc_one_shot holds the bias split, the current-starved delay, the state latch, the internal enable and the SPIKE and reset drivers.
 
-The bias split takes the neuron's IBIAS pin through a switch (MBSW) into an NMOS diode (MBN, 1 um by 4 um). MBC copies it into the PMOS diode MPD, and MPC, two fingers of 1 um by 2 um like MPD and placed round it, sources the copy into the comparator's IBIAS pin (CBIAS). MNT, a second copy of MBN, is the delay's current sink. While ENI is low, MBSW is open, MBCL holds the NMOS gates at VSS and MPU holds the PMOS gates at VDD, so neither the pin nor the copies carry current.
+The bias split takes the neuron's IBIAS pin on the drain and gate of an NMOS diode (MBN, 1 um by 4 um), so the pin is the bias line and needs only the diode's VGS. MBC copies the diode into the PMOS diode MPD, and MPC, two fingers of 1 um by 2 um like MPD and placed round it, sources the copy into the comparator's IBIAS pin (CBIAS). MNT, a second copy of MBN, is the delay's current sink. Each of MBN, MBC and MNT reaches VSS through a switch of its own at its source (MBSW, MBCS and MNTS, 1 um by 0.15 um), gated by ENI with the full VDD and no body effect. The three switches carry the same current, so the copies still match the diode. While ENI is low the three sources are open, so the pin takes no current and an external source that stays on rises to its rail, and MPU holds the PMOS gates at VDD. The NMOS gates then sit wherever the source leaves the pin, with their sources open.
 
 The delay node D sits on a 5 um by 5 um MIM capacitor (53.3 fF). It idles at VDD, held by MPP while Q is low and by MPCL while ENI is low. While Q is high, MNS connects it to MNT, which discharges it with one bias copy. R is D inverted with hysteresis: MIRP pulls R up, the stack of MIRN2 and MIRN1 pulls it down, and MIRNF lifts the stack's middle while R is high. When D falls through the lower threshold, R snaps fully high and resets the latch, and D is charged again; R falls only once D is back above the upper threshold. By hand, t_spike is C (VDD - V_M) / I = 53.3 fF times about 0.9 V over 1.25 uA, or 38 ns, plus the wiring on D and the latch's delay. The wide window of spike_width (20 to 100 ns) takes the spread of the inverter threshold.
 
@@ -548,18 +548,14 @@ Every PMOS of the logic is 0.35 um long. Several of them are off while the neuro
      - Nets (D G S)
      - W / L (um)
      - Role
-   * - MBSW
-     - IBIAS ENI NBN
-     - 1 / 0.15
-     - bias switch
    * - MBN, MBC
-     - NBN NBN VSS, PBN NBN VSS
+     - IBIAS IBIAS SBN, PBN IBIAS SBC
      - 1 / 4 each
-     - NMOS diode and its copy into the PMOS diode
-   * - MBCL
-     - NBN ENIB VSS
-     - 0.42 / 0.15
-     - holds NBN at VSS while ENI is low
+     - NMOS diode on the pin, and its copy into the PMOS diode
+   * - MBSW, MBCS, MNTS
+     - SBN ENI VSS, SBC ENI VSS, STN ENI VSS
+     - 1 / 0.15 each
+     - the switches at the sources of MBN, MBC and MNT
    * - MPD, MPC
      - PBN PBN VDD, CBIAS PBN VDD
      - 2 / 2 each (two fingers)
@@ -569,7 +565,7 @@ Every PMOS of the logic is 0.35 um long. Several of them are off while the neuro
      - 0.42 / 0.35
      - holds PBN at VDD while ENI is low
    * - MNT, MNS
-     - DSN NBN VSS, D Q DSN
+     - DSN IBIAS STN, D Q DSN
      - 1 / 4, 1 / 0.15
      - delay sink and its switch
    * - MPP, MPCL
@@ -613,7 +609,7 @@ Every PMOS of the logic is 0.35 um long. Several of them are off while the neuro
      - 1 / 0.35, 0.5 / 0.15
      - reset driver
 
-The cell figures below are of the one-shot as it was at commit 7e7c379, with R from a plain inverter. Figures on the schematic, from the one_shot bench (``benches/one_shot.sp``) with the comparator's schematic as the load on CBIAS and ENI. The IBIAS pin is fed 1.25 uA by the same PMOS mirror as the comparator's benches. FIRE pulses for 10 ns at 1 us and at 1.5 us, and EN falls 10 ns into the second spike. t_spike and the reset pulse are measured at VDD/2. The copy ratio is the current into the comparator's IBIAS pin over the current into the neuron's IBIAS pin. The one-shot's current counts its VDD pin (which includes the copy) and its IBIAS pin. The comparator's current counts its VDD pin and the copy. The current after the cut spike is the whole of both cells, averaged from about 1.05 to 1.45 us after that spike ends, with everything disabled.
+Figures on the schematic, from the one_shot bench (``benches/one_shot.sp``) with the comparator's schematic as the load on CBIAS and ENI. The IBIAS pin is fed 1.25 uA by the same PMOS mirror as the comparator's benches. FIRE pulses for 10 ns at 1 us and at 1.5 us, and EN falls 10 ns into the second spike. t_spike and the reset pulse are measured at VDD/2. The copy ratio is the current into the comparator's IBIAS pin over the current into the neuron's IBIAS pin. The one-shot's current counts its VDD pin (which includes the copy) and its IBIAS pin. The comparator's current counts its VDD pin and the copy. The current after the cut spike is the whole of both cells, averaged from about 1.05 to 1.45 us after that spike ends, with everything disabled.
 
 .. list-table::
    :header-rows: 1
@@ -628,103 +624,103 @@ The cell figures below are of the one-shot as it was at commit 7e7c379, with R f
      - Comparator (uA)
      - After the cut spike (nA)
    * - tt_cold
-     - 46.9
-     - 47.1
+     - 47.3
+     - 47.5
      - 1.38
-     - 46.9
+     - 47.3
      - 0.989
      - 3.72
-     - 18.22
-     - 0.69
+     - 18.23
+     - 0.68
    * - tt_hot
-     - 44.0
-     - 44.1
-     - 1.32
-     - 43.9
+     - 42.4
+     - 42.6
+     - 1.31
+     - 42.3
      - 1.000
      - 3.75
      - 18.93
-     - 1.47
+     - 1.50
    * - ss_cold
-     - 54.4
-     - 54.7
+     - 55.2
+     - 55.6
      - 1.63
-     - 54.5
+     - 55.1
      - 0.988
      - 3.71
      - 18.00
-     - 0.70
+     - 0.72
    * - ss_hot
-     - 49.5
-     - 49.7
+     - 47.9
+     - 48.2
      - 1.55
-     - 49.5
+     - 48.0
      - 0.999
      - 3.74
-     - 18.72
-     - 1.01
+     - 18.73
+     - 1.08
    * - ff_cold
-     - 40.5
+     - 40.4
      - 40.5
      - 1.21
-     - 40.4
+     - 40.3
      - 0.991
      - 3.72
      - 18.41
-     - 0.66
+     - 0.65
    * - ff_hot
-     - 38.6
-     - 38.6
+     - 36.8
+     - 37.1
      - 1.15
-     - 38.5
+     - 36.9
      - 1.002
      - 3.75
      - 19.13
-     - 4.21
+     - 4.23
    * - sf_cold
-     - 51.3
      - 51.4
-     - 1.46
+     - 51.7
+     - 1.48
      - 51.3
      - 0.989
      - 3.71
      - 18.42
-     - 0.64
+     - 0.62
    * - sf_hot
-     - 48.6
-     - 48.7
+     - 47.0
+     - 47.1
      - 1.31
-     - 48.7
+     - 46.9
      - 1.000
      - 3.75
      - 19.09
-     - 1.07
+     - 1.15
    * - fs_cold
-     - 42.8
-     - 42.8
-     - 1.37
-     - 42.7
+     - 43.1
+     - 43.4
+     - 1.36
+     - 43.2
      - 0.990
      - 3.72
      - 17.96
-     - 0.73
+     - 0.74
    * - fs_hot
-     - 39.4
-     - 39.5
+     - 37.7
+     - 38.0
      - 1.35
-     - 39.3
+     - 37.8
      - 1.001
      - 3.75
      - 18.75
-     - 6.22
+     - 6.28
 
-t_spike is 38.6 to 54.4 ns, 18 ns inside the lower bound of spike_width and 45 ns inside the upper one. A spike that EN cuts into keeps its full width, and about 1 us after it the two cells draw at most 6.2 nA, against the 60 nA of enable_in_spike_current. The copy into the comparator is within 1.3% of the pin's current.
+t_spike is 36.8 to 55.2 ns, 16.8 ns inside the lower bound of spike_width and 44.8 ns inside the upper one. A spike that EN cuts into keeps its full width, and about 1 us after it the two cells draw at most 6.3 nA, against the 60 nA of enable_in_spike_current. The copy into the comparator is within 1.3% of the pin's current.
 
 The bench also prints the current of an operating point with EN and FIRE low. At ff_cold that operating point put the one-shot's latch at its metastable point, with Q and QB both near 0.7 V, and read 20 uA, while the transient reading after the cut spike is 0.66 nA at the same corner. The figure is a fault of the bench's operating point, not of the circuit. The neuron's own benches take every operating point with EN low and read the enabled current in a transient (doc/benches.rst, section Neuron).
 
-The power_up bench (``benches/power_up.sp``) ramps VDD from 0 to 1.8 V in 1 us and in 100 us, with EN and FIRE low and every node starting at 0 V. On the schematic SPIKE stays below 20 mV, RST below 0.52 V and ENI below 0.58 V at every corner, and Q ends at 0 V. RST and ENI reach those levels only while VDD is below the thresholds, before the logic decides. On the extracted cells SPIKE peaks at 0.102 V at most (ss_cold) and RST at 0.53 V.
+The power_up bench (``benches/power_up.sp``) ramps VDD from 0 to 1.8 V in 1 us and in 100 us, with EN and FIRE low and every node starting at 0 V. On the schematic SPIKE stays below 20 mV, RST below 0.52 V and ENI below 0.44 V at every corner, and Q ends at 0 V. RST and ENI reach those levels only while VDD is below the thresholds, before the logic decides. On the extracted cells SPIKE peaks at 0.092 V at most (ss_cold) and RST at 0.53 V.
 
-The cell figures above are from commit 7e7c379. The schematic figures come from ``signoff sim signoff/lif_cells.toml membrane one_shot power_up --schematic --out build/neuron_cells/schematic``, which is ``make neuron-cells SCHEMATIC=1``. The extracted figures come from ``signoff sim signoff/lif_cells.toml membrane power_up --out build/neuron_cells/layout``. The one_shot bench was not run on the extracted cells: with the extracted one-shot driving the comparator's EN, ngspice took steps of about 0.1 ns even while every node stood still, and one run at tt_hot had not reached 1.1 us after five minutes. The neuron's rate100 bench, which integrates with the gear method, ran 21 us at tt_hot in 13 s on a netlist of the neuron built from the extracted cells, before the one-shot's latch was changed to fire again while FIRE stays high.
+The one-shot's figures above are from commit 8510396, and the membrane's from commit 7e7c379, the membrane cell being the same at both. The schematic figures come from ``signoff sim signoff/lif_cells.toml membrane one_shot power_up --schematic --out build/neuron_cells/schematic``, which is ``make neuron-cells SCHEMATIC=1`` (at 8510396 the one_shot and power_up benches alone). The extracted figures come from ``signoff sim signoff/lif_cells.toml membrane power_up --out build/neuron_cells/layout`` (at 8510396 the power_up bench alone). The one_shot bench was not run on the extracted cells: with the extracted one-shot driving the comparator's EN, ngspice took steps of about 0.1 ns even while every node stood still, and one run at tt_hot had not reached 1.1 us after five minutes. The neuron's rate100 bench, which integrates with the gear method, ran 21 us at tt_hot in 13 s on a netlist of the neuron built from the extracted cells, before the one-shot's latch was changed to fire again while FIRE stays high.
 
 Cell layouts
 ------------
@@ -743,9 +739,9 @@ Both cells are drawn by ``prims.stack`` from their device tables in ``cumulatece
      - 647.6
      - 5 transistors and the capacitor
    * - cc_one_shot
-     - 32.67 by 28.16
-     - 919.7
-     - 37 transistors in 39 fingers, two dummies and the capacitor
+     - 32.04 by 27.32
+     - 875.0
+     - 38 transistors in 40 fingers, two dummies and the capacitor
 
 In the membrane cell the leak pair shares one VSS strip, and the capacitor lies over the NMOS ring with its VSS plate facing the rows. In the one-shot the PMOS mirror is one row of MPC, MPD, MPD and MPC between two dummies, and the NMOS group carries the delay capacitor over its rows.
 

@@ -9,20 +9,22 @@ CASES = Path(__file__).parent / "cases" / "lif_neuron"
 # tt_hot, VDD 1.8 V. the membrane is the extracted cell's (python -m cumulatecells.blocks.lif_neuron.hand
 # on signoff extract's netlist at commit 7e7c379); the upper trip point and the rising delay are the
 # comparator's ramp and delay benches on its schematic; t_spike, the reset level, the rates, the
-# energy and the static current are the neuron's benches on its schematic (doc/lif_neuron.rst)
+# energy and the static current are the neuron's benches on its schematic at commit 8510396
+# (doc/lif_neuron.rst): t_spike the mean of rate100's two spikes, the reset level the mean of the rate
+# bench's six
 MEMBRANE = 1061.619e-15
 VTRIP = 0.9128
 TPD = 6.05e-9
-VRESET = 0.37e-3
-SPIKE = 43.84e-9
-RATE_100N = 105.9934e3
-RATE_LEAK50 = 54.37516e3
-ENERGY = 365.0199e-12
+VRESET = 0.58e-3
+SPIKE = 42.14e-9
+RATE_100N = 105.9897e3
+RATE_LEAK50 = 53.86846e3
+ENERGY = 364.8891e-12
 # supply row at tt_hot, less the 50 nA that it sinks into ILEAK
-STATIC = 21.3552e-6 - 50e-9
+STATIC = 21.3546e-6 - 50e-9
 # the extracted cell carries 61 fF of wiring on VMEM that the schematic's run has not, and the run
 # carries the comparator's input and the drains on VMEM that the formula leaves out: the hand rate
-# reads 3% (100 nA) and 5% (100 nA less a 50 nA leak) under the run's
+# reads 3% (100 nA) and 4% (100 nA less a 50 nA leak) under the run's
 TOLERANCE = 0.07
 
 
@@ -86,12 +88,12 @@ def test_the_energy_by_hand_at_tt_hot():
     assert hand.energy(MEMBRANE, VTRIP, VRESET, 1.8, STATIC, 2 / RATE_100N) != pytest.approx(ENERGY, rel=0.02)
 
 
-# the neuron after extraction at tt_hot (signoff run signoff/lif_neuron.toml at commit e03b7c0): VMEM
+# the neuron after extraction at tt_hot (signoff run signoff/lif_neuron.toml at commit 8510396): VMEM
 # carries 70.1 fF of wiring beside the 1000.3 fF capacitor (python -m cumulatecells.blocks.lif_neuron.hand
-# on the extracted neuron), both spikes of rate100 are 62.8 ns wide, and the rates are rate100's and
+# on the extracted neuron), both spikes of rate100 are 61.8 ns wide, and the rates are rate100's and
 # leak50's. The formula leaves out the comparator's input and the drains on VMEM, which the run has,
-# so the hand rate reads 3% (100 nA) and 1% (100 nA less a 50 nA leak) over the run's
-EXTRACTED = {"capacitance": 1070.414e-15, "spike": 62.76e-9, "rate": 98.58075e3, "leak": 50.41889e3}
+# so the hand rate reads 3% (100 nA) and 1.5% (100 nA less a 50 nA leak) over the run's
+EXTRACTED = {"capacitance": 1070.414e-15, "spike": 61.79e-9, "rate": 98.59006e3, "leak": 50.22674e3}
 
 
 def test_the_rate_by_hand_beside_the_extracted_neuron():

@@ -83,6 +83,7 @@ The schematic is `cumulatecells/blocks/firing_comparator/firing_comparator.sch`,
 | `make trade` | the sizing trade of doc/sizing.rst, outside CI: each named point netlisted and run through the benches with `signoff sim`, its figures printed; `POINTS`, `DRAWN` and `J` (cores) may be set |
 | `make sweep` | builds the primitive variants of `cumulatecells.library.VARIANTS` (least sizes, odd fingers, other patterns and ratios), the MIM capacitor at its least size, square and as a 2 um by 30 um oblong, the block at ibias = 5 uA, the block with the doubled_cross_ratio fault's cross pair and the widest block the sizes admit into build/sweep/ and runs them through signoff's drc, lvs and pex only |
 | `make cross-widths` | outside CI: the block with MKX and MKY at every width from 0.42 to 4.0 um in 5 nm steps, through signoff's drc and lvs (doc/layout.rst) |
+| `make crossings` | outside CI: the comparator's delay, ramp and supply benches and every bench of the neuron on the extracted blocks at the crossings of the specification's ranges (doc/crossings.rst), into build/crossings/ and build/crossings_neuron/; fails when a crossing misses a row |
 
 ## Leaky integrate-and-fire neuron
 
@@ -96,4 +97,4 @@ neuron.write_gds("build/lif_neuron.gds")
 cc_membrane().write_gds("build/cc_membrane.gds")
 ```
 
-The neuron is the firing comparator, a membrane cell (1 pF MIM, gated leak mirror, reset) and a one-shot with the neuron's own bias split. Its schematic is `cumulatecells/blocks/lif_neuron/lif_neuron.sch`; the two cells are drawn by `prims.stack` from their device tables and held by LVS to their own schematics. The neuron's layout places the comparator's own cell unchanged between the one-shot and the mirrored membrane and routes every net from one table (`cumulatecells/blocks/lif_neuron/layout.py`); `make layout` writes build/lif_neuron.gds. `make neuron-cells` runs the cells' benches, and the neuron's benches are in `benches/neuron/`. doc/lif_neuron.rst gives the design, the floorplan and VMEM's wiring, every row on the schematic and after extraction, the faults and the cells' figures.
+The neuron is the firing comparator, a membrane cell (1 pF MIM, gated leak mirror, reset) and a one-shot with the neuron's own bias split. Its schematic is `cumulatecells/blocks/lif_neuron/lif_neuron.sch`; the two cells are drawn by `prims.stack` from their device tables and held by LVS to their own schematics. The neuron's layout places the comparator's own cell unchanged between the one-shot and the mirrored membrane and routes every net from one table (`cumulatecells/blocks/lif_neuron/layout.py`); `make layout` writes build/lif_neuron.gds. `make neuron-cells` runs the cells' benches, and the neuron's benches are in `benches/neuron/`. doc/lif_neuron.rst gives the design, the floorplan and VMEM's wiring, every row on the schematic and after extraction, the faults and the cells' figures, and doc/crossings.rst the neuron's rows at the crossings of the specification's ranges.
