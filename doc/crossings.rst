@@ -208,7 +208,7 @@ The typical corner, tt at 27 C and 1.8 V, is also a corner of ``signoff/firing_c
 Neuron
 ------
 
-The neuron's crossings are the nine supply crossings of the comparator's study, the first nine rows of the table above, with the same process, temperature, supply and wiring corner. They are the corners of ``signoff/lif_neuron_crossings.toml``, whose rows repeat the locked limits (a test holds them equal, and holds its benches to those of ``signoff/lif_neuron.toml``), and every bench of the neuron runs at each on the extracted neuron: rate100, leak50, rate, leak, supply, hold and wakeup. Every row that these benches print is judged at each crossing. Each cell below gives the figure nearest the row's bound: the widest spike, the lowest rate and ratio, the largest current, droop and wake. IBIAS taken is the current into the IBIAS pin while the neuron is enabled, from the benches' 20 um by 4 um PMOS mirror on a rail at VDD.
+The neuron's crossings are the nine supply crossings of the comparator's study, the first nine rows of the table above, with the same process, temperature, supply and wiring corner. They are the corners of ``signoff/lif_neuron_crossings.toml``, whose rows repeat the locked limits (a test holds them equal, and holds its benches to those of ``signoff/lif_neuron.toml``), and every bench of the neuron runs at each on the extracted neuron: rate100, leak50, rate, leak, supply, hold and wakeup. Every row that these benches print is judged at each crossing. Each cell below gives the figure nearest the row's bound: the widest spike, the lowest rate and ratio, the largest current, droop and wake. IBIAS taken is the current into the IBIAS pin while the neuron is enabled, from the benches' 20 um by 4 um PMOS mirror on a rail at VDD. The wakeup figures hold with that mirror, whose output charge hastens the wake; a source with less output capacitance wakes later.
 
 .. list-table::
    :header-rows: 1

@@ -213,8 +213,8 @@ These findings of *Design review of the firing comparator plan* concern the leak
    * - N4
      - At power-up with every node at 0 V, a one-shot whose state comes up set lets SPIKE follow VDD or fires a pulse after release.
      - medium
-     - The delay node idles at VDD, so at power-up the delay capacitor holds the latch's reset active until VDD is up. The tile's power-on reset also clears the one-shot.
-     - The power_up cell bench: on ramps of 1 us and 100 us SPIKE stays below 20 mV on the schematic and 0.092 V after extraction at every corner, and the state ends at 0 V (commit 8510396). A first design that idled the delay node at VSS came up set (doc/lif_neuron.rst). Open: the tile's startup_quiet row.
+     - The delay node idles at VDD, so at power-up the delay capacitor holds the latch's reset active until VDD is up, while EN stays low through the ramp. The tile's power-on reset also clears the one-shot.
+     - The power_up cell bench, which holds EN and FIRE low: on ramps of 1 us and 100 us SPIKE stays below 20 mV on the schematic and 0.092 V after extraction at every corner, and the state ends at 0 V (commit 8510396). A first design that idled the delay node at VSS came up set (doc/lif_neuron.rst). With EN high through the ramp the neuron fails: the comparator's output rises before its bias flows and sets the latch, and the neuron fires false spikes. Open: the tile's startup_quiet row.
    * - N5
      - hold_droop allows 0.2 nA on VMEM. Long channels buy no leakage, and a reset of 1 um by 4 um leaves 0.23 V after 40 ns, so reset_level fails.
      - medium

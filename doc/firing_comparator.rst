@@ -17,7 +17,7 @@ The firing comparator compares the membrane voltage at INP with the threshold at
      - threshold, 0.9 V nominal
    * - EN
      - input
-     - enable, active high, 1.8 V logic
+     - enable, active high, 1.8 V logic; must stay low until VDD and IBIAS have settled. With EN high and no bias current, OUT can go high whatever the inputs
    * - IBIAS
      - input
      - bias reference, ibias / 8 sunk into the block (1.25 uA for the default ibias of 10 uA)

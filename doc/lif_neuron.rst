@@ -32,7 +32,7 @@ Ports
      - bias reference, 1.25 uA sunk into the block
    * - EN
      - input
-     - enable, active high
+     - enable, active high; must stay low until VDD and IBIAS have settled
    * - SPIKE
      - output
      - spike, 1.8 V logic, drives 50 fF
@@ -359,7 +359,7 @@ The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at
      - 375.2
      - 390.0
 
-After extraction the rates are 6 to 8% lower than on the schematic, corner by corner. VMEM carries 70.1 fF of wiring, and the delay node D 16.8 fF beside its 53.3 fF capacitor, so the spikes are 44 to 55% (17 to 25 ns) longer, which takes 0.16 to 0.20 from rate_ratio_high and leaves it 0.26 above its lower bound at sf_cold. The widest spike, 80.0 ns at ss_cold, is 20.0 ns inside the upper bound of spike_width. Wakeup takes 10 to 17 ns longer. The energy a spike is 7 to 9% higher, as the period is longer. reset_level and enable_in_spike read a few tenths of a millivolt to 2.8 mV below VSS at some corners, because the reset's gate pulls VMEM down through its gate-drain capacitance as RST falls. Their benches list those figures in ``as_printed``, so that signoff judges the negative values as they are.
+After extraction the rates are 6 to 8% lower than on the schematic, corner by corner. VMEM carries 70.1 fF of wiring, and the delay node D 16.8 fF beside its 53.3 fF capacitor, so the spikes are 44 to 55% (17 to 25 ns) longer, which takes 0.16 to 0.20 from rate_ratio_high and leaves it 0.26 above its lower bound at sf_cold. The widest spike, 80.0 ns at ss_cold, is 20.0 ns inside the upper bound of spike_width. Wakeup takes 10 to 17 ns longer. The wakeup figures hold with IBIAS from the benches' 20 um by 4 um PMOS mirror, whose output charge hastens the wake; a source with less output capacitance wakes later. The energy a spike is 7 to 9% higher, as the period is longer. reset_level and enable_in_spike read a few tenths of a millivolt to 2.8 mV below VSS at some corners, because the reset's gate pulls VMEM down through its gate-drain capacitance as RST falls. Their benches list those figures in ``as_printed``, so that signoff judges the negative values as they are.
 
 The area stretch row is met: the block is 3439.8 um2 against 3500 um2. The energy stretch row misses at every corner. Nearly all of it is the static current of the comparator and the bias split over the period: at tt_hot, 21.4 uA at 1.8 V over 10.1 us is 390 pJ, and the membrane's charge is 1.7 pJ (finding N11 of doc/design_review.rst). ``miss:energy_per_spike:every_corner`` in signoff/pending lists it.
 
@@ -535,7 +535,7 @@ The delay node D sits on a 5 um by 5 um MIM capacitor (53.3 fF). It idles at VDD
 
 The latch is two NOR gates. QB = nor(FIRE, Q) and Q = nor(R, QB, ENIB), so FIRE sets Q and R resets it. If FIRE is still high when a spike ends, D is charged again within a few nanoseconds, R falls, and Q is set again, so the one-shot keeps resetting VMEM for as long as FIRE stays high. A first version held D discharged while FIRE stayed high and fired once for each rising edge of FIRE. In the neuron's benches it stopped for good whenever FIRE was high at the end of a spike, because the reset was open and the input current then held VMEM above the threshold. ENIB = nor(EN, Q) and ENI = not ENIB give the internal enable. Q drives SPIKE and RST through QN and two separate inverters, so the 50 fF on SPIKE does not slow the reset.
 
-D idles high, so the delay capacitor also clears the latch at power-up (finding N4 of doc/design_review.rst). With every node at 0 V, D holds R high while VDD ramps, R holds Q low, and ENIB and QB rise to VDD. D then charges and R falls with the latch idle. A first design that idled D at VSS and charged it from a PMOS copy came up set on the 1 us ramp at tt_hot, and SPIKE followed VDD for about 280 ns. With its NOR gates skewed towards Q low (wider pull-downs on Q, narrower pull-ups, longer devices where Q pulls QB and ENIB down), it still came up set on both ramps at ff_cold and sf_cold.
+D idles high, so the delay capacitor also clears the latch at power-up while EN is held low through the ramp (finding N4 of doc/design_review.rst). With EN high while the supply ramps, the comparator's output rises before its bias flows and sets the latch, so the neuron fires false spikes. With every node at 0 V and EN low, D holds R high while VDD ramps, R holds Q low, and ENIB and QB rise to VDD. D then charges and R falls with the latch idle. A first design that idled D at VSS and charged it from a PMOS copy came up set on the 1 us ramp at tt_hot, and SPIKE followed VDD for about 280 ns. With its NOR gates skewed towards Q low (wider pull-downs on Q, narrower pull-ups, longer devices where Q pulls QB and ENIB down), it still came up set on both ramps at ff_cold and sf_cold.
 
 A first one-shot took R from a plain inverter, MIRP and one NMOS. D, R and Q then close a loop of three inversions with D's capacitor as its dominant pole, and that loop has a stable point at mid-supply. At tt_hot on the schematic the first spike stopped there, with D at 0.75 V, R at 0.75 V and Q at 0.91 V, where MPP's charge through its half-open gate balances the sink, and SPIKE stayed high for the rest of the run. The run at fs_hot and five mismatch samples at tt_hot did the same (commit 7c0273e, ``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic``, after the benches' firing tone was lowered to 0.1 GHz). No run at 7e7c379 on the schematic and none after extraction at 7c0273e landed there, so the point was reached or missed by the time steps alone. With the hysteresis, R is high wherever D is below the upper threshold, and a high R holds Q at VSS through the latch's NOR, so no such point is left. The lower threshold sits a little above the plain inverter's, as the NMOS stack is weaker than one device, so t_spike hardly moves: on the schematic the spikes are 36.0 to 55.0 ns at commit b156a64 against 38.5 to 54.3 ns at 7e7c379, with the benches' other changes between (doc/benches.rst, section Neuron). With the hysteresis every row is met on the schematic and after extraction at every corner and in every sample (section Rows after extraction).
 

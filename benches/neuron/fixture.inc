@@ -44,10 +44,8 @@ XLD nl nl vref vref sky130_fd_pr__pfet_01v8 L=4 W=20
 ilref nl 0 {ileak}
 XLO ileak_m nl vref vref sky130_fd_pr__pfet_01v8 L=4 W=20
 
-* input current; the diode keeps VMEM below VDD + 0.6 V when a broken neuron never resets
+* input current. every deck but hold adds clamp.inc
 iin vin_s vmem dc {iin}
-dclamp vmem vdd dclamp
-.model dclamp d(is=1e-18)
 
 xdut vmem vth ileak ibias en spike vddb 0 lif_neuron
 * the one-shot's delay node and state start their operating point at idle. Its loop through D, R

@@ -2,6 +2,7 @@
 * EN falls 10 ns after SPIKE rises, and the spike, VMEM and the current after it are read
 .param iin=0 ileak=50n mode=0
 .include fixture.inc
+* no clamp.inc: its diode's gmin current would offset the droop
 
 * mode 0: EN low throughout. mode 1: EN high from 0.3 us, after an operating point with EN low,
 * until SPIKE, delayed 10 ns, has risen once

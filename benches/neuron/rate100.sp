@@ -1,6 +1,7 @@
 * neuron at IIN 100 nA, ILEAK 0: rate, spike width and energy a spike
 .param iin=100n ileak=0
 .include fixture.inc
+.include clamp.inc
 * the operating point is taken with EN low and the one-shot started at idle (the fixture's
 * nodeset), and EN rises at 0.3 us
 ven en 0 pwl(0 0 0.3u 0 0.3002u {vdd})

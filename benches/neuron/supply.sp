@@ -2,6 +2,7 @@
 * 0.2 V and at 0.8 V; the VDD, IBIAS and ILEAK pins
 .param iin=0 ileak=50n
 .include fixture.inc
+.include clamp.inc
 * the operating point is taken with EN low and the one-shot started at idle (the fixture's
 * nodeset), and EN rises at 0.3 us
 ven en 0 pwl(0 0 0.3u 0 0.3002u {vdd})

@@ -1,6 +1,7 @@
 * neuron wake-up: EN rises at 1 us from a settled disabled state with VMEM at VTH + 50 mV
 .param iin=0 ileak=0
 .include fixture.inc
+.include clamp.inc
 ven en 0 pwl(0 0 1u 0 1.0002u {vdd})
 .ic v(vmem)={vth+0.05}
 

@@ -14,7 +14,8 @@ from cumulatecells.checks.crossing import CrossingError, read_raw
 PORT_TABLE = {
     "INP": ("input", "membrane voltage"),
     "INN": ("input", "threshold, 0.9 V nominal"),
-    "EN": ("input", "enable, active high, 1.8 V logic"),
+    "EN": ("input", "enable, active high, 1.8 V logic; must stay low until VDD and IBIAS have settled. "
+                    "With EN high and no bias current, OUT can go high whatever the inputs"),
     "IBIAS": ("input", "bias reference, ibias / 8 sunk into the block (1.25 uA at ibias = 10 uA)"),
     "OUT": ("output", "firing output, 1.8 V logic, drives 50 fF"),
     "VDD": ("supply", "1.8 V"),
