@@ -397,7 +397,7 @@ The ramp bench with INN at 1.2 V shows this (commit 6d61d89, ``signoff sim signo
 Neuron
 ------
 
-The neuron's benches are plain ngspice decks in ``benches/neuron/``, run through ``signoff/lif_neuron.toml`` on the netlist that signoff extracts from the neuron's layout, with the wiring's resistance and capacitance. Each includes ``benches/neuron/fixture.inc``, which holds VDD, VTH at 0.9 V, meters on the VDD, IBIAS and ILEAK pins, the input current into VMEM drawn from VDD through a meter of its own, and 50 fF on SPIKE. IBIAS and ILEAK come from PMOS mirrors of 20 um by 4 um on a supply of their own, so a source stays on while the neuron is disabled, and so the mirrors' own mismatch adds little to the neuron's in the mismatch samples. With mirrors of 2 um by 2 um, leak_mismatch read 43.5 to 68.6 kHz over the 80 samples, against 50.5 to 60.3 kHz with the large ones. A diode from VMEM to VDD keeps a neuron whose reset is broken from driving VMEM to an unbounded voltage. A bench node of its own integrates the time that SPIKE spends above VDD / 2, 1 V for each microsecond, for the rate deck's stops.
+The neuron's benches are plain ngspice decks in ``benches/neuron/``, run through ``signoff/lif_neuron.toml`` on the netlist that signoff extracts from the neuron's layout, with the wiring's resistance and capacitance. Each includes ``benches/neuron/fixture.inc``, which holds VDD, VTH at 0.9 V, meters on the VDD, IBIAS and ILEAK pins, the input current into VMEM drawn from VDD through a meter of its own, and 50 fF on SPIKE. IBIAS and ILEAK come from PMOS mirrors of 20 um by 4 um on a supply of their own, so a source stays on while the neuron is disabled, and so the mirrors' own mismatch adds little to the neuron's in the mismatch samples. With mirrors of 2 um by 2 um, leak_mismatch read 43.5 to 68.6 kHz over the 80 samples, against 50.5 to 60.3 kHz with the large ones. A diode from VMEM to VDD (``benches/neuron/clamp.inc``) keeps a neuron whose reset is broken from driving VMEM to an unbounded voltage. It is left out of the hold run, because its gmin current would offset the droop: at 1 V of reverse bias the simulator's gmin across the junction (1e-12 S) carries about 1 pA into VMEM, about 0.09 mV in 100 us. A bench node of its own integrates the time that SPIKE spends above VDD / 2, 1 V for each microsecond, for the rate deck's stops.
 
 Every deck that fires writes its waveforms (``v(spike)``, ``v(vmem)``, ``v(en)``, ``v(vdd)`` and the summed supply current) to a raw file, and the spike finder (``python3 -m cumulatecells.checks.spikes BENCH``) reads every figure from it as the bench's ``post`` script. It counts rising edges of SPIKE through half of VDD at the end of the run. A rate is (n - 1) over the time from the first to the last edge, and 0 when fewer than two fall in the window, so a rate is read over the spikes after the first. ``--guard 2e-7`` leaves out an edge in the last 200 ns, so a spike that the run's end cuts is not read. A ratio over a rate of 0 prints ``failed``. The reset level is read at the falling edge of each spike, and with no spike the deck's last VMEM stands in.
 

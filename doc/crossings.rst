@@ -232,8 +232,8 @@ The neuron's crossings are the nine supply crossings of the comparator's study, 
      - 50.43
      - 21.16
      - 0.09523
-     - 0.06796
-     - 65.07
+     - 0.16
+     - 65.06
      - 37.21
      - 1.25
      - 388.4
@@ -244,8 +244,8 @@ The neuron's crossings are the nine supply crossings of the comparator's study, 
      - 45.77
      - 18.05
      - 0.06877
-     - 0.06442
-     - 80.01
+     - 0.1321
+     - 80.03
      - 60.88
      - 1.246
      - 331.9
@@ -256,7 +256,7 @@ The neuron's crossings are the nine supply crossings of the comparator's study, 
      - 45.62
      - 20.8
      - 0.0984
-     - 0.03469
+     - 0.1321
      - 80.64
      - 34.25
      - 1.25
@@ -268,8 +268,8 @@ The neuron's crossings are the nine supply crossings of the comparator's study, 
      - 56.24
      - 21.22
      - 2.915
-     - 1.918
-     - 51.71
+     - 2.003
+     - 51.72
      - 48.34
      - 1.249
      - 313.7
@@ -280,7 +280,7 @@ The neuron's crossings are the nine supply crossings of the comparator's study, 
      - 56.08
      - 21.9
      - 3.991
-     - 1.881
+     - 2.003
      - 60.49
      - 34.35
      - 1.252
@@ -292,8 +292,8 @@ The neuron's crossings are the nine supply crossings of the comparator's study, 
      - 49.25
      - 20.05
      - 0.06928
-     - 0.07177
-     - 75.17
+     - 0.1473
+     - 75.15
      - 48.23
      - 1.246
      - 342.3
@@ -304,8 +304,8 @@ The neuron's crossings are the nine supply crossings of the comparator's study, 
      - 50.11
      - 21.01
      - 0.3133
-     - 1.434
-     - 63.48
+     - 1.51
+     - 63.45
      - 50.6
      - 1.249
      - 349.4
@@ -316,8 +316,8 @@ The neuron's crossings are the nine supply crossings of the comparator's study, 
      - 50.92
      - 15.72
      - 0.07023
-     - 0.07178
-     - 65.62
+     - 0.1472
+     - 65.64
      - 58.69
      - 1.246
      - 259.8
@@ -328,13 +328,13 @@ The neuron's crossings are the nine supply crossings of the comparator's study, 
      - 50.29
      - 20.59
      - 4.766
-     - 0.3331
-     - 53.35
+     - 0.4088
+     - 53.43
      - 47.15
      - 1.249
      - 342.1
 
-Every binding row is met at every crossing. The widest spike is 80.60 ns at ss_cold_1v98 and 80.09 ns at ss_cold_1v62, 19.4 ns inside the upper bound of spike_width, and rate_ratio_high is least at sf_cold_1v62, 0.198 above its lower bound. The bias split takes 1.246 to 1.252 uA at every crossing, as its pin needs only the diode's VGS (doc/lif_neuron.rst, section One-shot and bias split). The other rows read rate_ratio_low 0.1007 to 0.1012, no spike below the leak in the leak bench, reset_level -0.64 to 0.64 mV, enable_in_spike -1.15 to 0.01 mV and enable_in_spike_current at most 5.26 nA. The energy stretch row is met only at fs_cold_1v62 (259.8 pJ) and misses at the other eight crossings, 313.7 to 466.4 pJ, for the reason that it misses at the ten corners (doc/lif_neuron.rst, section Rows after extraction); ``miss:energy_per_spike:every_corner`` in signoff/pending gives both.
+Every binding row is met at every crossing. The widest spike is 80.60 ns at ss_cold_1v98 and 80.09 ns at ss_cold_1v62, 19.4 ns inside the upper bound of spike_width, and rate_ratio_high is least at sf_cold_1v62, 0.198 above its lower bound. The bias split takes 1.246 to 1.252 uA at every crossing, as its pin needs only the diode's VGS (doc/lif_neuron.rst, section One-shot and bias split). The other rows read rate_ratio_low 0.1007 to 0.1012, no spike below the leak in the leak bench, reset_level -0.64 to 0.64 mV, enable_in_spike -1.33 to -0.17 mV and enable_in_spike_current at most 5.26 nA. The energy stretch row is met only at fs_cold_1v62 (259.8 pJ) and misses at the other eight crossings, 313.7 to 466.4 pJ, for the reason that it misses at the ten corners (doc/lif_neuron.rst, section Rows after extraction); ``miss:energy_per_spike:every_corner`` in signoff/pending gives both.
 
-The figures are from ``make crossings`` in a clean clone of commit 8510396.
+The figures are from ``make crossings`` in a clean clone of commit 8510396, except those of the hold bench (hold_droop and the three enable_in_spike rows), which are from ``signoff sim signoff/lif_neuron_crossings.toml hold`` at commit 74730cb, where the hold run leaves out the clamp on VMEM (doc/benches.rst, section Neuron).
 

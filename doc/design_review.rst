@@ -209,7 +209,7 @@ These findings of *Design review of the firing comparator plan* concern the leak
      - EN falls during a spike, the one-shot's delay node stops at mid-supply and draws microamps, and the reset opens with VMEM anywhere between 0.9 V and 50 mV.
      - high
      - The internal enable ENI is EN or one-shot busy, so a started spike finishes. The delay node is held at VDD and the NMOS and PMOS bias gates at their rails while ENI is low.
-     - The neuron's enable_in_spike, enable_in_spike_width and enable_in_spike_current rows after extraction: -1.13 to -0.16 mV, 55.6 to 79.9 ns and at most 5.83 nA (fs_hot), at commit 8510396. On the schematic at the same commit: -2.79 to -1.40 mV, 36.5 to 54.6 ns and at most 5.85 nA. The one_shot cell bench shows the same on the cells.
+     - The neuron's enable_in_spike, enable_in_spike_width and enable_in_spike_current rows after extraction: -1.13 to 0.09 mV, 55.6 to 79.9 ns and at most 5.83 nA (fs_hot), at commit 74730cb. On the schematic at the same commit: -2.72 to -1.83 mV, 35.6 to 54.6 ns and at most 5.84 nA. The one_shot cell bench shows the same on the cells.
    * - N4
      - At power-up with every node at 0 V, a one-shot whose state comes up set lets SPIKE follow VDD or fires a pulse after release.
      - medium
@@ -219,7 +219,7 @@ These findings of *Design review of the firing comparator plan* concern the leak
      - hold_droop allows 0.2 nA on VMEM. Long channels buy no leakage, and a reset of 1 um by 4 um leaves 0.23 V after 40 ns, so reset_level fails.
      - medium
      - Budget of 0.2 nA. The reset is 1 um by 0.15 um, sized for 1 uA of input and the shortest spike at 85 C.
-     - The membrane cell bench: 1.6 to 19.4 pA out of VMEM at 0.8 V with everything off, and 0.05 to 0.75 mV on VMEM after a 20 ns reset with 1 uA in, at every corner. The neuron's hold_droop (at most 1.90 mV, ff_hot) and reset_level (at most 0.43 mV, ss_hot) rows after extraction at commit e5f0a16, and 2.05 mV and 0.80 mV on the schematic.
+     - The membrane cell bench: 1.6 to 19.4 pA out of VMEM at 0.8 V with everything off, and 0.05 to 0.75 mV on VMEM after a 20 ns reset with 1 uA in, at every corner. The neuron's hold_droop (at most 2.00 mV, ff_hot) and reset_level (at most 0.47 mV, ss_hot) rows after extraction at commit 74730cb, and 2.16 mV and 0.74 mV on the schematic; the hold run leaves out the benches' clamp on VMEM, whose gmin current would offset the droop.
    * - N6
      - The mismatch rows read the long decks, so the neuron's, synapse's and tile's shares alone filled the hour of CI.
      - high
@@ -234,7 +234,7 @@ These findings of *Design review of the firing comparator plan* concern the leak
      - enable_in_spike could not fail, because the reset empties 1 pF in about 5 ns and nothing read the cut spike's width or the current after it.
      - medium
      - Rows enable_in_spike_width and enable_in_spike_current.
-     - Both rows on the neuron's hold bench after extraction at every corner: 55.6 to 79.9 ns and at most 5.83 nA (fs_hot), at commit 8510396.
+     - Both rows on the neuron's hold bench after extraction at every corner: 55.6 to 79.9 ns and at most 5.83 nA (fs_hot), at commit 74730cb.
    * - N9
      - A tap on the comparator's bias line for the one-shot fails LVS of the signed-off cell, and a new pin changes it.
      - medium

@@ -138,23 +138,23 @@ The neuron's benches (doc/benches.rst, section Neuron) read every row of the spe
      - 5.330 (fs_hot)
    * - hold_droop (mV)
      - 20 or less
-     - 0.0526 to 2.049
-     - 0.0496 to 1.900
-     - 1.900 (ff_hot)
+     - 0.1403 to 2.161
+     - 0.1321 to 2.003
+     - 2.003 (ff_hot)
    * - enable_in_spike (mV)
      - 50 or less
-     - -2.792 to -1.405
-     - -1.128 to -0.1592
-     - -0.1592 (fs_hot)
+     - -2.724 to -1.829
+     - -1.131 to 0.0949
+     - 0.0949 (fs_hot)
    * - enable_in_spike_width (ns)
      - 20 to 100
-     - 36.50 to 54.56
+     - 35.64 to 54.57
      - 55.62 to 79.94
      - 79.94 (ss_cold)
    * - enable_in_spike_current (nA)
      - 60 or less
-     - 0.1128 to 5.846
-     - -0.1828 to 5.827
+     - 0.1129 to 5.837
+     - -0.1830 to 5.827
      - 5.827 (fs_hot)
    * - wakeup (ns)
      - 300 or less
@@ -177,7 +177,7 @@ The neuron's benches (doc/benches.rst, section Neuron) read every row of the spe
      - 342.9 to 433.2
      - 433.2 (ss_hot)
 
-The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at commit 8510396, and those on the schematic from ``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic --out build/neuron_sim/schematic`` at the same commit; ``python doc/neuron_rows.py`` wrote both tables from the values.csv that signoff wrote in each run's folder. Each corner after extraction:
+The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at commit 74730cb, and those on the schematic from ``signoff sim signoff/lif_neuron.toml rate100 leak50 rate leak supply hold wakeup --schematic --out build/neuron_sim/schematic`` at the same commit; ``python doc/neuron_rows.py`` wrote both tables from the values.csv that signoff wrote in each run's folder. Each corner after extraction:
 
 .. list-table::
    :header-rows: 1
@@ -293,48 +293,48 @@ The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at
      - 0.0803
      - 5.329 to 5.330
    * - hold_droop
-     - 0.0550
-     - 0.5617
-     - 0.0496
-     - 0.2838
-     - 0.0620
-     - 1.900
-     - 0.0552
-     - 1.418
-     - 0.0552
-     - 0.3166
+     - 0.1471
+     - 0.6539
+     - 0.1321
+     - 0.3666
+     - 0.1652
+     - 2.003
+     - 0.1473
+     - 1.510
+     - 0.1472
+     - 0.4088
    * - enable_in_spike
-     - -0.7472
-     - -0.4219
-     - -0.3042
-     - -0.1664
-     - -1.064
-     - -0.9342
-     - -1.128
-     - -0.8668
-     - -0.3662
-     - -0.1592
+     - -0.5152
+     - -0.4052
+     - -0.3055
+     - -0.3087
+     - -0.9076
+     - -0.9530
+     - -1.131
+     - -0.9933
+     - -0.4140
+     - 0.0949
    * - enable_in_spike_width
-     - 70.36
+     - 70.37
      - 61.79
      - 79.94
-     - 68.59
-     - 62.07
+     - 68.62
+     - 62.12
      - 55.62
-     - 75.36
+     - 75.27
      - 67.31
-     - 65.63
-     - 56.32
+     - 65.65
+     - 56.31
    * - enable_in_spike_current
-     - 0.0276
+     - 0.0277
      - 1.024
      - 0.2085
-     - 0.7787
-     - -0.1828
+     - 0.7781
+     - -0.1830
      - 3.585
-     - -0.0382
-     - 0.6577
-     - 0.0932
+     - -0.0377
+     - 0.6580
+     - 0.0931
      - 5.827
    * - wakeup
      - 38.45
@@ -359,7 +359,7 @@ The figures after extraction are from ``signoff run signoff/lif_neuron.toml`` at
      - 375.2
      - 390.0
 
-After extraction the rates are 6 to 8% lower than on the schematic, corner by corner. VMEM carries 70.1 fF of wiring, and the delay node D 16.8 fF beside its 53.3 fF capacitor, so the spikes are 44 to 55% (17 to 25 ns) longer, which takes 0.16 to 0.20 from rate_ratio_high and leaves it 0.26 above its lower bound at sf_cold. The widest spike, 80.0 ns at ss_cold, is 20.0 ns inside the upper bound of spike_width. Wakeup takes 10 to 17 ns longer. The wakeup figures hold with IBIAS from the benches' 20 um by 4 um PMOS mirror, whose output charge hastens the wake; a source with less output capacitance wakes later. The energy a spike is 7 to 9% higher, as the period is longer. reset_level and enable_in_spike read a few tenths of a millivolt to 2.8 mV below VSS at some corners, because the reset's gate pulls VMEM down through its gate-drain capacitance as RST falls. Their benches list those figures in ``as_printed``, so that signoff judges the negative values as they are.
+After extraction the rates are 6 to 8% lower than on the schematic, corner by corner. VMEM carries 70.1 fF of wiring, and the delay node D 16.8 fF beside its 53.3 fF capacitor, so the spikes are 44 to 55% (17 to 25 ns) longer, which takes 0.16 to 0.20 from rate_ratio_high and leaves it 0.26 above its lower bound at sf_cold. The widest spike, 80.0 ns at ss_cold, is 20.0 ns inside the upper bound of spike_width. Wakeup takes 10 to 17 ns longer. The wakeup figures hold with IBIAS from the benches' 20 um by 4 um PMOS mirror, whose output charge hastens the wake; a source with less output capacitance wakes later. The energy a spike is 7 to 9% higher, as the period is longer. The hold droop is mostly the membrane cell's own leakage: 0.147 mV in 100 us at tt_cold is 1.57 pA on 1.07 pF, against the 1.6 pA that the membrane cell bench reads out of VMEM at that corner (section Membrane cell). reset_level and enable_in_spike read a few tenths of a millivolt to 2.7 mV below VSS at some corners, because the reset's gate pulls VMEM down through its gate-drain capacitance as RST falls. Their benches list those figures in ``as_printed``, so that signoff judges the negative values as they are.
 
 The area stretch row is met: the block is 3439.8 um2 against 3500 um2. The energy stretch row misses at every corner. Nearly all of it is the static current of the comparator and the bias split over the period: at tt_hot, 21.4 uA at 1.8 V over 10.1 us is 390 pJ, and the membrane's charge is 1.7 pJ (finding N11 of doc/design_review.rst). ``miss:energy_per_spike:every_corner`` in signoff/pending lists it.
 
