@@ -8,7 +8,7 @@ Firing comparator
 
 The comparator's crossings are run with the delay bench (the shortest), the ramp bench and the supply bench, and every row that these benches print is judged at each: delay_rise, delay_fall, hysteresis, active_current, disabled_current and the crossing finder's four rows.
 
-The crossings are the corners of ``signoff/firing_comparator_crossings.toml``, whose rows repeat the limits of the locked rows (a test holds them equal), and ``make crossings`` runs them with ``signoff sim``. The wiring column gives the resistance and capacitance corner of the kit, where typical is the nominal one. Those corners move the kit's resistor and capacitor devices and leave the extracted wiring as it is: ff_hot with the high corners gave 7.2239 and 7.7012 ns (``make crossings`` at commit 1d28fac, before the stand-in below), and with the low ones 7.2239 and 7.7012 ns (``make sim`` at commit 3a558f0). The high-wiring crossing therefore adds 1 fF to ground on each inner node of the signal chain (P1, P2, X, Y, M, Z and ZB, through benches/wiring.inc), about a fifth of the largest node's extracted wiring and more than that on the others. No stand-in lowers the wiring, so the low-wiring crossing is the ss devices alone. A margin is the limit less the figure, so a negative margin misses. The last two columns are the crossing finder's largest difference from the deck's delay and the current that the reference took through IBIAS before the first step. The crossing finder's difference from the ramp deck's trip points is at most 0.00005 mV at every crossing.
+The crossings are the corners of ``signoff/firing_comparator_crossings.toml``: the supply crossings of ``signoff/supply_crossings.toml``, which it includes, and the wiring and threshold crossings of its own. Its rows repeat the limits of the locked rows (a test holds them equal), and ``make crossings`` runs them with ``signoff sim``. The wiring column gives the resistance and capacitance corner of the kit, where typical is the nominal one. Those corners move the kit's resistor and capacitor devices and leave the extracted wiring as it is: ff_hot with the high corners gave 7.2239 and 7.7012 ns (``make crossings`` at commit 1d28fac, before the stand-in below), and with the low ones 7.2239 and 7.7012 ns (``make sim`` at commit 3a558f0). The high-wiring crossing therefore adds 1 fF to ground on each inner node of the signal chain (P1, P2, X, Y, M, Z and ZB, through benches/wiring.inc), about a fifth of the largest node's extracted wiring and more than that on the others. No stand-in lowers the wiring, so the low-wiring crossing is the ss devices alone. A margin is the limit less the figure, so a negative margin misses. The last two columns are the crossing finder's largest difference from the deck's delay and the current that the reference took through IBIAS before the first step. The crossing finder's difference from the ramp deck's trip points is at most 0.00005 mV at every crossing.
 
 The figures are from ``make crossings`` in a clean clone of commit 8510396, which exits 1 because the comparator misses two rows at one crossing. The delay and supply benches gave the same figures at commit 57558ef.
 
@@ -208,7 +208,7 @@ The typical corner, tt at 27 C and 1.8 V, is also a corner of ``signoff/firing_c
 Neuron
 ------
 
-The neuron's crossings are the nine supply crossings of the comparator's study, the first nine rows of the table above, with the same process, temperature, supply and wiring corner. They are the corners of ``signoff/lif_neuron_crossings.toml``, whose rows repeat the locked limits (a test holds them equal, and holds its benches to those of ``signoff/lif_neuron.toml``), and every bench of the neuron runs at each on the extracted neuron: rate100, leak50, rate, leak, supply, hold and wakeup. Every row that these benches print is judged at each crossing. Each cell below gives the figure nearest the row's bound: the widest spike, the lowest rate and ratio, the largest current, droop and wake. IBIAS taken is the current into the IBIAS pin while the neuron is enabled, from the benches' 20 um by 4 um PMOS mirror on a rail at VDD. The wakeup figures hold with that mirror, whose output charge hastens the wake; a source with less output capacitance wakes later.
+The neuron's crossings are the nine supply crossings of the comparator's study, the first nine rows of the table above, with the same process, temperature, supply and wiring corner. ``signoff/lif_neuron_crossings.toml`` includes them from ``signoff/supply_crossings.toml``, and its benches from ``signoff/lif_neuron_benches.toml``, which ``signoff/lif_neuron.toml`` includes too. Its rows repeat the locked limits (a test holds them equal), and every bench of the neuron runs at each crossing on the extracted neuron: rate100, leak50, rate, leak, supply, hold and wakeup. Every row that these benches print is judged at each crossing. Each cell below gives the figure nearest the row's bound: the widest spike, the lowest rate and ratio, the largest current, droop and wake. IBIAS taken is the current into the IBIAS pin while the neuron is enabled, from the benches' 20 um by 4 um PMOS mirror on a rail at VDD. The wakeup figures hold with that mirror, whose output charge hastens the wake; a source with less output capacitance wakes later.
 
 .. list-table::
    :header-rows: 1
