@@ -10,7 +10,7 @@ The comparator's crossings are run with the delay bench (the shortest), the ramp
 
 The crossings are the corners of ``signoff/firing_comparator_crossings.toml``: the supply crossings of ``signoff/supply_crossings.toml``, which it includes, and the wiring and threshold crossings of its own. Its rows repeat the limits of the locked rows (a test holds them equal), and ``make crossings`` runs them with ``signoff sim``. The wiring column gives the resistance and capacitance corner of the kit, where typical is the nominal one. Those corners move the kit's resistor and capacitor devices and leave the extracted wiring as it is: ff_hot with the high corners gave 7.2239 and 7.7012 ns (``make crossings`` at commit 1d28fac, before the stand-in below), and with the low ones 7.2239 and 7.7012 ns (``make sim`` at commit 3a558f0). The high-wiring crossing therefore adds 1 fF to ground on each inner node of the signal chain (P1, P2, X, Y, M, Z and ZB, through benches/wiring.inc), about a fifth of the largest node's extracted wiring and more than that on the others. No stand-in lowers the wiring, so the low-wiring crossing is the ss devices alone. A margin is the limit less the figure, so a negative margin misses. The last two columns are the crossing finder's largest difference from the deck's delay and the current that the reference took through IBIAS before the first step. The crossing finder's difference from the ramp deck's trip points is at most 0.00005 mV at every crossing.
 
-The figures are from ``make crossings`` in a clean clone of commit 8510396, which exits 1 because the comparator misses two rows at one crossing. The delay and supply benches gave the same figures at commit 57558ef.
+The figures are from ``make crossings`` in a clean clone of commit 116f65c, which exits 2 because the comparator misses two rows at one crossing. The delay and supply benches gave the same figures at commit 57558ef.
 
 .. list-table::
    :header-rows: 1
@@ -336,5 +336,5 @@ The neuron's crossings are the nine supply crossings of the comparator's study, 
 
 Every binding row is met at every crossing. The widest spike is 80.60 ns at ss_cold_1v98 and 80.09 ns at ss_cold_1v62, 19.4 ns inside the upper bound of spike_width, and rate_ratio_high is least at sf_cold_1v62, 0.198 above its lower bound. The bias split takes 1.246 to 1.252 uA at every crossing, as its pin needs only the diode's VGS (doc/lif_neuron.rst, section One-shot and bias split). The other rows read rate_ratio_low 0.1007 to 0.1012, no spike below the leak in the leak bench, reset_level -0.64 to 0.64 mV, enable_in_spike -1.33 to -0.17 mV and enable_in_spike_current at most 5.26 nA. The energy stretch row is met only at fs_cold_1v62 (259.8 pJ) and misses at the other eight crossings, 313.7 to 466.4 pJ, for the reason that it misses at the ten corners (doc/lif_neuron.rst, section Rows after extraction); ``miss:energy_per_spike:every_corner`` in signoff/pending gives both.
 
-The figures are from ``make crossings`` in a clean clone of commit 8510396, except those of the hold bench (hold_droop and the three enable_in_spike rows), which are from ``signoff sim signoff/lif_neuron_crossings.toml hold`` at commit 74730cb, where the hold run leaves out the clamp on VMEM (doc/benches.rst, section Neuron).
+The figures are from ``make crossings`` in a clean clone of commit 116f65c, where the hold run leaves out the clamp on VMEM (doc/benches.rst, section Neuron).
 
